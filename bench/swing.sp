@@ -1,0 +1,39 @@
+lysbuf output swing and gain error into 10 kOhm
+.include $ROOT/circuit/lysbuf.sp
+.csparam vdd={vdd}
+
+vdd vdd 0 {vdd}
+vctl ctl 0 0
+bin vins 0 v = v(ctl)*{vdd}
+rin vins in 10k
+ren vdd en 1k
+xdut in en pad vdd 0 lysbuf
+
+* LOAD
+rl pad mid 10k
+vmid mid 0 {vdd/2}
+cl pad 0 20p
+
+.save v(in) v(pad)
+.control
+set num_threads=1
+dc vctl 0 1 0.001
+
+* END POINTS
+meas dc pad_low find v(pad) at=0
+meas dc pad_high find v(pad) at=1
+let low_v = pad_low
+let high_drop_v = vdd - pad_high
+
+* GAIN ERROR
+let in_low = 0.15
+let in_high = vdd - 0.15
+meas dc out_low find v(pad) when v(in)=in_low
+meas dc out_high find v(pad) when v(in)=in_high
+let gain_error_pct = abs((out_high - out_low)/(in_high - in_low) - 1)*100
+
+echo "low_v = $&low_v"
+echo "high_drop_v = $&high_drop_v"
+echo "gain_error_pct = $&gain_error_pct"
+.endc
+.end

@@ -1,0 +1,42 @@
+.subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw vdd vss
+
+* PMOS PAIR
+* two PMOS units, 10 uA tail
+xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 110 um2 a device for offset, weak inversion near gm/ID 18; own well at the tail
+xmp1 cn inp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
+xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
+
+* CURRENT SWITCH
+* takes the tail once the input nears vsw and hands it to the NMOS pair
+xmsw swd vsw tailp tailp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* gm/ID 13 at 10 uA, low saturation voltage under the NMOS pair
+xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NMOS PAIR
+* 28 um2 a device for offset, gm/ID 21 at 2.5 uA
+xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* CONSTANT OUTPUT-BRANCH CURRENT
+* half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts
+xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp9 addp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* SUMMING FOLDED CASCODE
+* two PMOS units, 10 uA, gm/ID 6 and 128 um2 so the top mismatch stays under 1 mV at the input
+xmp3 cp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4 cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 14 at 10 uA
+xmp5 pa vbpc cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp6 gp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 14 at 10 uA
+xmn7 na vbnc cn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn8 gn vbnc cn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 9 at 10 to 15 uA, 64 um2 for matching; the mirror biases itself at na
+xmn5 cn1 na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn6 cn na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends lysbuf_input

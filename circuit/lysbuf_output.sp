@@ -1,0 +1,20 @@
+.subckt lysbuf_output gp gn cp cn drv en enb vdd vss
+
+* OUTPUT DEVICES
+* lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold
+xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* SUPPLY SWITCH
+* MPo leaks about 0.5 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep
+xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* MILLER CAPACITORS
+* 2.5 pF each, crossover near 4 MHz with one pair at about 125 uS
+xccp cp drv sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* POWER-DOWN PULLS
+xmpu gp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpn gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends lysbuf_output

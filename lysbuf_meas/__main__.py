@@ -1,0 +1,153 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, crossings, crossing, esd_figures, first_entry,
+                      settle_time, worst_max, worst_min)
+from .raw import RawError, read_vectors
+
+SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
+WAKE_BAND = 1e-3       # fraction of the final pad voltage
+WAKE_MATCH = 10e-3     # V, pad against input at the end
+STARTUP_BAND = 1e-3    # fraction of the final value
+EDGE_MARGIN = 1e-3     # fraction of the input step
+
+
+class BenchError(Exception):
+    pass
+
+
+def microseconds(seconds):
+    return f"{seconds * 1e6:.6g}"
+
+
+# BENCHES
+
+def edge_start(time, source, middle, previous):
+    # End the window where the input leaves its level, not at its 50% point, because
+    # by then the pad has already moved (0.6 mV for a 1 ns edge and a 200 ns pad).
+    low, high = source.min(), source.max()
+    margin = EDGE_MARGIN * (high - low)
+    stop = np.searchsorted(time, middle) + 1
+    if previous == "rise":
+        return crossing(time[:stop], source[:stop], high - margin, "falling", which="last")
+    return crossing(time[:stop], source[:stop], low + margin, "rising", which="last")
+
+
+def settle(folder):
+    vectors = read_vectors(folder / "settle.raw", ["time", "v(in)", "v(pad)"])
+    time, source, pad = vectors["time"], vectors["v(in)"], vectors["v(pad)"]
+    level = (source.min() + source.max()) / 2
+
+    edges = [(float(t), "rise") for t in crossings(time, source, level, "rising")]
+    edges += [(float(t), "fall") for t in crossings(time, source, level, "falling")]
+    edges.sort()
+    for direction in ("rise", "fall"):
+        if not any(edge == direction for _, edge in edges):
+            raise BenchError(f"settle.raw: input has no {direction} edge through {level:g} V")
+
+    results = {"rise": [], "fall": []}
+    for index, (start, direction) in enumerate(edges):
+        end = float(time[-1])
+        try:
+            if index + 1 < len(edges):
+                end = edge_start(time, source, edges[index + 1][0], direction)
+            results[direction].append(settle_time(time, pad, start, SETTLE_BAND, end=end))
+        except MeasureError as error:
+            raise BenchError(f"settle.raw: {direction} edge at {start * 1e6:.6g} us: {error}") from None
+
+    rise, fall = max(results["rise"]), max(results["fall"])
+    return [f"settle_us = {microseconds(max(rise, fall))}",
+            f"settle_rise_us = {microseconds(rise)}",
+            f"settle_fall_us = {microseconds(fall)}"]
+
+
+def wake_case(path):
+    vectors = read_vectors(path, ["time", "v(en)", "v(in)", "v(pad)"])
+    time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
+    final = float(pad[-1])
+    mismatch = final - float(vectors["v(in)"][-1])
+    if abs(mismatch) > WAKE_MATCH:
+        raise MeasureError(f"pad ends {mismatch * 1e3:+.3g} mV from the input, the buffer did not wake")
+    start = crossing(time, enable, enable.max() / 2, "rising", which="last")
+    return settle_time(time, pad, start, WAKE_BAND * abs(final))
+
+
+def wake(folder):
+    paths = sorted(folder.glob("wake_*.raw"))
+    if not paths:
+        raise BenchError(f"{folder}: no wake_*.raw files")
+
+    times = {}
+    for path in paths:
+        try:
+            times[path.stem] = wake_case(path)
+        except MeasureError as error:
+            raise BenchError(f"{path.name}: {error}") from None
+
+    value, case = worst_max(times)
+    lines = [f"wake_us = {microseconds(value)}", f"# worst wake case {case}"]
+    lines += [f"# {name} {microseconds(times[name])} us" for name in times]
+    return lines
+
+
+def startup(folder):
+    vectors = read_vectors(folder / "startup.raw", ["time", "v(vdd)", "v(in)", "v(pad)"])
+    time, supply, pad = vectors["time"], vectors["v(vdd)"], vectors["v(pad)"]
+    try:
+        supply_final = float(supply[-1])
+        ramp_end = first_entry(time, supply, supply_final, STARTUP_BAND * abs(supply_final))
+        start = settle_time(time, pad, ramp_end, STARTUP_BAND * abs(float(pad[-1])))
+    except MeasureError as error:
+        raise BenchError(f"startup.raw: {error}") from None
+
+    error_mv = abs(float(pad[-1]) - float(vectors["v(in)"][-1])) * 1e3
+    return [f"start_us = {microseconds(start)}",
+            f"error_mv = {error_mv:.6g}"]
+
+
+def esd(folder):
+    figures = {}
+    for case in ("esd_on", "esd_off"):
+        vectors = read_vectors(folder / f"{case}.raw", ["time", "v(vdd)", "v(pad)", "v(drv)", "v(sns)"])
+        try:
+            figures[case] = esd_figures(float(vectors["v(vdd)"][0]), vectors["v(pad)"],
+                                        vectors["v(drv)"], vectors["v(sns)"])
+        except MeasureError as error:
+            raise BenchError(f"{case}.raw: {error}") from None
+
+    pad_rise, pad_case = worst_min({case: figures[case]["pad_rise"] for case in figures})
+    drain, drain_case = worst_max({case: figures[case]["drain_ratio"] for case in figures})
+    sense, sense_case = worst_max({case: figures[case]["sense_ratio"] for case in figures})
+    return [f"pad_rise_v = {pad_rise:.6g}",
+            f"drain_ratio = {drain:.6g}",
+            f"sense_ratio = {sense:.6g}",
+            f"# worst cases: pad_rise_v {pad_case}, drain_ratio {drain_case}, sense_ratio {sense_case}"]
+
+
+BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m lysbuf_meas {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"lysbuf_meas {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        lines = BENCHES[bench](Path(folder))
+    except (RawError, MeasureError, BenchError) as error:
+        print(f"lysbuf_meas {bench}: FAIL: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

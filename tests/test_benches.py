@@ -1,0 +1,223 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import lysbuf_meas
+from test_raw import write_raw
+
+ROOT = Path(lysbuf_meas.__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+TRAN = "Transient Analysis"
+
+
+def bench(name, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "lysbuf_meas", name], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    values = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("#"):
+            continue
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        values[name] = float(value)
+    return values
+
+
+def failure(run, message):
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr
+
+
+# SETTLE
+
+def step_record(edges, stop=30e-6, low=VDD / 2 - 0.5, high=VDD / 2 + 0.5):
+    time = np.arange(0, stop + 0.5e-9, 1e-9)
+    source = np.full_like(time, low)
+    pad = np.full_like(time, low)
+    level = low
+    for at, tau in edges:
+        target = high if level == low else low
+        ramp = np.clip((time - at) / 2e-9, 0, 1)
+        source = np.where(time >= at, level + (target - level) * ramp, source)
+        middle = at + 1e-9
+        begin = np.interp(middle, time, pad)
+        pad = np.where(time >= middle, target + (begin - target) * np.exp(-(time - middle) / tau), pad)
+        level = target
+    return {"time": time, "v(in)": source, "v(pad)": pad}
+
+
+def test_settle_edges(tmp_path):
+    write_raw(tmp_path / "settle.raw", [(TRAN, step_record([(1e-6, 0.1e-6), (11e-6, 0.25e-6)]))])
+    result = figures(bench("settle", tmp_path))
+    assert result["settle_rise_us"] == pytest.approx(0.1 * np.log(1000), rel=1e-2)
+    assert result["settle_fall_us"] == pytest.approx(0.25 * np.log(1000), rel=1e-2)
+    assert result["settle_us"] == pytest.approx(0.25 * np.log(1000), rel=1e-2)
+
+
+def test_settle_worst_of_several_edges(tmp_path):
+    edges = [(1e-6, 0.1e-6), (8e-6, 0.15e-6), (15e-6, 0.3e-6), (22e-6, 0.05e-6)]
+    write_raw(tmp_path / "settle.raw", [(TRAN, step_record(edges))], binary=False)
+    result = figures(bench("settle", tmp_path))
+    assert result["settle_rise_us"] == pytest.approx(0.3 * np.log(1000), rel=1e-2)
+    assert result["settle_fall_us"] == pytest.approx(0.15 * np.log(1000), rel=1e-2)
+    assert result["settle_us"] == pytest.approx(0.3 * np.log(1000), rel=1e-2)
+
+
+def test_settle_ngspice_rc(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    run = subprocess.run(["ngspice", "-b", str(CASES / "settle_rc.cir")], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    result = figures(bench("settle", tmp_path))
+    assert result["settle_rise_us"] == pytest.approx(0.2 * np.log(1000), rel=2e-3)
+    assert result["settle_fall_us"] == pytest.approx(0.2 * np.log(1000), rel=2e-3)
+
+
+def test_settle_still_moving(tmp_path):
+    write_raw(tmp_path / "settle.raw", [(TRAN, step_record([(1e-6, 0.1e-6), (21e-6, 5e-6)]))])
+    failure(bench("settle", tmp_path), "settle.raw: fall edge at 21.001 us: not settled")
+
+
+def test_settle_without_pad(tmp_path):
+    record = step_record([(1e-6, 0.1e-6), (11e-6, 0.1e-6)])
+    del record["v(pad)"]
+    write_raw(tmp_path / "settle.raw", [(TRAN, record)])
+    failure(bench("settle", tmp_path), "vector v(pad) not found")
+
+
+# WAKE
+
+def wake_record(source, final, tau, stop=20e-6, idle=0.3):
+    time = np.arange(0, stop + 0.5e-9, 5e-9)
+
+    # an enable glitch ahead of the real enable edge
+    enable = VDD * np.interp(time, [0, 1e-6, 1.002e-6, 1.5e-6, 1.502e-6, 2e-6, 2.002e-6, stop],
+                             [0, 0, 1, 1, 0, 0, 1, 1])
+    start = 2.001e-6
+    pad = np.where(time < start, idle, final + (idle - final) * np.exp(-(time - start) / tau))
+    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad}
+
+
+def wake_expected(final, tau, idle=0.3):
+    return tau * np.log(abs(idle - final) / (1e-3 * final)) * 1e6
+
+
+def test_wake_good(tmp_path):
+    cases = {"wake_high": (0.75 * VDD, 0.5e-6), "wake_low": (0.25 * VDD, 0.8e-6), "wake_mid": (VDD / 2, 0.2e-6)}
+    for name, (level, tau) in cases.items():
+        write_raw(tmp_path / f"{name}.raw", [(TRAN, wake_record(level, level, tau))], binary=name != "wake_mid")
+    run = bench("wake", tmp_path)
+    assert figures(run)["wake_us"] == pytest.approx(wake_expected(0.25 * VDD, 0.8e-6), rel=1e-2)
+    assert "# worst wake case wake_low" in run.stdout.splitlines()
+
+
+def test_wake_pad_not_at_input(tmp_path):
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    write_raw(tmp_path / "wake_stuck.raw", [(TRAN, wake_record(0.75 * VDD, VDD / 2, 0.5e-6))])
+    failure(bench("wake", tmp_path), "wake_stuck.raw: pad ends -450 mV from the input")
+
+
+def test_wake_still_moving(tmp_path):
+    record = wake_record(0, 0.75 * VDD, 10e-6)
+    record["v(in)"][:] = record["v(pad)"][-1]
+    write_raw(tmp_path / "wake_slow.raw", [(TRAN, record)])
+    failure(bench("wake", tmp_path), "wake_slow.raw: not settled")
+
+
+def test_wake_without_files(tmp_path):
+    failure(bench("wake", tmp_path), "no wake_*.raw files")
+
+
+# STARTUP
+
+def startup_record(pad_shape, stop=40e-6):
+    time = np.arange(0, stop + 0.5e-9, 5e-9)
+    supply = VDD * np.clip(time / 10e-6, 0, 1)
+    return {"time": time, "v(vdd)": supply, "v(in)": np.full_like(time, VDD / 2), "v(pad)": pad_shape(time)}
+
+
+def test_startup_good(tmp_path):
+    ramp_end = 10e-6 * (1 - 1e-3)
+    final = VDD / 2 - 2e-3
+
+    def pad(time):
+        return np.where(time < ramp_end, 0.7 * time / ramp_end,
+                        final + (0.7 - final) * np.exp(-(time - ramp_end) / 1e-6))
+
+    write_raw(tmp_path / "startup.raw", [(TRAN, startup_record(pad))])
+    result = figures(bench("startup", tmp_path))
+    assert result["start_us"] == pytest.approx(np.log((final - 0.7) / (1e-3 * final)), rel=1e-2)
+    assert result["error_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_startup_pad_already_settled(tmp_path):
+    write_raw(tmp_path / "startup.raw",
+              [(TRAN, startup_record(lambda time: VDD / 2 * np.clip(time / 5e-6, 0, 1)))])
+    run = bench("startup", tmp_path)
+    assert figures(run)["start_us"] == 0.0
+    assert "start_us = 0\n" in run.stdout
+
+
+def test_startup_still_moving(tmp_path):
+    write_raw(tmp_path / "startup.raw",
+              [(TRAN, startup_record(lambda time: VDD / 2 * (1 - np.exp(-time / 8e-6))))])
+    failure(bench("startup", tmp_path), "startup.raw: not settled")
+
+
+# ESD
+
+def esd_record(pad_peak, drain_peak, sense_peak):
+    time = np.linspace(0, 300e-9, 601)
+    pulse = np.interp(time, [0, 50e-9, 60e-9, 160e-9, 170e-9, 300e-9], [0, 0, 1, 1, 0, 0])
+    return {"time": time, "v(vdd)": np.full_like(time, VDD),
+            "v(pad)": VDD + (pad_peak - VDD) * pulse,
+            "v(drv)": VDD + (drain_peak - VDD) * pulse,
+            "v(sns)": VDD + (sense_peak - VDD) * pulse}
+
+
+def test_esd_worst_of_both(tmp_path):
+    write_raw(tmp_path / "esd_on.raw", [(TRAN, esd_record(5.3, 2.5, 2.0))])
+    write_raw(tmp_path / "esd_off.raw", [(TRAN, esd_record(5.0, 3.3, 1.9))])
+    result = figures(bench("esd", tmp_path))
+    assert result["pad_rise_v"] == pytest.approx(3.2)
+    assert result["drain_ratio"] == pytest.approx(1.5 / 3.2)
+    assert result["sense_ratio"] == pytest.approx(0.2 / 3.5)
+
+
+def test_esd_missing_case(tmp_path):
+    write_raw(tmp_path / "esd_on.raw", [(TRAN, esd_record(5.3, 2.5, 2.0))])
+    failure(bench("esd", tmp_path), "esd_off.raw: raw file is missing")
+
+
+def test_esd_without_sense(tmp_path):
+    record = esd_record(5.0, 3.3, 1.9)
+    del record["v(sns)"]
+    write_raw(tmp_path / "esd_on.raw", [(TRAN, esd_record(5.3, 2.5, 2.0))])
+    write_raw(tmp_path / "esd_off.raw", [(TRAN, record)])
+    failure(bench("esd", tmp_path), "esd_off.raw: vector v(sns) not found")
+
+
+def test_truncated_bench_file(tmp_path):
+    write_raw(tmp_path / "esd_on.raw", [(TRAN, esd_record(5.3, 2.5, 2.0))])
+    data = (tmp_path / "esd_on.raw").read_bytes()
+    (tmp_path / "esd_on.raw").write_bytes(data[:-100])
+    failure(bench("esd", tmp_path), "esd_on.raw: truncated")
+
+
+def test_no_signoff_dir():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    run = subprocess.run([sys.executable, "-m", "lysbuf_meas", "esd"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    failure(run, "SIGNOFF_DIR is not set")

@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, first_entry,
+                                 settle_time, worst_max, worst_min)
+
+
+# CROSSINGS
+
+def test_crossing_direction():
+    time = np.array([0.0, 2.0, 4.0, 6.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossing(time, value, 0.25, "rising") == pytest.approx(0.5)
+    assert crossing(time, value, 0.25, "falling") == pytest.approx(5.5)
+
+
+def test_crossing_first_and_last():
+    time = np.arange(9.0)
+    value = np.array([0, 1, 0, 0, 1, 1, 0, 1, 1], dtype=float)
+    np.testing.assert_allclose(crossings(time, value, 0.5, "rising"), [0.5, 3.5, 6.5])
+    assert crossing(time, value, 0.5, "rising", which="last") == pytest.approx(6.5)
+    assert crossing(time, value, 0.5, "falling", which="last") == pytest.approx(5.5)
+
+
+def test_no_crossing():
+    with pytest.raises(MeasureError, match="never crosses 2"):
+        crossing([0, 1, 2], [0, 1, 0], 2.0, "rising")
+
+
+# SETTLING
+
+@pytest.mark.parametrize("tau", [1e-7, 3e-7])
+@pytest.mark.parametrize("tol", [1e-3, 2e-3])
+@pytest.mark.parametrize("final", [None, 1.0])
+def test_settle_rising_exponential(tau, tol, final):
+    time = np.linspace(0, 20 * tau, 20001)
+    value = 1 - np.exp(-time / tau)
+    assert settle_time(time, value, 0.0, tol, final=final) == pytest.approx(tau * np.log(1 / tol), rel=1e-2)
+
+
+@pytest.mark.parametrize("tau", [1e-7, 3e-7])
+def test_settle_falling_exponential(tau):
+    time = np.linspace(0, 20 * tau, 20001)
+    value = 0.4 + np.exp(-time / tau)
+    assert settle_time(time, value, 0.0, 1e-3) == pytest.approx(tau * np.log(1000), rel=1e-2)
+
+
+def test_settle_counts_from_start():
+    time = np.linspace(0, 10e-6, 10001)
+    start = 2.5e-6
+    value = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / 0.5e-6))
+    assert settle_time(time, value, start, 1e-3) == pytest.approx(0.5e-6 * np.log(1000), rel=1e-2)
+
+
+def test_settle_takes_last_exit():
+    time = np.arange(11.0)
+    value = np.array([0, 1, 1.01, 1, 1, 1, 1, 1, 1, 1, 1])
+    assert settle_time(time, value, 0.0, 1e-3) == pytest.approx(2.9)
+
+
+def test_settle_inside_band_is_zero():
+    time = np.linspace(0, 1, 101)
+    value = 1 + 1e-4 * np.sin(time * 50)
+    assert settle_time(time, value, 0.2, 1e-3, final=1.0) == 0.0
+
+
+@pytest.mark.parametrize("final", [None, 1.0])
+def test_settle_refuses_moving_signal(final):
+    tau = 1e-6
+    time = np.linspace(0, 4 * tau, 4001)
+    value = 1 - np.exp(-time / tau)
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(time, value, 0.0, 1e-3, final=final)
+
+
+def test_settle_refuses_ramp_at_end():
+    time = np.linspace(0, 1, 1001)
+    value = np.where(time < 0.97, 0.0, (time - 0.97) * 0.5)
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(time, value, 0.0, 1e-3)
+
+
+def test_first_entry():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.5, 0.99, 1.0])
+    assert first_entry(time, value, 1.0, 0.02) == pytest.approx(1 + 0.48 / 0.49)
+    assert first_entry(time, value, 0.5, 0.6) == 0.0
+
+
+# ESD CLAMP
+
+def test_esd_figures():
+    time = np.linspace(0, 1, 11)
+    pulse = np.interp(time, [0, 0.5, 1], [0, 1, 0])
+    figures = esd_figures(1.8, 1.8 + 3.2 * pulse, 1.8 + 0.8 * pulse, 1.8 - 0.5 * pulse)
+    assert figures["pad_rise"] == pytest.approx(3.2)
+    assert figures["drain_ratio"] == pytest.approx(0.25)
+    assert figures["sense_ratio"] == 0.0
+
+
+def test_esd_without_pad_rise():
+    with pytest.raises(MeasureError, match="never rises above VDD"):
+        esd_figures(1.8, np.array([0.0, 1.7]), np.zeros(2), np.zeros(2))
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values", [
+    {"esd_on": 0.2, "esd_off": 0.4},
+    {"esd_off": 0.4, "esd_on": 0.2},
+    {"a": 0.3, "esd_off": 0.4, "b": 0.1},
+])
+def test_worst_max(values):
+    assert worst_max(values) == (0.4, "esd_off")
+
+
+@pytest.mark.parametrize("values", [
+    {"esd_on": 3.5, "esd_off": 3.2},
+    {"esd_off": 3.2, "esd_on": 3.5},
+    {"a": 3.3, "esd_off": 3.2, "b": 4.0},
+])
+def test_worst_min(values):
+    assert worst_min(values) == (3.2, "esd_off")
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(MeasureError, match="no cases"):
+        worst_max({})
+    with pytest.raises(MeasureError, match="case wake_low has no finite value"):
+        worst_min({"wake_high": 1.0, "wake_low": float("nan")})

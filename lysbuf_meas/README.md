@@ -1,0 +1,36 @@
+# lysbuf_meas
+
+This package turns the raw files of the lysbuf testbenches into sign-off figures. After each run the sign-off tool calls `python3 -m lysbuf_meas BENCH` from the project root, with SIGNOFF_DIR set to the run folder. The command reads the raw files that the deck wrote there and prints one `name = value` line for each figure, plus comment lines starting with `#`.
+
+A check that cannot be made fails. A missing, truncated or garbled raw file, a missing vector or a signal that has not settled ends the command with a non-zero exit and a message on stderr, and nothing is printed on stdout.
+
+## Benches
+
+| Bench | Raw files | Figures |
+| --- | --- | --- |
+| settle | settle.raw | settle_us (worst edge), settle_rise_us, settle_fall_us |
+| wake | wake_*.raw | wake_us (worst case, named in a comment) |
+| startup | startup.raw | start_us, error_mv |
+| esd | esd_on.raw, esd_off.raw | pad_rise_v (smaller case), drain_ratio and sense_ratio (larger case) |
+
+Times are printed in us, voltages in V and error_mv in mV. Every figure held to a maximum is a magnitude.
+
+Settling time runs from the reference edge to the last exit of the pad from its band around the final value. A pad that is outside the band anywhere in the last 5% of the window is reported as not settled, so a signal still moving at the end of the record never passes.
+
+- settle: each window starts at the input's 50% crossing and ends where the input leaves its level for the next edge (0.1% of the step). The pad has already moved by the next 50% crossing, which would shift the final value by a large part of the 1 mV band.
+- wake: the reference is the last rising 50% crossing of v(en). A case fails when the pad ends more than 10 mV from v(in), because a buffer that never woke still settles somewhere under its load.
+- startup: the ramp ends when v(vdd) first comes within 0.1% of its final value.
+- esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
+
+## Raw reader
+
+We read raw files with our own reader in raw.py (numpy only), because spicelib 1.6.4 reads the ngspice 45 files correctly but pulls in matplotlib, scipy and psutil.
+
+## Tests
+
+```
+python3 -m pip install -r lysbuf_meas/requirements.txt
+python3 -m pytest -q tests
+```
+
+The tests need ngspice on PATH and fail without it.
