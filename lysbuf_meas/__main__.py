@@ -25,15 +25,18 @@ def microseconds(seconds):
 
 # BENCHES
 
-def edge_start(time, source, middle, previous):
+def edge_start(time, source, start, middle, previous):
     # End the window where the input leaves its level, not at its 50% point, because
     # by then the pad has already moved (0.6 mV for a 1 ns edge and a 200 ns pad).
-    low, high = source.min(), source.max()
-    margin = EDGE_MARGIN * (high - low)
+    # The level is the median over the window, because the pin kicks back through
+    # its source resistance while the pad slews and its peak is no level.
     stop = np.searchsorted(time, middle) + 1
+    window = (time >= start) & (time <= middle)
+    level = float(np.median(source[window]))
+    margin = EDGE_MARGIN * (source.max() - source.min())
     if previous == "rise":
-        return crossing(time[:stop], source[:stop], high - margin, "falling", which="last")
-    return crossing(time[:stop], source[:stop], low + margin, "rising", which="last")
+        return crossing(time[:stop], source[:stop], level - margin, "falling", which="last")
+    return crossing(time[:stop], source[:stop], level + margin, "rising", which="last")
 
 
 def settle(folder):
@@ -53,7 +56,7 @@ def settle(folder):
         end = float(time[-1])
         try:
             if index + 1 < len(edges):
-                end = edge_start(time, source, edges[index + 1][0], direction)
+                end = edge_start(time, source, start, edges[index + 1][0], direction)
             results[direction].append(settle_time(time, pad, start, SETTLE_BAND, end=end))
         except MeasureError as error:
             raise BenchError(f"settle.raw: {direction} edge at {start * 1e6:.6g} us: {error}") from None

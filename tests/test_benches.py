@@ -66,6 +66,20 @@ def test_settle_edges(tmp_path):
     assert result["settle_us"] == pytest.approx(0.25 * np.log(1000), rel=1e-2)
 
 
+def test_settle_input_kickback(tmp_path):
+    # The pin is fed through 10 kOhm and overshoots by 9 mV while the pad slews,
+    # so its peak is no level to time the next edge from.
+    record = step_record([(1e-6, 0.1e-6), (11e-6, 0.25e-6)])
+    time = record["time"]
+    for at, sign in ((1e-6, 1), (11e-6, -1)):
+        later = np.clip(time - at, 0, None)
+        record["v(in)"] = record["v(in)"] + sign * 9e-3 * (later > 0) * np.exp(-later / 10e-9)
+    write_raw(tmp_path / "settle.raw", [(TRAN, record)])
+    result = figures(bench("settle", tmp_path))
+    assert result["settle_rise_us"] == pytest.approx(0.1 * np.log(1000), rel=1e-2)
+    assert result["settle_fall_us"] == pytest.approx(0.25 * np.log(1000), rel=1e-2)
+
+
 def test_settle_worst_of_several_edges(tmp_path):
     edges = [(1e-6, 0.1e-6), (8e-6, 0.15e-6), (15e-6, 0.3e-6), (22e-6, 0.05e-6)]
     write_raw(tmp_path / "settle.raw", [(TRAN, step_record(edges))], binary=False)
