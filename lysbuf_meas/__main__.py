@@ -114,10 +114,10 @@ def startup(folder):
 def esd(folder):
     figures = {}
     for case in ("esd_on", "esd_off"):
-        vectors = read_vectors(folder / f"{case}.raw", ["time", "v(vdd)", "v(pad)", "v(drv)", "v(sns)"])
+        vectors = read_vectors(folder / f"{case}.raw", ["time", "v(vdd)", "v(pad)", "v(xdut.drv)", "v(xdut.sns)"])
         try:
             figures[case] = esd_figures(float(vectors["v(vdd)"][0]), vectors["v(pad)"],
-                                        vectors["v(drv)"], vectors["v(sns)"])
+                                        vectors["v(xdut.drv)"], vectors["v(xdut.sns)"])
         except MeasureError as error:
             raise BenchError(f"{case}.raw: {error}") from None
 

@@ -197,8 +197,8 @@ def esd_record(pad_peak, drain_peak, sense_peak):
     pulse = np.interp(time, [0, 50e-9, 60e-9, 160e-9, 170e-9, 300e-9], [0, 0, 1, 1, 0, 0])
     return {"time": time, "v(vdd)": np.full_like(time, VDD),
             "v(pad)": VDD + (pad_peak - VDD) * pulse,
-            "v(drv)": VDD + (drain_peak - VDD) * pulse,
-            "v(sns)": VDD + (sense_peak - VDD) * pulse}
+            "v(xdut.drv)": VDD + (drain_peak - VDD) * pulse,
+            "v(xdut.sns)": VDD + (sense_peak - VDD) * pulse}
 
 
 def test_esd_worst_of_both(tmp_path):
@@ -217,10 +217,10 @@ def test_esd_missing_case(tmp_path):
 
 def test_esd_without_sense(tmp_path):
     record = esd_record(5.0, 3.3, 1.9)
-    del record["v(sns)"]
+    del record["v(xdut.sns)"]
     write_raw(tmp_path / "esd_on.raw", [(TRAN, esd_record(5.3, 2.5, 2.0))])
     write_raw(tmp_path / "esd_off.raw", [(TRAN, record)])
-    failure(bench("esd", tmp_path), "esd_off.raw: vector v(sns) not found")
+    failure(bench("esd", tmp_path), "esd_off.raw: vector v(xdut.sns) not found")
 
 
 def test_truncated_bench_file(tmp_path):

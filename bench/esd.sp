@@ -1,0 +1,30 @@
+lysbuf pad pulse, enabled and powered down
+.include $ROOT/circuit/lysbuf.sp
+.param enable=1
+
+vdd vdd 0 {vdd}
+vin vins 0 {vdd/2}
+rin vins in 10k
+ven ens 0 {enable*vdd}
+ren ens en 1k
+xdut in en pad vdd 0 lysbuf
+
+* PULSE
+* open-circuit level VDD + 3.6 V, so the pad still rises 3 V when the clamps draw current
+vesd source 0 pulse(0 {vdd+3.6} 100n 10n 10n 100n 1)
+resd source pad 50
+
+.save v(vdd) v(pad) v(xdut.drv) v(xdut.sns)
+.control
+set num_threads=1
+alterparam enable = 1
+reset
+tran 0.1n 400n
+write esd_on.raw v(vdd) v(pad) v(xdut.drv) v(xdut.sns)
+destroy all
+alterparam enable = 0
+reset
+tran 0.1n 400n
+write esd_off.raw v(vdd) v(pad) v(xdut.drv) v(xdut.sns)
+.endc
+.end
