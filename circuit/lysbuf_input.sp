@@ -2,7 +2,7 @@
 
 * PMOS PAIR
 * two PMOS units, 10 uA tail
-xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * 110 um2 a device for offset, weak inversion near gm/ID 18; own well at the tail
 xmp1 cn inp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
 xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
@@ -22,17 +22,17 @@ xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=2
 * CONSTANT OUTPUT-BRANCH CURRENT
 * half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts
 xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp9 addp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp9 addp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * SUMMING FOLDED CASCODE
 * two PMOS units, 10 uA, gm/ID 6 and 128 um2 so the top mismatch stays under 1 mV at the input
-xmp3 cp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp4 cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3 cp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmp4 cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * gm/ID 14 at 10 uA
-xmp5 pa vbpc cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp6 gp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp5 pa vbpc cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmp6 gp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * gm/ID 14 at 10 uA
 xmn7 na vbnc cn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn8 gn vbnc cn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,12 +2,12 @@
 
 * OUTPUT DEVICES
 * lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold
-xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * SUPPLY SWITCH
 * MPo leaks about 0.5 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep
-xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
 
 * MILLER CAPACITORS
 * 2.5 pF each, crossover near 4 MHz with one pair at about 125 uS
