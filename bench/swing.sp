@@ -30,10 +30,12 @@ let in_low = 0.15
 let in_high = vdd - 0.15
 meas dc out_low find v(pad) when v(in)=in_low
 meas dc out_high find v(pad) when v(in)=in_high
-let gain_error_pct = abs((out_high - out_low)/(in_high - in_low) - 1)*100
+let gain_error_signed_pct = ((out_high - out_low)/(in_high - in_low) - 1)*100
+let gain_error_pct = abs(gain_error_signed_pct)
 
 echo "low_v = $&low_v"
 echo "high_drop_v = $&high_drop_v"
 echo "gain_error_pct = $&gain_error_pct"
+echo "gain_error_signed_pct = $&gain_error_signed_pct"
 .endc
 .end

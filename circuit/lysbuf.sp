@@ -2,7 +2,7 @@
 
 xbias en enb vbp vbpc vbn vbnc vsw vdd vss lysbuf_bias
 xin in sns pa na gp gn cp cn vbp vbpc vbnc vsw vdd vss lysbuf_input
-xab pa na gp gn vbp vbn vdd vss lysbuf_classab
+xab pa na gp gn vbp vbn enb vdd vss lysbuf_classab
 xout gp gn cp cn drv en enb vdd vss lysbuf_output
 xprot drv pad sns vdd vss lysbuf_protect
 

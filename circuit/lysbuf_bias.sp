@@ -8,17 +8,17 @@ xmi2n ena enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 
 * BETA MULTIPLIER
 * weak-inversion pair, so I = n Vt ln(4) / Rb and the input pairs' gm follows 1/Rb
-* PMOS unit, gm/ID 6 at 5 uA, area for matching
+* PMOS unit, gm/ID 10 at 5 uA, 128 um2 for matching
 xmb3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmb4 nref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* gm/ID 22 at 5 uA, weak inversion
+* gm/ID 18 at 5 uA, weak inversion
 xmb1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * four units, K = 4
 xmb2a vbp nref nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb2b vbp nref nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb2c vbp nref nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb2d vbp nref nr vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 10 kOhm for 5 uA
+* about 11.7 kOhm for 5 uA at tt
 xrb nr vss vss sky130_fd_pr__res_high_po w=1 l=35
 
 * START-UP
@@ -41,7 +41,7 @@ xmbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=6
 * strong inversion, one cascode VGS plus a saturation margin
 xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* strong inversion, as for vbnc
+* a quarter unit, so the top sources keep about 0.25 V
 xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CURRENT-SWITCH REFERENCE

@@ -1,9 +1,9 @@
 .subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw vdd vss
 
 * PMOS PAIR
-* two PMOS units, 10 uA tail
+* two PMOS units, 10 uA tail, gm/ID 10
 xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-* 110 um2 a device for offset, weak inversion near gm/ID 18; own well at the tail
+* 110 um2 a device for offset, gm/ID 18 at 2.5 uA; own well at the tail
 xmp1 cn inp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
 xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
 
@@ -27,16 +27,16 @@ xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=6
 xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * SUMMING FOLDED CASCODE
-* two PMOS units, 10 uA, gm/ID 6 and 128 um2 so the top mismatch stays under 1 mV at the input
+* two PMOS units, 10 uA at gm/ID 10, 256 um2 for matching, 0.2 V saturation for ff_hot headroom
 xmp3 cp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xmp4 cp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
-* gm/ID 14 at 10 uA
+* gm/ID 15 at 10 uA; weak inversion, because MPo leaves the top little room at ff_hot
 xmp5 pa vbpc cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmp6 gp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* gm/ID 14 at 10 uA
+* gm/ID 16 at 10 uA
 xmn7 na vbnc cn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn8 gn vbnc cn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 9 at 10 to 15 uA, 64 um2 for matching; the mirror biases itself at na
+* gm/ID 12 at 10 to 15 uA, 64 um2 for matching; the mirror biases itself at na
 xmn5 cn1 na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn6 cn na vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends lysbuf_input

@@ -1,16 +1,19 @@
 .subckt lysbuf_output gp gn cp cn drv en enb vdd vss
 
 * OUTPUT DEVICES
-* lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold
+* lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold;
+* gm/ID 11 at 100 uA, wide enough to carry 200 uA with 0.1 V across it at ss_hot
 xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* gm/ID 18 at 100 uA; L = 0.3 keeps the quiescent current from following drv
 xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * SUPPLY SWITCH
-* MPo leaks about 0.5 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep
+* MPo leaks about 0.5 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep;
+* 200 um drops about 10 mV at 200 uA
 xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
 
 * MILLER CAPACITORS
-* 2.5 pF each, crossover near 4 MHz with one pair at about 125 uS
+* 2.5 pF each, crossover near 3 MHz with one pair at about 90 uS
 xccp cp drv sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 

@@ -1,0 +1,38 @@
+import re
+from pathlib import Path
+
+CIRCUIT = Path(__file__).resolve().parents[1] / "circuit"
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+
+def device_lines():
+    for path in sorted(CIRCUIT.glob("*.sp")):
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if line.lower().startswith("x") and MOS.search(line):
+                yield path.name, number, line
+
+
+def test_circuit_has_devices():
+    assert sum(1 for _ in device_lines()) > 50
+
+
+def test_every_mos_has_junction_geometry():
+    # The kit's defaults of zero remove the drain junctions, and with them the clamps.
+    missing = []
+    for name, number, line in device_lines():
+        keys = dict(re.findall(r"(\w+)=(\S+)", line))
+        absent = [key for key in ("ad", "as", "pd", "ps") if key not in keys or float(keys[key]) <= 0]
+        if absent:
+            missing.append(f"{name}:{number} lacks {', '.join(absent)}")
+    assert not missing, "\n".join(missing)
+
+
+def test_junction_areas_follow_width():
+    wrong = []
+    for name, number, line in device_lines():
+        keys = dict(re.findall(r"(\w+)=(\S+)", line))
+        width = float(keys["w"])
+        for key in ("ad", "as"):
+            if abs(float(keys[key]) - 0.29 * width) > 0.01 * width:
+                wrong.append(f"{name}:{number} {key}={keys[key]} for w={width}")
+    assert not wrong, "\n".join(wrong)
