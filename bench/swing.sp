@@ -17,7 +17,9 @@ cl pad 0 20p
 .save v(in) v(pad)
 .control
 set num_threads=1
-dc vctl 0 1 0.001
+* 9 mV steps, because every DC point in the HSPICE compatibility mode of the sign-off runs
+* starts with gmin stepping; the transfer is linear between steps.
+dc vctl 0 1 0.005
 
 * END POINTS
 meas dc pad_low find v(pad) at=0
