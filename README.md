@@ -1,0 +1,82 @@
+# lysbuf
+
+lysbuf is a rail-to-rail class-AB test buffer for SKY130, built as a hard macro. It carries a monitor node of an optical-link transceiver (laser-bias sense, receiver DC level) to a bare pad for the production tester, and sleeps between reads. A res_high_po resistor (Rprot) sits between the output drains and the pad, with gate-off MOS junction clamps at the drains, so an ESD pulse on the pad reaches the drains attenuated. The loop is closed from the pad through a second res_high_po resistor (Rsense) with its own clamp. No DC current flows in the sense path, so the loop removes the drop across Rprot.
+
+The amplifier has two stages. A complementary input pair feeds a summing folded cascode, a floating class-AB control sets the gates of a common-source output stage, and cascoded Miller capacitors on cap_mim_m3_1 compensate the loop. One pin (`en`) powers the buffer down and leaves the pad high-impedance.
+
+```
+   in ──► inp ┌──────────────┐ gp, gn ┌───────────────┐ drv ┌────────────────┐
+              │ lysbuf_input │───────►│ lysbuf_output │────►│ lysbuf_protect │──► pad
+         ┌──► inn            │◄───────│               │     │                │
+         │    └──────────────┘ cp, cn └───────────────┘     └────────────────┘
+         │      pa, na │ gp, gn                                     │ sns
+         │    ┌────────────────┐                                    │
+         │    │ lysbuf_classab │                                    │
+         │    └────────────────┘                                    │
+         └──────────────────────────────────────────────────────────┘
+   en ──► ┌─────────────┐
+          │ lysbuf_bias │──► vbp vbpc vbn vbnc vsw enb to every block
+          └─────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic (circuit/ with estimated wire loads, no layout yet), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.695 us | tt | met |
+| settling | at most 1.5 us | 1.090 us | ss_cold | met |
+| swing_low | at most 0.15 V | 0.043 V | ff_hot | met |
+| swing_high | at most 0.15 V | 0.037 V | ss_hot | met |
+| gain_error | at most 0.2% | 0.186% | ff_hot | met |
+| wake_up | at most 10 us | 2.37 us | ss_cold | met |
+| startup_time | at most 10 us | 1.56 us | ss_cold, 1 us ramp | met |
+| startup_error | at most 10 mV | 2.25 mV | ff_hot, 1 us ramp | met |
+| phase_margin | at least 55 deg | 71.4 deg | ff_hot, 0.83 of VDD | met |
+| gain_margin | at least 10 dB | 18.7 dB | ff_cold, 0.83 of VDD | met |
+| offset, 3 sigma of 30 samples | within 9 mV | -6.44 mV | tt, 0.17 of VDD | met |
+| quiescent_power | at most 500 uW | 386 uW | tt | met |
+| off_current | at most 5 uA | 0.52 uA | ff_hot | met |
+| off_pad_leak | at most 1 uA | 0.013 uA | ss_cold | met |
+| esd_pad_rise | at least 3 V | 3.09 V | ff_cold | met |
+| esd_drain_ratio | at most 0.5 | 0.326 | ff_cold | met |
+| esd_sense_ratio | at most 0.5 | 0.324 | ff_cold | met |
+| model_wake_agreement | at most 20% | | | not built (pending) |
+| psrr (stretch) | at least 40 dB | 35.7 dB | tt | missed, gates nothing |
+| thd (stretch, model) | at most -60 dBc | | | not built |
+| gain_error_mismatch (project row, stretch) | within 0.2% | -0.387% (3 sigma) | tt, 30 samples | missed, gates nothing |
+
+The last row runs the swing bench with mismatch. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part. The locked gain-error row is judged without mismatch. Rows and parts not yet met or built are listed, with their reasons, in signoff/pending.
+
+## Running
+
+```
+bash .ci/run     # installs the Python packages into build/venv, then make test
+make sim         # main job: the settle bench at tt, prints settle_us
+```
+
+`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. A whole run takes about five minutes on eight cores.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 | every simulation |
+| Python 3.11 with numpy and pytest | gm/ID tables, sizing, measurement code (lysbuf_meas) and its tests |
+| GNU make | the build |
+
+The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models, corners, seeds and cells to every deck.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| circuit/ | one subcircuit a block, and the top lysbuf.sp |
+| bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches |
+| lysbuf_meas/ | raw-file reader and the settling, wake-up, start-up and clamp measurements |
+| sizing/ | gm/ID sweeps and the sizing script |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | review table and design notes |
+| tests/ | pytest tests; tests/cases/ holds inputs the project writes itself |
