@@ -90,5 +90,5 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - W1
      - The wake row passes a buffer that never wakes: the load pulls the pad to VDD/2 and holds it there, which looks like a final value.
      - serious
-     - The wake measurement fails a case whose pad ends more than 10 mV from the input or is still moving in the last 5% of its record, and times the last exit from the band.
-     - test_wake_pad_not_at_input, test_wake_still_moving, wake_up row; the model comparison of each sleep and pad case waits for the model (signoff/pending)
+     - A wake case whose pad ends more than 10 mV from the input, or is still moving in the last 5% of its record, has not woken. Its figure is the whole record after enable (18 to 20 us, twice the limit), and the settled cases are timed at the last exit from the band.
+     - planted fault startup_missing (the start-up injector left out: wake_us 20 us at four corners, 6.7 us at ff_hot where leakage starts the bias); test_wake_pad_not_at_input, test_wake_still_moving. The model comparison of each sleep and pad case waits for the model (signoff/pending).

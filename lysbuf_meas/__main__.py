@@ -68,14 +68,25 @@ def settle(folder):
 
 
 def wake_case(path):
+    """Wake-up time and, for a pad that never reaches the input, the reason.
+
+    A buffer that does not wake is no measurement error but a failing part. Its
+    wake-up time is at least the rest of the record, so that is the figure, and
+    the record runs well past the limit.
+    """
     vectors = read_vectors(path, ["time", "v(en)", "v(in)", "v(pad)"])
     time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
+    start = crossing(time, enable, enable.max() / 2, "rising", which="last")
     final = float(pad[-1])
     mismatch = final - float(vectors["v(in)"][-1])
     if abs(mismatch) > WAKE_MATCH:
-        raise MeasureError(f"pad ends {mismatch * 1e3:+.3g} mV from the input, the buffer did not wake")
-    start = crossing(time, enable, enable.max() / 2, "rising", which="last")
-    return settle_time(time, pad, start, WAKE_BAND * abs(final))
+        return float(time[-1]) - start, f"pad ends {mismatch * 1e3:+.3g} mV from the input"
+    try:
+        return settle_time(time, pad, start, WAKE_BAND * abs(final)), None
+    except MeasureError as error:
+        if "not settled" not in str(error):
+            raise
+        return float(time[-1]) - start, "pad still moving at the end of the record"
 
 
 def wake(folder):
@@ -83,16 +94,20 @@ def wake(folder):
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times = {}
+    times, reasons = {}, {}
     for path in paths:
         try:
-            times[path.stem] = wake_case(path)
+            times[path.stem], reasons[path.stem] = wake_case(path)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
 
     value, case = worst_max(times)
     lines = [f"wake_us = {microseconds(value)}", f"# worst wake case {case}"]
-    lines += [f"# {name} {microseconds(times[name])} us" for name in times]
+    for name in times:
+        if reasons[name]:
+            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}")
+        else:
+            lines.append(f"# {name} {microseconds(times[name])} us")
     return lines
 
 

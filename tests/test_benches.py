@@ -138,16 +138,26 @@ def test_wake_good(tmp_path):
 
 
 def test_wake_pad_not_at_input(tmp_path):
+    # The load holds a sleeping pad at VDD/2, which looks settled. Such a case must
+    # give the whole record after enable, so the row fails, never a short time.
     write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
-    write_raw(tmp_path / "wake_stuck.raw", [(TRAN, wake_record(0.75 * VDD, VDD / 2, 0.5e-6))])
-    failure(bench("wake", tmp_path), "wake_stuck.raw: pad ends -450 mV from the input")
+    write_raw(tmp_path / "wake_stuck.raw", [(TRAN, wake_record(0.75 * VDD, VDD / 2, 0.05e-6))])
+    run = bench("wake", tmp_path)
+    assert figures(run)["wake_us"] == pytest.approx(20 - 2.001, rel=1e-3)
+    assert "# worst wake case wake_stuck" in run.stdout.splitlines()
+    assert "# wake_stuck did not wake within 17.99" in run.stdout
+    assert "us: pad ends -450 mV from the input" in run.stdout
 
 
 def test_wake_still_moving(tmp_path):
     record = wake_record(0, 0.75 * VDD, 10e-6)
     record["v(in)"][:] = record["v(pad)"][-1]
     write_raw(tmp_path / "wake_slow.raw", [(TRAN, record)])
-    failure(bench("wake", tmp_path), "wake_slow.raw: not settled")
+    write_raw(tmp_path / "wake_fast.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    run = bench("wake", tmp_path)
+    assert figures(run)["wake_us"] == pytest.approx(20 - 2.001, rel=1e-3)
+    assert "# wake_slow did not wake within 17.99" in run.stdout
+    assert "us: pad still moving at the end of the record" in run.stdout
 
 
 def test_wake_without_files(tmp_path):

@@ -29,7 +29,7 @@ Every figure below is from the schematic (circuit/ with estimated wire loads, no
 | settling | at most 1.5 us | 1.090 us | ss_cold | met |
 | swing_low | at most 0.15 V | 0.043 V | ff_hot | met |
 | swing_high | at most 0.15 V | 0.037 V | ss_hot | met |
-| gain_error | at most 0.2% | 0.186% | ff_hot | met |
+| gain_error | at most 0.2% | 0.187% | ff_hot | met |
 | wake_up | at most 10 us | 2.37 us | ss_cold | met |
 | startup_time | at most 10 us | 1.56 us | ss_cold, 1 us ramp | met |
 | startup_error | at most 10 mV | 2.25 mV | ff_hot, 1 us ramp | met |
@@ -56,7 +56,7 @@ bash .ci/run     # installs the Python packages into build/venv, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
 ```
 
-`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. A whole run takes about five minutes on eight cores.
+`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. The run includes one planted fault (tests/faults/startup_missing.patch, a buffer whose bias never starts), which the wake row must catch. A whole run takes about ten minutes on eight cores.
 
 ## Tools
 
