@@ -56,7 +56,7 @@ bash .ci/run     # installs the Python packages into build/venv, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
 ```
 
-`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. The run includes one planted fault (tests/faults/startup_missing.patch, a buffer whose bias never starts), which the wake row must catch. A whole run takes about ten minutes on eight cores.
+`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. The run includes one planted fault (tests/faults/startup_missing.patch, a buffer whose bias never starts), which the wake row must catch. A whole run takes about six minutes on eight cores.
 
 ## Tools
 

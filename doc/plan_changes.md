@@ -1,0 +1,11 @@
+# Changes to the plan
+
+The first cut on transistors departs from the plan in three places. Each is a change to the architecture, so each waits for the same review as the plan (signoff/pending, key review_changes).
+
+| Change | Reason | Where |
+|---|---|---|
+| A pfet_01v8 supply switch (200/0.25 um) between vdd and the source of MPo, opened by enb | MPo is pfet_01v8_lvt for class-AB headroom at ss_cold and leaks about 0.06 uA/um at ff_hot with its gate at vdd | lysbuf_output, note output_leakage_supply_switch |
+| lysbuf_classab has the port enb and pulls vabn to vss while asleep | the floating NMOS otherwise carries about 20 uA between the gp and gn pulls | lysbuf_classab, note floating_gate_asleep |
+| lysbuf_input has no port vbn | the summing mirror biases itself at na and the NMOS tail mirrors the current switch, so no NMOS current source in the block needs vbn | lysbuf_input |
+
+We also moved the MPo and MNo sizes and the folded-cascode bias away from the plan's budgets. The quiescent power is 386 uW at tt (`signoff sim signoff/lysbuf.toml power --corner tt`, schematic), above the 330 uW budget and inside the 500 uW limit, because the wider lvt MPo that ff_hot headroom asks for idles above 100 uA (note cascode_headroom).
