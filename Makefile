@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 GMID := build/gmid
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -27,10 +29,11 @@ pytest:
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; the last line is checked as well,
 # so a crash that leaves no verdict also stops the build.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log || status=1; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

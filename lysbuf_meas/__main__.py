@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, crossings, crossing, esd_figures, first_entry,
+from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, first_entry,
                       settle_time, worst_max, worst_min)
 from .raw import RawError, read_vectors
 
@@ -67,13 +67,9 @@ def settle(folder):
             f"settle_fall_us = {microseconds(fall)}"]
 
 
+# A buffer that does not wake is a failing part, not a failed measurement. Its wake-up
+# time is at least the rest of the record, which runs well past the limit.
 def wake_case(path):
-    """Wake-up time and, for a pad that never reaches the input, the reason.
-
-    A buffer that does not wake is no measurement error but a failing part. Its
-    wake-up time is at least the rest of the record, so that is the figure, and
-    the record runs well past the limit.
-    """
     vectors = read_vectors(path, ["time", "v(en)", "v(in)", "v(pad)"])
     time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
     start = crossing(time, enable, enable.max() / 2, "rising", which="last")
@@ -83,9 +79,7 @@ def wake_case(path):
         return float(time[-1]) - start, f"pad ends {mismatch * 1e3:+.3g} mV from the input"
     try:
         return settle_time(time, pad, start, WAKE_BAND * abs(final)), None
-    except MeasureError as error:
-        if "not settled" not in str(error):
-            raise
+    except NotSettled:
         return float(time[-1]) - start, "pad still moving at the end of the record"
 
 

@@ -7,6 +7,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    pass
+
+
 # CROSSINGS
 
 def crossings(time, value, level, direction):
@@ -56,7 +60,7 @@ def settle_time(time, value, start, tol, final=None, end=None, tail=0.05):
     # so the whole tail of the window has to lie inside the band.
     tail_start = end - tail * (end - start)
     if outside[t >= tail_start].any() or abs(np.interp(tail_start, t, v) - final) > tol:
-        raise MeasureError(f"not settled, leaves the +-{tol:g} band around {final:g} "
+        raise NotSettled(f"not settled, leaves the +-{tol:g} band around {final:g} "
                            f"in the last {tail:.0%} of the window {start:g} s to {end:g} s")
     if not outside.any():
         return 0.0
