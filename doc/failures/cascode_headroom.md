@@ -1,6 +1,6 @@
 # PMOS cascodes in triode, first stage gain of 20 to 40 dB
 
-The first corners run missed the gain error at ss_hot (1.06%) and ff_hot (1.27%), and the high swing at ff_hot. A probe of the stage gains showed a first stage of only 40 dB at tt and about 20 dB at ff_hot, with the folding node cp swinging almost as far as gp. The PMOS cascodes sat in triode, for two reasons:
+The first corners run missed the gain error at ss_hot (1.06%) and ff_hot (1.27%), and the high swing at ff_hot. A probe deck of the stage gains, run once outside the project, showed a first stage of only 40 dB at tt and about 20 dB at ff_hot, with the folding node cp swinging almost as far as gp. The PMOS cascodes sat in triode, for two reasons:
 
 - vbpc came from a narrow diode in strong inversion and lay about 1.3 V below vdd, so the top sources had almost no drain voltage once it was raised, and the cascodes none once it was lowered;
 - MPo (lvt) idles with only 0.3 to 0.5 V between its gate and vdd at the fast corners, and the top source and cascode must fit in that.
