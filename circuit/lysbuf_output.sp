@@ -8,7 +8,7 @@ xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.5
 xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * SUPPLY SWITCH
-* MPo leaks about 0.5 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep;
+* MPo leaks about 0.06 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep;
 * 200 um drops about 10 mV at 200 uA
 xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
 
