@@ -10,8 +10,9 @@ ren ens en 1k
 xdut in en pad vdd 0 lysbuf
 
 * PULSE
-* open-circuit level VDD + 3.6 V, so the pad still rises 3 V when the clamps draw current
-vesd source 0 pulse(0 {vdd+3.6} 100n 10n 10n 100n 1)
+* Based at VDD/2, where the enabled pad rests, so the buffer drives no current before the pulse.
+* The open-circuit level of VDD + 4 V still lifts the pad 3 V while the clamps conduct.
+vesd source 0 pulse({vdd/2} {vdd+4} 100n 10n 10n 100n 1)
 resd source pad 50
 
 .save v(vdd) v(pad) v(xdut.drv) v(xdut.sns)

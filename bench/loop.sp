@@ -1,6 +1,7 @@
 lysbuf follower loop gain at the sense node
 .include $ROOT/circuit/lysbuf.sp
 .param level=0.5
+.csparam vdd={vdd}
 
 vdd vdd 0 {vdd}
 vin vins 0 dc {level*vdd} ac 1
@@ -33,5 +34,17 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "gain_margin_db = $&gain_margin_db"
 echo "crossover_mhz = $&crossover_mhz"
 echo "dc_loop_gain_db = $&dc_gain_db"
+
+* SPAN ENDS
+let in_high = vdd - 0.15
+set in_high = "$&in_high"
+alter vin dc = 0.15
+ac dec 10 1k 10k
+let loop_low = v(xdut.sns)/(v(in) - v(xdut.sns))
+meas ac dc_loop_gain_low_db find vdb(loop_low) at=1k
+alter vin dc = $in_high
+ac dec 10 1k 10k
+let loop_high = v(xdut.sns)/(v(in) - v(xdut.sns))
+meas ac dc_loop_gain_high_db find vdb(loop_high) at=1k
 .endc
 .end

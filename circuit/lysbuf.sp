@@ -1,7 +1,7 @@
 .subckt lysbuf in en pad vdd vss
 
 xbias en enb vbp vbpc vbn vbnc vsw vdd vss lysbuf_bias
-xin in sns pa na gp gn cp cn vbp vbpc vbnc vsw vdd vss lysbuf_input
+xin in sns pa na gp gn cp cn vbp vbpc vbnc vsw en enb vdd vss lysbuf_input
 xab pa na gp gn vbp vbn enb vdd vss lysbuf_classab
 xout gp gn cp cn drv en enb vdd vss lysbuf_output
 xprot drv pad sns vdd vss lysbuf_protect

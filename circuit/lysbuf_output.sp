@@ -3,9 +3,9 @@
 * OUTPUT DEVICES
 * lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold;
 * gm/ID 11 at 100 uA, wide enough to carry 200 uA with 0.1 V across it at ss_hot
-xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xmpo drv gp vps vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * gm/ID 18 at 100 uA; L = 0.3 keeps the quiescent current from following drv
-xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * SUPPLY SWITCH
 * MPo leaks about 0.06 uA/um at ff_hot with its gate at vdd, so its source is cut while asleep;

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, first_entry,
-                      settle_time, worst_max, worst_min)
-from .raw import RawError, read_vectors
+from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
+                      first_entry, settle_time, worst_max, worst_min)
+from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
 WAKE_BAND = 1e-3       # fraction of the final pad voltage
@@ -73,14 +73,15 @@ def wake_case(path):
     vectors = read_vectors(path, ["time", "v(en)", "v(in)", "v(pad)"])
     time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
     start = crossing(time, enable, enable.max() / 2, "rising", which="last")
+    jump = excursion(time, pad, start)
     final = float(pad[-1])
     mismatch = final - float(vectors["v(in)"][-1])
     if abs(mismatch) > WAKE_MATCH:
-        return float(time[-1]) - start, f"pad ends {mismatch * 1e3:+.3g} mV from the input"
+        return float(time[-1]) - start, jump, f"pad ends {mismatch * 1e3:+.3g} mV from the input"
     try:
-        return settle_time(time, pad, start, WAKE_BAND * abs(final)), None
+        return settle_time(time, pad, start, WAKE_BAND * abs(final)), jump, None
     except NotSettled:
-        return float(time[-1]) - start, "pad still moving at the end of the record"
+        return float(time[-1]) - start, jump, "pad still moving at the end of the record"
 
 
 def wake(folder):
@@ -88,20 +89,22 @@ def wake(folder):
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times, reasons = {}, {}
+    times, jumps, reasons = {}, {}, {}
     for path in paths:
         try:
-            times[path.stem], reasons[path.stem] = wake_case(path)
+            times[path.stem], jumps[path.stem], reasons[path.stem] = wake_case(path)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
 
     value, case = worst_max(times)
-    lines = [f"wake_us = {microseconds(value)}", f"# worst wake case {case}"]
+    jump, jump_case = worst_max(jumps)
+    lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}",
+             f"# worst wake case {case}", f"# largest excursion in {jump_case}"]
     for name in times:
         if reasons[name]:
             lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}")
         else:
-            lines.append(f"# {name} {microseconds(times[name])} us")
+            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV")
     return lines
 
 
@@ -136,10 +139,53 @@ def esd(folder):
     return [f"pad_rise_v = {pad_rise:.6g}",
             f"drain_ratio = {drain:.6g}",
             f"sense_ratio = {sense:.6g}",
+            f"pad_rise_on_v = {figures['esd_on']['pad_rise']:.6g}",
+            f"pad_rise_off_v = {figures['esd_off']['pad_rise']:.6g}",
             f"# worst cases: pad_rise_v {pad_case}, drain_ratio {drain_case}, sense_ratio {sense_case}"]
 
 
-BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd}
+# Levels of the headroom deck's input steps, and the times at which each has settled
+HEADROOM_POINTS = {"low": 29.5e-6, "mid": 59.5e-6, "high": 89.5e-6}
+# A device below this current is off (the idle pair at either end) and has no margin to keep
+HEADROOM_ON = 0.5e-6
+# The output devices run out of drain voltage at the span's ends by design: the swing leaves them 0.12 V
+OUTPUT_DEVICES = ("xmpo.out", "xmno.out")
+
+
+def headroom(folder):
+    plot = read_raw(folder / "headroom.raw")[-1]
+    # ngspice writes device parameters as v(@m...[vds]) and i(@m...[id])
+    vectors = {name[2:-1] if name[:2] in ("v(", "i(") else name: values
+               for name, values in plot.vectors.items()}
+    time = vectors.get("time")
+    devices = sorted(name[:-len("[vds]")] for name in vectors if name.endswith("[vds]"))
+    if time is None or not devices:
+        raise BenchError("headroom.raw: no time vector or no device operating points")
+
+    rows, lines = [], []
+    for level, when in HEADROOM_POINTS.items():
+        if when > time[-1]:
+            raise BenchError(f"headroom.raw: record ends before {microseconds(when)} us")
+        margins = {}
+        for device in devices:
+            values = [float(np.interp(when, time, vectors[f"{device}[{key}]"]))
+                      for key in ("vds", "vdsat", "id")]
+            vds, vdsat, current = (abs(value) for value in values)
+            name = device.split(".")[3] + "." + device.split(".")[2][1:]
+            rows.append(f"{level},{name},{vds:.4f},{vdsat:.4f},{current:.4g}")
+            if name in OUTPUT_DEVICES:
+                lines.append(f"# {name} at {level}: vds {vds * 1e3:.4g} mV, vdsat {vdsat * 1e3:.4g} mV")
+            elif current >= HEADROOM_ON:
+                margins[name] = vds - vdsat
+        margin, worst = worst_min(margins)
+        lines.append(f"margin_{level}_mv = {margin * 1e3:.4g}")
+        lines.append(f"# worst at {level}: {worst}")
+
+    (folder / "headroom.csv").write_text("level,device,vds,vdsat,id\n" + "\n".join(rows) + "\n")
+    return lines
+
+
+BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom}
 
 
 def main(arguments):

@@ -86,6 +86,20 @@ def first_entry(time, value, final, tol):
     return float(time[first - 1] + fraction * (time[first] - time[first - 1]))
 
 
+# OVERSHOOT BEYOND A SPAN
+
+def excursion(time, value, start):
+    # Largest distance of the signal outside the span between its value at start and its last value
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start:g} lies outside the record ({time[0]:g} to {time[-1]:g})")
+    initial = float(np.interp(start, time, value))
+    low, high = sorted((initial, float(value[-1])))
+    after = value[time >= start]
+    return max(float(after.max()) - high, low - float(after.min()), 0.0)
+
+
 # ESD CLAMP
 
 def esd_figures(vdd, pad, drv, sns):

@@ -137,6 +137,19 @@ def test_wake_good(tmp_path):
     assert "# worst wake case wake_low" in run.stdout.splitlines()
 
 
+def test_wake_excursion(tmp_path):
+    # One case rises 0.4 V above its final value, the other dips 0.1 V below it.
+    high = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
+    high["v(pad)"] = high["v(pad)"] + 0.4 * np.exp(-((high["time"] - 6e-6) / 0.2e-6) ** 2)
+    low = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, idle=1.2)
+    low["v(pad)"] = low["v(pad)"] - 0.1 * np.exp(-((low["time"] - 6e-6) / 0.2e-6) ** 2)
+    write_raw(tmp_path / "wake_a.raw", [(TRAN, high)])
+    write_raw(tmp_path / "wake_b.raw", [(TRAN, low)])
+    run = bench("wake", tmp_path)
+    assert figures(run)["wake_excursion_v"] == pytest.approx(0.4, abs=0.02)
+    assert "# largest excursion in wake_a" in run.stdout.splitlines()
+
+
 def test_wake_pad_not_at_input(tmp_path):
     # The load holds a sleeping pad at VDD/2, which looks settled. Such a case must
     # give the whole record after enable, so the row fails, never a short time.
@@ -245,3 +258,42 @@ def test_no_signoff_dir():
     run = subprocess.run([sys.executable, "-m", "lysbuf_meas", "esd"], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=60)
     failure(run, "SIGNOFF_DIR is not set")
+
+
+# HEADROOM
+
+def headroom_record(margins):
+    # margins: device -> (vds, vdsat, id) held for the whole record
+    time = np.linspace(0, 90e-6, 91)
+    record = {"time": time}
+    for device, (vds, vdsat, current) in margins.items():
+        name = f"@m.xdut.{device}.msky130_fd_pr__nfet_01v8"
+        record[f"v({name}[vds])"] = np.full_like(time, vds)
+        record[f"v({name}[vdsat])"] = np.full_like(time, vdsat)
+        record[f"i({name}[id])"] = np.full_like(time, current)
+    return record
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_worst_device(tmp_path, order):
+    devices = {"xin.xmn5": (0.30, 0.10, 10e-6), "xin.xmn6": (0.18, 0.12, 10e-6),
+               "xin.xmn1": (0.01, 0.10, 1e-9), "xout.xmno": (0.12, 0.20, 100e-6)}
+    write_raw(tmp_path / "headroom.raw", [(TRAN, headroom_record(dict(list(devices.items())[::order])))])
+    run = bench("headroom", tmp_path)
+    values = figures(run)
+    # the idle xmn1 and the output device are left out of the margin
+    for level in ("low", "mid", "high"):
+        assert values[f"margin_{level}_mv"] == pytest.approx(60.0)
+    assert "# worst at mid: xmn6.in" in run.stdout.splitlines()
+    assert (tmp_path / "headroom.csv").read_text().count("xmno.out") == 3
+
+
+def test_headroom_without_raw(tmp_path):
+    failure(bench("headroom", tmp_path), "headroom.raw: raw file is missing")
+
+
+def test_headroom_short_record(tmp_path):
+    record = headroom_record({"xin.xmn5": (0.3, 0.1, 1e-5)})
+    record = {name: values[:50] for name, values in record.items()}
+    write_raw(tmp_path / "headroom.raw", [(TRAN, record)])
+    failure(bench("headroom", tmp_path), "record ends before")

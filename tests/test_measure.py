@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, first_entry,
-                                 settle_time, worst_max, worst_min)
+from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
+                                 first_entry, settle_time, worst_max, worst_min)
 
 
 # CROSSINGS
@@ -88,6 +88,35 @@ def test_first_entry():
 
 
 # ESD CLAMP
+
+# EXCURSION
+
+def test_excursion_overshoot_above_rising_span():
+    time = np.linspace(0.0, 10.0, 1001)
+    value = np.where(time < 2.0, 0.2, 1.0 + 0.5 * np.exp(-(time - 2.0)))
+    # from 0.2 to 1.0, with a peak of 1.5 at 2
+    assert excursion(time, value, 1.0) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_excursion_jump_toward_rail_on_falling_span():
+    time = np.linspace(0.0, 4.0, 401)
+    value = np.interp(time, [0.0, 1.0, 2.0, 4.0], [1.0, 1.6, 0.4, 0.4])
+    assert excursion(time, value, 0.0) == pytest.approx(0.6)
+    # run backwards, it rises from 0.4 to 1.0 through the same peak
+    assert excursion(time, value[::-1], 0.0) == pytest.approx(0.6)
+
+
+def test_excursion_counts_only_after_start():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([5.0, 1.0, 1.5, 2.0])
+    assert excursion(time, value, 1.0) == 0.0
+    assert excursion(time, value, 0.0) == pytest.approx(1.0)
+
+
+def test_excursion_start_outside_record():
+    with pytest.raises(MeasureError, match="outside the record"):
+        excursion([0.0, 1.0], [0.0, 1.0], 2.0)
+
 
 def test_esd_figures():
     time = np.linspace(0, 1, 11)

@@ -1,0 +1,17 @@
+# DC loop gain at the ends of the span
+
+The project rows loop_gain_low and loop_gain_high ask for 60 dB of DC loop gain with the input at 0.15 V and at VDD - 0.15 V, at every corner. Every figure below is schematic, from `signoff sim signoff/lysbuf.toml loop --corner CORNER` (dc_loop_gain_low_db and dc_loop_gain_high_db, taken at 1 kHz).
+
+## Why the high end stays low
+
+At VDD - 0.15 V the pad sources about 84 uA into the 10 kOhm load, Rprot and the supply switch take about 25 mV and 10 mV, and MPo is left about 0.12 V between drain and source. It runs in triode there. A probe of the two stages at the high end (the loop bench with v(gp) saved, run once outside the project) gave a first stage of 50 dB at tt and 48 dB at ff_hot from the input to gp, and an output stage of -5 dB and -11 dB from gp to sns. For the output stage to have gain at 0.12 V, MPo would have to stay in weak inversion at 100 to 250 uA, which takes a W/L above about 1000 for the lvt device. Such an MPo idles with about 0.3 V between gate and source at ff_hot, and the PMOS top source and cascode of the folded cascode need 2 x (VDSAT + 50 mV), about 0.36 V, under that. The headroom rule of the design and a 60 dB loop gain at the high end therefore exclude each other in this topology. A gain-boosted cascode or a third stage would be needed.
+
+## Attempts
+
+| Attempt | Change | Low end, tt / ss_cold / ss_hot / ff_cold / ff_hot (dB) | High end, same corners (dB) | Cost |
+|---|---|---|---|---|
+| 1 | MPo 40/0.5 (from 100/0.5), PMOS unit 64/2, summing mirror 96/2, vbnc diode 3/4 | 66.3 / 65.4 / 61.0 / 70.0 / 49.4 | 44.7 / 54.3 / 40.7 / 48.3 / 37.4 | none: this is the headroom repair |
+| 2 | as 1, MP5/MP6 96/1 (twice the gain of the PMOS cascodes), MNo 120/0.3 | 68.1 / 65.9 / 64.7 / 71.1 / 53.7 | 46.8 / 53.8 / 42.1 / 50.4 / 39.2 | top sources fall to 26 to 47 mV of margin at every corner |
+| 3 | as 1, MPo 60/0.5, MNo 120/0.3 | 67.4 / 65.6 / 63.6 / 70.6 / 52.0 | 47.7 / 54.4 / 42.8 / 51.1 / 39.7 | PMOS cascodes fall to 35 to 44 mV at ff_hot |
+
+The design keeps attempt 1 with MNo at 120/0.3, which lifts the low end without costing headroom: 67.5 / 65.6 / 63.8 / 70.5 / 53.5 dB at the low end and 45.4 / 52.8 / 40.7 / 48.6 / 38.0 dB at the high end. Both rows stay unmet and printed in signoff/pending with these figures. The gain error rows, which are the specification's, hold at every corner.
