@@ -3,8 +3,9 @@ import math
 import gdstk
 
 import devices
-from devices import mos_terminals, pin, place, rect, via_point, via_stack
-from pieces import RAIL, RING, Channel, Rail, drop, height, mos, nwell_over, nwell_row, ring_offset, ring_to_rail, wire_row
+from devices import pin, place, rect, via_point, via_stack
+from pieces import (RAIL, RING, Channel, Rail, drop, height, mos, nwell_over, nwell_row, ring_offset, ring_to_rail,
+                    row, wire_row)
 
 UNIT = 10.0  # widest single finger in a split device
 CAP_SIDE = 30.0  # largest w and l the MIM generator draws
@@ -85,8 +86,10 @@ def classab():
 
     # straps joining a net's tracks across channels
     x = max(nmos_right, pmos_right) + 1.0
-    for net in ["gn", "na", "gp", "pa", "dn1", "dp1", "vabp", "vabn", "vbp"]:
+    for net in dict.fromkeys(net for channel in channels for net in channel.nets):
         holding = [channel for channel in channels if net in channel.nets]
+        if len(holding) < 2:
+            continue
         bottom, top = holding[0].track(net)[0], holding[-1].track(net)[1]
         rect(cell, "met2", x - 0.16, bottom, x + 0.16, top)
         for channel in holding:
@@ -107,10 +110,6 @@ def stripe(cell, strip, side, low, high):
     via_stack(cell, x0, strip[1], x1, strip[3], "met1", "met2")
     rect(cell, "met2", x0, min(strip[1], low), x1, max(strip[3], high))
     return (x0 + x1) / 2
-
-
-def to_rail(cell, x, rail):
-    via_stack(cell, x - 0.2, rail + 0.3, x + 0.2, rail + RAIL - 0.3, "met2", "met3")
 
 
 def gate_bar(cell, pads, x0=None):
@@ -147,7 +146,7 @@ def output():
 
     # The generator clamps a MIM at 30 x 30, so a larger one is drawn as equal square pieces of the same area.
     kind, width, length, multiple = size["xccp"]
-    if (kind, width, length, multiple) != size["xccn"][:3] + (size["xccn"][3],):
+    if size["xccp"] != size["xccn"]:
         raise ValueError("xccp and xccn differ")
     pieces = math.ceil(width * length / CAP_SIDE ** 2) if max(width, length) > CAP_SIDE else 1
     side = (round(math.sqrt(width * length / pieces), 2),) * 2 if pieces > 1 else (width, length)
@@ -168,19 +167,19 @@ def output():
     small_x = 2.6
     rows_x = devices.snap(small_x + max(wide("mpu"), wide("mpn")) + 0.4)
     mno_y = RAIL / 2 - ring_offset(parts["mno"], "bottom")
-    drv_bus = (mno_y + tall("mno") + gap, mno_y + tall("mno") + gap + 4.0)
+    drv_bus = (mno_y + tall("mno") + gap, mno_y + tall("mno") + gap + 4.5)
     mpo_y = drv_bus[1] + gap
     vps_bus = (mpo_y + tall("mpo") + gap, mpo_y + tall("mpo") + gap + 2.0)
     mps_y = vps_bus[1] + gap
     vdd_y = mps_y + ring_offset(parts["mps"], "top") - RAIL / 2
-    lanes = {"cp": (2.5, 3.3), "cn": (3.9, 4.7)}
-    cap_y = 5.4
+    lanes = {"cp": (2.5, 3.3), "cn": (3.8, 4.6)}
+    cap_y = lanes["cn"][1] + 1.35  # met3 keeps 1.2 from a bottom plate and 1.34 from capm
 
     # MNo and xmpn, rings on vss
-    mno_rows = [mos(cell, parts["mno"], rows_x + index * (wide("mno") + 0.4), mno_y) for index in range(mno_count)]
+    mno_rows = row(cell, parts["mno"], mno_count, rows_x, mno_y)
     for terminals in mno_rows:
         ring_to_rail(cell, terminals["ring"][0])
-        to_rail(cell, stripe(cell, terminals["sd"][0], "left", 0.3, 0.3), 0)
+        stripe(cell, terminals["sd"][0], "left", 0.3, 0.3)
         stripe(cell, terminals["sd"][1], "right", drv_bus[0] + 0.5, drv_bus[0] + 0.5)
     gn = gate_bar(cell, [terminals["gate"][1] for terminals in mno_rows], 0)
     gate_bar(cell, [terminals["gate"][0] for terminals in mno_rows])
@@ -188,14 +187,14 @@ def output():
 
     mpn = mos(cell, parts["mpn"], small_x, RAIL / 2 - ring_offset(parts["mpn"], "bottom"))
     ring_to_rail(cell, mpn["ring"][0])
-    to_rail(cell, stripe(cell, mpn["sd"][0], "left", 0.3, 0.3), 0)
+    stripe(cell, mpn["sd"][0], "left", 0.3, 0.3)
     via_point(cell, stripe(cell, mpn["sd"][1], "right", gn, gn), gn, "met1", "met2")
     enb_low = gate_bar(cell, [mpn["gate"][1]], spine - 0.16)
     gate_bar(cell, [mpn["gate"][0]])
     via_point(cell, spine, enb_low, "met1", "met2")
 
     # MPo, drains down to drv and sources up to vps
-    mpo_rows = [mos(cell, parts["mpo"], rows_x + index * (wide("mpo") + 0.4), mpo_y) for index in range(mpo_count)]
+    mpo_rows = row(cell, parts["mpo"], mpo_count, rows_x, mpo_y)
     nwell_over(cell, parts["mpo"], mpo_count, rows_x, mpo_y)
     for terminals in mpo_rows:
         stripe(cell, terminals["sd"][0], "left", vps_bus[0] + 0.5, vps_bus[0] + 0.5)
@@ -206,11 +205,11 @@ def output():
     mpo_right = rows_x + mpo_count * (wide("mpo") + 0.4) - 0.4
 
     # xmps and xmpu, rings on vdd
-    mps_rows = [mos(cell, parts["mps"], rows_x + index * (wide("mps") + 0.4), mps_y) for index in range(mps_count)]
+    mps_rows = row(cell, parts["mps"], mps_count, rows_x, mps_y)
     nwell_over(cell, parts["mps"], mps_count, rows_x, mps_y)
     for terminals in mps_rows:
         ring_to_rail(cell, terminals["ring"][1])
-        to_rail(cell, stripe(cell, terminals["sd"][0], "left", vdd_y + RAIL, vdd_y + RAIL), vdd_y)
+        stripe(cell, terminals["sd"][0], "left", vdd_y + RAIL - 0.3, vdd_y + RAIL - 0.3)
         stripe(cell, terminals["sd"][1], "right", vps_bus[1] - 0.5, vps_bus[1] - 0.5)
     enb = gate_bar(cell, [terminals["gate"][0] for terminals in mps_rows], 0)
     gate_bar(cell, [terminals["gate"][1] for terminals in mps_rows])
@@ -223,7 +222,7 @@ def output():
     mpu = mos(cell, parts["mpu"], small_x, mpu_y)
     rect(cell, "nwell", small_x, mpu_y, rows_x + 1.0, mpu_y + tall("mpu"))
     ring_to_rail(cell, mpu["ring"][1])
-    to_rail(cell, stripe(cell, mpu["sd"][0], "left", vdd_y + RAIL, vdd_y + RAIL), vdd_y)
+    stripe(cell, mpu["sd"][0], "left", vdd_y + RAIL - 0.3, vdd_y + RAIL - 0.3)
     via_point(cell, stripe(cell, mpu["sd"][1], "right", gp, gp), gp, "met1", "met2")
     edge_pin(cell, "en", gate_bar(cell, [mpu["gate"][0]], 0))
     gate_bar(cell, [mpu["gate"][1]])
@@ -256,13 +255,14 @@ def output():
 
     # drv: bus from the output fingers into the bottom plates, pin on the right edge
     width = devices.snap(caps_right + 2.5)
-    via_stack(cell, rows_x, drv_bus[0], caps_x + 1.0, drv_bus[1], "met2", "met3")
+    via_stack(cell, rows_x, drv_bus[0], caps_x - 0.5, drv_bus[1], "met2", "met3")
+    rect(cell, "met3", caps_x - 1.0, drv_bus[0], caps_x + 1.0, drv_bus[1])
     rect(cell, "met3", caps_right - 1.0, drv_bus[0], width, drv_bus[1])
     pin(cell, "drv", width - 2.0, drv_bus[0], width, drv_bus[1])
     via_stack(cell, rows_x, vps_bus[0], mpo_right, vps_bus[1], "met2", "met3")
 
     # rails
-    if cap_y + tall("cap") > vdd_y - 0.3:
+    if cap_y + tall("cap") > vdd_y - 1.2:
         raise ValueError("capacitors overlap the vdd rail")
     pin(cell, "vss", 0, 0, width, RAIL)
     pin(cell, "vdd", 0, vdd_y, width, vdd_y + RAIL)
