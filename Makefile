@@ -5,7 +5,7 @@ GMID := build/gmid
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes sim headroom tian crossings pytest signoff test clean
+.PHONY: all tables sizes layout sim headroom tian crossings pytest signoff test clean
 
 all: sizes
 
@@ -17,6 +17,10 @@ $(GMID)/nfet_01v8_lvt_tt.csv: sizing/gmid_sweep.py
 
 sizes: tables
 	$(PYTHON) sizing/size_devices.py --tables $(GMID) --devices sizing/devices.csv
+
+# LAYOUT
+layout:
+	$(PYTHON) layout/lysbuf.py
 
 # MAIN JOB
 sim:
@@ -54,7 +58,7 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: sizes pytest signoff
+test: sizes layout pytest signoff
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 corners="ff_low_supply_hot sf_cold fs_cold ss_low_passives ff_high_passives"
-cases=("settle" "swing" "wake" "startup --at ramp_us=1" "loop --at level=0.5" "offset --at level=0.5 --samples 0"
+cases=("settle" "swing" "wake" "startup --at ramp_us=1" "loop --at level=0.5" "offset --at level=0.5"
        "power" "offstate" "esd" "psrr")
 record=doc/crossings.md
 status=0
@@ -20,8 +20,8 @@ status=0
     echo
     echo '```'
     for corner in $corners; do
-      echo "\$ signoff sim bench/crossings.toml $case --corner $corner"
-      signoff sim bench/crossings.toml $case --corner $corner 2>&1 | grep -v "^Not a sign-off" || status=1
+      echo "\$ signoff sim bench/crossings.toml $case --corner $corner --samples 0"
+      signoff sim bench/crossings.toml $case --corner $corner --samples 0 2>&1 | grep -v "^Not a sign-off" || status=1
     done
     echo '```'
     echo

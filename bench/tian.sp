@@ -67,6 +67,12 @@ meas ac tian_crossover_hz when tian_db=0 fall=1
 meas ac tian_phase find tian_deg at=tian_crossover_hz
 meas ac bench_crossover_hz when bench_db=0 fall=1
 meas ac bench_phase find bench_deg at=bench_crossover_hz
+meas ac tian_phase180_hz when tian_deg=-180 fall=1
+meas ac tian_gain180 find tian_db at=tian_phase180_hz
+meas ac bench_phase180_hz when bench_deg=-180 fall=1
+meas ac bench_gain180 find bench_db at=bench_phase180_hz
+let tian_gain_margin_db = -tian_gain180
+let bench_gain_margin_db = -bench_gain180
 let tian_margin_deg = 180 + tian_phase
 let bench_margin_deg = 180 + bench_phase
 let tian_crossover_mhz = tian_crossover_hz/1e6
@@ -75,6 +81,8 @@ echo "tian_margin_deg = $&tian_margin_deg"
 echo "bench_margin_deg = $&bench_margin_deg"
 echo "tian_crossover_mhz = $&tian_crossover_mhz"
 echo "bench_crossover_mhz = $&bench_crossover_mhz"
+echo "tian_gain_margin_db = $&tian_gain_margin_db"
+echo "bench_gain_margin_db = $&bench_gain_margin_db"
 echo "gap_db = $&gap_db"
 echo "gap_deg = $&gap_deg"
 .endc

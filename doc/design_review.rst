@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` unless the row says otherwise.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, and the review of the first cut on transistors added D1 to D7. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - H/(1 - H) from v(pad)/v(in) overstates the margins when Rsense and the sns capacitance add a pole.
      - serious
      - T = v(sns)/(v(in) - v(sns)) in the closed loop, Rsense 2 kOhm, sns well below 0.5 pF.
-     - loop rows; the Tian-probe run is not built yet and stands in signoff/pending (tian_probe)
+     - loop rows; ``make tian`` (doc/tian.md): at tt and ff_hot the double injection at sns gives a phase margin 1.3 and 1.7 deg below the loop bench's and a crossover 1% lower, and 1.7 dB more loop gain at 1 kHz, where the bench's formula also counts the pair's finite common-mode rejection
    * - R7
      - The end points of the gain error use different pairs, so the offset step between the pairs is gain error in a real part.
      - serious
-     - No limit changes. A project row runs the swing bench with 30 mismatch samples at tt, printed and gating nothing.
-     - gain_error_mismatch row (stretch, project's own)
+     - No limit changes. A project row runs the swing bench with 30 mismatch samples at tt, ss_hot and ff_hot, printed and gating nothing.
+     - gain_error_mismatch row (stretch, project's own), unmet and listed in signoff/pending
    * - R8
      - Junction areas default to zero, which removes the clamps and the drain capacitance.
      - moderate
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - R9
      - A source set for exactly 3 V at the pad fails esd_pad_rise at another corner.
      - moderate
-     - Open-circuit level VDD + 3.6 V through 50 Ohm, ratios from the measured peaks.
+     - Open-circuit level VDD + 4 V through 50 Ohm, based at VDD/2 (D2), ratios from the measured peaks.
      - esd_pad_rise row
    * - R10
      - One 100 um clamp at ss_cold reaches a ratio near 0.38.
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - R13
      - Rprot reaches 357 Ohm at ss_hot, so drv sits near 126 mV for a 0.15 V pad.
      - moderate
-     - Headroom is checked at all five corners. MPo was widened until it carries 200 uA with 0.1 V across it at ss_hot.
+     - Headroom is checked at all five corners. MPo carries the load with about 0.12 V across it in triode, and the loop removes the error (D1).
      - swing rows at five corners
    * - R14
      - The summing-mirror pole costs 8 to 14 degrees.
@@ -92,3 +92,39 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - A wake case whose pad ends more than 10 mV from the input, or is still moving in the last 5% of its record, has not woken. Its figure is the whole record after enable (18 to 20 us, twice the limit), and the settled cases are timed at the last exit from the band.
      - planted fault startup_missing (the start-up injector left out: wake_us 20 us at four corners, 6.7 us at ff_hot where leakage starts the bias); test_wake_pad_not_at_input, test_wake_still_moving. The model comparison of each sleep and pad case waits for the model (signoff/pending).
+   * - D1
+     - At ff_hot the PMOS cascodes of the folded cascode sat 27 to 34 mV across against 0.21 to 0.24 V of saturation voltage, the PMOS pair left saturation at an input of 0.15 V, and 30 mismatch samples of the swing bench gave a 3-sigma gain error of -1.50%.
+     - serious
+     - MPo at 40/0.5 um idles with 0.48 V of gate drive at ff_hot (0.34 V before). The PMOS current unit is 64/2 um, the summing mirror 96/2 um, its cascodes 16/0.5 um, the NMOS unit 16/2 um, the cascode reference diode 3/4 um, the PMOS pair 80/1.4 um (more VSG at the same area), and the floating-source copy's NMOS 1/1 um, so na can sit lower. Every inner signal device keeps 50 mV above VDSAT at every corner and level, except the floating NMOS at VDD - 0.15 V and ss_cold (15 mV), where it drives MPo's gate toward ground. The output devices run in triode at the ends of the span by design. The DC loop gain at the ends stays below 60 dB (38 to 53 dB at the high end), which three attempts show out of reach in this topology (doc/attempts/loop_gain_ends.md). The gain error holds: 0.109% at ff_hot.
+     - ``make headroom`` (doc/headroom.md); gain_error row at five corners; project rows loop_gain_low and loop_gain_high, unmet and listed; gain_error_mismatch at tt, ss_hot and ff_hot (stretch)
+   * - D2
+     - The ESD pulse source rested at 0 V, so the enabled buffer drove 5 mA into it before the pulse.
+     - serious
+     - The pulse is based at VDD/2, where the enabled pad rests, and its open-circuit level is VDD + 4 V. Each case's pad rise is printed (pad_rise_on_v, pad_rise_off_v): 3.12 V at the least, at ff_cold.
+     - esd rows at five corners
+   * - D3
+     - While asleep nothing held cp, cn, pa or na, and a tester's 10 ns edge lifted cp 0.69 V above VDD at tt.
+     - serious
+     - lysbuf_input pulls cp, cp1 and pa to vdd and cn, cn1, na and the switch mirror's gate to vss while asleep. The cp and cn pulls are 30 and 12 um wide, L = 0.25, so a 2 ns edge moves neither more than 0.19 V beyond its rail. The offstate bench drives the pad with 2 ns edges, holds each level 40 us and reads the currents at its end.
+     - off_current (1.04 uA at ff_hot) and off_pad_leak rows; project row sleep_edge_excursion (0.3 V at most, every corner)
+   * - D4
+     - The pad jumped about 0.74 V toward VDD on every wake-up, because the output stage turned on before the loop was in control.
+     - moderate
+     - The bias holds enb high until vbn runs (a weak pull-up against an NMOS on vbn, two inverters), so MPo's supply switch stays open and MNo's gate stays low while the reference starts. The jump is gone, and the wake-up at ss_cold is 2.96 us (3.24 us before). While the outputs are held off the 10 kOhm load pulls the released pad toward VDD/2, which the bench prints as the largest excursion beyond the pad's start and final values (wake_excursion_v, 0.46 V at tt in the case released from 0 V). The model must reproduce this.
+     - wake_up row; wake_excursion_v printed by the wake bench; test_wake_excursion
+   * - D5
+     - The start-up pull-up drew 2.2 uA at the fast corners for as long as the buffer ran.
+     - moderate
+     - Four 0.42/8 um devices in series, about 0.5 uA at ff_hot (one-off probe deck outside the project); the comment gives that figure.
+     - quiescent_power row; wake_up and startup rows
+   * - D6
+     - The buffer loads the monitor node with about 1 pF and kicks it by 9 mV through 10 kOhm at each step.
+     - moderate
+     - No limit applies. The datasheet states both.
+     - the datasheet, not written yet (signoff/pending, datasheet)
+   * - D7
+     - A model fitted to a DC sweep misses the pair handover and the finite loop gain at 100 kHz, which set the distortion.
+     - moderate
+     - The model carries the handover with parameters from block runs, and the distortion sweep records one transistor point beside the model's.
+     - not built yet (signoff/pending, model and thd)
+

@@ -1,6 +1,6 @@
 # Changes to the plan
 
-The first cut on transistors departs from the plan in three places. Each is a change to the architecture, so each waits for the same review as the plan (signoff/pending, key review_changes).
+The first cut on transistors departed from the plan in three places. The review of the first cut read all three and found them sound, and the plan now carries them.
 
 | Change | Reason | Where |
 |---|---|---|
@@ -9,3 +9,5 @@ The first cut on transistors departs from the plan in three places. Each is a ch
 | lysbuf_input has no port vbn | the summing mirror biases itself at na and the NMOS tail mirrors the current switch, so no NMOS current source in the block needs vbn | lysbuf_input |
 
 We also moved the MPo and MNo sizes and the folded-cascode bias away from the plan's budgets. The quiescent power is 386 uW at tt (`signoff sim signoff/lysbuf.toml power --corner tt`, schematic), above the 330 uW budget and inside the 500 uW limit, because the wider lvt MPo that ff_hot headroom asks for idles above 100 uA (note cascode_headroom).
+
+The repairs after that review keep the plan's ports. The enable that the bias hands to the other blocks (enb) is now held high until the reference runs, which is one way the review's fix for the wake-up jump named. The Miller capacitors are two 24.75 um pieces each, because the MIM generator draws 30 um at most.
