@@ -5,7 +5,7 @@ GMID := build/gmid
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes layout sim headroom tian crossings pytest signoff test clean
+.PHONY: all tables sizes layout picture sim headroom tian crossings pytest signoff test clean
 
 all: sizes
 
@@ -21,6 +21,10 @@ sizes: tables
 # LAYOUT
 layout:
 	$(PYTHON) layout/lysbuf.py
+
+# Generated: doc/layout.png, a picture of the drawn macro
+picture: layout
+	klayout -b -r layout/picture.py -rd gds=build/gds/lysbuf.gds -rd png=doc/layout.png
 
 # MAIN JOB
 sim:

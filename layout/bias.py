@@ -2,7 +2,7 @@ import gdstk
 
 import devices
 from devices import rect
-from pieces import RAIL, Channel, Rail, drop, height, nwell_row, wire_resistor, wire_row
+from pieces import RAIL, Channel, Rail, height, nwell_row, strap_nets, wire_resistor, wire_row
 
 
 # LYSBUF_BIAS
@@ -118,15 +118,7 @@ def bias():
 
     # straps joining a net's tracks across channels
     x = max(nmos_right, pmos_right, mirror_right) + 1.0
-    for net in dict.fromkeys(net for channel in channels for net in channel.nets):
-        holding = [channel for channel in channels if net in channel.nets]
-        if len(holding) < 2:
-            continue
-        bottom, top = holding[0].track(net)[0], holding[-1].track(net)[1]
-        rect(cell, "met2", x - 0.16, bottom, x + 0.16, top)
-        for channel in holding:
-            drop(cell, x, bottom, top, [channel], net)
-        x += 0.8
+    x = strap_nets(cell, channels, x)
 
     # resistor segments, bridged at the top
     x += 1.0

@@ -77,11 +77,11 @@ def _run_magic(missing):
     for key, (kind, params) in missing.items():
         options = " ".join(f"{name} {value}" for name, value in params.items())
         lines += [
-            f"set before [cellname list allcells]",
+            "set before [cellname list allcells]",
             f"magic::gencell sky130::sky130_fd_pr__{kind} {key} {options}",
             "foreach cell [cellname list allcells] {",
             "    if {[lsearch $before $cell] < 0 && [string match sky130_fd_pr__* $cell]} {",
-            f"        load $cell",
+            "        load $cell",
             f"        gds write {CACHE / key}.gds",
             "    }",
             "}",

@@ -3,21 +3,12 @@ import gdstk
 import devices
 from bias import schematic_sizes
 from devices import pin, rect, via_stack
-from pieces import RAIL, Rail, drop, mos, ring_tie, wire_mos
+from pieces import RAIL, Rail, drop, mos, ring_tie, strap_nets, wire_mos
 
 
 # LYSBUF_INPUT
-#
-# Four rows of single-finger units, each unit in its own guard ring, all units of a row in the same
-# orientation. Bottom up:
-#   NA  summing mirror xmn5/xmn6, cascodes xmn7/xmn8, NMOS power-down pulls
-#   NB  NMOS pair xmn1/xmn2, switch mirror xmn3/xmn4/xmn9
-#   PC  tail xmpt (vdd well) | PMOS pair xmp1/xmp2 and switch xmsw (own well at tailp) |
-#       cascodes xmp5/xmp6 and PMOS power-down pulls (vdd well)
-#   PE  top sources xmp3/xmp4 and the R12 adder xmp9/xmp10/xmp11 in one interdigitated row
-# Every matched group is common-centroid (mirror-symmetric about its middle) with a shorted dummy
-# at both ends. Terminals drop on met2 to met3 tracks in the channels between rows; nets held in
-# more than one channel are joined by met2 straps right of the rows.
+# Rows, bottom up: summing mirror and its cascodes, NMOS pair and switch mirror, PMOS pair between
+# the tail and the PMOS cascodes, top sources with the R12 adder.
 
 UNIT_GAP = 0.4   # between units of a group
 GROUP_GAP = 1.0  # between groups in one well
@@ -241,15 +232,8 @@ def input_block():
 
     # STRAPS joining a net's tracks across channels
     x = max(rights) + 1.0
-    for net in ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn", "tailp", "vdd"]:
-        holding = [channel for channel in channels if net in channel.nets]
-        if len(holding) < 2:
-            continue
-        bottom, top_y = holding[0].track(net)[0], holding[-1].track(net)[1]
-        rect(cell, "met2", x - 0.16, bottom, x + 0.16, top_y)
-        for channel in holding:
-            drop(cell, x, bottom, top_y, [channel], net)
-        x += 0.8
+    x = strap_nets(cell, channels, x, ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn",
+                                       "tailp", "vdd"])
 
     width = devices.snap(x + 1.5)
     for channel in channels:

@@ -4,8 +4,8 @@ import gdstk
 
 import devices
 from devices import pin, place, rect, via_point, via_stack
-from pieces import (RAIL, RING, Channel, Rail, drop, height, mos, nwell_over, nwell_row, ring_offset, ring_to_rail,
-                    row, wire_row)
+from pieces import (RAIL, RING, Channel, Rail, height, mos, nwell_over, nwell_row, ring_offset, ring_to_rail,
+                    row, strap_nets, wire_row)
 
 UNIT = 10.0  # widest single finger in a split device
 CAP_SIDE = 30.0  # largest w and l the MIM generator draws
@@ -86,15 +86,7 @@ def classab():
 
     # straps joining a net's tracks across channels
     x = max(nmos_right, pmos_right) + 1.0
-    for net in dict.fromkeys(net for channel in channels for net in channel.nets):
-        holding = [channel for channel in channels if net in channel.nets]
-        if len(holding) < 2:
-            continue
-        bottom, top = holding[0].track(net)[0], holding[-1].track(net)[1]
-        rect(cell, "met2", x - 0.16, bottom, x + 0.16, top)
-        for channel in holding:
-            drop(cell, x, bottom, top, [channel], net)
-        x += 0.8
+    x = strap_nets(cell, channels, x)
 
     width = devices.snap(x + 0.4)
     for channel in channels:

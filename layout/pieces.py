@@ -160,3 +160,20 @@ def wire_resistor(cell, device, x, y, net, channels, vss):
     drop(cell, (low_end[0] + low_end[2]) / 2, low_end[1], low_end[3], channels, net)
     ring_tie(cell, moved(reference, devices.ring_li(device)[0]), [vss], "vss")
     return low_end, high_end
+
+
+def strap_nets(cell, channels, x, nets=None):
+    """Join each net's tracks across channels with a met2 strap at x and right of it; return the next free x."""
+    if nets is None:
+        nets = dict.fromkeys(net for channel in channels for net in channel.nets)
+    for net in nets:
+        holding = [channel for channel in channels if net in channel.nets]
+        if len(holding) < 2:
+            continue
+        bottom, top = holding[0].track(net)[0], holding[-1].track(net)[1]
+        rect(cell, "met2", x - 0.16, bottom, x + 0.16, top)
+        for channel in holding:
+            drop(cell, x, bottom, top, [channel], net)
+        x += 0.8
+    return x
+

@@ -54,9 +54,19 @@ The last row runs the swing bench with mismatch. Its end points use different in
 ```
 bash .ci/run     # installs the Python packages into build/venv, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
+make layout      # draws the macro into build/gds/lysbuf.gds (never committed)
 ```
 
-`make test` builds the gm/ID tables and sizes from source, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. The run includes one planted fault (tests/faults/startup_missing.patch, a buffer whose bias never starts), which the wake row must catch. A whole run takes about six minutes on eight cores.
+`make test` builds the gm/ID tables and sizes from source, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Each configuration carries a planted fault: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). CI_TIME_PLACEHOLDER
+
+Runs kept outside CI, each a make target whose record is committed in doc/:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make headroom` | doc/headroom.md | every signal device's margin above its saturation voltage at 0.15 V, VDD/2 and VDD - 0.15 V, five corners, schematic |
+| `make tian` | doc/tian.md | the loop gain by double injection at sns on a copy of the top, against the loop bench's formula, tt and ff_hot, schematic |
+| `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
+| `make picture` | doc/layout.png | a picture of the drawn macro |
 
 ## Tools
 
@@ -64,7 +74,8 @@ make sim         # main job: the settle bench at tt, prints settle_us
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
-| Python 3.11 with numpy and pytest | gm/ID tables, sizing, measurement code (lysbuf_meas) and its tests |
+| Magic, netgen, KLayout | device generation for the layout, and the DRC, LVS and extraction that signoff runs |
+| Python 3.11 with numpy, pytest and gdstk | gm/ID tables, sizing, the layout script, measurement code (lysbuf_meas) and its tests |
 | GNU make | the build |
 
 The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models, corners, seeds and cells to every deck.
@@ -74,9 +85,10 @@ The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models
 | Path | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and the top lysbuf.sp |
+| layout/ | the gdstk layout script: one module a block, the top in lysbuf.py |
 | bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches |
 | lysbuf_meas/ | raw-file reader and the settling, wake-up, start-up and clamp measurements |
 | sizing/ | gm/ID sweeps and the sizing script |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | review table and design notes |
+| doc/ | review table, design notes, records of the runs outside CI, attempts on unmet rows |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes itself |
