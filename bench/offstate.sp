@@ -9,22 +9,24 @@ ren 0 en 1k
 xdut in en pad vdd 0 lysbuf
 
 * TESTER
-* 2 ns edges, each level held 40 us, because the sleeping nodes relax for about 10 us after an edge
+* 2 ns edges, each level held 40 us, because the sleeping nodes relax for about 10 us after an edge;
+* the breakpoints of the edges hold the time step down where it matters
 vpad drive 0 pwl(0 0.15 40u 0.15 40.002u {vdd-0.15} 80u {vdd-0.15} 80.002u 0.15 120u 0.15)
 vprobe drive pad 0
 
 .save i(vdd) i(vprobe) v(xdut.cp) v(xdut.cn) v(xdut.gp) v(xdut.gn)
 .control
 set num_threads=1
-tran 1n 120u
+tran 20n 120u
 
 * SETTLED LEVELS
-meas tran idd_low find i(vdd) at=39.9u
-meas tran idd_high find i(vdd) at=79.9u
-meas tran idd_return find i(vdd) at=119.9u
-meas tran pad_low find i(vprobe) at=39.9u
-meas tran pad_high find i(vprobe) at=79.9u
-meas tran pad_return find i(vprobe) at=119.9u
+* averaged over the last 5 us of each level, because a single point carries the integrator's ripple
+meas tran idd_low avg i(vdd) from=34.9u to=39.9u
+meas tran idd_high avg i(vdd) from=74.9u to=79.9u
+meas tran idd_return avg i(vdd) from=114.9u to=119.9u
+meas tran pad_low avg i(vprobe) from=34.9u to=39.9u
+meas tran pad_high avg i(vprobe) from=74.9u to=79.9u
+meas tran pad_return avg i(vprobe) from=114.9u to=119.9u
 let idd_off_ua = max(max(abs(idd_low), abs(idd_high)), abs(idd_return))*1e6
 let pad_leak_ua = max(max(abs(pad_low), abs(pad_high)), abs(pad_return))*1e6
 
