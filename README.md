@@ -21,33 +21,38 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the schematic (circuit/ with estimated wire loads, no layout yet), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.144 us at ss_cold, with zero DRC errors and an LVS match.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
-| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.695 us | tt | met |
-| settling | at most 1.5 us | 1.090 us | ss_cold | met |
-| swing_low | at most 0.15 V | 0.043 V | ff_hot | met |
-| swing_high | at most 0.15 V | 0.037 V | ss_hot | met |
-| gain_error | at most 0.2% | 0.187% | ff_hot | met |
-| wake_up | at most 10 us | 2.37 us | ss_cold | met |
-| startup_time | at most 10 us | 1.56 us | ss_cold, 1 us ramp | met |
-| startup_error | at most 10 mV | 2.25 mV | ff_hot, 1 us ramp | met |
-| phase_margin | at least 55 deg | 71.4 deg | ff_hot, 0.83 of VDD | met |
-| gain_margin | at least 10 dB | 18.7 dB | ff_cold, 0.83 of VDD | met |
-| offset, 3 sigma of 30 samples | within 9 mV | -6.44 mV | tt, 0.17 of VDD | met |
-| quiescent_power | at most 500 uW | 386 uW | tt | met |
-| off_current | at most 5 uA | 0.52 uA | ff_hot | met |
-| off_pad_leak | at most 1 uA | 0.013 uA | ss_cold | met |
-| esd_pad_rise | at least 3 V | 3.09 V | ff_cold | met |
-| esd_drain_ratio | at most 0.5 | 0.326 | ff_cold | met |
-| esd_sense_ratio | at most 0.5 | 0.324 | ff_cold | met |
+| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.696 us | tt | met |
+| settling | at most 1.5 us | 1.144 us | ss_cold | met |
+| swing_low | at most 0.15 V | 0.029 V | ss_hot | met |
+| swing_high | at most 0.15 V | 0.047 V | ss_hot | met |
+| gain_error | at most 0.2% | 0.108% | ff_hot | met |
+| wake_up | at most 10 us | 3.49 us | ss_cold | met |
+| startup_time | at most 10 us | 3.00 us | ss_cold, 1 us ramp | met |
+| startup_error | at most 10 mV | 0.17 mV | ff_hot, 1 us ramp | met |
+| phase_margin | at least 55 deg | 70.5 deg | ff_cold, 0.83 of VDD | met |
+| gain_margin | at least 10 dB | 15.5 dB | ff_hot, 0.83 of VDD | met |
+| offset, 3 sigma of 30 samples | within 9 mV | -8.15 mV | tt, 0.83 of VDD | met |
+| quiescent_power | at most 500 uW | 390 uW | tt | met |
+| off_current | at most 5 uA | 1.04 uA | ff_hot | met |
+| off_pad_leak | at most 1 uA | 0.009 uA | ff_hot | met |
+| esd_pad_rise | at least 3 V | 3.13 V | ff_cold | met |
+| esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
+| esd_sense_ratio | at most 0.5 | 0.322 | ff_cold | met |
 | model_wake_agreement | at most 20% | | | not built (pending) |
-| psrr (stretch) | at least 40 dB | 35.7 dB | tt | missed, gates nothing |
+| psrr (stretch) | at least 40 dB | 35.4 dB | tt | missed, gates nothing |
 | thd (stretch, model) | at most -60 dBc | | | not built |
-| gain_error_mismatch (project row, stretch) | within 0.2% | -0.387% (3 sigma) | tt, 30 samples | missed, gates nothing |
+| gain_error_mismatch (project, stretch) | within 0.2% | -0.59% (3 sigma) | ss_hot, 30 samples | missed, gates nothing |
+| loop_gain_low (project) | at least 60 dB | 54.4 dB | ff_hot | missed after three attempts (pending) |
+| loop_gain_high (project) | at least 60 dB | 37.6 dB | ff_hot | missed after three attempts (pending) |
+| sleep_edge_excursion (project) | at most 0.3 V | 0.186 V | ss_hot | met |
 
-The last row runs the swing bench with mismatch. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part. The locked gain-error row is judged without mismatch. Rows and parts not yet met or built are listed, with their reasons, in signoff/pending.
+The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/loop_gain_ends.md keeps the analysis and the three attempts. Rows and parts not yet met or built are listed, with their reasons, in signoff/pending.
+
+The wake bench also prints the pad's largest excursion beyond its start and final values, 0.52 V at ff_cold: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case (3.13 V enabled and 3.45 V asleep at ff_cold, the least of each).
 
 ## Running
 

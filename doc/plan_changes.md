@@ -8,6 +8,6 @@ The first cut on transistors departed from the plan in three places. The review 
 | lysbuf_classab has the port enb and pulls vabn to vss while asleep | the floating NMOS otherwise carries about 20 uA between the gp and gn pulls | lysbuf_classab, note floating_gate_asleep |
 | lysbuf_input has no port vbn | the summing mirror biases itself at na and the NMOS tail mirrors the current switch, so no NMOS current source in the block needs vbn | lysbuf_input |
 
-We also moved the MPo and MNo sizes and the folded-cascode bias away from the plan's budgets. The quiescent power is 386 uW at tt (`signoff sim signoff/lysbuf.toml power --corner tt`, schematic), above the 330 uW budget and inside the 500 uW limit, because the wider lvt MPo that ff_hot headroom asks for idles above 100 uA (note cascode_headroom).
+We also moved the MPo and MNo sizes and the folded-cascode bias away from the plan's budgets, first for headroom at ss_hot and then, after the review, for headroom at ff_hot (notes cascode_headroom and hot_corner_headroom). The output stage idles at 115 uA at tt and 59 to 204 uA over the corners (`make headroom`, schematic), inside the plan's 50 to 250 uA. The quiescent power is 390 uW at tt on the extracted macro, above the 330 uW budget and inside the 500 uW limit.
 
 The repairs after that review keep the plan's ports. The enable that the bias hands to the other blocks (enb) is now held high until the reference runs, which is one way the review's fix for the wake-up jump named. The Miller capacitors are two 24.75 um pieces each, because the MIM generator draws 30 um at most.
