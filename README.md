@@ -73,6 +73,8 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
 
+At the crossings every row holds on the extracted macro except the quiescent power at the two fast hot crossings (506 and 553 uW, a row the specification binds at tt only), psrr and the two loop-gain rows, which are listed in signoff/pending.
+
 ## Tools
 
 | Tool | Use |
