@@ -62,7 +62,7 @@ make sim         # main job: the settle bench at tt, prints settle_us
 make layout      # draws the macro into build/gds/lysbuf.gds (never committed)
 ```
 
-`make test` builds the gm/ID tables and sizes from source, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Each configuration carries a planted fault: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). CI_TIME_PLACEHOLDER
+`make test` builds the gm/ID tables and sizes from source, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Each configuration carries a planted fault: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 20 minutes on eight cores (19.5 minutes measured, both configurations with their faults).
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
