@@ -5,7 +5,7 @@ GMID := build/gmid
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes layout picture sim headroom tian crossings pytest signoff test clean
+.PHONY: all tables sizes model layout picture sim headroom tian crossings distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -17,6 +17,13 @@ $(GMID)/nfet_01v8_lvt_tt.csv: sizing/gmid_sweep.py
 
 sizes: tables
 	$(PYTHON) sizing/size_devices.py --tables $(GMID) --devices sizing/devices.csv
+
+# MODEL
+model: build/model/lysbuf.osdi
+
+build/model/lysbuf.osdi: model/lysbuf.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # LAYOUT
 layout:
@@ -47,6 +54,21 @@ tian:
 crossings:
 	bench/crossings.sh
 
+DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
+distortion: model layout
+	signoff sim signoff/lysbuf.toml distortion --corner tt
+	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv \
+	  --command "make distortion" > doc/distortion.md
+
+# Generated: the datasheet's curves in doc/datasheet/, from the last sign-off run of signoff/lysbuf.toml,
+# the transfer and loop benches and make distortion
+datasheet:
+	signoff sim signoff/lysbuf.toml transfer loop
+	$(PYTHON) datasheet/plots.py --run build/signoff/lysbuf/spec --netlist extracted \
+	  --transfer build/signoff/lysbuf.sim.transfer+loop/spec/transfer \
+	  --loop build/signoff/lysbuf.sim.transfer+loop/spec/loop \
+	  --distortion $(DISTORTION_RUN)/distortion.csv --out doc/datasheet
+
 # CHECKS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -62,7 +84,7 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: sizes layout pytest signoff
+test: sizes model layout pytest signoff
 
 clean:
 	rm -rf build

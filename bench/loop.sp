@@ -19,6 +19,7 @@ cl pad 0 20p
 .control
 set num_threads=1
 ac dec 40 1k 10g
+write loop.raw v(in) v(xdut.sns)
 let loop = v(xdut.sns)/(v(in) - v(xdut.sns))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

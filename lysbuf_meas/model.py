@@ -1,0 +1,111 @@
+import math
+
+import numpy as np
+
+from .measure import MeasureError, crossing
+
+# 25% to 75% of a tanh step spans 2 atanh(0.5) of its width
+TANH_QUARTILES = 2 * math.atanh(0.5)
+
+
+# BIAS
+
+def ready_delay(time, enable, release):
+    """From en at 50% to the released enable (enb) falling through 50% of its swing."""
+    enable = np.asarray(enable, dtype=float)
+    release = np.asarray(release, dtype=float)
+    start = crossing(time, enable, (enable.min() + enable.max()) / 2, "rising")
+    level = (release.min() + release.max()) / 2
+    return crossing(time, release, level, "falling", which="last") - start
+
+
+# LOOP
+
+def loop_figures(frequency, loop):
+    """Crossover, phase margin, DC gain and the second pole of a loop gain T(f)."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossover = crossing(np.log10(frequency), magnitude, 0.0, "falling")
+    margin = 180 + float(np.interp(crossover, np.log10(frequency), phase))
+    if not 0 < margin < 90:
+        raise MeasureError(f"phase margin {margin:.1f} deg leaves no second pole to fit")
+    crossover = 10 ** crossover
+    return {"crossover": crossover, "margin": margin, "dc_gain": float(np.abs(loop[0])),
+            "second_pole": crossover / math.tan(math.radians(90 - margin))}
+
+
+# SLEW
+
+def slew_rate(time, pad, start, stop):
+    """Mean slope between 20% and 80% of the pad's swing inside [start, stop], as a magnitude."""
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    part_time, part = time[window], pad[window]
+    first, last = float(part[0]), float(part[-1])
+    if abs(last - first) < 1e-3:
+        raise MeasureError("the pad does not move in the window")
+    direction = "rising" if last > first else "falling"
+    low = crossing(part_time, part, first + 0.2 * (last - first), direction)
+    high = crossing(part_time, part, first + 0.8 * (last - first), direction)
+    return 0.6 * abs(last - first) / (high - low)
+
+
+# HANDOVER
+
+def handover(source, offset, vdd):
+    """Offsets of the PMOS-only and NMOS-only ends, and the centre and width of the step between them."""
+    source = np.asarray(source, dtype=float)
+    offset = np.asarray(offset, dtype=float)
+    low_end = (source >= 0.15 * vdd) & (source <= 0.25 * vdd)
+    high_end = (source >= 0.75 * vdd) & (source <= 0.85 * vdd)
+    if low_end.sum() < 2 or high_end.sum() < 2:
+        raise MeasureError("the sweep does not cover both ends of the span")
+    low, high = float(np.median(offset[low_end])), float(np.median(offset[high_end]))
+    step = high - low
+    middle = (source >= 0.15 * vdd) & (source <= 0.85 * vdd)
+    inside, level = source[middle], offset[middle]
+    if abs(step) < 20e-6:
+        return {"vos_p": low, "vos_n": high, "v_sw": vdd / 2, "w_sw": 0.05 * vdd}
+    direction = "rising" if step > 0 else "falling"
+    centre = crossing(inside, level, low + 0.5 * step, direction)
+    quarter = crossing(inside, level, low + 0.25 * step, direction)
+    three_quarters = crossing(inside, level, low + 0.75 * step, direction, which="last")
+    width = max((three_quarters - quarter) / TANH_QUARTILES, 1e-3)
+    return {"vos_p": low, "vos_n": high, "v_sw": centre, "w_sw": width}
+
+
+# SERIES RESISTOR
+
+def series_resistance(drive, pad, middle, load):
+    """Median of (drv - pad) over the load current where the load draws 20 uA or more."""
+    drive = np.asarray(drive, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    current = (pad - middle) / load
+    used = np.abs(current) >= 20e-6
+    if used.sum() < 3:
+        raise MeasureError("too few points with load current to measure the series resistance")
+    return float(np.median((drive[used] - pad[used]) / current[used]))
+
+
+# DISTORTION
+
+def thd_dbc(time, signal, frequency, periods, harmonics=9):
+    """THD of the last whole periods of a record, from its harmonics 2 to harmonics + 1."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    span = periods / frequency
+    if time[-1] - time[0] < span:
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
+    points = 64 * periods * (harmonics + 1)
+    grid = time[-1] - span + np.arange(points) * span / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / points
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the record")
+    distortion = math.sqrt(sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 2)))
+    return 20 * math.log10(max(distortion, 1e-15) / fundamental)

@@ -1,0 +1,143 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from lysbuf_meas.measure import MeasureError
+from lysbuf_meas.model import (handover, loop_figures, ready_delay, series_resistance, slew_rate,
+                               thd_dbc)
+from test_benches import ROOT
+
+
+# BIAS
+
+def test_ready_delay():
+    time = np.linspace(0, 10e-6, 10001)
+    enable = np.clip((time - 1e-6) / 10e-9, 0, 1) * 1.8
+    release = np.where(time < 2.5e-6, 1.8, 0.0)
+    assert ready_delay(time, enable, release) == pytest.approx(1.495e-6, abs=2e-9)
+
+
+def test_ready_delay_never_released():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        ready_delay(time, np.where(time > 1e-6, 1.8, 0.0), np.full_like(time, 1.8))
+
+
+# LOOP
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_loop_figures_recover_the_poles():
+    frequency = np.logspace(1, 9, 3201)
+    figures = loop_figures(frequency, two_pole(frequency, 2000, 1.5e3, 12e6))
+    # crossover of a two-pole loop with a dominant pole at 1.5 kHz
+    unity = 2000 * 1.5e3
+    expected = unity / math.sqrt(1 + (figures["crossover"] / 12e6) ** 2)
+    assert figures["crossover"] == pytest.approx(expected, rel=1e-3)
+    assert figures["second_pole"] == pytest.approx(12e6, rel=0.02)
+    assert figures["dc_gain"] == pytest.approx(2000, rel=1e-3)
+    assert figures["margin"] == pytest.approx(90 - math.degrees(math.atan(figures["crossover"] / 12e6)), abs=0.2)
+
+
+def test_loop_figures_refuse_an_unstable_loop():
+    frequency = np.logspace(1, 9, 801)
+    loop = two_pole(frequency, 2000, 1.5e3, 12e6) / (1 + 1j * frequency / 1e6) ** 3
+    with pytest.raises(MeasureError, match="phase margin"):
+        loop_figures(frequency, loop)
+
+
+# SLEW
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slew_rate_of_a_ramp(sign):
+    time = np.linspace(0, 4e-6, 4001)
+    pad = 0.9 + sign * np.clip((time - 1e-6) * 2e6, 0, 1) * 0.5
+    # 0.5 V in 0.5 us
+    assert slew_rate(time, pad, 0.5e-6, 3.5e-6) == pytest.approx(1e6, rel=1e-3)
+
+
+def test_slew_rate_of_a_still_pad():
+    time = np.linspace(0, 4e-6, 101)
+    with pytest.raises(MeasureError, match="does not move"):
+        slew_rate(time, np.full_like(time, 0.9), 0, 4e-6)
+
+
+# HANDOVER
+
+@pytest.mark.parametrize("step", [2e-3, -3e-3])
+def test_handover_finds_the_step(step):
+    vdd = 1.8
+    source = np.arange(0, vdd + 1e-9, 0.01)
+    offset = 1e-3 + step * 0.5 * (1 + np.tanh((source - 1.1) / 0.04))
+    found = handover(source, offset, vdd)
+    assert found["vos_p"] == pytest.approx(1e-3, abs=1e-5)
+    assert found["vos_n"] == pytest.approx(1e-3 + step, abs=1e-5)
+    assert found["v_sw"] == pytest.approx(1.1, abs=0.005)
+    assert found["w_sw"] == pytest.approx(0.04, rel=0.15)
+
+
+def test_handover_needs_both_ends():
+    with pytest.raises(MeasureError, match="both ends"):
+        handover(np.linspace(0, 0.5, 20), np.zeros(20), 1.8)
+
+
+# SERIES RESISTOR
+
+def test_series_resistance():
+    pad = np.linspace(0.05, 1.75, 50)
+    current = (pad - 0.9) / 10e3
+    assert series_resistance(pad + 300 * current, pad, 0.9, 10e3) == pytest.approx(300)
+
+
+# DISTORTION
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(0, 50e-6, 20001)
+    frequency = 100e3
+    signal = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
+    signal += 5e-4 * np.sin(4 * np.pi * frequency * time) + 5e-4 * np.cos(6 * np.pi * frequency * time)
+    assert thd_dbc(time, signal, frequency, 4) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_thd_needs_whole_periods():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError, match="shorter"):
+        thd_dbc(time, np.sin(2 * np.pi * 100e3 * time), 100e3, 4)
+
+
+# COMMAND
+
+def bench_command(arguments, environment):
+    return subprocess.run([sys.executable, "-m", "lysbuf_meas.model_bench", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_model_bench_without_signoff_environment():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = bench_command(["wake"], environment)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "SIGNOFF_DIR" in run.stderr
+
+
+def test_model_bench_unknown_mode():
+    run = bench_command(["ac"], dict(os.environ))
+    assert run.returncode == 2
+    assert "usage" in run.stderr
+
+
+def test_model_bench_fails_on_a_broken_netlist(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(".subckt lysbuf in en pad vdd vss\nr1 in vss\n.ends\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8")
+    run = bench_command(["thd"], environment)
+    assert run.returncode == 1
+    assert "FAIL" in run.stderr

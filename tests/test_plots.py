@@ -1,0 +1,122 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from test_benches import ROOT, TRAN, VDD, esd_record, step_record, wake_record
+from test_raw import write_raw
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PLOTS = ["step.png", "transfer.png", "loop.png", "wake.png", "esd.png", "thd.png"]
+
+
+# SYNTHETIC RUN
+
+def loop_record():
+    frequency = np.logspace(3, 10, 141)
+    loop = 10 ** (66 / 20) / ((1 + 1j * frequency / 1.4e3) * (1 + 1j * frequency / 8e6))
+    source = np.ones_like(frequency, dtype=complex)
+    return {"frequency": frequency, "v(in)": source, "v(xdut.sns)": source * loop / (1 + loop)}
+
+
+def transfer_record():
+    source = np.arange(0, VDD + 0.01, 0.02)
+    return {"v(v-sweep)": source, "v(in)": source, "v(pad)": np.clip(source, 0.027, VDD - 0.041)}
+
+
+def synthetic_run(folder):
+    run, transfer = folder / "spec", folder / "transfer"
+    for index, corner in enumerate(CORNERS):
+        settle = run / "settle" / corner
+        settle.mkdir(parents=True)
+        write_raw(settle / "settle.raw", [(TRAN, step_record([(4e-6, 0.1e-6), (8e-6, 0.15e-6)], stop=12e-6))])
+
+        loop = run / "loop" / corner
+        loop.mkdir(parents=True)
+        write_raw(loop / "loop.raw", [("AC Analysis", loop_record())])
+        (loop / "run.sp").write_text(f".param vdd={VDD}\n.param level=0.5\n")
+
+        (transfer / corner).mkdir(parents=True)
+        write_raw(transfer / corner / "transfer.raw", [("DC transfer characteristic", transfer_record())])
+
+        esd = run / "esd" / corner
+        esd.mkdir(parents=True)
+        write_raw(esd / "esd_on.raw", [(TRAN, esd_record(5.0 + 0.1 * index, 2.5, 2.0))])
+        write_raw(esd / "esd_off.raw", [(TRAN, esd_record(5.3, 3.3, 1.9))])
+
+    for corner in ("tt", "ss_cold"):
+        wake = run / "wake" / corner
+        wake.mkdir(parents=True)
+        for level in (0.25, 0.75):
+            record = wake_record(level * VDD, level * VDD, 0.5e-6)
+            write_raw(wake / f"wake_l{level}_p0.5.raw", [(TRAN, record)])
+
+    (folder / "distortion.csv").write_text(
+        "kind,frequency_hz,amplitude_vpp,thd_dbc,corner\n"
+        "model,1e4,1,-75,tt\nmodel,1e5,1,-68,tt\nmodel,1e6,1,-52,tt\n"
+        "model,1e4,0.5,-82,tt\nmodel,1e5,0.5,-76,tt\nmodel,1e6,0.5,-60,tt\n"
+        "transistor,1e5,1,-66,tt\n")
+    return run, transfer
+
+
+def plots(folder, run, transfer):
+    command = [sys.executable, str(ROOT / "datasheet" / "plots.py"), "--run", str(run),
+               "--transfer", str(transfer), "--netlist", "extracted",
+               "--distortion", str(folder / "distortion.csv"), "--out", str(folder / "out")]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+
+
+# TESTS
+
+def test_every_plot_written(tmp_path):
+    run = plots(tmp_path, *synthetic_run(tmp_path))
+    assert run.returncode == 0, run.stderr
+    for name in PLOTS:
+        path = tmp_path / "out" / name
+        assert path.exists(), name
+        assert png_size(path) == (900, 550)
+        assert path.stat().st_size < 100_000
+        assert f"datasheet/plots.py: wrote {path}" in run.stdout
+
+
+def test_without_distortion(tmp_path):
+    run, transfer = synthetic_run(tmp_path)
+    (tmp_path / "distortion.csv").unlink()
+    result = plots(tmp_path, run, transfer)
+    assert result.returncode == 0, result.stderr
+    assert not (tmp_path / "out" / "thd.png").exists()
+    assert (tmp_path / "out" / "step.png").exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "esd_off.raw: raw file is missing"),
+    ("truncated", "esd_off.raw: truncated"),
+])
+def test_bad_raw_file(tmp_path, damage, message):
+    run, transfer = synthetic_run(tmp_path)
+    path = run / "esd" / "ff_cold" / "esd_off.raw"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:-100])
+    result = plots(tmp_path, run, transfer)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not list((tmp_path / "out").glob("*.png"))
+
+
+def test_missing_corner(tmp_path):
+    run, transfer = synthetic_run(tmp_path)
+    for path in (transfer / "ss_hot").iterdir():
+        path.unlink()
+    (transfer / "ss_hot").rmdir()
+    result = plots(tmp_path, run, transfer)
+    assert result.returncode != 0
+    assert "ss_hot: run folder is missing" in result.stderr
