@@ -111,7 +111,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The pad jumped about 0.74 V toward VDD on every wake-up, because the output stage turned on before the loop was in control.
      - moderate
      - The bias holds enb high until vbn runs (a weak pull-up against an NMOS on vbn, two inverters), so MPo's supply switch stays open and MNo's gate stays low while the reference starts. The jump is gone, and the wake-up at ss_cold is 2.96 us (3.24 us before). While the outputs are held off the 10 kOhm load pulls the released pad toward VDD/2, which the bench prints as the largest excursion beyond the pad's start and final values (wake_excursion_v, 0.46 V at tt in the case released from 0 V). The model must reproduce this.
-     - wake_up row; wake_excursion_v printed by the wake bench; test_wake_excursion
+     - wake_up row; wake_excursion_v printed by the wake bench; test_wake_excursion; model_wake_agreement row, whose model holds the pad open until its bias runs and wakes through every case of the wake bench
    * - D5
      - The start-up pull-up drew 2.2 uA at the fast corners for as long as the buffer ran.
      - moderate
@@ -120,11 +120,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - D6
      - The buffer loads the monitor node with about 1 pF and kicks it by 9 mV through 10 kOhm at each step.
      - moderate
-     - No limit applies. The datasheet states both.
-     - the datasheet, not written yet (signoff/pending, datasheet)
+     - No limit applies. The datasheet states the closed-loop input capacitance (input bench) and the kick at the in pin (settle bench's raw files).
+     - doc/datasheet.md, section Input
    * - D7
      - A model fitted to a DC sweep misses the pair handover and the finite loop gain at 100 kHz, which set the distortion.
      - moderate
-     - The model carries the handover with parameters from block runs, and the distortion sweep records one transistor point beside the model's.
-     - not built yet (signoff/pending, model and thd)
+     - The model carries the handover (an offset step and a transconductance dip about v_sw, fitted to a DC sweep and an AC run of the extracted macro at that level) and a finite DC loop gain with its second pole from the loop bench's deck. The distortion sweep records one transistor point beside the model's.
+     - thd row (stretch, model); ``make distortion`` (doc/distortion.md)
 

@@ -2,21 +2,10 @@ import gdstk
 
 import devices
 from devices import rect
-from pieces import RAIL, Channel, Rail, height, nwell_row, strap_nets, wire_resistor, wire_row
+from pieces import RAIL, Channel, Rail, height, nwell_row, schematic_sizes, strap_nets, wire_resistor, wire_row
 
 
 # LYSBUF_BIAS
-
-def schematic_sizes(name):
-    """w and l of every instance in a subcircuit file, by instance name."""
-    sizes = {}
-    for line in (devices.ROOT / "circuit" / f"{name}.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("x"):
-            values = dict(word.split("=") for word in words if "=" in word)
-            sizes[words[0]] = {key: float(values[key]) for key in ("w", "l") if key in values}
-    return sizes
-
 
 def bias():
     cell = gdstk.Cell("lysbuf_bias")

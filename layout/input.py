@@ -1,7 +1,7 @@
 import gdstk
 
 import devices
-from bias import schematic_sizes
+from pieces import schematic_sizes
 from devices import pin, rect, via_stack
 from pieces import RAIL, Rail, drop, mos, ring_tie, strap_nets, wire_mos
 

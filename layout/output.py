@@ -5,24 +5,11 @@ import gdstk
 import devices
 from devices import pin, place, rect, via_point, via_stack
 from pieces import (RAIL, RING, Channel, Rail, height, mos, nwell_over, nwell_row, ring_offset, ring_to_rail,
-                    row, strap_nets, wire_row)
+                    row, schematic, strap_nets, wire_row)
 
 UNIT = 10.0  # widest single finger in a split device
 CAP_SIDE = 30.0  # largest w and l the MIM generator draws
 WELL_GAP = 1.4  # between n-wells on different nets
-
-
-def schematic(name):
-    """Kind, w, l and m of every instance in a subcircuit file, by instance name."""
-    found = {}
-    for line in (devices.ROOT / "circuit" / f"{name}.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("x"):
-            kind = next(word for word in words if word.startswith("sky130_fd_pr__"))
-            values = dict(word.split("=") for word in words if "=" in word)
-            found[words[0]] = (kind.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]),
-                               int(values.get("m", 1)))
-    return found
 
 
 def split(width):

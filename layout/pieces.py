@@ -177,3 +177,21 @@ def strap_nets(cell, channels, x, nets=None):
         x += 0.8
     return x
 
+
+def schematic(name):
+    """Kind, w, l and m of every instance in a subcircuit file, by instance name."""
+    found = {}
+    for line in (devices.ROOT / "circuit" / f"{name}.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            kind = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            values = dict(word.split("=") for word in words if "=" in word)
+            found[words[0]] = (kind.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]),
+                               int(values.get("m", 1)))
+    return found
+
+
+def schematic_sizes(name):
+    """w and l of every instance in a subcircuit file, by instance name."""
+    return {instance: {"w": width, "l": length} for instance, (_, width, length, _) in schematic(name).items()}
+

@@ -60,7 +60,10 @@ The wake bench also prints the pad's largest excursion beyond its start and fina
 bash .ci/run     # installs the Python packages into build/venv, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
 make layout      # draws the macro into build/gds/lysbuf.gds (never committed)
+make model       # compiles model/lysbuf.va with OpenVAF into build/model/lysbuf.osdi
 ```
+
+The datasheet is doc/datasheet.md.
 
 `make test` builds the gm/ID tables and sizes from source, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Each configuration carries a planted fault: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 20 minutes on eight cores (19.5 minutes measured, both configurations with their faults).
 
@@ -72,6 +75,8 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make tian` | doc/tian.md | the loop gain by double injection at sns on a copy of the top, against the loop bench's formula, tt and ff_hot, schematic |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
+| `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro at 100 kHz and 1 Vpp beside it |
+| `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, and its curves |
 
 At the crossings every row holds on the extracted macro except the quiescent power at the two fast hot crossings (506 and 553 uW, a row the specification binds at tt only), psrr and the two loop-gain rows, which are listed in signoff/pending.
 
@@ -81,8 +86,9 @@ At the crossings every row holds on the extracted macro except the quiescent pow
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic, netgen, KLayout | device generation for the layout, and the DRC, LVS and extraction that signoff runs |
-| Python 3.11 with numpy, pytest and gdstk | gm/ID tables, sizing, the layout script, measurement code (lysbuf_meas) and its tests |
+| Python 3.11 with numpy, pytest, gdstk and matplotlib | gm/ID tables, sizing, the layout script, measurement code and the model bench (lysbuf_meas), the datasheet's plots, and their tests |
 | GNU make | the build |
 
 The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models, corners, seeds and cells to every deck.
@@ -93,6 +99,8 @@ The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models
 |---|---|
 | circuit/ | one subcircuit a block, and the top lysbuf.sp |
 | layout/ | the gdstk layout script: one module a block, the top in lysbuf.py |
+| model/ | the Verilog-A model |
+| datasheet/ | the scripts that fill the datasheet's table and draw its curves |
 | bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches |
 | lysbuf_meas/ | raw-file reader and the settling, wake-up, start-up and clamp measurements |
 | sizing/ | gm/ID sweeps and the sizing script |
