@@ -4,10 +4,6 @@ import numpy as np
 
 from .measure import MeasureError, crossing
 
-# 25% to 75% of a tanh step spans 2 atanh(0.5) of its width
-TANH_QUARTILES = 2 * math.atanh(0.5)
-
-
 # BIAS
 
 def ready_delay(time, enable, release):
@@ -57,26 +53,37 @@ def slew_rate(time, pad, start, stop):
 
 # HANDOVER
 
-def handover(source, offset, vdd):
-    """Offsets of the PMOS-only and NMOS-only ends, and the centre and width of the step between them."""
+def end_offsets(source, offset, vdd):
+    """Offsets where only the PMOS pair runs (0.15 to 0.25 of VDD) and only the NMOS pair (0.75 to 0.85)."""
     source = np.asarray(source, dtype=float)
     offset = np.asarray(offset, dtype=float)
     low_end = (source >= 0.15 * vdd) & (source <= 0.25 * vdd)
     high_end = (source >= 0.75 * vdd) & (source <= 0.85 * vdd)
     if low_end.sum() < 2 or high_end.sum() < 2:
         raise MeasureError("the sweep does not cover both ends of the span")
-    low, high = float(np.median(offset[low_end])), float(np.median(offset[high_end]))
-    step = high - low
-    middle = (source >= 0.15 * vdd) & (source <= 0.85 * vdd)
-    inside, level = source[middle], offset[middle]
-    if abs(step) < 20e-6:
-        return {"vos_p": low, "vos_n": high, "v_sw": vdd / 2, "w_sw": 0.05 * vdd}
-    direction = "rising" if step > 0 else "falling"
-    centre = crossing(inside, level, low + 0.5 * step, direction)
-    quarter = crossing(inside, level, low + 0.25 * step, direction)
-    three_quarters = crossing(inside, level, low + 0.75 * step, direction, which="last")
-    width = max((three_quarters - quarter) / TANH_QUARTILES, 1e-3)
-    return {"vos_p": low, "vos_n": high, "v_sw": centre, "w_sw": width}
+    return {"vos_p": float(np.median(offset[low_end])), "vos_n": float(np.median(offset[high_end]))}
+
+
+def crossover_profile(levels, crossovers, reference):
+    """Fit crossover(level) / reference with g_lo (1 - s) + g_hi s + g_bump sech^2, s a tanh step at v_sw."""
+    levels = np.asarray(levels, dtype=float)
+    ratio = np.asarray(crossovers, dtype=float) / reference
+    if len(levels) < 5:
+        raise MeasureError(f"{len(levels)} levels are too few to fit the handover")
+    best = None
+    span = levels.max() - levels.min()
+    for centre in np.linspace(levels.min(), levels.max(), 61):
+        for width in np.geomspace(0.01 * span, 0.5 * span, 40):
+            x = (levels - centre) / width
+            share = 0.5 * (1 + np.tanh(x))
+            basis = np.column_stack([1 - share, share, 1 / np.cosh(x) ** 2])
+            weights, *_ = np.linalg.lstsq(basis, ratio, rcond=None)
+            error = float(np.sum((basis @ weights - ratio) ** 2))
+            if best is None or error < best[0]:
+                best = (error, centre, width, weights)
+    _, centre, width, (low, high, bump) = best
+    return {"g_lo": float(low), "g_hi": float(high), "g_bump": float(bump), "v_sw": float(centre),
+            "w_sw": float(width)}
 
 
 # SERIES RESISTOR

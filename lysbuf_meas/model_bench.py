@@ -8,7 +8,8 @@ import numpy as np
 
 from .__main__ import wake_case
 from .measure import MeasureError, worst_max
-from .model import handover, loop_figures, ready_delay, series_resistance, slew_rate, thd_dbc
+from .model import (crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance, slew_rate,
+                    thd_dbc)
 from .raw import RawError, read_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,7 @@ OSDI = ROOT / "build" / "model" / "lysbuf.osdi"
 WAKE = ROOT / "bench" / "wake.sp"
 LOAD = 10e3        # Ohm, to VDD/2 in every bench
 LOAD_CAPACITANCE = 20e-12
+PROFILE_LEVELS = [0.15 + 0.7 * index / 16 for index in range(17)]   # of VDD
 
 
 class BenchError(Exception):
@@ -143,7 +145,7 @@ def parameters(folder, header, netlist, vdd):
     run(folder, "sweep", sweep_deck(header, netlist, vdd))
     vectors = read_vectors(folder / "sweep.raw", ["v(in)", "v(pad)", "v(xdut.drv)"])
     source, pad = vectors["v(in)"], vectors["v(pad)"]
-    model.update(handover(source, pad - source, vdd))
+    model.update(end_offsets(source, pad - source, vdd))
     model["h_lo"] = float(pad[0])
     model["h_hi"] = vdd - float(pad[-1])
     model["rprot"] = series_resistance(vectors["v(xdut.drv)"], pad, vdd / 2, LOAD)
@@ -158,9 +160,14 @@ def parameters(folder, header, netlist, vdd):
         raise BenchError(f"phase margin {middle['margin']:.1f} deg leaves no second pole beside the pad pole")
     model.update(a0=middle["dc_gain"], fc=middle["crossover"],
                  f2=middle["crossover"] / math.tan(math.radians(rest)))
-    run(folder, "handover", loop_deck(header, netlist, vdd, model["v_sw"], "handover"))
-    dip = loop_figures(*loop_of(folder / "handover.raw", "v(xdut.sns)"))
-    model["gm_dip"] = min(max(1 - dip["crossover"] / middle["crossover"], 0.0), 0.9)
+
+    # The crossover follows the input level through the pairs' handover, and its swing over a
+    # sine sets the distortion at 100 kHz.
+    crossovers = []
+    for index, level in enumerate(PROFILE_LEVELS):
+        run(folder, f"level{index}", loop_deck(header, netlist, vdd, level * vdd, f"level{index}"))
+        crossovers.append(loop_figures(*loop_of(folder / f"level{index}.raw", "v(xdut.sns)"))["crossover"])
+    model.update(crossover_profile([level * vdd for level in PROFILE_LEVELS], crossovers, middle["crossover"]))
 
     run(folder, "slew", slew_deck(header, netlist, vdd))
     model["sr"] = slew_of(folder)

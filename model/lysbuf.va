@@ -15,12 +15,14 @@ module lysbuf(in, en, pad, vdd, vss);
     parameter real a0 = 2000 from (1:inf);         // DC loop gain at VDD/2
     parameter real fc = 3e6 from (0:inf);          // crossover frequency
     parameter real f2 = 12e6 from (0:inf);         // second pole, from the phase margin
-    parameter real gm_dip = 0 from [0:1);          // crossover lost where the pairs hand over
+    parameter real g_lo = 1 from (0:inf);          // crossover below the handover, over fc
+    parameter real g_hi = 1 from (0:inf);          // crossover above the handover, over fc
+    parameter real g_bump = 0;                     // crossover gained where both pairs run, over fc
 
     // SLEW (large step)
     parameter real sr = 3e6 from (0:inf);          // V/s at the pad
 
-    // OFFSET AND HANDOVER (DC sweep)
+    // OFFSET AND HANDOVER (DC sweep, and AC runs over the input level)
     parameter real vos_p = 0;                      // pad minus in where only the PMOS pair runs
     parameter real vos_n = 0;                      // pad minus in where only the NMOS pair runs
     parameter real v_sw = 0.9;                     // input level at the middle of the handover
@@ -42,7 +44,7 @@ module lysbuf(in, en, pad, vdd, vss);
         end
     endfunction
 
-    real supply, middle, enable, ready, rate, unity, limit, share, offset, error, drive, low, high, target;
+    real supply, middle, enable, ready, rate, unity, limit, share, gain, offset, error, drive, low, high, target;
 
     analog begin
         supply = V(vdd, vss);
@@ -58,8 +60,10 @@ module lysbuf(in, en, pad, vdd, vss);
         ready = 0.5 * (1 + tanh((V(bias3) - 0.5) / 0.02));
 
         // INPUT PAIRS
-        // The pairs hand over near v_sw: the offset steps and the transconductance dips there.
+        // The pairs hand over near v_sw: the offset steps there, and the transconductance moves from
+        // g_lo to g_hi with a bump where both pairs run (4 s (1 - s) is the sech^2 of the step).
         share = 0.5 * (1 + tanh((V(in, vss) - v_sw) / w_sw));
+        gain = g_lo * (1 - share) + g_hi * share + g_bump * 4 * share * (1 - share);
         offset = vos_p + (vos_n - vos_p) * share;
         error = V(in, vss) + offset - V(pad, vss);
 
@@ -70,7 +74,7 @@ module lysbuf(in, en, pad, vdd, vss);
         unity = fc * sqrt(1 + (fc / f2) * (fc / f2));
         limit = sr / (`M_TWO_PI * unity);
         I(stage) <+ ddt(V(stage)) / (`M_TWO_PI * unity);
-        I(stage) <+ -ready * (1 - gm_dip * 4 * share * (1 - share)) * limit * tanh(error / limit);
+        I(stage) <+ -ready * gain * limit * tanh(error / limit);
         I(stage) <+ ready * V(stage) / a0;
         I(stage) <+ (1 - ready) * 1e3 * (V(stage) - (V(pad, vss) - middle));
 

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from lysbuf_meas.measure import MeasureError
-from lysbuf_meas.model import (handover, loop_figures, ready_delay, series_resistance, slew_rate,
-                               thd_dbc)
+from lysbuf_meas.model import (crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance,
+                               slew_rate, thd_dbc)
 from test_benches import ROOT
 
 
@@ -72,20 +72,37 @@ def test_slew_rate_of_a_still_pad():
 # HANDOVER
 
 @pytest.mark.parametrize("step", [2e-3, -3e-3])
-def test_handover_finds_the_step(step):
+def test_end_offsets(step):
     vdd = 1.8
     source = np.arange(0, vdd + 1e-9, 0.01)
-    offset = 1e-3 + step * 0.5 * (1 + np.tanh((source - 1.1) / 0.04))
-    found = handover(source, offset, vdd)
+    offset = 1e-3 + step * 0.5 * (1 + np.tanh((source - 0.8) / 0.04))
+    found = end_offsets(source, offset, vdd)
     assert found["vos_p"] == pytest.approx(1e-3, abs=1e-5)
     assert found["vos_n"] == pytest.approx(1e-3 + step, abs=1e-5)
-    assert found["v_sw"] == pytest.approx(1.1, abs=0.005)
-    assert found["w_sw"] == pytest.approx(0.04, rel=0.15)
 
 
-def test_handover_needs_both_ends():
+def test_end_offsets_need_both_ends():
     with pytest.raises(MeasureError, match="both ends"):
-        handover(np.linspace(0, 0.5, 20), np.zeros(20), 1.8)
+        end_offsets(np.linspace(0, 0.5, 20), np.zeros(20), 1.8)
+
+
+@pytest.mark.parametrize("bump", [0.12, -0.08])
+def test_crossover_profile_recovers_the_shape(bump):
+    levels = np.linspace(0.27, 1.53, 17)
+    x = (levels - 0.74) / 0.1
+    share = 0.5 * (1 + np.tanh(x))
+    crossovers = 2.8e6 * (0.92 * (1 - share) + 0.99 * share + bump / np.cosh(x) ** 2)
+    found = crossover_profile(levels, crossovers, 2.8e6)
+    assert found["g_lo"] == pytest.approx(0.92, abs=0.01)
+    assert found["g_hi"] == pytest.approx(0.99, abs=0.01)
+    assert found["g_bump"] == pytest.approx(bump, abs=0.02)
+    assert found["v_sw"] == pytest.approx(0.74, abs=0.03)
+    assert found["w_sw"] == pytest.approx(0.1, rel=0.25)
+
+
+def test_crossover_profile_needs_levels():
+    with pytest.raises(MeasureError, match="too few"):
+        crossover_profile([0.5, 0.9, 1.3], [1.0, 1.1, 1.0], 1.0)
 
 
 # SERIES RESISTOR
