@@ -8,19 +8,19 @@ module lysbuf(in, en, pad, vdd, vss);
     electrical bias1, bias2, bias3, stage, lagged;
 
     // BIAS START-UP (the bias node's rise after enable)
-    parameter real t_ready = 1e-6 from (0:inf);    // en at 50% to enb released, bias bench
-    parameter real t_sleep = 20e-9 from (0:inf);   // pulls discharge the bias while asleep
+    parameter real t_ready = 1e-6 from (0:inf);    // en at 50% to enb released, start-up run
+    parameter real t_sleep = 20e-9 from (0:inf);   // bias discharge while asleep; fixed, the pulls are fast
 
-    // LOOP (AC run of the loop bench's deck)
+    // LOOP (AC runs of the loop bench's deck)
     parameter real a0 = 2000 from (1:inf);         // DC loop gain at VDD/2
-    parameter real fc = 3e6 from (0:inf);          // crossover frequency
-    parameter real f2 = 12e6 from (0:inf);         // second pole, from the phase margin
+    parameter real fc = 3e6 from (0:inf);          // crossover at VDD/2, trimmed until the model's own matches
+    parameter real f2 = 12e6 from (0:inf);         // second pole, from the phase margin less the pad pole
     parameter real g_lo = 1 from (0:inf);          // crossover below the handover, over fc
     parameter real g_hi = 1 from (0:inf);          // crossover above the handover, over fc
     parameter real g_bump = 0;                     // crossover gained where both pairs run, over fc
 
     // SLEW (large step)
-    parameter real sr = 3e6 from (0:inf);          // V/s at the pad
+    parameter real sr = 3e6 from (0:inf);          // V/s at the pad, trimmed like fc
 
     // OFFSET AND HANDOVER (DC sweep, and AC runs over the input level)
     parameter real vos_p = 0;                      // pad minus in where only the PMOS pair runs
@@ -31,9 +31,9 @@ module lysbuf(in, en, pad, vdd, vss);
     // HEADROOM AND OUTPUT (DC sweep and the protect block)
     parameter real h_lo = 0.03 from (0:inf);       // lowest pad into 10 kOhm to VDD/2
     parameter real h_hi = 0.04 from (0:inf);       // VDD minus the highest pad
-    parameter real rprot = 300 from (0:inf);       // Rprot at this corner
-    parameter real g_off = 1e-12 from [0:inf);     // pad leakage while asleep
-    parameter real knee = 0.02 from (0:inf);       // width of the headroom knees
+    parameter real rprot = 300 from (0:inf);       // Rprot at this corner, drv against pad in the DC sweep
+    parameter real g_off = 1e-12 from [0:inf);     // pad leakage while asleep; fixed, nA at most
+    parameter real knee = 0.02 from (0:inf);       // width of the headroom knees; fixed
 
     // log(1 + exp(x)) without overflow
     analog function real softplus;
