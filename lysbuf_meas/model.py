@@ -18,18 +18,14 @@ def ready_delay(time, enable, release):
 # LOOP
 
 def loop_figures(frequency, loop):
-    """Crossover, phase margin, DC gain and the second pole of a loop gain T(f)."""
+    """Crossover, phase margin and low-frequency gain of a loop gain T(f)."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     magnitude = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     crossover = crossing(np.log10(frequency), magnitude, 0.0, "falling")
     margin = 180 + float(np.interp(crossover, np.log10(frequency), phase))
-    if not 0 < margin < 90:
-        raise MeasureError(f"phase margin {margin:.1f} deg leaves no second pole to fit")
-    crossover = 10 ** crossover
-    return {"crossover": crossover, "margin": margin, "dc_gain": float(np.abs(loop[0])),
-            "second_pole": crossover / math.tan(math.radians(90 - margin))}
+    return {"crossover": 10 ** crossover, "margin": margin, "dc_gain": float(np.abs(loop[0]))}
 
 
 # SLEW

@@ -34,23 +34,26 @@ def two_pole(frequency, gain, first, second):
     return gain / ((1 + s / first) * (1 + s / second))
 
 
-def test_loop_figures_recover_the_poles():
+def test_loop_figures_of_two_poles():
     frequency = np.logspace(1, 9, 3201)
     figures = loop_figures(frequency, two_pole(frequency, 2000, 1.5e3, 12e6))
-    # crossover of a two-pole loop with a dominant pole at 1.5 kHz
-    unity = 2000 * 1.5e3
-    expected = unity / math.sqrt(1 + (figures["crossover"] / 12e6) ** 2)
+    # a dominant pole at 1.5 kHz puts the unity gain near 3 MHz, less the second pole's loss
+    expected = 2000 * 1.5e3 / math.sqrt(1 + (figures["crossover"] / 12e6) ** 2)
     assert figures["crossover"] == pytest.approx(expected, rel=1e-3)
-    assert figures["second_pole"] == pytest.approx(12e6, rel=0.02)
     assert figures["dc_gain"] == pytest.approx(2000, rel=1e-3)
     assert figures["margin"] == pytest.approx(90 - math.degrees(math.atan(figures["crossover"] / 12e6)), abs=0.2)
 
 
-def test_loop_figures_refuse_an_unstable_loop():
-    frequency = np.logspace(1, 9, 801)
-    loop = two_pole(frequency, 2000, 1.5e3, 12e6) / (1 + 1j * frequency / 1e6) ** 3
-    with pytest.raises(MeasureError, match="phase margin"):
-        loop_figures(frequency, loop)
+def test_loop_figures_with_a_zero_above_90_degrees():
+    frequency = np.logspace(1, 9, 3201)
+    loop = two_pole(frequency, 2000, 1.5e3, 12e6) * (1 + 1j * frequency / 1e6)
+    assert loop_figures(frequency, loop)["margin"] > 90
+
+
+def test_loop_figures_without_a_crossover():
+    frequency = np.logspace(1, 9, 101)
+    with pytest.raises(MeasureError, match="never crosses"):
+        loop_figures(frequency, np.full(101, 0.5 + 0j))
 
 
 # SLEW

@@ -21,7 +21,7 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.144 us at ss_cold, with zero DRC errors and an LVS match.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.144 us at ss_cold, with zero DRC errors and an LVS match.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -42,15 +42,16 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | esd_pad_rise | at least 3 V | 3.13 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
 | esd_sense_ratio | at most 0.5 | 0.322 | ff_cold | met |
-| model_wake_agreement | at most 20% | | | not built (pending) |
+| model_wake_agreement (model against extracted) | at most 20% | 9.24% | ss_cold | met |
 | psrr (stretch) | at least 40 dB | 35.4 dB | tt | missed, gates nothing |
-| thd (stretch, model) | at most -60 dBc | | | not built |
+| thd (stretch, model) | at most -60 dBc | -58.0 dBc (extracted macro -57.9 dBc) | tt | missed, gates nothing |
 | gain_error_mismatch (project, stretch) | within 0.2% | -0.59% (3 sigma) | ss_hot, 30 samples | missed, gates nothing |
 | loop_gain_low (project) | at least 60 dB | 54.4 dB | ff_hot | missed after three attempts (pending) |
 | loop_gain_high (project) | at least 60 dB | 37.6 dB | ff_hot | missed after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.186 V | ss_hot | met |
+| model_crossover (project, model) | at most 6 MHz | 3.85 MHz | ff_hot | met |
 
-The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/loop_gain_ends.md keeps the analysis and the three attempts. Rows and parts not yet met or built are listed, with their reasons, in signoff/pending.
+The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/loop_gain_ends.md keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 4.4 to 9.2% of the macro at every corner. Its distortion at 100 kHz follows the macro's within 0.1 dB, because the model carries the crossover's swing through the input pairs' handover (doc/distortion.md). Rows not yet met are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values, 0.52 V at ff_cold: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case (3.13 V enabled and 3.45 V asleep at ff_cold, the least of each).
 
@@ -65,7 +66,7 @@ make model       # compiles model/lysbuf.va with OpenVAF into build/model/lysbuf
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Each configuration carries a planted fault: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 20 minutes on eight cores (19.5 minutes measured, both configurations with their faults).
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn at a tenth in the schematic and the layout, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 20 minutes on eight cores (19.5 minutes measured, both configurations with their faults).
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
