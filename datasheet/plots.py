@@ -13,6 +13,7 @@ from matplotlib.ticker import FormatStrFormatter, MultipleLocator, NullLocator  
 
 # The script runs as datasheet/plots.py, so the project's root is not on the path by itself.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from lysbuf_meas.measure import crossings  # noqa: E402
 from lysbuf_meas.raw import RawError, read_vectors  # noqa: E402
 
 SCRIPT = "datasheet/plots.py"
@@ -74,13 +75,6 @@ def check_netlist(spec, label):
                         f"which does not match --netlist {label}")
 
 
-def crossings(time, signal, level, rising):
-    above = signal >= level
-    steps = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    return [time[index] + (level - signal[index]) * (time[index + 1] - time[index])
-            / (signal[index + 1] - signal[index]) for index in steps]
-
-
 def show(path):
     try:
         return str(Path(path).resolve().relative_to(Path.cwd()))
@@ -97,8 +91,8 @@ def load_step(bench):
         data = vectors(path, ["time", "v(in)", "v(pad)"])
         source = data["v(in)"]
         middle = (source.min() + source.max()) / 2
-        rise = crossings(data["time"], source, middle, True)
-        fall = crossings(data["time"], source, middle, False)
+        rise = list(crossings(data["time"], source, middle, "rising"))
+        fall = list(crossings(data["time"], source, middle, "falling"))
         if not rise or not fall:
             raise PlotError(f"{path}: input holds no rising and falling step")
         records[corner] = (data, rise[0], fall[0])
@@ -136,7 +130,7 @@ def load_wake(bench, corners):
         records[corner] = {}
         for path in paths:
             data = vectors(path, ["time", "v(en)", "v(pad)"])
-            edges = crossings(data["time"], data["v(en)"], data["v(en)"].max() / 2, True)
+            edges = list(crossings(data["time"], data["v(en)"], data["v(en)"].max() / 2, "rising"))
             if not edges:
                 raise PlotError(f"{path}: enable never rises")
             records[corner][path.stem] = (data, edges[-1])

@@ -73,6 +73,9 @@ def sweep_deck(header, netlist, vdd, model=None):
 
 def wake_deck(header, netlist, model=None):
     text = WAKE.read_text()
+    for line in (".include $ROOT/circuit/lysbuf.sp", "xdut in en pad vdd 0 lysbuf", ".control\n"):
+        if line not in text:
+            raise BenchError(f"{WAKE}: no line '{line.strip()}' to take the device under test from")
     text = text.replace(".include $ROOT/circuit/lysbuf.sp", f".include {header}" if model is not None
                         else f".include {header}\n.include {netlist}")
     text = text.replace("xdut in en pad vdd 0 lysbuf", device(model))
