@@ -66,7 +66,7 @@ make model       # compiles model/lysbuf.va with OpenVAF into build/model/lysbuf
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn at a tenth in the schematic and the layout, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 20 minutes on eight cores (19.5 minutes measured, both configurations with their faults).
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn at a tenth in the schematic and the layout, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 25 minutes on eight cores (24.3 minutes measured, both configurations with their three faults; the model bench and its fault take about 10 of them).
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
