@@ -23,11 +23,11 @@ cl pad 0 20p
 .save @m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xin.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xin.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xin.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xin.xmn9.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin.xmn9.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xin.xmn9.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xin.xmp9.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xin.xmp10.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xin.xmp11.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xin.xmp3.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xin.xmp4.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xin.xmp6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xin.xmp6.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xin.xmp6.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xin.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xin.xmn7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xin.xmn7.msky130_fd_pr__nfet_01v8[id]

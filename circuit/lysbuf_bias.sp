@@ -43,8 +43,8 @@ xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 
 * CASCODE BIASES
 xmbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* strong inversion, one cascode VGS plus a saturation margin
-xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* strong inversion, one cascode VGS plus the summing mirror's saturation voltage and margin
+xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=4 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xmbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * a quarter unit, so the top sources keep about 0.25 V
 xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -55,7 +55,7 @@ xmbs vsw vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=1
 * about 30 kOhm
 xrsw vsw vswd vss sky130_fd_pr__res_high_po w=1 l=90
 * replica of one NMOS pair device at 5 uA
-xmds vswd vswd vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmds vswd vswd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * POWER-DOWN PULLS
 xmpd1 vbp ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

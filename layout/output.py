@@ -124,12 +124,13 @@ def output():
     mps = (kind, dict(w=round(width / mps_count, 2), l=length, nf=1, **RING))
 
     # The generator clamps a MIM at 30 x 30, so a larger one is drawn as equal square pieces of the same area.
-    kind, width, length, multiple = size["xccp"]
-    if size["xccp"] != size["xccn"]:
-        raise ValueError("xccp and xccn differ")
+    # Ccp and Ccn are whole numbers of one unit, so their counts may differ.
+    kind, width, length, _ = size["xccp"]
+    if size["xccp"][:3] != size["xccn"][:3]:
+        raise ValueError("xccp and xccn are not pieces of one unit")
     pieces = math.ceil(width * length / CAP_SIDE ** 2) if max(width, length) > CAP_SIDE else 1
     side = (round(math.sqrt(width * length / pieces), 2),) * 2 if pieces > 1 else (width, length)
-    cap_count = pieces * multiple
+    cap_counts = {"cp": pieces * size["xccp"][3], "cn": pieces * size["xccn"][3]}
     cap = (kind, dict(w=side[0], l=side[1]))
 
     parts = devices.generate({
@@ -217,7 +218,7 @@ def output():
     # Miller capacitors: Ccp pieces then Ccn pieces, same orientation, bottom plates all on drv
     caps_x = strap + 2.0
     x = caps_x
-    for net in ["cp"] * cap_count + ["cn"] * cap_count:
+    for net in ["cp"] * cap_counts["cp"] + ["cn"] * cap_counts["cn"]:
         reference = place(cell, parts["cap"], x, cap_y)
         plate = max((devices.moved(reference, box) for box in devices.boxes(parts["cap"], "met4")),
                     key=lambda box: box[2] - box[0])

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
-                      first_entry, settle_time, worst_max, worst_min)
+                      first_entry, settle_time, thd_dbc, worst_max, worst_min)
 from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
@@ -13,6 +13,12 @@ WAKE_BAND = 1e-3       # fraction of the final pad voltage
 WAKE_MATCH = 10e-3     # V, pad against input at the end
 STARTUP_BAND = 1e-3    # fraction of the final value
 EDGE_MARGIN = 1e-3     # fraction of the input step
+THD_FREQUENCY = 100e3  # Hz, the distortion deck's sine
+THD_SETTLE = 10e-6     # s, the first period is left to the start
+THD_PERIODS = 2        # measured after it
+# The measured periods must repeat within 50 uV, 20 dB under the harmonics at -60 dBc.
+# Interpolating between ngspice's 25 ns steps accounts for up to 15 uV of it.
+THD_REPEAT = 50e-6     # V
 
 
 class BenchError(Exception):
@@ -185,7 +191,31 @@ def headroom(folder):
     return lines
 
 
-BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom}
+def thd(folder):
+    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)"])
+    time, pad = vectors["time"], vectors["v(pad)"]
+    period = 1 / THD_FREQUENCY
+    end = float(time[-1])
+    start = end - THD_PERIODS * period
+    # ngspice ends the record a rounding error short of the stop time
+    if start < THD_SETTLE - 1e-12:
+        raise BenchError(f"thd.raw: record ends at {microseconds(end)} us, before {THD_PERIODS} periods "
+                         f"after the first {microseconds(THD_SETTLE)} us")
+
+    later = time[time >= start + period]
+    change = float(np.max(np.abs(np.interp(later, time, pad) - np.interp(later - period, time, pad))))
+    if change > THD_REPEAT:
+        raise BenchError(f"thd.raw: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
+
+    try:
+        value = thd_dbc(time, pad, THD_FREQUENCY, THD_PERIODS)
+    except MeasureError as error:
+        raise BenchError(f"thd.raw: {error}") from None
+    return [f"thd_dbc = {value:.4g}",
+            f"# harmonics 2 to 10 from {microseconds(start)} to {microseconds(end)} us"]
+
+
+BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom, "thd": thd}
 
 
 def main(arguments):

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from .measure import MeasureError, crossing
@@ -94,21 +92,3 @@ def series_resistance(drive, pad, middle, load):
         raise MeasureError("too few points with load current to measure the series resistance")
     return float(np.median((drive[used] - pad[used]) / current[used]))
 
-
-# DISTORTION
-
-def thd_dbc(time, signal, frequency, periods, harmonics=9):
-    """THD of the last whole periods of a record, from its harmonics 2 to harmonics + 1."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    span = periods / frequency
-    if time[-1] - time[0] < span:
-        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
-    points = 64 * periods * (harmonics + 1)
-    grid = time[-1] - span + np.arange(points) * span / points
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / points
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
-        raise MeasureError("no fundamental in the record")
-    distortion = math.sqrt(sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 2)))
-    return 20 * math.log10(max(distortion, 1e-15) / fundamental)

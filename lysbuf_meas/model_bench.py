@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from .__main__ import wake_case
-from .measure import MeasureError, worst_max
-from .model import (crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance, slew_rate,
-                    thd_dbc)
+from .measure import MeasureError, thd_dbc, worst_max
+from .model import crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance, slew_rate
 from .raw import RawError, read_vectors
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -297,3 +297,56 @@ def test_headroom_short_record(tmp_path):
     record = {name: values[:50] for name, values in record.items()}
     write_raw(tmp_path / "headroom.raw", [(TRAN, record)])
     failure(bench("headroom", tmp_path), "record ends before")
+
+
+# THD
+
+def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None):
+    time = np.arange(0, stop + 1e-12, 5e-9)
+    # ngspice ends the record a rounding error short of the stop time
+    time[-1] = np.nextafter(stop, 0)
+    phase = 2 * np.pi * 100e3 * time
+    pad = VDD / 2 + 0.5 * np.sin(phase) + 50e-3 * np.exp(-time / tau)
+    for order, amplitude in (harmonics or {}).items():
+        pad += amplitude * np.cos(order * phase + order)
+    return {"time": time, "v(pad)": pad}
+
+
+def test_thd_known_harmonics(tmp_path):
+    # The 10th harmonic is counted and the 11th is not.
+    harmonics = {2: 400e-6, 3: 300e-6, 10: 100e-6, 11: 200e-6}
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics=harmonics))])
+    run = bench("thd", tmp_path)
+    expected = 20 * np.log10(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2) / 0.5)
+    assert figures(run)["thd_dbc"] == pytest.approx(expected, abs=0.01)
+    assert "# harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("stop", [15e-6, 25e-6])
+def test_thd_short_record(tmp_path, stop):
+    # 15 us is shorter than the two periods, and 25 us leaves the start in them.
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(stop=stop, harmonics={2: 1e-3}))])
+    failure(bench("thd", tmp_path), "before 2 periods after the first 10 us")
+
+
+def test_thd_start_not_settled(tmp_path):
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(tau=5e-6, harmonics={2: 1e-3}))])
+    failure(bench("thd", tmp_path), "thd.raw: not settled")
+
+
+def test_thd_without_raw(tmp_path):
+    failure(bench("thd", tmp_path), "thd.raw: raw file is missing")
+
+
+def test_thd_garbled_raw(tmp_path):
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics={2: 1e-3}))], binary=False)
+    text = (tmp_path / "thd.raw").read_text()
+    (tmp_path / "thd.raw").write_text(text.replace("No. Points:", "Points"))
+    failure(bench("thd", tmp_path), "thd.raw: garbled header line")
+
+
+def test_thd_truncated_raw(tmp_path):
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics={2: 1e-3}))])
+    data = (tmp_path / "thd.raw").read_bytes()
+    (tmp_path / "thd.raw").write_bytes(data[:len(data) // 2])
+    failure(bench("thd", tmp_path), "thd.raw: truncated")

@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
-                                 first_entry, settle_time, worst_max, worst_min)
+                                 first_entry, settle_time, thd_dbc, worst_max, worst_min)
 
 
 # CROSSINGS
@@ -130,6 +132,22 @@ def test_esd_figures():
 def test_esd_without_pad_rise():
     with pytest.raises(MeasureError, match="never rises above VDD"):
         esd_figures(1.8, np.array([0.0, 1.7]), np.zeros(2), np.zeros(2))
+
+
+# DISTORTION
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(0, 50e-6, 20001)
+    frequency = 100e3
+    signal = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
+    signal += 5e-4 * np.sin(4 * np.pi * frequency * time) + 5e-4 * np.cos(6 * np.pi * frequency * time)
+    assert thd_dbc(time, signal, frequency, 4) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_thd_needs_whole_periods():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError, match="shorter"):
+        thd_dbc(time, np.sin(2 * np.pi * 100e3 * time), 100e3, 4)
 
 
 # WORST CASE

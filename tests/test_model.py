@@ -8,7 +8,7 @@ import pytest
 
 from lysbuf_meas.measure import MeasureError
 from lysbuf_meas.model import (crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance,
-                               slew_rate, thd_dbc)
+                               slew_rate)
 from test_benches import ROOT
 
 
@@ -114,22 +114,6 @@ def test_series_resistance():
     pad = np.linspace(0.05, 1.75, 50)
     current = (pad - 0.9) / 10e3
     assert series_resistance(pad + 300 * current, pad, 0.9, 10e3) == pytest.approx(300)
-
-
-# DISTORTION
-
-def test_thd_of_known_harmonics():
-    time = np.linspace(0, 50e-6, 20001)
-    frequency = 100e3
-    signal = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
-    signal += 5e-4 * np.sin(4 * np.pi * frequency * time) + 5e-4 * np.cos(6 * np.pi * frequency * time)
-    assert thd_dbc(time, signal, frequency, 4) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
-
-
-def test_thd_needs_whole_periods():
-    time = np.linspace(0, 20e-6, 2001)
-    with pytest.raises(MeasureError, match="shorter"):
-        thd_dbc(time, np.sin(2 * np.pi * 100e3 * time), 100e3, 4)
 
 
 # COMMAND

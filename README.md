@@ -46,6 +46,7 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | psrr (stretch) | at least 40 dB | 35.4 dB | tt | missed, gates nothing |
 | thd (stretch, model) | at most -60 dBc | -58.0 dBc (extracted macro -57.9 dBc) | tt | missed, gates nothing |
 | gain_error_mismatch (project, stretch) | within 0.2% | -0.59% (3 sigma) | ss_hot, 30 samples | missed, gates nothing |
+| thd_transistor (project, stretch) | at most -60 dBc | -57.9 dBc | tt | missed, gates nothing |
 | loop_gain_low (project) | at least 60 dB | 54.4 dB | ff_hot | missed after three attempts (pending) |
 | loop_gain_high (project) | at least 60 dB | 37.6 dB | ff_hot | missed after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.186 V | ss_hot | met |
@@ -58,11 +59,13 @@ The wake bench also prints the pad's largest excursion beyond its start and fina
 ## Running
 
 ```
-bash .ci/run     # installs the Python packages into build/venv, then make test
+bash .ci/run     # checks the tools, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
 make layout      # draws the macro into build/gds/lysbuf.gds (never committed)
 make model       # compiles model/lysbuf.va with OpenVAF into build/model/lysbuf.osdi
 ```
+
+Every target that runs Python or signoff first makes the venv build/venv from the requirements files in lysbuf_meas/, layout/ and datasheet/ (again when one of them changes) and puts it first on PATH, where the benches' posts find numpy. `make sim` also draws build/gds/lysbuf.gds when it is missing or older than a schematic or the layout script, so it runs as the first command in a fresh clone.
 
 The datasheet is doc/datasheet.md.
 

@@ -24,7 +24,7 @@ The ports in, en, vdd and vss sit on the left outline and pad on the right, all 
 - The folded-cascode top sources and the R12 adder (xmp3, xmp4, xmp9, xmp10, xmp11) are one interdigitated row of equal units. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies, and the switch mirror xmn3/xmn4/xmn9 is placed symmetrically about its diode.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.
-- MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are two equal MIM blocks of two 24.75 um pieces each, side by side.
+- MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and five pieces of one 20.2 um MIM unit, in a row.
 - Every output finger, the supply switch and every clamp has its own guard ring. drv is at least 3 um of met3 from the output stage through Rprot's drain end, and pad a 5.1 um met3 bar.
 
 ## Checks

@@ -12,6 +12,7 @@ A check that cannot be made fails. A missing, truncated or garbled raw file, a m
 | wake | wake_*.raw | wake_us (worst case, named in a comment) |
 | startup | startup.raw | start_us, error_mv |
 | esd | esd_on.raw, esd_off.raw | pad_rise_v (smaller case), drain_ratio and sense_ratio (larger case) |
+| thd | thd.raw | thd_dbc, harmonics 2 to 10 over the fundamental |
 
 Times are printed in us, voltages in V and error_mv in mV. Every figure held to a maximum is a magnitude.
 
@@ -21,6 +22,7 @@ Settling time runs from the reference edge to the last exit of the pad from its 
 - wake: the reference is the last rising 50% crossing of v(en). A case fails when the pad ends more than 10 mV from v(in), because a buffer that never woke still settles somewhere under its load.
 - startup: the ramp ends when v(vdd) first comes within 0.1% of its final value.
 - esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
+- thd: the first 10 us of v(pad) are left to the start, and the last two periods of 100 kHz are measured, so the record must run to 30 us at least. The two periods must repeat within 50 uV, or the start has not settled. They are resampled onto a uniform grid that leaves out the repeated end point.
 
 ## Raw reader
 
