@@ -16,9 +16,10 @@ xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS PAIR
-* 80 um2 a device for offset; W/L 5 for the PMOS pair's gm/ID, so the loads' offset is the same at both ends
-xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 128 um2 a device for offset. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID,
+* the crossover peaks through the handover and the pad's second harmonic at 100 kHz rises to -56 dBc.
+xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * CONSTANT OUTPUT-BRANCH CURRENT
 * half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts.
