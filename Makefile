@@ -11,7 +11,7 @@ GDS := build/gds/lysbuf.gds
 # Recipes, and the posts that signoff starts, take python3 from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sizes model layout picture sim headroom tian psrr_paths crossings distortion datasheet pytest signoff test clean
+.PHONY: all venv tables sizes model layout picture sim headroom offset_record tian psrr_paths crossings distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -63,6 +63,13 @@ headroom: venv
 	$(HEADROOM_RUN)
 	$(PYTHON) sizing/headroom_report.py build/signoff/lysbuf.sim.headroom/spec/headroom \
 	  --command "make headroom" > doc/headroom.md
+
+# 200 samples on the extracted macro, with seeds other than the offset row's
+OFFSET_RUN := signoff sim signoff/lysbuf.toml offset --corner tt --samples 200 --seed 23 --out build/signoff/offset_record
+offset_record: venv layout
+	$(OFFSET_RUN)
+	$(PYTHON) sizing/offset_report.py build/signoff/offset_record/spec/offset --command "$(OFFSET_RUN)" > build/offset.md
+	mv build/offset.md doc/offset.md
 
 tian: venv
 	@{ echo "# Loop gain by double injection"; echo; \
