@@ -36,3 +36,19 @@ def test_junction_areas_follow_width():
             if abs(float(keys[key]) - 0.29 * width) > 0.01 * width:
                 wrong.append(f"{name}:{number} {key}={keys[key]} for w={width}")
     assert not wrong, "\n".join(wrong)
+
+
+def test_headroom_deck_names_real_devices():
+    # ngspice drops a .save of a device that does not exist, and the headroom record would lose it unseen.
+    blocks = {"xin": "lysbuf_input.sp", "xab": "lysbuf_classab.sp", "xout": "lysbuf_output.sp"}
+    models = {}
+    for block, name in blocks.items():
+        for line in (CIRCUIT / name).read_text().splitlines():
+            found = MOS.search(line)
+            if line.lower().startswith("x") and found:
+                models[(block, line.split()[0])] = found.group(0)
+    deck = (CIRCUIT.parent / "bench" / "headroom.sp").read_text()
+    saved = set(re.findall(r"@m\.xdut\.(\w+)\.(\w+)\.m(sky130_fd_pr__\w+)\[", deck))
+    assert saved
+    wrong = [f"{block}.{device} as {model}" for block, device, model in saved if models.get((block, device)) != model]
+    assert not wrong, "\n".join(wrong)
