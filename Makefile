@@ -100,7 +100,7 @@ datasheet: venv
 	  --loop build/signoff/lysbuf.sim.transfer+loop/spec/loop \
 	  --distortion $(DISTORTION_RUN)/distortion.csv --out doc/datasheet
 	$(PYTHON) datasheet/build.py datasheet/datasheet.md.in --values build/signoff/lysbuf/spec/values.csv \
-	  --run "signoff run signoff/lysbuf.toml" > doc/datasheet.md
+	  --swing build/signoff/lysbuf/spec/swing --run "signoff run signoff/lysbuf.toml" > doc/datasheet.md
 
 # CHECKS
 pytest: venv
