@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, and the review of the first cut on transistors added D1 to D7. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, the review of the first cut on transistors added D1 to D7, and the review of the drawn macro added E1 to E10. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,4 +127,53 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - moderate
      - The model carries the handover (an offset step and a transconductance dip about v_sw, fitted to a DC sweep and an AC run of the extracted macro at that level) and a finite DC loop gain with its second pole from the loop bench's deck. The distortion sweep records one transistor point beside the model's.
      - thd row (stretch, model); ``make distortion`` (doc/distortion.md)
-
+   * - E1
+     - At tt, ss_hot and ff_hot the end points of the gain error use different pairs, and 4, 6 and 6 of 30 mismatch samples exceeded 0.2% (-0.59% at 3 sigma at ss_hot, extracted). The shared loads added different offsets at the two ends because the pairs' gm differed (gm/ID 17.2 against 21).
+     - serious
+     - The pairs are 128/2 and 32/4 um (256 and 128 um2), the top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads' share at the two ends differs by under 0.1 mV. The pairs' own mismatch is the floor: three attempts (doc/attempts/gain_error_mismatch.md) reach -0.32% at best, where the gain margin falls to 11.8 dB on the schematic, and the design keeps a smaller pair. The NMOS pair's gm/ID is 13% above the PMOS pair's, because equal gm/ID raised the second harmonic at 100 kHz to -56 dBc (doc/failures/equal_gm_distortion.md). The row stays printed as unmet, and the datasheet gives the fraction of samples within 0.2% at each corner.
+     - gain_error_mismatch row (stretch, 30 samples at tt, ss_hot and ff_hot, extracted); datasheet section Mismatch
+   * - E2
+     - The offset row read -8.15 mV at 3 sigma of 30 samples at 0.83 of VDD, and the loads (lvt top sources and adder, summing mirror in weak inversion) set most of it.
+     - moderate
+     - A sensitivity run split the offset by device. The top sources and the adder are pfet_01v8 (half the lvt's threshold mismatch) at L = 4, the summing mirror 96/3 um, and the pairs have 2.3 (PMOS) and 4.6 (NMOS) times their former gate area. Every inner device keeps 50 mV of saturation margin (doc/headroom.md), except the floating NMOS at VDD - 0.15 V and ss_cold, as before.
+     - offset row (30 samples at three levels, extracted); ``make offset_record`` (doc/offset.md, 200 samples with other seeds, extracted)
+   * - E3
+     - The model applies the output limits at drv but takes them at the pad, so its swing is about twice the macro's.
+     - serious
+     - Not yet built: the model's repairs follow the circuit of E1 and E2 and are listed in signoff/pending (model_fidelity).
+     - none yet
+   * - E4
+     - Most of the wake-up agreement is t_ready, which the model copies from a block run; after it the model and the macro differ by 22% at ss_cold.
+     - serious
+     - Not yet built, as E3.
+     - none yet
+   * - E5
+     - The model bench's functions have almost no tests, and the broken-netlist test passes without ngspice when the compiled model is missing.
+     - serious
+     - Not yet built, as E3.
+     - none yet
+   * - E6
+     - miller_cut is caught through model_crossover, which the fit trims to the macro's crossover, and the fit has no convergence check.
+     - moderate
+     - Not yet built, as E3. The fault is regenerated for the four-piece Ccn and still caught by model_crossover.
+     - miller_cut fault in CI
+   * - E7
+     - The model counts the finite-gain error twice at the span ends and takes one slew rate for both edges.
+     - moderate
+     - Not yet built, as E3.
+     - none yet
+   * - E8
+     - No antenna check, and no LEF or Verilog view for the integrator.
+     - moderate
+     - Not yet built, as E3.
+     - none yet
+   * - E9
+     - Several datasheet figures name no run, the From column is a fixed label, and loop.png runs to 10 GHz.
+     - moderate
+     - Not yet built, as E3. The datasheet's figures are regenerated from the last sign-off run.
+     - ``make datasheet``
+   * - E10
+     - The loop rows read the closed-loop formula, which differs from the double injection by up to 4.5 dB and 16 deg below 30 MHz.
+     - moderate
+     - No change: the margins hold by more than that. ``make tian`` is run again for the new amplifier.
+     - ``make tian`` (doc/tian.md)
