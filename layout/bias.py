@@ -12,9 +12,13 @@ def bias():
     size = schematic_sizes("lysbuf_bias")
     kinds = {}
 
-    def fet(instance, kind):
-        kinds[instance] = (kind, dict(w=size[instance]["w"], l=size[instance]["l"], nf=1, guard=1))
+    def fet(instance, kind, count=1):
+        kinds[instance] = (kind, dict(w=size[instance]["w"] / count, l=size[instance]["l"], nf=1, guard=1))
         return instance
+
+    # xmds replicates one NMOS pair device, so it is drawn as that device's four units
+    if size["xmds"] != schematic_sizes("lysbuf_input")["xmn1"]:
+        raise ValueError("xmds is not the size of xmn1")
 
     # rows: (device, (left strip, right strip, gate, body))
     nmos = [
@@ -23,7 +27,7 @@ def bias():
         (fet("xmb1", "nfet_01v8"), ("vss", "nref", "nref", "vss")),
         (fet("xmb2c", "nfet_01v8"), ("nr", "vbp", "nref", "vss")),
         (fet("xmb2d", "nfet_01v8"), ("nr", "vbp", "nref", "vss")),
-        (fet("xmds", "nfet_01v8_lvt"), ("vss", "vswd", "vswd", "vss")),
+        *[(fet("xmds", "nfet_01v8_lvt", 4), ("vss", "vswd", "vswd", "vss"))] * 4,
         (fet("xmdn", "nfet_01v8"), ("vss", "vbn", "vbn", "vss")),
         (fet("xmbpc", "nfet_01v8"), ("vss", "vbpc", "vbn", "vss")),
         (fet("xmdnc", "nfet_01v8"), ("vss", "vbnc", "vbnc", "vss")),

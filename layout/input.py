@@ -8,7 +8,7 @@ from pieces import RAIL, Rail, drop, mos, ring_tie, strap_nets, wire_mos
 
 # LYSBUF_INPUT
 # Rows, bottom up: summing mirror and its cascodes, NMOS pair and switch mirror, PMOS pair between
-# the tail and the PMOS cascodes, top sources with the R12 adder.
+# the tail and the PMOS cascodes, top sources with the R12 adder and the diode of their gate.
 
 UNIT_GAP = 0.4   # between units of a group
 GROUP_GAP = 1.0  # between groups in one well
@@ -88,13 +88,14 @@ def input_block():
         return key
 
     # UNITS
-    top = unit("xmp3", "pfet_01v8_lvt", 8)
-    for instance, count in (("xmp4", 8), ("xmp9", 8), ("xmp10", 4), ("xmp11", 4), ("xmpt", 8)):
-        if unit(instance, "pfet_01v8_lvt", count) != top:
+    top = unit("xmp3", "pfet_01v8", 4)
+    for instance, count in (("xmp4", 4), ("xmp9", 6), ("xmp10", 3), ("xmp11", 3), ("xmdpr", 2)):
+        if unit(instance, "pfet_01v8", count) != top:
             raise ValueError(f"{instance} is not {count} units of xmp3's unit")
     ppair = unit("xmp1", "pfet_01v8_lvt", 8)
-    if unit("xmp2", "pfet_01v8_lvt", 8) != ppair:
-        raise ValueError("xmp1 and xmp2 differ")
+    for instance in ("xmp2", "xmpt"):
+        if unit(instance, "pfet_01v8_lvt", 8) != ppair:
+            raise ValueError(f"{instance} is not 8 units of xmp1's unit")
     switch = unit("xmsw", "pfet_01v8_lvt", 2)
     pcasc = unit("xmp5", "pfet_01v8_lvt", 4)
     if unit("xmp6", "pfet_01v8_lvt", 4) != pcasc:
@@ -121,6 +122,7 @@ def input_block():
     for instance in ("xmdna", "xmdsw"):
         if unit(instance, "nfet_01v8", 1) != small:
             raise ValueError(f"{instance} differs from xmdcn1")
+    sink = unit("xmbpr", "nfet_01v8", 1)
     parts = devices.generate(kinds)
 
     # ROWS
@@ -130,17 +132,20 @@ def input_block():
         return (key, DUMMY, body)
 
     def matched(key, order, nets, body):
-        units = [(key, nets[name]) for name in order]
+        """Units in the order given, "-" a dummy, with a dummy at each end."""
+        units = [dummy(key, body) if name == "-" else (key, nets[name]) for name in order]
         return [dummy(key, body)] + units + [dummy(key, body)]
 
-    # top sources and R12 adder, drains below: A xmp3, B xmp4, C xmp9, D xmp10, E xmp11
-    family = {"A": ("vdd", "cp1", "vbp", "vdd"), "B": ("vdd", "cp", "vbp", "vdd"),
+    # top sources, R12 adder and vbpr diode, drains below: A xmp3, B xmp4, C xmp9, D xmp10, E xmp11, F xmdpr
+    # xmp10 and xmp11 have three units each, so the row has a dummy in its middle and they trade sides
+    # next to it (D at -1, -2, +3 and E at +1, +2, -3): every centroid is still the row's middle.
+    family = {"A": ("vdd", "cp1", "vbpr", "vdd"), "B": ("vdd", "cp", "vbpr", "vdd"),
               "C": ("vdd", "addp", "addp", "vdd"), "D": ("vdd", "cp1", "addp", "vdd"),
-              "E": ("vdd", "cp", "addp", "vdd")}
-    row_pe = [("vdd", matched(top, common_centroid("ABCDBACEABCDBACE"), family, "vdd"))]
+              "E": ("vdd", "cp", "addp", "vdd"), "F": ("vdd", "vbpr", "vbpr", "vdd")}
+    row_pe = [("vdd", matched(top, "CABCFBCAEDD-EEDACBFCBAC", family, "vdd"))]
 
     row_pc = [
-        ("vdd", [(top, ("vdd", "tailp", "vbp", "vdd"))] * 8),
+        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8),
         ("tailp", matched(ppair, common_centroid("ABBAABBA"),
                           {"A": ("tailp", "cn", "inp", "tailp"), "B": ("tailp", "cn1", "inn", "tailp")},
                           "tailp")
@@ -166,7 +171,8 @@ def input_block():
         (None, matched(ncasc, common_centroid("ABBA"),
                        {"A": ("cn1", "na", "vbnc", "vss"), "B": ("cn", "gn", "vbnc", "vss")}, "vss")),
         (None, [(dcn, ("vss", "cn", "enb", "vss"))] * 2
-         + [(small, ("vss", net, "enb", "vss")) for net in ("cn1", "na", "swd")]),
+         + [(small, ("vss", net, "enb", "vss")) for net in ("cn1", "na", "swd")]
+         + [(sink, ("vss", "vbpr", "vbnc", "vss"))]),
     ]
 
     # CHANNELS AND ROWS, BOTTOM UP
@@ -174,13 +180,14 @@ def input_block():
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
     ch_a = Channel(["cn1", "cn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb"], left=["vbnc", "enb"], right=["na", "gn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "vbpr"], left=["vbnc", "enb"],
+                   right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
     ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp", "cp1",
                     "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
     ch_f = Channel(["vdd", "cp", "cp1", "tailp"])
-    ch_i = Channel(["vbp", "cp", "cp1", "addp"], left=["vbp"], right=["cp"])
+    ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 
     def height(row):
         return max(devices.bbox(parts[key])[3] - devices.bbox(parts[key])[1]
@@ -233,7 +240,7 @@ def input_block():
     # STRAPS joining a net's tracks across channels
     x = max(rights) + 1.0
     x = strap_nets(cell, channels, x, ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn",
-                                       "tailp", "vdd"])
+                                       "tailp", "vbpr", "vdd"])
 
     width = devices.snap(x + 1.5)
     for channel in channels:

@@ -87,7 +87,8 @@ def top(blocks):
     left = 10.0
     right = left + width["lysbuf_input"] + 11.0
     protect_x = right + width["lysbuf_output"] + 4.0
-    bias_x = right + width["lysbuf_classab"] + 9.0
+    # The bias's right end stays over the protection, where the supply straps join the two.
+    bias_x = max(right + width["lysbuf_classab"] + 9.0, protect_x + width["lysbuf_protect"] - width["lysbuf_bias"])
     placed = {
         "input": place(cell, blocks["lysbuf_input"], left, base),
         "output": place(cell, blocks["lysbuf_output"], right, base),

@@ -98,7 +98,7 @@ At wake-up the bias holds the output devices off until the reference runs, so th
 
 ## Layout
 
-The macro is 430.5 x 132.4 um. doc/layout.md describes the floorplan and the matching.
+The macro is 446.9 x 140.1 um. doc/layout.md describes the floorplan and the matching.
 
 ![layout](layout.png)
 
