@@ -13,12 +13,12 @@ xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.5
 xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
 
 * MILLER CAPACITORS
-* 4.2 pF in all, in 0.83 pF pieces of one size: the crossover sits near 3.5 MHz at tt and 4.6 MHz at
-* ff_hot, for loop gain at 100 kHz against distortion. Most of it returns to cn. cp follows vdd, so its
-* share draws s Ccp vdd into the integrating node and sets the supply rejection at 100 kHz. One piece
-* on cp gives 42 dB at ss_cold, against 33 dB with equal halves; ground ripple gains what vdd ripple loses.
+* 5 pF in all, in 0.83 pF pieces of one size, crossover near 3 MHz at tt. Most of it returns to cn.
+* cp follows vdd, so its share draws s Ccp vdd into the integrating node and sets the supply rejection
+* at 100 kHz. One piece on cp gives 42 dB at ss_cold, against 33 dB with equal halves; ground ripple
+* gains what vdd ripple loses. With four pieces on cn the gain margin by double injection is 10 dB at ff_cold.
 xccp cp drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=1
-xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=4
+xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=5
 
 * POWER-DOWN PULLS
 xmpu gp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
