@@ -60,17 +60,17 @@ The per-block split does not show this directly, because vbp and vbpc are made i
 
 ## Mend
 
-Ccp and Ccn are pieces of one 20.2 um MIM unit (0.83 pF at tt), one on cp and four on cn, so the Miller share falls with Ccp's part of the total. The total is 4.2 pF rather than 5 pF, which raises the loop gain at 100 kHz for distortion (doc/distortion.md) and moves the crossover to 3.6 MHz at tt and 4.6 MHz at ff_hot. `signoff sim signoff/lysbuf.toml psrr --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` gives, with the input stage as it is now in the last column:
+Ccp and Ccn are pieces of one 20.2 um MIM unit (0.83 pF at tt), one on cp and five on cn, so the Miller share falls with Ccp's part of the total. The total stays at 5 pF, so the crossover hardly moves. `signoff sim signoff/lysbuf.toml psrr --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` gives:
 
-| Corner | 2.5 + 2.5 pF, first input stage (dB) | 0.83 + 4.1 pF, first input stage (dB) | 0.83 + 3.3 pF (dB) |
+| Corner | 2.5 + 2.5 pF, first input stage (dB) | 0.83 + 4.1 pF, first input stage (dB) | 0.83 + 4.1 pF, input stage as now (dB) |
 |---|---|---|---|
-| tt | 36.2 | 45.3 | 45.3 |
-| ss_cold | 33.0 | 42.3 | 42.3 |
-| ss_hot | 34.5 | 43.6 | 43.6 |
-| ff_cold | 38.7 | 47.8 | 47.9 |
-| ff_hot | 39.0 | 47.9 | 47.9 |
+| tt | 36.2 | 45.3 | 45.2 |
+| ss_cold | 33.0 | 42.3 | 42.2 |
+| ss_hot | 34.5 | 43.6 | 43.4 |
+| ff_cold | 38.7 | 47.8 | 47.8 |
+| ff_hot | 39.0 | 47.9 | 47.7 |
 
-The rejection cannot be raised this way without cost. Ripple common to both rails reaches the pad through the whole Miller capacitance, whatever the split, so what vdd gains the ground loses. Ground ripple measured against a quiet input falls from 35.1 to 31.2 dB at tt and from 32.7 to 28.5 dB at ss_cold with the first input stage (psrr_paths, ground_db, schematic); the table above gives the figure for the circuit as it is now. In the test chip the input and the load are referred to the buffer's own ground, and for them ground ripple is vdd ripple of the opposite sign.
+The rejection cannot be raised this way without cost. Ripple common to both rails reaches the pad through the whole Miller capacitance, whatever the split, so what vdd gains the ground loses. Ground ripple measured against a quiet input falls from 35.1 to 31.2 dB at tt and from 32.7 to 28.5 dB at ss_cold with the first input stage (psrr_paths, ground_db, schematic); the figures above give it for the circuit as it is now. In the test chip the input and the load are referred to the buffer's own ground, and for them ground ripple is vdd ripple of the opposite sign.
 
 The larger Ccn couples more of a tester's pad edge into cn while asleep, so the cn pull-down in lysbuf_input is 20 um wide (12 um before).
 
@@ -80,11 +80,11 @@ Schematic, five corners, from `signoff sim signoff/lysbuf.toml psrr loop settle 
 
 | Row | 2.5 + 2.5 pF, first input stage | Now |
 |---|---|---|
-| phase margin, worst of levels 0.17, 0.5, 0.83 | 69.2 deg | 65.4 deg |
-| gain margin, worst | 13.8 dB | 12.9 dB |
-| settling, worst | 1.07 us | 0.85 us |
+| phase margin, worst of levels 0.17, 0.5, 0.83 | 69.2 deg | 69.9 deg |
+| gain margin, worst | 13.8 dB | 14.0 dB |
+| settling, worst | 1.07 us | 1.04 us |
 | quiescent power, tt | 381 uW | 383 uW |
-| sleep edge excursion, worst | 0.19 V | 0.14 V |
+| sleep edge excursion, worst | 0.19 V | 0.16 V |
 """)
 
 

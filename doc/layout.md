@@ -6,15 +6,15 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 446.9 x 140.1 um (62,619 um2).
+The macro is 470.0 x 140.1 um (65,850 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
 | lysbuf_input | 10.0, 2.5 | 177.6 x 130.6 |
-| lysbuf_output | 198.6, 2.5 | 180.7 x 34.8 |
+| lysbuf_output | 198.6, 2.5 | 203.8 x 34.8 |
 | lysbuf_classab | 198.6, 76.7 | 71.1 x 56.4 |
-| lysbuf_bias | 314.9, 39.8 | 129.6 x 92.6 |
-| lysbuf_protect | 383.3, 2.5 | 61.1 x 34.5 |
+| lysbuf_bias | 337.9, 39.8 | 129.6 x 92.6 |
+| lysbuf_protect | 406.4, 2.5 | 61.1 x 34.5 |
 
 The ports in, en, vdd and vss sit on the left outline and pad on the right, all on met3. sns is labelled on its return path along the bottom edge, where the loop bench probes it. Every block has a 2 um met3 vss rail along its bottom edge and a vdd rail along its top edge, joined by met3 and 4 um met4 straps. The bias's right end lines up with the protection's, where the straps join their rails. No met4 crosses the MIM capacitors.
 
@@ -25,7 +25,7 @@ The ports in, en, vdd and vss sit on the left outline and pad on the right, all 
 - The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies, and the switch mirror xmn3/xmn4/xmn9 is placed symmetrically about its diode.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.
-- MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and four pieces of one 20.2 um MIM unit, in a row.
+- MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and five pieces of one 20.2 um MIM unit, in a row.
 - Every output finger, the supply switch and every clamp has its own guard ring. drv is at least 3 um of met3 from the output stage through Rprot's drain end, and pad a 5.1 um met3 bar.
 
 ## Checks
