@@ -16,10 +16,13 @@ xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS PAIR
-* 128 um2 a device for offset. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID,
-* the crossover peaks through the handover and the pad's second harmonic at 100 kHz rises to -56 dBc.
-xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 50 um2 a device. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID, the
+* crossover peaks through the handover and the pad's second harmonic at 100 kHz rises to -56 dBc.
+* No larger, because tailn carries only the switch's current at low input levels: after a wake-up from
+* a high pad it is left high and discharges slowly through the pair's gate capacitance, which adds
+* up to 0.4 us to the wake-up at ff_cold with 128 um2.
+xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CONSTANT OUTPUT-BRANCH CURRENT
 * half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts.
@@ -35,6 +38,14 @@ xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.
 * cascode reference diode (5 uA), and its mismatch moves both top sources alike.
 xmbpr vbpr vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=4 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xmdpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* START-UP PULLS
+* vbpr and addp are diode nodes that drift to vdd in a long sleep, and their 5 to 10 uA would take
+* about 1 us to pull 8 pF back. While the bias starts (en high, enb still high) two weak sinks pull
+* them down near their running level, and the diodes take them the rest of the way once enb falls.
+xmsu1 vbpr enb startn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsu2 addp enb startn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsu3 startn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SUMMING FOLDED CASCODE
 * two units of xmdpr, 10 uA, 512 um2; pfet_01v8 has half the lvt's threshold mismatch, and L = 4 lowers gm
