@@ -1,0 +1,9 @@
+# Wake-up slower than the model after the matching redesign
+
+After the input stage was redesigned for matching, the model's wake-up agreement failed at three corners of the sign-off run: 52.7% at ff_cold (`signoff run signoff/lysbuf.toml`, extracted). The macro took 0.3 to 1.3 us longer than the model after the bias was ready, in the cases that start from a long sleep. The cases that wake again after 1 or 20 us of sleep agreed. Three mechanisms were found with internal nodes saved from the wake deck at ff_cold:
+
+- vbpr, the gate of the new pfet_01v8 top sources, and addp, the adder's gate, are diode nodes with about 8 and 6 pF. In a long sleep they drift to vdd, and the 5 to 10 uA of their branches took up to 1 us to pull them back, so the first stage was not biased when enb fell.
+- The NMOS pair's tail carries only the current switch's current at low input levels. After a wake-up from a high pad, sns had pulled it high, and with 128 um2 of pair it discharged through the pair's gate capacitance for about 1.5 us, moving the in pin by 0.6 mV.
+- enb fell before the folded cascode had settled, and the pad first moved the wrong way.
+
+Fix: two weak sinks pull vbpr and addp toward their running level while the bias starts (en high, enb still high; a series device on en keeps them off while asleep), the NMOS pair is 20/2.5 um (50 um2), and xmrn in the ready detector is 2/2 um, so enb falls 0.1 to 0.2 us later. The agreement is 7.4 to 9.7% at five corners on the schematic (`signoff sim signoff/lysbuf.toml model --schematic`), and the wake_up row holds (2.44 us at ss_cold, schematic).
