@@ -8,10 +8,10 @@ At VDD - 0.15 V the pad sources about 84 uA into the 10 kOhm load, Rprot and the
 
 ## Attempts
 
-| Attempt | Change | Low end, tt / ss_cold / ss_hot / ff_cold / ff_hot (dB) | High end, same corners (dB) | Cost |
-|---|---|---|---|---|
-| 1 | MPo 40/0.5 (from 100/0.5), PMOS unit 64/2, summing mirror 96/2, vbnc diode 3/4 | 66.3 / 65.4 / 61.0 / 70.0 / 49.4 | 44.7 / 54.3 / 40.7 / 48.3 / 37.4 | none: this is the headroom repair |
-| 2 | as 1, MP5/MP6 96/1 (twice the gain of the PMOS cascodes), MNo 120/0.3 | 68.1 / 65.9 / 64.7 / 71.1 / 53.7 | 46.8 / 53.8 / 42.1 / 50.4 / 39.2 | top sources fall to 26 to 47 mV of margin at every corner |
-| 3 | as 1, MPo 60/0.5, MNo 120/0.3 | 67.4 / 65.6 / 63.6 / 70.6 / 52.0 | 47.7 / 54.4 / 42.8 / 51.1 / 39.7 | PMOS cascodes fall to 35 to 44 mV at ff_hot |
+Each attempt has its own record: loop_gain_ends_1.md (the headroom repair), loop_gain_ends_2.md (PMOS cascodes of twice the gain) and loop_gain_ends_3.md (a wider MPo). The rows loop_gain_low and loop_gain_high list the three as out_of_reach.
 
 The design keeps attempt 1 with MNo at 120/0.3, which lifts the low end without costing headroom: 67.5 / 65.6 / 63.8 / 70.5 / 53.5 dB at the low end and 45.4 / 52.8 / 40.7 / 48.6 / 38.0 dB at the high end. Both rows stay unmet and are listed in signoff/pending with the extracted macro's figures from `signoff run signoff/lysbuf.toml`: 54.4 dB at the low end at ff_hot, and 37.6 to 50.5 dB at the high end. The specification's gain-error row holds at every corner (0.108% at ff_hot, extracted).
+
+## After the matching redesign
+
+The input stage's redesign for matching (regular-VT top sources and adder at L = 4, larger pairs) leaves the output stage as it was. On the schematic (`signoff sim signoff/lysbuf.toml loop --schematic`) the low end gives 54.6 dB at ff_hot and 63 to 72 dB elsewhere, and the high end 45.4 to 59.2 dB, so both rows stay unmet for the reason above.

@@ -1,0 +1,12 @@
+# DC loop gain at the span ends, attempt 3
+
+Change: as attempt 1, MPo 60/0.5, MNo 120/0.3.
+
+| End | tt / ss_cold / ss_hot / ff_cold / ff_hot (dB) |
+|---|---|
+| 0.15 V | 67.4 / 65.6 / 63.6 / 70.6 / 52.0 |
+| VDD - 0.15 V | 47.7 / 54.4 / 42.8 / 51.1 / 39.7 |
+
+Cost: the PMOS cascodes fall to 35 to 44 mV at ff_hot.
+
+Schematic, from `signoff sim signoff/lysbuf.toml loop --corner CORNER --schematic` (dc_loop_gain_low_db and dc_loop_gain_high_db at 1 kHz) on the circuit of that time. The analysis of why the high end stays low is in loop_gain_ends.md beside this record.
