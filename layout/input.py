@@ -123,6 +123,10 @@ def input_block():
         if unit(instance, "nfet_01v8", 1) != small:
             raise ValueError(f"{instance} differs from xmdcn1")
     sink = unit("xmbpr", "nfet_01v8", 1)
+    start = unit("xmsu1", "nfet_01v8", 1)
+    if unit("xmsu2", "nfet_01v8", 1) != start:
+        raise ValueError("xmsu1 and xmsu2 differ")
+    start_sink = unit("xmsu3", "nfet_01v8", 1)
     parts = devices.generate(kinds)
 
     # ROWS
@@ -170,18 +174,21 @@ def input_block():
                        {"A": ("vss", "cn1", "na", "vss"), "B": ("vss", "cn", "na", "vss")}, "vss")),
         (None, matched(ncasc, common_centroid("ABBA"),
                        {"A": ("cn1", "na", "vbnc", "vss"), "B": ("cn", "gn", "vbnc", "vss")}, "vss")),
+        # power-down pulls, xmbpr and the start-up sinks
         (None, [(dcn, ("vss", "cn", "enb", "vss"))] * 2
          + [(small, ("vss", net, "enb", "vss")) for net in ("cn1", "na", "swd")]
-         + [(sink, ("vss", "vbpr", "vbnc", "vss"))]),
+         + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
+         + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
+            (start_sink, ("startn", "vss", "en", "vss"))]),
     ]
 
     # CHANNELS AND ROWS, BOTTOM UP
     gap = 0.8
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
-    ch_a = Channel(["cn1", "cn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "vbpr"], left=["vbnc", "enb"],
-                   right=["na", "gn"])
+    ch_a = Channel(["cn1", "cn", "startn"], right=["cn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "vbpr", "addp", "en", "vss"],
+                   left=["vbnc", "enb"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
     ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp", "cp1",
@@ -240,7 +247,7 @@ def input_block():
     # STRAPS joining a net's tracks across channels
     x = max(rights) + 1.0
     x = strap_nets(cell, channels, x, ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn",
-                                       "tailp", "vbpr", "vdd"])
+                                       "tailp", "vbpr", "en", "vdd"])
 
     width = devices.snap(x + 1.5)
     for channel in channels:

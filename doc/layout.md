@@ -6,22 +6,24 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 470.0 x 140.1 um (65,850 um2).
+The macro is 470.8 x 140.3 um (66,057 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
-| lysbuf_input | 10.0, 2.5 | 177.6 x 130.6 |
-| lysbuf_output | 198.6, 2.5 | 203.8 x 34.8 |
-| lysbuf_classab | 198.6, 76.7 | 71.1 x 56.4 |
-| lysbuf_bias | 337.9, 39.8 | 129.6 x 92.6 |
-| lysbuf_protect | 406.4, 2.5 | 61.1 x 34.5 |
+| lysbuf_input | 10.0, 2.5 | 178.4 x 130.8 |
+| lysbuf_output | 199.4, 2.5 | 203.8 x 34.8 |
+| lysbuf_classab | 199.4, 76.9 | 71.1 x 56.4 |
+| lysbuf_bias | 338.7, 39.8 | 129.6 x 92.6 |
+| lysbuf_protect | 407.2, 2.5 | 61.1 x 34.5 |
 
 The ports in, en, vdd and vss sit on the left outline and pad on the right, all on met3. sns is labelled on its return path along the bottom edge, where the loop bench probes it. Every block has a 2 um met3 vss rail along its bottom edge and a vdd rail along its top edge, joined by met3 and 4 um met4 straps. The bias's right end lines up with the protection's, where the straps join their rails. No met4 crosses the MIM capacitors.
 
+The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right end of the input's bottom NMOS row, after the power-down pulls and xmbpr, and their local net startn runs in the channel under that row.
+
 ## Matching
 
-- Both input pairs are common-centroid (ABBAABBA) from equal single-finger units, with a shorted dummy at each end. The PMOS pair and the current switch share an n-well tied to tailp.
-- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds, the replica of one NMOS pair device, is four of that pair's 8/4 um units.
+- Both input pairs are common-centroid (ABBAABBA) from equal single-finger units, with a shorted dummy at each end. The NMOS pair is four 5/2.5 um units a device and the PMOS pair eight 16/2 um units. The PMOS pair and the current switch share an n-well tied to tailp.
+- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds, the replica of one NMOS pair device, is four of that pair's 5/2.5 um units.
 - The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies, and the switch mirror xmn3/xmn4/xmn9 is placed symmetrically about its diode.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.
@@ -30,4 +32,4 @@ The ports in, en, vdd and vss sit on the left outline and pad on the right, all 
 
 ## Checks
 
-`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match) and Magic's capacitance extraction (4.9 pF of wiring), then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
+`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match) and Magic's capacitance extraction (5.0 pF of wiring), then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
