@@ -55,7 +55,7 @@ xmbs vsw vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=1
 * about 30 kOhm
 xrsw vsw vswd vss sky130_fd_pr__res_high_po w=1 l=90
 * replica of one NMOS pair device at 5 uA
-xmds vswd vswd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmds vswd vswd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * POWER-DOWN PULLS
 xmpd1 vbp ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

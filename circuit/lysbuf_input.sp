@@ -16,13 +16,13 @@ xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS PAIR
-* 50 um2 a device. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID, the
+* 32 um2 a device. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID, the
 * crossover peaks through the handover and the pad's second harmonic at 100 kHz rises to -56 dBc.
 * No larger, because tailn carries only the switch's current at low input levels: after a wake-up from
-* a high pad it is left high and discharges slowly through the pair's gate capacitance, which adds
-* up to 0.4 us to the wake-up at ff_cold with 128 um2.
-xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* a high pad it is left high, and while it discharges its slope reaches the in pin through the pair's
+* gate capacitance and the 10 kOhm source. With 50 um2 that added 0.4 us to the wake-up at ff_hot.
+xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * CONSTANT OUTPUT-BRANCH CURRENT
 * half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts.
