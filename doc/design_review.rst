@@ -130,12 +130,12 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - E1
      - At tt, ss_hot and ff_hot the end points of the gain error use different pairs, and 4, 6 and 6 of 30 mismatch samples exceeded 0.2% (-0.59% at 3 sigma at ss_hot, extracted). The shared loads added different offsets at the two ends because the pairs' gm differed (gm/ID 17.2 against 21).
      - serious
-     - The PMOS pair is 128/2 um (256 um2), the top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads' share at the two ends differs by under 0.1 mV. The pairs' own mismatch is the floor: three attempts (doc/attempts/gain_error_mismatch.md) reach -0.32% at best on the schematic, where the gain margin falls to 11.8 dB, and a 128 um2 NMOS pair slowed the wake-up after a long sleep (doc/failures/wake_after_matching_redesign.md), so the NMOS pair is 20/2.5 um. Its gm/ID is 13% above the PMOS pair's, because equal gm/ID raised the second harmonic at 100 kHz to -56 dBc (doc/failures/equal_gm_distortion.md). The row stays printed as unmet, and the datasheet gives the fraction of samples within 0.2% at each corner.
+     - The PMOS pair is 128/2 um (256 um2), the top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads' share at the two ends differs by under 0.1 mV. The pairs' own mismatch is the floor: three attempts (doc/attempts/gain_error_mismatch.md) reach -0.32% at best on the schematic, where the gain margin falls to 11.8 dB, and a 128 um2 NMOS pair slowed the wake-up after a long sleep (doc/failures/wake_after_matching_redesign.md), so the NMOS pair is 16/2 um. Its gm/ID is 13% above the PMOS pair's, because equal gm/ID raised the second harmonic at 100 kHz to -56 dBc (doc/failures/equal_gm_distortion.md). The row stays printed as unmet, and the datasheet gives the fraction of samples within 0.2% at each corner.
      - gain_error_mismatch row (stretch, 30 samples at tt, ss_hot and ff_hot, extracted); datasheet section Mismatch
    * - E2
      - The offset row read -8.15 mV at 3 sigma of 30 samples at 0.83 of VDD, and the loads (lvt top sources and adder, summing mirror in weak inversion) set most of it.
      - moderate
-     - A sensitivity run split the offset by device. The top sources and the adder are pfet_01v8 (half the lvt's threshold mismatch) at L = 4, the summing mirror 96/3 um, and the PMOS pair has 2.3 and the NMOS pair 1.8 times its former gate area. Every inner device keeps 50 mV of saturation margin (doc/headroom.md), except the floating NMOS at VDD - 0.15 V and ss_cold, as before.
+     - A sensitivity run split the offset by device. The top sources and the adder are pfet_01v8 (half the lvt's threshold mismatch) at L = 4, the summing mirror 96/3 um, and the PMOS pair has 2.3 times its former gate area (the NMOS pair 1.1 times, for the wake-up). Every inner device keeps 50 mV of saturation margin (doc/headroom.md), except the floating NMOS at VDD - 0.15 V and ss_cold, as before.
      - offset row (30 samples at three levels, extracted); ``make offset_record`` (doc/offset.md, 200 samples with other seeds, extracted)
    * - E3
      - The model applies the output limits at drv but takes them at the pad, so its swing is about twice the macro's.

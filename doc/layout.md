@@ -22,8 +22,8 @@ The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right
 
 ## Matching
 
-- Both input pairs are common-centroid (ABBAABBA) from equal single-finger units, with a shorted dummy at each end. The NMOS pair is four 5/2.5 um units a device and the PMOS pair eight 16/2 um units. The PMOS pair and the current switch share an n-well tied to tailp.
-- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds, the replica of one NMOS pair device, is four of that pair's 5/2.5 um units.
+- Both input pairs are common-centroid (ABBAABBA) from equal single-finger units, with a shorted dummy at each end. The NMOS pair is four 4/2 um units a device and the PMOS pair eight 16/2 um units. The PMOS pair and the current switch share an n-well tied to tailp.
+- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds, the replica of one NMOS pair device, is four of that pair's 4/2 um units.
 - The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies, and the switch mirror xmn3/xmn4/xmn9 is placed symmetrically about its diode.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.

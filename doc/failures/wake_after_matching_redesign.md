@@ -6,4 +6,4 @@ After the input stage was redesigned for matching, the model's wake-up agreement
 - The NMOS pair's tail carries only the current switch's current at low input levels. After a wake-up from a high pad, sns had pulled it high, and with 128 um2 of pair it discharged through the pair's gate capacitance for about 1.5 us, moving the in pin by 0.6 mV.
 - enb fell before the folded cascode had settled, and the pad first moved the wrong way.
 
-Fix: two weak sinks pull vbpr and addp toward their running level while the bias starts (en high, enb still high; a series device on en keeps them off while asleep), the NMOS pair is 20/2.5 um (50 um2), and xmrn in the ready detector is 2/2 um, so enb falls 0.1 to 0.2 us later. The agreement is 7.4 to 9.7% at five corners on the schematic (`signoff sim signoff/lysbuf.toml model --schematic`), and the wake_up row holds (2.44 us at ss_cold, schematic).
+Fix: two weak sinks pull vbpr and addp toward their running level while the bias starts (en high, enb still high; a series device on en keeps them off while asleep), and xmrn in the ready detector is 2/2 um, so enb falls 0.1 to 0.2 us later. The agreement was then 7.4 to 9.7% at five corners on the schematic (`signoff sim signoff/lysbuf.toml model --schematic`), with the NMOS pair at 20/2.5 um, but 29% at ff_hot on the extracted macro, where the tail's discharge still reached the in pin. With the NMOS pair at 16/2 um (32 um2) the extracted wake-up cases at ff_hot fall within 8% of the model's (the wake deck of that sign-off run with the pair's units scaled).
