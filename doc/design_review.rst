@@ -136,7 +136,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The offset row read -8.15 mV at 3 sigma of 30 samples at 0.83 of VDD, and the loads (lvt top sources and adder, summing mirror in weak inversion) set most of it.
      - moderate
      - A sensitivity run split the offset by device. The top sources and the adder are pfet_01v8 (half the lvt's threshold mismatch) at L = 4, the summing mirror 96/3 um, and the PMOS pair has 2.3 times its former gate area (the NMOS pair 1.1 times, for the wake-up). Every inner device keeps 50 mV of saturation margin (doc/headroom.md), except the floating NMOS at VDD - 0.15 V and ss_cold, as before.
-     - offset row (30 samples at three levels, extracted); ``make offset_record`` (doc/offset.md, 200 samples with other seeds, extracted)
+     - offset row (30 samples at three levels, extracted: 5.59 mV at 3 sigma at worst); ``make offset_record`` (doc/offset.md, 200 samples with other seeds, extracted: 4.82 mV at worst)
    * - E3
      - The model applies the output limits at drv but takes them at the pad, so its swing is about twice the macro's.
      - serious
@@ -155,7 +155,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - E6
      - miller_cut is caught through model_crossover, which the fit trims to the macro's crossover, and the fit has no convergence check.
      - moderate
-     - Not yet built, as E3. The fault is regenerated for the four-piece Ccn and still caught by model_crossover.
+     - Not yet built, as E3. The fault is now Ccn left at two pieces of five, and model_crossover still catches it (7.40 MHz at ff_hot in the sign-off run, extracted).
      - miller_cut fault in CI
    * - E7
      - The model counts the finite-gain error twice at the span ends and takes one slew rate for both edges.
