@@ -10,8 +10,8 @@ At VDD - 0.15 V the pad sources about 84 uA into the 10 kOhm load, Rprot and the
 
 Each attempt has its own record: loop_gain_ends_1.md (the headroom repair), loop_gain_ends_2.md (PMOS cascodes of twice the gain) and loop_gain_ends_3.md (a wider MPo). The rows loop_gain_low and loop_gain_high list the three as out_of_reach.
 
-The design keeps attempt 1 with MNo at 120/0.3, which lifts the low end without costing headroom: 67.5 / 65.6 / 63.8 / 70.5 / 53.5 dB at the low end and 45.4 / 52.8 / 40.7 / 48.6 / 38.0 dB at the high end. Both rows stay unmet and are listed in signoff/pending with the extracted macro's figures from `signoff run signoff/lysbuf.toml`: 54.4 dB at the low end at ff_hot, and 37.6 to 50.5 dB at the high end. The specification's gain-error row holds at every corner (0.108% at ff_hot, extracted).
+The design keeps attempt 1 with MNo at 120/0.3, which lifts the low end without costing headroom: 67.5 / 65.6 / 63.8 / 70.5 / 53.5 dB at the low end and 45.4 / 52.8 / 40.7 / 48.6 / 38.0 dB at the high end. Before the matching redesign the extracted macro gave 54.4 dB at the low end at ff_hot and 37.6 to 50.5 dB at the high end (`signoff run signoff/lysbuf.toml`), and the specification's gain-error row held at every corner (0.108% at ff_hot).
 
 ## After the matching redesign
 
-The input stage's redesign for matching (regular-VT top sources and adder at L = 4, larger pairs) leaves the output stage as it was. On the schematic (`signoff sim signoff/lysbuf.toml loop --schematic`) the low end gives 54.6 dB at ff_hot and 63 to 72 dB elsewhere, and the high end 45.4 to 59.2 dB, so both rows stay unmet for the reason above.
+The input stage's redesign for matching (regular-VT top sources and adder at L = 4, larger pairs) leaves the output stage as it was. On the schematic (`signoff sim signoff/lysbuf.toml loop --schematic`) the low end gives 54.6 dB at ff_hot and 63 to 72 dB elsewhere, and the high end 45.4 to 59.2 dB, so both rows stay unmet for the reason above. The extracted macro gives 55.6 dB at the low end at ff_hot (65 to 71 dB elsewhere) and 44.7 to 56.8 dB at the high end, and the gain error 0.050% at worst (ff_hot), from the last `signoff run signoff/lysbuf.toml`. Both rows carry the three records as out_of_reach and stay in signoff/pending.
