@@ -1,12 +1,14 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from lysbuf_meas.samples import SampleError, sample_figures  # noqa: E402
+
 MODEL_BENCHES = {"model", "thd"}
 
 
@@ -44,24 +46,12 @@ def table(values, rows, run):
     return "\n".join(lines + ["", f"Figures from `{run}`."])
 
 
-GAIN_ERROR = re.compile(r"^gain_error_signed_pct = (\S+)\s*$", re.M)
-SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_\d+$")
-
-
 def gain_error_yield(folder, limit=0.2):
     """Per corner: samples of the swing bench's mismatch runs, how many lie within the limit, mean and sigma."""
-    corners = {}
-    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-        match = SAMPLE.match(run.name)
-        if not match:
-            continue
-        log = run / "run.log"
-        figures = GAIN_ERROR.findall(log.read_text()) if log.is_file() else []
-        if len(figures) != 1:
-            raise SystemExit(f"{log}: no single gain_error_signed_pct line")
-        corners.setdefault(match["corner"], []).append(float(figures[0]))
-    if not corners:
-        raise SystemExit(f"{folder}: no mismatch samples of the swing bench")
+    try:
+        corners = sample_figures(folder, "gain_error_signed_pct")
+    except SampleError as error:
+        raise SystemExit(str(error)) from None
     rows = {}
     for corner, values in corners.items():
         mean = sum(values) / len(values)

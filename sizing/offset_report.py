@@ -1,11 +1,10 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^offset_mv = (\S+)\s*$", re.M)
-FOLDER = re.compile(r"^(?P<corner>\w+?)_level_(?P<level>[0-9.]+)_sample_(?P<sample>\d+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from lysbuf_meas.samples import SampleError, sample_figures  # noqa: E402
 
 
 class ReportError(Exception):
@@ -14,25 +13,11 @@ class ReportError(Exception):
 
 def read_samples(folder):
     """offset_mv of every sample run, by level; a run without exactly one figure stops the report."""
-    levels = {}
-    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-        match = FOLDER.match(run.name)
-        if not match:
-            continue
-        log = run / "run.log"
-        if not log.is_file():
-            raise ReportError(f"{log} is missing")
-        figures = FIGURE.findall(log.read_text())
-        if len(figures) != 1:
-            raise ReportError(f"{log}: {len(figures)} offset_mv lines, expected one")
-        try:
-            value = float(figures[0])
-        except ValueError:
-            raise ReportError(f"{log}: offset_mv '{figures[0]}' is not a number") from None
-        levels.setdefault(match["level"], []).append(value)
-    if not levels:
-        raise ReportError(f"{folder}: no sample runs")
-    return levels
+    try:
+        groups = sample_figures(folder, "offset_mv")
+    except SampleError as error:
+        raise ReportError(str(error)) from None
+    return {where.split("_level_")[-1]: values for where, values in groups.items()}
 
 
 def statistics(values):

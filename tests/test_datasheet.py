@@ -5,13 +5,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
 from build import gain_error_yield  # noqa: E402
+from test_offset_report import write_sample_runs  # noqa: E402
 
 
 def write_samples(folder, corner, values):
-    for index, value in enumerate(values, 1):
-        run = folder / f"{corner}_sample_{index}"
-        run.mkdir(parents=True)
-        (run / "run.log").write_text(f"low_v = 0.027\ngain_error_signed_pct = {value}\n")
+    write_sample_runs(folder, corner, "gain_error_signed_pct", values)
 
 
 def test_yield_counts_both_signs(tmp_path):
@@ -33,8 +31,8 @@ def test_nominal_runs_are_not_samples(tmp_path):
 
 def test_sample_without_figure_fails(tmp_path):
     write_samples(tmp_path, "tt", [0.1, 0.1])
-    (tmp_path / "tt_sample_2" / "run.log").write_text("low_v = 0.027\n")
-    with pytest.raises(SystemExit, match="gain_error_signed_pct"):
+    (tmp_path / "tt_sample_230002" / "run.log").write_text("low_v = 0.027\n")
+    with pytest.raises(SystemExit, match="0 gain_error_signed_pct lines"):
         gain_error_yield(tmp_path)
 
 

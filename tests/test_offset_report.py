@@ -7,11 +7,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
 from offset_report import ReportError, read_samples, report, statistics  # noqa: E402
 
 
-def write_runs(folder, level, values):
+def write_sample_runs(folder, where, figure, values):
+    """Run folders named as signoff names mismatch samples, each with a run.log holding one figure."""
     for index, value in enumerate(values, 1):
-        run = folder / f"tt_level_{level}_sample_{230000 + index}"
+        run = folder / f"{where}_sample_{230000 + index}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(f"Circuit: offset\noffset_mv = {value}\n")
+        (run / "run.log").write_text(f"Circuit: lysbuf\n{figure} = {value}\n")
+
+
+def write_runs(folder, level, values):
+    write_sample_runs(folder, f"tt_level_{level}", "offset_mv", values)
 
 
 def test_known_samples(tmp_path):
@@ -64,5 +69,5 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_empty_folder_fails(tmp_path):
-    with pytest.raises(ReportError, match="no sample runs"):
+    with pytest.raises(ReportError, match="no mismatch samples"):
         read_samples(tmp_path)
