@@ -9,74 +9,75 @@ its row is a mismatch row judged at tt.
 
 ```
 $ signoff sim bench/crossings.toml settle swing wake power offstate esd psrr --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-settle ff_low_supply_hot: settle_us=0.42049, settle_rise_us=0.41126, settle_fall_us=0.42049
-settle sf_cold: settle_us=0.90933, settle_rise_us=0.88182, settle_fall_us=0.90933
-settle fs_cold: settle_us=0.80381, settle_rise_us=0.78052, settle_fall_us=0.80381
-settle ss_low_passives: settle_us=0.63769, settle_rise_us=0.63769, settle_fall_us=0.63285
-settle ff_high_passives: settle_us=0.72781, settle_rise_us=0.65769, settle_fall_us=0.72781
-swing ff_low_supply_hot: pad_low=0.023446, pad_high=1.5819, out_low=0.14996, out_high=1.4683, source_low=0.15, source_high=1.47, low_v=0.023446, high_drop_v=0.038123, gain_error_pct=0.12839, gain_error_signed_pct=-0.12839
-swing sf_cold: pad_low=0.023798, pad_high=1.5812, out_low=0.15008, out_high=1.4695, source_low=0.15, source_high=1.47, low_v=0.023798, high_drop_v=0.038814, gain_error_pct=0.045515, gain_error_signed_pct=-0.045515
-swing fs_cold: pad_low=0.023868, pad_high=1.5851, out_low=0.15011, out_high=1.4694, source_low=0.15, source_high=1.47, low_v=0.023868, high_drop_v=0.034937, gain_error_pct=0.0525, gain_error_signed_pct=-0.0525
-swing ss_low_passives: pad_low=0.020623, pad_high=1.5849, out_low=0.15007, out_high=1.4695, source_low=0.15, source_high=1.47, low_v=0.020623, high_drop_v=0.035131, gain_error_pct=0.043712, gain_error_signed_pct=-0.043712
-swing ff_high_passives: pad_low=0.03593, pad_high=1.93, out_low=0.15004, out_high=1.8281, source_low=0.15, source_high=1.83, low_v=0.03593, high_drop_v=0.05001, gain_error_pct=0.11374, gain_error_signed_pct=-0.11374
-wake ff_low_supply_hot: wake_us=1.1886, wake_excursion_v=0.42721
-wake sf_cold: wake_us=3.4001, wake_excursion_v=0.43121
-wake fs_cold: wake_us=2.2277, wake_excursion_v=0.43918
-wake ss_low_passives: wake_us=2.9526, wake_excursion_v=0.4365
-wake ff_high_passives: wake_us=1.3378, wake_excursion_v=0.49193
-power ff_low_supply_hot: power_w=0.00050579, pad_v=0.80964, power_uw=505.79
-power sf_cold: power_w=0.0002147, pad_v=0.80991, power_uw=214.69
-power fs_cold: power_w=0.00026301, pad_v=0.80996, power_uw=263.01
-power ss_low_passives: power_w=0.00026115, pad_v=0.80992, power_uw=261.15
-power ff_high_passives: power_w=0.00055342, pad_v=0.98967, power_uw=553.42
-offstate ff_low_supply_hot: idd_low=-9.7738e-07, idd_high=-9.7697e-07, idd_return=-9.769e-07, pad_low=2.1045e-09, pad_high=7.3505e-09, pad_return=2.1414e-09, idd_off_ua=0.97738, pad_leak_ua=0.0073505, edge_excursion_v=0.17164, idd_peak_ma=1.151
-offstate sf_cold: idd_low=-9.8121e-09, idd_high=-9.9113e-09, idd_return=-9.8094e-09, pad_low=-4.7782e-11, pad_high=7.2315e-10, pad_return=-5.0083e-11, idd_off_ua=0.0099113, pad_leak_ua=0.00072315, edge_excursion_v=0.19372, idd_peak_ma=1.1478
-offstate fs_cold: idd_low=-3.1111e-10, idd_high=-4.0735e-10, idd_return=-2.5708e-10, pad_low=-5.4113e-11, pad_high=7.2194e-10, pad_return=-2.2661e-10, idd_off_ua=0.00040735, pad_leak_ua=0.00072194, edge_excursion_v=0.17073, idd_peak_ma=1.1605
-offstate ss_low_passives: idd_low=-2.3164e-09, idd_high=-2.4183e-09, idd_return=-2.3139e-09, pad_low=-4.8307e-11, pad_high=7.2508e-10, pad_return=-5.1015e-11, idd_off_ua=0.0024183, pad_leak_ua=0.00072508, edge_excursion_v=0.19439, idd_peak_ma=1.1828
-offstate ff_high_passives: idd_low=-1.0384e-06, idd_high=-1.038e-06, idd_return=-1.038e-06, pad_low=2.0794e-09, pad_high=9.0805e-09, pad_return=2.1185e-09, idd_off_ua=1.0384, pad_leak_ua=0.0090805, edge_excursion_v=0.17695, idd_peak_ma=1.4073
-esd ff_low_supply_hot: pad_rise_v=3.2214, drain_ratio=0.23211, sense_ratio=0.23862, pad_rise_on_v=3.2214, pad_rise_off_v=3.4387
-esd sf_cold: pad_rise_v=3.2751, drain_ratio=0.29219, sense_ratio=0.30687, pad_rise_on_v=3.2751, pad_rise_off_v=3.5123
-esd fs_cold: pad_rise_v=3.2708, drain_ratio=0.29099, sense_ratio=0.30657, pad_rise_on_v=3.2708, pad_rise_off_v=3.5117
-esd ss_low_passives: pad_rise_v=3.179, drain_ratio=0.29992, sense_ratio=0.31787, pad_rise_on_v=3.179, pad_rise_off_v=3.446
-esd ff_high_passives: pad_rise_v=3.3568, drain_ratio=0.21882, sense_ratio=0.22427, pad_rise_on_v=3.3568, pad_rise_off_v=3.5551
-psrr ff_low_supply_hot: supply_gain_db=-38.301, psrr_db=38.301
-psrr sf_cold: supply_gain_db=-33.839, psrr_db=33.839
-psrr fs_cold: supply_gain_db=-34.939, psrr_db=34.939
-psrr ss_low_passives: supply_gain_db=-36.472, psrr_db=36.472
-psrr ff_high_passives: supply_gain_db=-34.085, psrr_db=34.085
-row follower_typical, met: 0.909329 us (at most 1.5) at sf_cold; 5 values from 0.42049 to 0.90933
-row settling, met: 0.909329 us (at most 1.5) at sf_cold; 5 values from 0.42049 to 0.90933
-row swing_low, met: 0.0359303 V (at most 0.15) at ff_high_passives; 5 values from 0.020623 to 0.03593
-row swing_high, met: 0.05001 V (at most 0.15) at ff_high_passives; 5 values from 0.034937 to 0.05001
-row gain_error, met: 0.128394 % (at most 0.2) at ff_low_supply_hot; 5 values from 0.043712 to 0.12839
-row wake_up, met: 3.40014 us (at most 10) at sf_cold; 5 values from 1.1886 to 3.4001
-row quiescent_power, missed: 553.425 uW (at most 500) at ff_high_passives; 5 values from 214.69 to 553.42, 2 outside
-row off_current, met: 1.03842 uA (at most 5) at ff_high_passives; 5 values from 0.00040735 to 1.0384
-row off_pad_leak, met: 0.00908055 uA (at most 1) at ff_high_passives; 5 values from 0.00072194 to 0.0090805
-row esd_pad_rise, met: 3.179 V (at least 3) at ss_low_passives; 5 values from 3.179 to 3.3568
-row esd_drain_ratio, met: 0.299916 (at most 0.5) at ss_low_passives; 5 values from 0.21882 to 0.29992
-row esd_sense_ratio, met: 0.317873 (at most 0.5) at ss_low_passives; 5 values from 0.22427 to 0.31787
-row psrr, missed: 33.8387 dB (at least 40) at sf_cold; 5 values from 33.839 to 38.301, 5 outside
-row sleep_edge_excursion, met: 0.194394 V (at most 0.3) at ss_low_passives; 5 values from 0.17073 to 0.19439
+settle ff_low_supply_hot: settle_us=0.42177, settle_rise_us=0.41147, settle_fall_us=0.42177
+settle sf_cold: settle_us=0.8911, settle_rise_us=0.81528, settle_fall_us=0.8911
+settle fs_cold: settle_us=0.76843, settle_rise_us=0.73135, settle_fall_us=0.76843
+settle ss_low_passives: settle_us=0.60426, settle_rise_us=0.60308, settle_fall_us=0.60426
+settle ff_high_passives: settle_us=0.67617, settle_rise_us=0.59633, settle_fall_us=0.67617
+swing ff_low_supply_hot: pad_low=0.023328, pad_high=1.5819, out_low=0.14995, out_high=1.4692, source_low=0.15, source_high=1.47, low_v=0.023328, high_drop_v=0.038146, gain_error_pct=0.0555, gain_error_signed_pct=-0.0555
+swing sf_cold: pad_low=0.023797, pad_high=1.5811, out_low=0.15006, out_high=1.4697, source_low=0.15, source_high=1.47, low_v=0.023797, high_drop_v=0.038857, gain_error_pct=0.024432, gain_error_signed_pct=-0.024432
+swing fs_cold: pad_low=0.023861, pad_high=1.5851, out_low=0.15008, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.023861, high_drop_v=0.03495, gain_error_pct=0.022591, gain_error_signed_pct=-0.022591
+swing ss_low_passives: pad_low=0.020621, pad_high=1.5848, out_low=0.15005, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.020621, high_drop_v=0.035166, gain_error_pct=0.022629, gain_error_signed_pct=-0.022629
+swing ff_high_passives: pad_low=0.035902, pad_high=1.93, out_low=0.14998, out_high=1.8291, source_low=0.15, source_high=1.83, low_v=0.035902, high_drop_v=0.05004, gain_error_pct=0.052994, gain_error_signed_pct=-0.052994
+wake ff_low_supply_hot: wake_us=1.151, wake_excursion_v=0.44016
+wake sf_cold: wake_us=2.8823, wake_excursion_v=0.52448
+wake fs_cold: wake_us=2.0559, wake_excursion_v=0.4997
+wake ss_low_passives: wake_us=2.5274, wake_excursion_v=0.54176
+wake ff_high_passives: wake_us=1.3138, wake_excursion_v=0.52523
+power ff_low_supply_hot: power_w=0.00051363, pad_v=0.80979, power_uw=513.63
+power sf_cold: power_w=0.00021446, pad_v=0.80996, power_uw=214.46
+power fs_cold: power_w=0.00026509, pad_v=0.81, power_uw=265.09
+power ss_low_passives: power_w=0.0002632, pad_v=0.80997, power_uw=263.2
+power ff_high_passives: power_w=0.00055253, pad_v=0.98977, power_uw=552.53
+offstate ff_low_supply_hot: idd_low=-9.7753e-07, idd_high=-9.7712e-07, idd_return=-9.7702e-07, pad_low=2.1045e-09, pad_high=7.3504e-09, pad_return=2.1457e-09, idd_off_ua=0.97753, pad_leak_ua=0.0073504, edge_excursion_v=0.14527, idd_peak_ma=0.49179
+offstate sf_cold: idd_low=-9.8172e-09, idd_high=-9.9286e-09, idd_return=-9.8155e-09, pad_low=-4.7783e-11, pad_high=1.652e-09, pad_return=-5.0966e-11, idd_off_ua=0.0099286, pad_leak_ua=0.001652, edge_excursion_v=0.087402, idd_peak_ma=0.50016
+offstate fs_cold: idd_low=-3.1614e-10, idd_high=-4.2655e-10, idd_return=-2.6409e-10, pad_low=-5.4112e-11, pad_high=1.6896e-09, pad_return=-4.4272e-10, idd_off_ua=0.00042655, pad_leak_ua=0.0016896, edge_excursion_v=0.09355, idd_peak_ma=0.495
+offstate ss_low_passives: idd_low=-2.3215e-09, idd_high=-2.436e-09, idd_return=-2.3201e-09, pad_low=-4.8307e-11, pad_high=1.6608e-09, pad_return=-5.1959e-11, idd_off_ua=0.002436, pad_leak_ua=0.0016608, edge_excursion_v=0.096471, idd_peak_ma=0.51291
+offstate ff_high_passives: idd_low=-1.0386e-06, idd_high=-1.0381e-06, idd_return=-1.0381e-06, pad_low=2.0794e-09, pad_high=9.0805e-09, pad_return=2.123e-09, idd_off_ua=1.0386, pad_leak_ua=0.0090805, edge_excursion_v=0.15483, idd_peak_ma=0.59594
+esd ff_low_supply_hot: pad_rise_v=3.2482, drain_ratio=0.23212, sense_ratio=0.23656, pad_rise_on_v=3.2482, pad_rise_off_v=3.4387
+esd sf_cold: pad_rise_v=3.3129, drain_ratio=0.29221, sense_ratio=0.30335, pad_rise_on_v=3.3129, pad_rise_off_v=3.5123
+esd fs_cold: pad_rise_v=3.3046, drain_ratio=0.29101, sense_ratio=0.30339, pad_rise_on_v=3.3046, pad_rise_off_v=3.5116
+esd ss_low_passives: pad_rise_v=3.2293, drain_ratio=0.29993, sense_ratio=0.31291, pad_rise_on_v=3.2293, pad_rise_off_v=3.446
+esd ff_high_passives: pad_rise_v=3.3649, drain_ratio=0.21883, sense_ratio=0.22365, pad_rise_on_v=3.3649, pad_rise_off_v=3.5551
+psrr ff_low_supply_hot: supply_gain_db=-47.329, psrr_db=47.329
+psrr sf_cold: supply_gain_db=-42.863, psrr_db=42.863
+psrr fs_cold: supply_gain_db=-44.297, psrr_db=44.297
+psrr ss_low_passives: supply_gain_db=-45.639, psrr_db=45.639
+psrr ff_high_passives: supply_gain_db=-43.242, psrr_db=43.242
+row follower_typical, met: 0.891099 us (at most 1.5) at sf_cold; 5 values from 0.42177 to 0.8911
+row settling, met: 0.891099 us (at most 1.5) at sf_cold; 5 values from 0.42177 to 0.8911
+row swing_low, met: 0.0359022 V (at most 0.15) at ff_high_passives; 5 values from 0.020621 to 0.035902
+row swing_high, met: 0.05004 V (at most 0.15) at ff_high_passives; 5 values from 0.03495 to 0.05004
+row gain_error, met: 0.0555 % (at most 0.2) at ff_low_supply_hot; 5 values from 0.022591 to 0.0555
+row wake_up, met: 2.88229 us (at most 10) at sf_cold; 5 values from 1.151 to 2.8823
+row quiescent_power, missed: 552.532 uW (at most 500) at ff_high_passives; 5 values from 214.46 to 552.53, 2 outside
+row off_current, met: 1.03858 uA (at most 5) at ff_high_passives; 5 values from 0.00042655 to 1.0386
+row off_pad_leak, met: 0.00908046 uA (at most 1) at ff_high_passives; 5 values from 0.001652 to 0.0090805
+row esd_pad_rise, met: 3.22929 V (at least 3) at ss_low_passives; 5 values from 3.2293 to 3.3649
+row esd_drain_ratio, met: 0.299929 (at most 0.5) at ss_low_passives; 5 values from 0.21883 to 0.29993
+row esd_sense_ratio, met: 0.312915 (at most 0.5) at ss_low_passives; 5 values from 0.22365 to 0.31291
+row psrr, met: 42.8629 dB (at least 40) at sf_cold; 5 values from 42.863 to 47.329
+row sleep_edge_excursion, met: 0.154828 V (at most 0.3) at ff_high_passives; 5 values from 0.087402 to 0.15483
+row psrr_corners, met: 42.8629 dB (at least 40) at sf_cold; 5 values from 42.863 to 47.329
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.settle+swing+wake+power+offstate+esd+psrr/spec
 $ signoff sim bench/crossings.toml startup --at ramp_us=1 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-startup ff_low_supply_hot ramp_us=1.0: start_us=0.33447, error_mv=0.22046
-startup sf_cold ramp_us=1.0: start_us=2.8998, error_mv=0.022725
-startup fs_cold ramp_us=1.0: start_us=1.7776, error_mv=0.05911
-startup ss_low_passives ramp_us=1.0: start_us=2.4606, error_mv=0.019311
-startup ff_high_passives ramp_us=1.0: start_us=0.43873, error_mv=0.14536
-row startup_time, met: 2.89975 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.33447 to 2.8998
-row startup_error, met: 0.220464 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.019311 to 0.22046
+startup ff_low_supply_hot ramp_us=1.0: start_us=0.76537, error_mv=0.15564
+startup sf_cold ramp_us=1.0: start_us=2.3543, error_mv=0.026469
+startup fs_cold ramp_us=1.0: start_us=1.6223, error_mv=0.056072
+startup ss_low_passives ramp_us=1.0: start_us=2.0329, error_mv=0.022502
+startup ff_high_passives ramp_us=1.0: start_us=0.78883, error_mv=0.13275
+row startup_time, met: 2.35433 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.76537 to 2.3543
+row startup_error, met: 0.155641 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.022502 to 0.15564
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.startup/spec
 $ signoff sim bench/crossings.toml loop --at level=0.5 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-loop ff_low_supply_hot level=0.5: crossover_hz=4.0043e+06, phase_at_crossover=-106.84, phase180_hz=1.9254e+07, gain_at_180=-16.701, dc_gain_db=61.626, phase_margin_deg=73.163, gain_margin_db=16.701, crossover_mhz=4.0043, dc_loop_gain_db=61.626, dc_loop_gain_low_db=55.49, dc_loop_gain_high_db=38.428
-loop sf_cold level=0.5: crossover_hz=2.3827e+06, phase_at_crossover=-103.7, phase180_hz=1.4928e+07, gain_at_180=-18.869, dc_gain_db=64.273, phase_margin_deg=76.3, gain_margin_db=18.869, crossover_mhz=2.3827, dc_loop_gain_db=64.273, dc_loop_gain_low_db=66.688, dc_loop_gain_high_db=52.015
-loop fs_cold level=0.5: crossover_hz=2.7228e+06, phase_at_crossover=-103.35, phase180_hz=1.6617e+07, gain_at_180=-18.621, dc_gain_db=64.967, phase_margin_deg=76.647, gain_margin_db=18.621, crossover_mhz=2.7229, dc_loop_gain_db=64.966, dc_loop_gain_low_db=67.254, dc_loop_gain_high_db=47.12
-loop ss_low_passives level=0.5: crossover_hz=3.279e+06, phase_at_crossover=-104.82, phase180_hz=1.8644e+07, gain_at_180=-17.929, dc_gain_db=65.32, phase_margin_deg=75.176, gain_margin_db=17.929, crossover_mhz=3.279, dc_loop_gain_db=65.32, dc_loop_gain_low_db=69.059, dc_loop_gain_high_db=51.741
-loop ff_high_passives level=0.5: crossover_hz=2.3608e+06, phase_at_crossover=-104.55, phase180_hz=1.375e+07, gain_at_180=-18.495, dc_gain_db=62.871, phase_margin_deg=75.451, gain_margin_db=18.495, crossover_mhz=2.3608, dc_loop_gain_db=62.871, dc_loop_gain_low_db=55.7, dc_loop_gain_high_db=37.312
-row phase_margin, met: 73.1635 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 73.163 to 76.647
-row gain_margin, met: 16.7013 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 16.701 to 18.869
-row loop_gain_low, missed: 55.49029 dB (at least 60) at ff_low_supply_hot level=0.5; 5 values from 55.49 to 69.059, 2 outside
-row loop_gain_high, missed: 37.31154 dB (at least 60) at ff_high_passives level=0.5; 5 values from 37.312 to 52.015, 5 outside
+loop ff_low_supply_hot level=0.5: crossover_hz=4.3186e+06, phase_at_crossover=-110.75, phase180_hz=1.7081e+07, gain_at_180=-15.911, dc_gain_db=67.507, phase_margin_deg=69.254, gain_margin_db=15.911, crossover_mhz=4.3186, dc_loop_gain_db=67.507, dc_loop_gain_low_db=57.145, dc_loop_gain_high_db=46.032
+loop sf_cold level=0.5: crossover_hz=2.421e+06, phase_at_crossover=-102.3, phase180_hz=1.8265e+07, gain_at_180=-19.862, dc_gain_db=66.503, phase_margin_deg=77.697, gain_margin_db=19.862, crossover_mhz=2.421, dc_loop_gain_db=66.504, dc_loop_gain_low_db=67.191, dc_loop_gain_high_db=57.9
+loop fs_cold level=0.5: crossover_hz=2.886e+06, phase_at_crossover=-103.1, phase180_hz=1.7064e+07, gain_at_180=-18.802, dc_gain_db=67.686, phase_margin_deg=76.896, gain_margin_db=18.802, crossover_mhz=2.886, dc_loop_gain_db=67.686, dc_loop_gain_low_db=67.875, dc_loop_gain_high_db=55.505
+loop ss_low_passives level=0.5: crossover_hz=3.4627e+06, phase_at_crossover=-104.76, phase180_hz=1.9541e+07, gain_at_180=-18.311, dc_gain_db=68.313, phase_margin_deg=75.239, gain_margin_db=18.311, crossover_mhz=3.4627, dc_loop_gain_db=68.313, dc_loop_gain_low_db=69.808, dc_loop_gain_high_db=57.756
+loop ff_high_passives level=0.5: crossover_hz=2.3932e+06, phase_at_crossover=-103.59, phase180_hz=1.6083e+07, gain_at_180=-19.97, dc_gain_db=66.17, phase_margin_deg=76.407, gain_margin_db=19.97, crossover_mhz=2.3931, dc_loop_gain_db=66.17, dc_loop_gain_low_db=57.806, dc_loop_gain_high_db=44.167
+row phase_margin, met: 69.2544 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 69.254 to 77.697
+row gain_margin, met: 15.9106 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 15.911 to 19.97
+row loop_gain_low, missed: 57.14537 dB (at least 60) at ff_low_supply_hot level=0.5; 5 values from 57.145 to 69.808, 2 outside
+row loop_gain_high, missed: 44.16664 dB (at least 60) at ff_high_passives level=0.5; 5 values from 44.167 to 57.9, 5 outside
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.loop/spec
 ```
