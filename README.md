@@ -21,40 +21,41 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.144 us at ss_cold, with zero DRC errors and an LVS match.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.121 us at ss_cold, with zero DRC errors and an LVS match.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
-| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.696 us | tt | met |
-| settling | at most 1.5 us | 1.144 us | ss_cold | met |
+| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.663 us | tt | met |
+| settling | at most 1.5 us | 1.121 us | ss_cold | met |
 | swing_low | at most 0.15 V | 0.029 V | ss_hot | met |
 | swing_high | at most 0.15 V | 0.047 V | ss_hot | met |
-| gain_error | at most 0.2% | 0.108% | ff_hot | met |
-| wake_up | at most 10 us | 3.49 us | ss_cold | met |
-| startup_time | at most 10 us | 3.00 us | ss_cold, 1 us ramp | met |
-| startup_error | at most 10 mV | 0.17 mV | ff_hot, 1 us ramp | met |
-| phase_margin | at least 55 deg | 70.5 deg | ff_cold, 0.83 of VDD | met |
-| gain_margin | at least 10 dB | 15.5 dB | ff_hot, 0.83 of VDD | met |
-| offset, 3 sigma of 30 samples | within 9 mV | -8.15 mV | tt, 0.83 of VDD | met |
-| quiescent_power | at most 500 uW | 390 uW | tt | met |
+| gain_error | at most 0.2% | 0.050% | ff_hot | met |
+| wake_up | at most 10 us | 3.01 us | ss_cold | met |
+| startup_time | at most 10 us | 2.49 us | ss_cold, 1 us ramp | met |
+| startup_error | at most 10 mV | 0.14 mV | ff_hot | met |
+| phase_margin | at least 55 deg | 71.4 deg | ff_hot, 0.17 of VDD | met |
+| gain_margin | at least 10 dB | 15.4 dB | ff_hot, 0.17 of VDD | met |
+| offset, 3 sigma of 30 samples | within 9 mV | -5.59 mV | tt, 0.83 of VDD | met |
+| quiescent_power | at most 500 uW | 389 uW | tt | met |
 | off_current | at most 5 uA | 1.04 uA | ff_hot | met |
 | off_pad_leak | at most 1 uA | 0.009 uA | ff_hot | met |
-| esd_pad_rise | at least 3 V | 3.13 V | ff_cold | met |
+| esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
-| esd_sense_ratio | at most 0.5 | 0.322 | ff_cold | met |
-| model_wake_agreement (model against extracted) | at most 20% | 9.24% | ss_cold | met |
-| psrr (stretch) | at least 40 dB | 35.4 dB | tt | missed, gates nothing |
-| thd (stretch, model) | at most -60 dBc | -58.0 dBc (extracted macro -57.9 dBc) | tt | missed, gates nothing |
-| gain_error_mismatch (project, stretch) | within 0.2% | -0.59% (3 sigma) | ss_hot, 30 samples | missed, gates nothing |
-| thd_transistor (project, stretch) | at most -60 dBc | -57.9 dBc | tt | missed, gates nothing |
-| loop_gain_low (project) | at least 60 dB | 54.4 dB | ff_hot | missed after three attempts (pending) |
-| loop_gain_high (project) | at least 60 dB | 37.6 dB | ff_hot | missed after three attempts (pending) |
-| sleep_edge_excursion (project) | at most 0.3 V | 0.186 V | ss_hot | met |
-| model_crossover (project, model) | at most 6 MHz | 3.85 MHz | ff_hot | met |
+| esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
+| model_wake_agreement (model against extracted) | at most 20% | 10.3% | ss_cold | met |
+| psrr (stretch) | at least 40 dB | 44.6 dB | tt | met |
+| thd (stretch, model) | at most -60 dBc | -54.7 dBc | tt | missed, gates nothing |
+| psrr_corners (project) | at least 40 dB | 41.4 dB | ss_cold | met |
+| thd_transistor (project, stretch) | at most -60 dBc | -58.05 dBc | tt | missed after three attempts, gates nothing |
+| gain_error_mismatch (project, stretch) | within 0.2% | -0.40% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
+| loop_gain_low (project) | at least 60 dB | 55.6 dB | ff_hot | out of reach after three attempts (pending) |
+| loop_gain_high (project) | at least 60 dB | 44.7 dB | ff_hot | out of reach after three attempts (pending) |
+| sleep_edge_excursion (project) | at most 0.3 V | 0.163 V | ff_hot | met |
+| model_crossover (project, model) | at most 6 MHz | 3.92 MHz | ff_hot | met |
 
-The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/loop_gain_ends.md keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 4.4 to 9.2% of the macro at every corner. Its distortion at 100 kHz follows the macro's within 0.1 dB, because the model carries the crossover's swing through the input pairs' handover (doc/distortion.md). Rows not yet met are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um, the NMOS pair 16/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there (doc/attempts/gain_error_mismatch.md), and the datasheet gives the fraction of samples within 0.2%. Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md). The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 8.6 to 10.3% of the macro at every corner. Its distortion is worse than the macro's (-54.7 against -58.05 dBc), because its crossover profile does not follow the redesigned input stage yet. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
-The wake bench also prints the pad's largest excursion beyond its start and final values, 0.52 V at ff_cold: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case (3.13 V enabled and 3.45 V asleep at ff_cold, the least of each).
+The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
 ## Running
 
@@ -69,20 +70,22 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn at a tenth in the schematic and the layout, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). `bash .ci/run` in a fresh clone takes about 25 minutes on eight cores (24.3 minutes measured, both configurations with their three faults; the model bench and its fault take about 10 of them).
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `make signoff` in a working tree took 24.6 minutes on eight cores for both configurations and their three faults (the model bench and its fault about 10 of them), with the offset record and the crossings running beside it; a fresh clone adds the venv, the gm/ID tables and the layout, about a minute.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
 | Target | Record | What it runs |
 |---|---|---|
 | `make headroom` | doc/headroom.md | every signal device's margin above its saturation voltage at 0.15 V, VDD/2 and VDD - 0.15 V, five corners, schematic |
-| `make tian` | doc/tian.md | the loop gain by double injection at sns on a copy of the top, against the loop bench's formula, tt and ff_hot, schematic |
+| `make offset_record` | doc/offset.md | the offset bench with 200 mismatch samples and seeds other than the offset row's, at 0.17, 0.5 and 0.83 of VDD, tt, extracted |
+| `make tian` | doc/tian.md | the loop gain by double injection at sns on a copy of the top, against the loop bench's formula, tt, ss_hot, ff_cold and ff_hot at three levels, schematic |
+| `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
 | `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro at 100 kHz and 1 Vpp beside it |
 | `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, and its curves |
 
-At the crossings every row holds on the extracted macro except the quiescent power at the two fast hot crossings (506 and 553 uW, a row the specification binds at tt only), psrr and the two loop-gain rows, which are listed in signoff/pending.
+At the crossings every row holds on the extracted macro, supply rejection included (42.9 dB at least, at sf_cold), except the quiescent power at the two fast hot crossings (514 and 553 uW, a row the specification binds at tt only) and the two loop-gain rows, which are listed in signoff/pending.
 
 ## Tools
 

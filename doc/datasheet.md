@@ -48,57 +48,67 @@ Least, typical and greatest over the corners where each row runs. A row that run
 
 | Row | Limit | Least | Typical (tt) | Greatest | Where it runs | From |
 |---|---|---|---|---|---|---|
-| follower_typical | at most 1.5 us | 0.6962 | 0.6962 | 0.6962 | tt | extracted |
-| settling | at most 1.5 us | 0.4069 | 0.6962 | 1.144 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| swing_low | at most 0.15 V | 0.02504 | 0.02722 | 0.02944 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| swing_high | at most 0.15 V | 0.0362 | 0.04104 | 0.04737 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_error | at most 0.2 % | 0.03849 | 0.05628 | 0.1085 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| wake_up | at most 10 us | 0.9937 | 1.776 | 3.492 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_time | at most 10 us | 0 | 1.348, 0.1065 | 2.995 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_error | at most 10 mV | 0.01498 | 0.01498, 0.01501 | 0.1748 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| phase_margin | at least 55 deg | 70.51 | 81.23, 75.09, 73.48 | 82.93 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_margin | at least 10 dB | 15.55 | 21.51, 18.14, 16.96 | 23.44 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| offset | -9 to 9 mV | -8.151 | -7.937, 6.961, -7.808, 6.827, -8.151, 6.646 | 6.961 | tt, 3 sigma of 30 samples | extracted |
-| quiescent_power | at most 500 uW | 389.7 | 389.7 | 389.7 | tt | extracted |
-| off_current | at most 5 uA | 1.038 | - | 1.038 | ff_hot | extracted |
-| off_pad_leak | at most 1 uA | 0.0007248 | 0.0008856 | 0.009081 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_pad_rise | at least 3 V | 3.133 | 3.268 | 3.384 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| follower_typical | at most 1.5 us | 0.6626 | 0.6626 | 0.6626 | tt | extracted |
+| settling | at most 1.5 us | 0.4234 | 0.6626 | 1.121 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| swing_low | at most 0.15 V | 0.02504 | 0.02722 | 0.02943 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| swing_high | at most 0.15 V | 0.03621 | 0.04107 | 0.04742 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_error | at most 0.2 % | 0.01807 | 0.02599 | 0.0497 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| wake_up | at most 10 us | 0.978 | 1.665 | 3.007 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_time | at most 10 us | 0 | 1.161, 0 | 2.486 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_error | at most 10 mV | 0.01841 | 0.01848, 0.01841 | 0.1395 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin | at least 55 deg | 71.38 | 75, 76.09, 75.36 | 79.81 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin | at least 10 dB | 15.44 | 17.84, 19.48, 18.65 | 20.29 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| offset | -9 to 9 mV | -5.588 | -4.197, 4.541, -5.277, 5.347, -5.588, 5.386 | 5.386 | tt, 3 sigma of 30 samples | extracted |
+| quiescent_power | at most 500 uW | 388.9 | 388.9 | 388.9 | tt | extracted |
+| off_current | at most 5 uA | 1.039 | - | 1.039 | ff_hot | extracted |
+| off_pad_leak | at most 1 uA | 0.001661 | 0.002007 | 0.00908 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_pad_rise | at least 3 V | 3.172 | 3.299 | 3.411 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_drain_ratio | at most 0.5 | 0.2198 | 0.2667 | 0.299 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_sense_ratio | at most 0.5 | 0.2234 | 0.2789 | 0.3217 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_wake_agreement | at most 20 % | 4.356 | 5.515 | 9.241 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| psrr (stretch) | at least 40 dB | 35.39 | 35.39 | 35.39 | tt | extracted |
-| thd (stretch) | at most -60 dBc | -58.01 | -58.01 | -58.01 | tt | model, fitted to the extracted macro |
-| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.5912 | -0.4869, 0.3946 | 0.4168 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
-| loop_gain_low | at least 60 dB | 54.4 | 67.3 | 70.16 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| loop_gain_high | at least 60 dB | 37.61 | 44.36 | 50.49 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_crossover | at most 6 MHz | 1.939 | 2.8 | 3.851 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| sleep_edge_excursion | at most 0.3 V | 0.1784 | 0.1849 | 0.1854 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_sense_ratio | at most 0.5 | 0.2216 | 0.2762 | 0.3177 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_wake_agreement | at most 20 % | 8.638 | 8.638 | 10.28 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| psrr (stretch) | at least 40 dB | 44.56 | 44.56 | 44.56 | tt | extracted |
+| thd (stretch) | at most -60 dBc | -54.65 | -54.65 | -54.65 | tt | model, fitted to the extracted macro |
+| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.4041 | -0.3428, 0.2826 | 0.3036 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
+| loop_gain_low | at least 60 dB | 55.63 | 68.12 | 70.86 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| loop_gain_high | at least 60 dB | 44.71 | 51.86 | 56.82 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_crossover | at most 6 MHz | 2.002 | 2.851 | 3.917 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| sleep_edge_excursion | at most 0.3 V | 0.09334 | 0.1208 | 0.1631 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| thd_transistor (stretch) | at most -60 dBc | -58.05 | -58.05 | -58.05 | tt | extracted |
+| psrr_corners | at least 40 dB | 41.38 | 44.56 | 47.16 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 
 Figures from `signoff run signoff/lysbuf.toml`.
 
-The two loop-gain rows are unmet after three recorded attempts: at VDD - 0.15 V MPo runs in triode with 0.12 V across it, so the output stage has no gain there (doc/attempts/loop_gain_ends.md). The gain error, which the specification binds, holds at every corner.
+The two loop-gain rows are unmet and recorded as out of reach after three attempts: at VDD - 0.15 V MPo runs in triode with 0.12 V across it, so the output stage has no gain there (doc/attempts/loop_gain_ends.md). The gain error, which the specification binds, holds at every corner.
 
 ## Mismatch
 
-The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part; with mismatch it reaches -0.59% at 3 sigma at ss_hot against the nominal 0.11% at ff_hot.
+The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.82 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners (three attempts are recorded in doc/attempts/gain_error_mismatch.md), and the fraction of samples within 0.2% is:
+
+| Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |
+|---|---|---|---|---|
+| ff_hot | 30 | 28 | -0.052 | 0.092 |
+| ss_hot | 30 | 26 | -0.050 | 0.118 |
+| tt | 30 | 28 | -0.030 | 0.104 |
+
+Samples of the swing bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Input
 
-The closed-loop input capacitance is 0.11 pF at 0.17 of VDD, 0.31 pF at VDD/2 and 0.38 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz), because the follower bootstraps the pairs' gate capacitance. A 1 V step through 10 kOhm kicks the in pin by up to 27 mV beyond its final value (falling step at ss_cold; 7 to 12 mV on rising steps) while the pad slews (settle bench's raw files of the sign-off run, extracted).
+The closed-loop input capacitance is 0.13 pF at 0.17 of VDD, 0.59 pF at VDD/2 and 0.76 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz), because the follower bootstraps the pairs' gate capacitance. A 1 V step through 10 kOhm kicks the in pin by up to 37 mV beyond its final value (falling step at ss_hot; 14 to 18 mV on rising steps) while the pad slews, read once from the settle bench's raw files of the sign-off run (extracted) with no committed script.
 
 ## Supply rejection and distortion
 
-Supply rejection at 100 kHz is 35.4 dB at tt (extracted), below the 40 dB stretch goal. THD for 1 Vpp at 100 kHz is -58.0 dBc on the model at tt and -57.9 dBc on the extracted macro (`make distortion`, doc/distortion.md), above the -60 dBc stretch goal. It comes from the loop's crossover moving by about 15% through the input pairs' handover near 0.75 V, which modulates the error that the finite loop gain leaves at 100 kHz. At 10 kHz the model gives -73 dBc.
+Supply rejection at 100 kHz is 44.6 dB at tt and at least 41.4 dB at every corner (ss_cold), extracted, from the sign-off run. Most of the Miller capacitance returns to cn, which is referred to ground, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF is -58.05 dBc on the extracted macro at tt (thd_transistor, sign-off run), above the -60 dBc stretch goal; three attempts are recorded in doc/attempts/thd_transistor.md. The model gives -54.7 dBc at the same point, because its crossover profile does not yet follow the redesigned input stage. `make distortion` (doc/distortion.md) records the model over frequency and amplitude beside the transistor point.
 
 ## Power-down
 
-With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, and the summing nodes are pulled to the rails, so a tester can drive the pad with fast edges. The supply current is 1.04 uA at ff_hot and the pad leaks at most 9 nA (extracted). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.19 V.
+With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, and the summing nodes are pulled to the rails, so a tester can drive the pad with fast edges. The supply current is 1.04 uA at ff_hot and the pad leaks at most 9 nA (extracted, sign-off run). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.163 V (ff_hot).
 
-At wake-up the bias holds the output devices off until the reference runs, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2 (up to 0.52 V beyond its start and final values at ff_cold), then the buffer slews it to the input. Wake-up takes 3.49 us at the worst corner (ss_cold, extracted).
+At wake-up the bias holds the output devices off until the reference runs and the first stage has settled, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2 (up to 0.57 V beyond its start and final values at ff_cold), then the buffer slews it to the input. Wake-up takes 3.01 us at the worst corner (ss_cold), extracted, from the sign-off run.
 
 ## Layout
 
-The macro is 446.9 x 140.1 um. doc/layout.md describes the floorplan and the matching.
+The macro is 470.8 x 140.3 um (layout script, `make layout`). doc/layout.md describes the floorplan and the matching.
 
 ![layout](layout.png)
 

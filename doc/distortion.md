@@ -7,17 +7,17 @@ THD is taken from harmonics 2 to 10 of the pad, 10 kOhm to VDD/2 and 20 pF, inpu
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -81.9 dBc | -70.56 dBc | -73.34 dBc | -74.38 dBc |
-| 30 kHz | -79.4 dBc | -68.63 dBc | -67.52 dBc | -67.14 dBc |
-| 100 kHz | -71.64 dBc | -61.56 dBc | -58.01 dBc | -57.28 dBc |
-| 300 kHz | -62.47 dBc | -52.31 dBc | -50.09 dBc | -46.3 dBc |
-| 1000 kHz | -52.39 dBc | -38.13 dBc | -21.99 dBc | -19.36 dBc |
+| 10 kHz | -86.89 dBc | -74 dBc | -73.64 dBc | -73.62 dBc |
+| 30 kHz | -78.96 dBc | -66.48 dBc | -64.9 dBc | -64.5 dBc |
+| 100 kHz | -68.73 dBc | -56.31 dBc | -54.65 dBc | -54.23 dBc |
+| 300 kHz | -59.26 dBc | -46.59 dBc | -45.95 dBc | -44.67 dBc |
+| 1000 kHz | -49.3 dBc | -34.01 dBc | -21.7 dBc | -19.05 dBc |
 
 ## Transistors beside the model
 
 | Netlist | Frequency | Amplitude | THD |
 |---|---|---|---|
-| extracted macro | 100 kHz | 1 Vpp | -57.9 dBc |
-| model | 100 kHz | 1 Vpp | -58.01 dBc |
+| extracted macro | 100 kHz | 1 Vpp | -58.05 dBc |
+| model | 100 kHz | 1 Vpp | -54.65 dBc |
 
-The model differs from the transistors by -0.1 dB at this point.
+The model differs from the transistors by +3.4 dB at this point.
