@@ -1,13 +1,12 @@
 import argparse
 import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lysbuf_meas.samples import SampleError, sample_figures  # noqa: E402
+from lysbuf_meas.samples import SampleError, mean_sigma, sample_figures  # noqa: E402
 
 MODEL_BENCHES = {"model", "thd"}
 
@@ -49,14 +48,12 @@ def table(values, rows, run):
 def gain_error_yield(folder, limit=0.2):
     """Per corner: samples of the swing bench's mismatch runs, how many lie within the limit, mean and sigma."""
     try:
-        corners = sample_figures(folder, "gain_error_signed_pct")
+        rows = {}
+        for corner, values in sample_figures(folder, "gain_error_signed_pct").items():
+            mean, sigma = mean_sigma(values)
+            rows[corner] = (len(values), sum(abs(value) <= limit for value in values), mean, sigma)
     except SampleError as error:
         raise SystemExit(str(error)) from None
-    rows = {}
-    for corner, values in corners.items():
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-        rows[corner] = (len(values), sum(abs(value) <= limit for value in values), mean, sigma)
     return rows
 
 

@@ -1,4 +1,5 @@
 import re
+import statistics
 from pathlib import Path
 
 SAMPLE = re.compile(r"^(?P<where>.+)_sample_\d+$")
@@ -31,3 +32,10 @@ def sample_figures(folder, figure):
     if not groups:
         raise SampleError(f"{folder}: no mismatch samples")
     return groups
+
+
+def mean_sigma(values):
+    """Mean and sample standard deviation of one group of samples."""
+    if len(values) < 2:
+        raise SampleError(f"{len(values)} sample, at least two are needed")
+    return statistics.mean(values), statistics.stdev(values)

@@ -1,10 +1,9 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lysbuf_meas.samples import SampleError, sample_figures  # noqa: E402
+from lysbuf_meas.samples import SampleError, mean_sigma, sample_figures  # noqa: E402
 
 
 class ReportError(Exception):
@@ -21,10 +20,10 @@ def read_samples(folder):
 
 
 def statistics(values):
-    if len(values) < 2:
-        raise ReportError(f"{len(values)} sample, at least two are needed")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    try:
+        mean, sigma = mean_sigma(values)
+    except SampleError as error:
+        raise ReportError(str(error)) from None
     worst = max(values, key=abs)
     return {"count": len(values), "mean": mean, "sigma": sigma,
             "low": mean - 3 * sigma, "high": mean + 3 * sigma, "worst": worst}

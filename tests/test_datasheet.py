@@ -36,6 +36,12 @@ def test_sample_without_figure_fails(tmp_path):
         gain_error_yield(tmp_path)
 
 
+def test_one_sample_fails(tmp_path):
+    write_samples(tmp_path, "tt", [0.1])
+    with pytest.raises(SystemExit, match="at least two"):
+        gain_error_yield(tmp_path)
+
+
 def test_no_samples_fails(tmp_path):
     with pytest.raises(SystemExit, match="no mismatch samples"):
         gain_error_yield(tmp_path)
