@@ -42,8 +42,10 @@ build/model/lysbuf.osdi: model/lysbuf.va
 	openvaf $< -o $@
 
 # LAYOUT
+# the GDS, then Magic's LEF abstract of it in build/lef/lysbuf.lef
 layout: venv
 	$(PYTHON) layout/lysbuf.py
+	$(PYTHON) layout/lef.py
 
 # for make sim, drawn only when missing or older than a schematic or the layout script
 $(GDS): $(wildcard circuit/*.sp layout/*.py) | venv
@@ -93,8 +95,8 @@ distortion: venv model layout
 	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv \
 	  --command "make distortion" > doc/distortion.md
 
-# Generated: the datasheet's curves in doc/datasheet/, from the last sign-off run of signoff/lysbuf.toml,
-# the transfer and loop benches and make distortion
+# Generated: doc/datasheet.md and its curves in doc/datasheet/, from the last sign-off run of
+# signoff/lysbuf.toml, the transfer and loop benches, make distortion and the LEF of make layout
 # signoff sim exits 1 when a row misses, and the loop-gain rows are out of reach; the curves need only
 # the runs, which plots.py refuses to draw without, so only that status is let through.
 datasheet: venv
@@ -103,8 +105,10 @@ datasheet: venv
 	  --transfer build/signoff/lysbuf.sim.transfer+loop/spec/transfer \
 	  --loop build/signoff/lysbuf.sim.transfer+loop/spec/loop \
 	  --distortion $(DISTORTION_RUN)/distortion.csv --out doc/datasheet
-	$(PYTHON) datasheet/build.py datasheet/datasheet.md.in --values build/signoff/lysbuf/spec/values.csv \
-	  --swing build/signoff/lysbuf/spec/swing --run "signoff run signoff/lysbuf.toml" > doc/datasheet.md
+	$(PYTHON) datasheet/build.py datasheet/datasheet.md.in --spec build/signoff/lysbuf/spec \
+	  --config signoff/lysbuf.toml --run "signoff run signoff/lysbuf.toml" \
+	  --lef build/lef/lysbuf.lef --netlists circuit/lysbuf*.sp > build/datasheet.md
+	mv build/datasheet.md doc/datasheet.md
 
 # CHECKS
 pytest: venv

@@ -62,7 +62,7 @@ The wake bench also prints the pad's largest excursion beyond its start and fina
 ```
 bash .ci/run     # checks the tools, then make test
 make sim         # main job: the settle bench at tt, prints settle_us
-make layout      # draws the macro into build/gds/lysbuf.gds (never committed)
+make layout      # draws the macro into build/gds/lysbuf.gds and its LEF into build/lef/lysbuf.lef (never committed)
 make model       # compiles model/lysbuf.va with OpenVAF into build/model/lysbuf.osdi
 ```
 

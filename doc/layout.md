@@ -6,7 +6,7 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 470.8 x 140.3 um (66,057 um2).
+The macro is 470.8 x 139.3 um (65,586 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
@@ -30,6 +30,31 @@ The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right
 - MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and five pieces of one 20.2 um MIM unit, in a row.
 - Every output finger, the supply switch and every clamp has its own guard ring. drv is at least 3 um of met3 from the output stage through Rprot's drain end, and pad a 5.1 um met3 bar.
 
+## Views
+
+We hand the macro to the chip as a LEF abstract, a Verilog stub, the SPICE netlists and a Verilog-A model.
+
+| View | File | Source |
+|---|---|---|
+| LEF abstract | build/lef/lysbuf.lef | written by `make layout` after the GDS |
+| Verilog stub | circuit/lysbuf.v | kept by hand |
+| SPICE netlists | circuit/lysbuf*.sp | kept by hand |
+| Verilog-A model | model/lysbuf.va | kept by hand, compiled by `make model` |
+
+The LEF is written by Magic's own `lef write -hide` from the GDS, driven by layout/lef.py, as a CLASS BLOCK macro the size of the GDS's outline. The GDS carries only label text, so the script sets each port's index, class and use on its label in Magic before writing:
+
+| Pin | Direction | Use | Layer |
+|---|---|---|---|
+| in | INPUT | SIGNAL | met3 |
+| en | INPUT | SIGNAL | met3 |
+| pad | OUTPUT | SIGNAL | met3 |
+| vdd | INOUT | POWER | met3 |
+| vss | INOUT | GROUND | met3 |
+
+Each pin is its net's met3 at the edge of the macro. Everything else, from nwell to met4, is obstruction, cut back around the pins. sns keeps its label in the GDS for the loop bench's probe, but it is not a port of the macro. The script turns that label back into plain text, so the sns track is covered by the met3 obstruction.
+
+The Verilog stub declares module lysbuf with the subcircuit's ports in the same order (in, en, pad, vdd, vss) and an empty body, for the chip's netlist. The SPICE netlists are the schematic that LVS matches and the benches simulate, with lysbuf.sp as the top and one file a block. The Verilog-A model has the same ports, and its parameters are fitted by the model bench to the extracted macro. tests/test_views.py reads the stub with Yosys and checks it against the subcircuit, and writes the LEF again from the GDS and checks its pins and size.
+
 ## Checks
 
-`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match) and Magic's capacitance extraction (5.0 pF of wiring), then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
+`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match), Magic's capacitance extraction (5.0 pF of wiring) and the LEF's size, pins and cover, then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
