@@ -1,22 +1,96 @@
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from abstract import AbstractError, placement, read_macro  # noqa: E402
+from gates import NetlistError, pin_gate_area  # noqa: E402
+from lysbuf_meas.measure import crossings  # noqa: E402
+from lysbuf_meas.raw import RawError, read_vectors  # noqa: E402
 from lysbuf_meas.samples import SampleError, mean_sigma, sample_figures  # noqa: E402
 
-MODEL_BENCHES = {"model", "thd"}
+TOP = "lysbuf"
+
+# benches whose figures come from the Verilog-A model, its parameters fitted to the run's netlist
+MODEL_BENCHES = {"model", "thd", "model_loop"}
+
+FUNCTIONS = {
+    "in": "monitor node, 0 to VDD",
+    "en": "1.8 V CMOS level, high runs the buffer and low powers it down",
+    "pad": "bare pad, high-impedance while powered down",
+    "vdd": "1.62 to 1.98 V",
+    "vss": "ground return, 0 V",
+}
+
+PREFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6}
+UNITS = {"A", "V", "s", "Hz", "W", "F", "Ohm"}
+
+ROW_FIGURE = re.compile(r"\{\{(\w+)\.(tt|least|greatest)(_corner)?(?: in (\w+))?\}\}")
 
 
-def limits():
-    """Every row of signoff/lysbuf.toml, the specification's first, by name."""
-    own = tomllib.loads((ROOT / "signoff" / "lysbuf.toml").read_text())
-    locked = tomllib.loads((ROOT / own["include"]).read_text())
-    return {row["name"]: row for row in locked.get("spec", []) + own.get("spec", [])}
+class DatasheetError(Exception):
+    pass
 
+
+# CONFIGURATION
+
+def read_config(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from None
+
+
+def limits(config):
+    """Every row of the configuration, the included specification's first, by name."""
+    locked = read_config(ROOT / config["include"]) if "include" in config else {}
+    return {row["name"]: row for row in locked.get("spec", []) + config.get("spec", [])}
+
+
+def top_cell(config):
+    for cell in config.get("cell", []):
+        if cell.get("name") == TOP:
+            return cell
+    raise DatasheetError(f"the configuration has no [[cell]] named {TOP}")
+
+
+def netlist_word(column, cell):
+    """extracted or schematic, from the netlist column of values.csv and the cell that made the run."""
+    if column == "schematic":
+        return "schematic"
+    if column == "layout":
+        return "extracted"
+    if column == "configured":
+        if cell.get("netlist"):
+            raise DatasheetError(f"the cell's configured netlist is {cell['netlist']}, neither extracted nor schematic")
+        return "extracted" if cell.get("layout") or cell.get("extracted") or cell.get("parasitics") else "schematic"
+    raise DatasheetError(f"values.csv names the netlist '{column}', which is neither layout, configured nor schematic")
+
+
+def run_word(values, cell):
+    words = {netlist_word(value["netlist"], cell) for value in values}
+    if len(words) != 1:
+        raise DatasheetError(f"values.csv mixes netlists ({', '.join(sorted(words)) or 'none'})")
+    return words.pop()
+
+
+def source(row, found, cell):
+    words = {netlist_word(value["netlist"], cell) for value in found}
+    if len(words) != 1:
+        raise DatasheetError(f"row {row['name']} mixes netlists ({', '.join(sorted(words))})")
+    word = words.pop()
+    if row["figure"].split(".")[0] in MODEL_BENCHES:
+        return "model, fitted to the " + ("extracted macro" if word == "extracted" else word)
+    return word
+
+
+# TABLES
 
 def bound(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -25,7 +99,11 @@ def bound(row):
     return f"at least {row['min']:g}{unit}" if "min" in row else f"at most {row['max']:g}{unit}"
 
 
-def table(values, rows, run):
+def place(value):
+    return value["where"].split(" ")[0].rstrip(",")
+
+
+def table(values, rows, cell, run):
     lines = ["| Row | Limit | Least | Typical (tt) | Greatest | Where it runs | From |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         found = [value for value in values if value["row"] == name]
@@ -35,13 +113,11 @@ def table(values, rows, run):
             continue
         numbers = [float(value["value"]) for value in found]
         typical = [float(value["value"]) for value in found if value["where"].startswith("tt")]
-        source = "model, fitted to the extracted macro" if row["figure"].split(".")[0] in MODEL_BENCHES \
-            else "extracted" if found[0]["netlist"] == "configured" else found[0]["netlist"]
-        places = sorted({value["where"].split(" ")[0].rstrip(",") for value in found})
+        places = sorted({place(value) for value in found})
         statistic = ", 3 sigma of 30 samples" if row.get("samples") else ""
         lines.append(f"| {name}{kind} | {bound(row)} | {min(numbers):.4g} | "
                      f"{', '.join(f'{number:.4g}' for number in typical) or '-'} | {max(numbers):.4g} | "
-                     f"{', '.join(places)}{statistic} | {source} |")
+                     f"{', '.join(places)}{statistic} | {source(row, found, cell)} |")
     return "\n".join(lines + ["", f"Figures from `{run}`."])
 
 
@@ -57,27 +133,187 @@ def gain_error_yield(folder, limit=0.2):
     return rows
 
 
-def yield_table(rows, run):
+def yield_table(rows, run, word):
     lines = ["| Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |", "|---|---|---|---|---|"]
     for corner, (count, within, mean, sigma) in rows.items():
         lines.append(f"| {corner} | {count} | {within} | {mean:+.3f} | {sigma:.3f} |")
-    return "\n".join(lines + ["", f"Samples of the swing bench in `{run}` (extracted)."])
+    return "\n".join(lines + ["", f"Samples of the swing bench in `{run}` ({word})."])
+
+
+# FIGURES IN THE TEXT
+
+def number(value):
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.3g}"
+
+
+def convert(value, unit, wanted):
+    def split(name):
+        if name in UNITS:
+            return 1.0, name
+        if name[:1] in PREFIXES and name[1:] in UNITS:
+            return PREFIXES[name[0]], name[1:]
+        raise DatasheetError(f"unknown unit {name}")
+
+    if unit == wanted:
+        return value
+    (scale, base), (wanted_scale, wanted_base) = split(unit), split(wanted)
+    if base != wanted_base:
+        raise DatasheetError(f"cannot give {unit} in {wanted}")
+    return value * scale / wanted_scale
+
+
+def row_figure(values, name, statistic, corner=False, unit=None):
+    """A row's value at tt, or its least or greatest value (or that value's corner), from values.csv."""
+    found = [value for value in values if value["row"] == name]
+    if not found:
+        raise DatasheetError(f"values.csv holds no value of the row {name}")
+    if statistic == "tt":
+        chosen = [value for value in found if value["where"].startswith("tt")]
+        if len(chosen) != 1:
+            raise DatasheetError(f"row {name} has {len(chosen)} values at tt, the text needs one")
+        chosen = chosen[0]
+    else:
+        pick = min if statistic == "least" else max
+        chosen = pick(found, key=lambda value: float(value["value"]))
+    if corner:
+        return place(chosen)
+    return number(convert(float(chosen["value"]), chosen["unit"], unit or chosen["unit"]))
+
+
+def corner_runs(folder):
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise DatasheetError(f"{folder}: no runs of the bench")
+    return runs
+
+
+def bench_figures(folder, name):
+    """One figure that a bench's post script printed, at each corner of the run."""
+    line = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.M)
+    found = {}
+    for run in corner_runs(folder):
+        log = run / "post.log"
+        matches = line.findall(log.read_text()) if log.is_file() else []
+        if len(matches) != 1:
+            raise DatasheetError(f"{log}: {len(matches)} {name} lines, expected one")
+        try:
+            found[run.name] = float(matches[0])
+        except ValueError:
+            raise DatasheetError(f"{log}: {name} '{matches[0]}' is not a number") from None
+    return found
+
+
+def input_kicks(time, pin):
+    """For each step of the source: its direction, and how far the in pin runs past the level it settles to."""
+    time, pin = np.asarray(time, dtype=float), np.asarray(pin, dtype=float)
+    middle = (pin.min() + pin.max()) / 2
+    edges = sorted([(float(at), "rising") for at in crossings(time, pin, middle, "rising")]
+                   + [(float(at), "falling") for at in crossings(time, pin, middle, "falling")])
+    if not edges:
+        raise DatasheetError("the in pin holds no step")
+
+    kicks = []
+    for index, (start, direction) in enumerate(edges):
+        stop = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        window = pin[(time >= start) & (time <= stop)]
+        # The window ends half way through the next step, so its final level is a median over the last quarter.
+        final = float(np.median(window[len(window) * 3 // 4:]))
+        beyond = window.max() - final if direction == "rising" else final - window.min()
+        kicks.append((direction, max(float(beyond), 0.0)))
+    return kicks
+
+
+def kick_figures(folder):
+    """Largest kick with its step and corner, and the range of kicks on steps of the other direction, in mV."""
+    kicks = []
+    for run in corner_runs(folder):
+        try:
+            data = read_vectors(run / "settle.raw", ["time", "v(in)"])
+        except RawError as error:
+            raise DatasheetError(str(error)) from None
+        try:
+            kicks += [(direction, kick * 1e3, run.name) for direction, kick in input_kicks(data["time"], data["v(in)"])]
+        except DatasheetError as error:
+            raise DatasheetError(f"{run / 'settle.raw'}: {error}") from None
+
+    direction, largest, corner = max(kicks, key=lambda kick: kick[1])
+    other = [kick for step, kick, _ in kicks if step != direction]
+    if not other:
+        raise DatasheetError(f"{folder}: the in pin has no {'falling' if direction == 'rising' else 'rising'} step")
+    return {"KICK": number(largest), "KICK_STEP": direction, "KICK_CORNER": corner,
+            "KICK_OTHER": f"{number(min(other))} to {number(max(other))}",
+            "KICK_OTHER_STEP": "falling" if direction == "rising" else "rising"}
+
+
+# PINS
+
+def pin_table(macro, netlists):
+    unknown = sorted(set(macro.pins) ^ set(FUNCTIONS))
+    if unknown:
+        raise DatasheetError(f"the LEF's pins and the datasheet's differ in {', '.join(unknown)}")
+
+    lines = ["| Pin | Direction | Function | Layer | Position | Gate area (um2) |", "|---|---|---|---|---|---|"]
+    for name in FUNCTIONS:
+        pin = macro.pins[name]
+        direction = {"POWER": "supply", "GROUND": "ground"}.get(pin.use, pin.direction.lower() or "-")
+        layer, position = placement(macro, pin)
+        area = f"{pin_gate_area(netlists, TOP, name):.4g}" if pin.direction == "INPUT" else "-"
+        lines.append(f"| {name} | {direction} | {FUNCTIONS[name]} | {layer} | {position} | {area} |")
+    return "\n".join(lines)
+
+
+# MAIN
+
+def fill(template, fields, values):
+    text = ROW_FIGURE.sub(lambda match: row_figure(values, match[1], match[2], bool(match[3]), match[4]), template)
+    for name, value in fields.items():
+        text = text.replace("{{" + name + "}}", value)
+    left = re.findall(r"\{\{[^}]*\}\}", text)
+    if left:
+        raise DatasheetError(f"no figure for {', '.join(sorted(set(left)))}")
+    return text
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Fills the datasheet's tables from a sign-off run.")
+    parser = argparse.ArgumentParser(description="Fills the datasheet from a sign-off run, the LEF and the netlists.")
     parser.add_argument("template", type=Path)
-    parser.add_argument("--values", type=Path, required=True, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--spec", type=Path, required=True, help="spec folder of a sign-off run")
+    parser.add_argument("--config", type=Path, required=True, help="the configuration that made the run")
     parser.add_argument("--run", required=True, help="the command that made the run")
-    parser.add_argument("--swing", type=Path, required=True, help="spec/swing of the same run, with its mismatch samples")
+    parser.add_argument("--lef", type=Path, required=True, help="LEF of the macro, written by make layout")
+    parser.add_argument("--netlists", type=Path, nargs="+", required=True, help="SPICE netlists of the macro")
     arguments = parser.parse_args()
-    if not arguments.values.exists():
-        sys.exit(f"{arguments.values} is missing: run signoff first")
-    values = list(csv.DictReader(arguments.values.open()))
-    text = arguments.template.read_text().replace("{{ROWS}}", table(values, limits(), arguments.run))
-    text = text.replace("{{GAIN_ERROR_YIELD}}", yield_table(gain_error_yield(arguments.swing), arguments.run))
-    print(f"<!-- Generated by datasheet/build.py from {arguments.template.name} and {arguments.values}. -->\n" + text,
-          end="")
+
+    path = arguments.spec / "values.csv"
+    if not path.exists():
+        sys.exit(f"{path} is missing: run signoff first")
+    if not arguments.lef.exists():
+        sys.exit(f"{arguments.lef} is missing: make layout writes it")
+    values = list(csv.DictReader(path.open(newline="")))
+
+    try:
+        config = read_config(arguments.config)
+        cell = top_cell(config)
+        word = run_word(values, cell)
+        macro = read_macro(arguments.lef, TOP)
+        excursions = bench_figures(arguments.spec / "wake", "wake_excursion_v")
+        worst = max(excursions, key=excursions.get)
+        fields = {
+            "ROWS": table(values, limits(config), cell, arguments.run),
+            "GAIN_ERROR_YIELD": yield_table(gain_error_yield(arguments.spec / "swing"), arguments.run, word),
+            "PINS": pin_table(macro, arguments.netlists),
+            "SIZE": f"{macro.width:g} x {macro.height:g} um",
+            "RUN": arguments.run,
+            "NETLIST": word,
+            "WAKE_EXCURSION": number(excursions[worst]),
+            "WAKE_EXCURSION_CORNER": worst,
+            **kick_figures(arguments.spec / "settle"),
+        }
+        text = fill(arguments.template.read_text(), fields, values)
+    except (DatasheetError, AbstractError, NetlistError) as error:
+        sys.exit(f"datasheet/build.py: error: {error}")
+    print(f"<!-- Generated by datasheet/build.py from {arguments.template.name}, {arguments.spec} "
+          f"and {arguments.lef}. -->\n" + text, end="")
 
 
 if __name__ == "__main__":

@@ -19,10 +19,12 @@ from lysbuf_meas.raw import RawError, read_vectors  # noqa: E402
 SCRIPT = "datasheet/plots.py"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
-NETLISTS = {"extracted": "configured", "schematic": "schematic"}   # label -> values.csv netlist column
+NETLISTS = {"extracted": {"configured", "layout"}, "schematic": {"schematic"}}   # label -> values.csv netlist column
 SIZE = (9.0, 5.5)   # inches at 100 dpi
 DPI = 100
 WAKE_WINDOW = 10e-6   # the wake_up limit
+# Above 100 MHz v(sns)/(v(in) - v(sns)) of the loop bench is no longer the loop gain, so the records stop there.
+LOOP_STOP = 100e6
 
 
 class PlotError(Exception):
@@ -69,8 +71,8 @@ def check_netlist(spec, label):
         return
     with path.open(newline="") as handle:
         used = {row.get("netlist", "") for row in csv.DictReader(handle)}
-    used &= set(NETLISTS.values())
-    if used and used != {NETLISTS[label]}:
+    used &= set().union(*NETLISTS.values())
+    if used and not used <= NETLISTS[label]:
         raise PlotError(f"{path}: the netlist column reads {', '.join(sorted(used))}, "
                         f"which does not match --netlist {label}")
 
@@ -116,7 +118,8 @@ def load_loop(bench, level):
         difference = data["v(in)"] - sense
         if not np.iscomplexobj(sense) or not np.all(np.abs(difference) > 0):
             raise PlotError(f"{folder / 'loop.raw'}: not a small-signal record of the closed loop")
-        records[corner] = (data["frequency"], sense / difference, run_parameter(folder, "level"))
+        keep = data["frequency"] <= LOOP_STOP
+        records[corner] = (data["frequency"][keep], (sense / difference)[keep], run_parameter(folder, "level"))
     return records
 
 

@@ -1,11 +1,18 @@
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
-from build import gain_error_yield  # noqa: E402
+from abstract import AbstractError, placement, read_macro  # noqa: E402
+from build import (DatasheetError, bench_figures, fill, gain_error_yield, input_kicks, kick_figures,  # noqa: E402
+                   pin_table, row_figure, run_word, table)
+from gates import NetlistError, pin_gate_area  # noqa: E402
+from test_benches import ROOT, TRAN, VDD  # noqa: E402
 from test_offset_report import write_sample_runs  # noqa: E402
+from test_raw import write_raw  # noqa: E402
 
 
 def write_samples(folder, corner, values):
@@ -45,3 +52,291 @@ def test_one_sample_fails(tmp_path):
 def test_no_samples_fails(tmp_path):
     with pytest.raises(SystemExit, match="no mismatch samples"):
         gain_error_yield(tmp_path)
+
+
+# FROM COLUMN
+
+CASES = Path(__file__).resolve().parent / "cases"
+DRAWN = {"name": "lysbuf", "layout": "build/gds/lysbuf.gds", "schematic": "circuit/lysbuf*.sp"}
+SCHEMATIC = {"name": "lysbuf", "schematic": "circuit/lysbuf*.sp"}
+ROWS = {
+    "settling": {"name": "settling", "figure": "settle.settle_us", "max": 1.5, "unit": "us"},
+    "model_crossover": {"name": "model_crossover", "figure": "model.model_crossover_mhz", "max": 6, "unit": "MHz"},
+    "model_loop_gain": {"name": "model_loop_gain", "figure": "model_loop.dc_gain_db", "min": 60, "unit": "dB"},
+}
+
+
+def value(row, where, number, unit, netlist):
+    return {"row": row, "where": where, "value": str(number), "unit": unit, "netlist": netlist}
+
+
+def sources(text):
+    return {line.split(" | ")[0].lstrip("| "): line.split(" | ")[-1].rstrip(" |")
+            for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Row")}
+
+
+@pytest.mark.parametrize("netlist, cell, transistors, model", [
+    ("configured", DRAWN, "extracted", "model, fitted to the extracted macro"),
+    ("layout", SCHEMATIC, "extracted", "model, fitted to the extracted macro"),
+    ("schematic", DRAWN, "schematic", "model, fitted to the schematic"),
+    ("configured", SCHEMATIC, "schematic", "model, fitted to the schematic"),
+])
+def test_from_column_follows_the_run(netlist, cell, transistors, model):
+    values = [value("settling", "tt", 0.66, "us", netlist), value("model_crossover", "tt", 2.9, "MHz", netlist),
+              value("model_loop_gain", "ff_hot", 70, "dB", netlist)]
+    found = sources(table(values, ROWS, cell, "signoff run x.toml"))
+    assert found == {"settling": transistors, "model_crossover": model, "model_loop_gain": model}
+
+
+def test_unmeasured_row():
+    found = sources(table([value("settling", "tt", 0.66, "us", "configured")], ROWS, DRAWN, "run"))
+    assert found["model_crossover"] == "not measured"
+
+
+def test_unknown_netlist_fails():
+    with pytest.raises(DatasheetError, match="'spice'"):
+        table([value("settling", "tt", 0.66, "us", "spice")], ROWS, DRAWN, "run")
+
+
+def test_mixed_netlists_fail():
+    values = [value("settling", "tt", 0.66, "us", "configured"), value("settling", "ss_cold", 1.1, "us", "schematic")]
+    with pytest.raises(DatasheetError, match="mixes"):
+        run_word(values, DRAWN)
+
+
+# FIGURES IN THE TEXT
+
+FIGURES = [
+    value("off_pad_leak", "tt", 0.002007, "uA", "configured"),
+    value("off_pad_leak", "ff_hot", 0.00908, "uA", "configured"),
+    value("off_pad_leak", "ss_cold", 0.001661, "uA", "configured"),
+    value("psrr", "tt", 44.56, "dB", "configured"),
+    value("offset", "tt level=0.17, 3sigma of 30 samples", -4.2, "mV", "configured"),
+    value("offset", "tt level=0.5, 3sigma of 30 samples", 5.3, "mV", "configured"),
+]
+
+
+def test_row_figures():
+    assert row_figure(FIGURES, "off_pad_leak", "greatest") == "0.00908"
+    assert row_figure(FIGURES, "off_pad_leak", "greatest", unit="nA") == "9.08"
+    assert row_figure(FIGURES, "off_pad_leak", "greatest", corner=True) == "ff_hot"
+    assert row_figure(FIGURES, "off_pad_leak", "least", corner=True) == "ss_cold"
+    assert row_figure(FIGURES, "off_pad_leak", "tt", unit="pA") == "2007.0"
+    assert row_figure(FIGURES, "psrr", "tt") == "44.6"
+
+
+@pytest.mark.parametrize("name, statistic, unit, message", [
+    ("thd", "tt", None, "no value of the row thd"),
+    ("offset", "tt", None, "2 values at tt"),
+    ("psrr", "tt", "dBc", "unknown unit dB"),
+    ("off_pad_leak", "tt", "mV", "cannot give uA in mV"),
+])
+def test_row_figure_fails(name, statistic, unit, message):
+    with pytest.raises(DatasheetError, match=message):
+        row_figure(FIGURES, name, statistic, unit=unit)
+
+
+def test_fill_leaves_no_placeholder():
+    text = fill("{{psrr.tt}} dB at tt, {{off_pad_leak.greatest in nA}} nA at {{off_pad_leak.greatest_corner}}, {{RUN}}",
+                {"RUN": "make x"}, FIGURES)
+    assert text == "44.6 dB at tt, 9.08 nA at ff_hot, make x"
+    with pytest.raises(DatasheetError, match="no figure for {{WAKE}}"):
+        fill("{{RUN}} {{WAKE}}", {"RUN": "make x"}, FIGURES)
+
+
+def test_wake_excursion_from_post_logs(tmp_path):
+    for corner, excursion in (("tt", 0.31), ("ff_cold", 0.572842), ("ss_cold", 0.2)):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "post.log").write_text(f"wake_us = 1.8\nwake_excursion_v = {excursion}\n# worst\n")
+    assert bench_figures(tmp_path, "wake_excursion_v") == {"ff_cold": 0.572842, "ss_cold": 0.2, "tt": 0.31}
+    (tmp_path / "tt" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="0 wake_excursion_v lines"):
+        bench_figures(tmp_path, "wake_excursion_v")
+
+
+def test_bench_without_runs_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no runs of the bench"):
+        bench_figures(tmp_path / "wake", "wake_excursion_v")
+
+
+# INPUT KICK
+
+def kicked_step(rise_kick, fall_kick, tau=0.2e-6):
+    """Steps at 4 and 8 us through a 10 ns ramp, the pin running past each new level by its kick."""
+    time = np.arange(0, 12e-6, 1e-9)
+    low, high = VDD / 2 - 0.5, VDD / 2 + 0.5
+    pin = low + np.clip((time - 4e-6) / 10e-9, 0, 1) - np.clip((time - 8e-6) / 10e-9, 0, 1)
+    for at, kick in ((4e-6, rise_kick), (8e-6, -fall_kick)):
+        after = np.clip(time - at, 0, None) / tau
+        pin += kick * after * np.exp(1 - after)
+    return {"time": time, "v(in)": pin}
+
+
+def test_input_kicks():
+    record = kicked_step(0.018, 0.037)
+    kicks = input_kicks(record["time"], record["v(in)"])
+    assert [direction for direction, _ in kicks] == ["rising", "falling"]
+    assert kicks[0][1] == pytest.approx(0.018, rel=1e-3)
+    assert kicks[1][1] == pytest.approx(0.037, rel=1e-3)
+
+
+def test_input_without_kick():
+    record = kicked_step(0, 0)
+    assert [kick for _, kick in input_kicks(record["time"], record["v(in)"])] == [0, 0]
+
+
+def test_input_without_step():
+    with pytest.raises(DatasheetError, match="no step"):
+        input_kicks(np.linspace(0, 1e-6, 11), np.full(11, 0.9))
+
+
+def test_kick_figures(tmp_path):
+    for corner, kicks in (("tt", (0.017, 0.017)), ("ss_hot", (0.0175, 0.0366)), ("ff_cold", (0.0138, 0.0046))):
+        (tmp_path / corner).mkdir()
+        write_raw(tmp_path / corner / "settle.raw", [(TRAN, kicked_step(*kicks))])
+    assert kick_figures(tmp_path) == {"KICK": "36.6", "KICK_STEP": "falling", "KICK_CORNER": "ss_hot",
+                                      "KICK_OTHER": "13.8 to 17.5", "KICK_OTHER_STEP": "rising"}
+
+
+def test_kick_without_raw(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(DatasheetError, match="raw file is missing"):
+        kick_figures(tmp_path)
+
+
+# LEF
+
+def test_macro_size_and_pins():
+    macro = read_macro(CASES / "abstract.lef", "lysbuf")
+    assert (macro.width, macro.height) == (40, 20)
+    assert list(macro.pins) == ["in", "en", "pad", "vdd", "vss"]
+    assert [(pin.direction, pin.use) for pin in macro.pins.values()][2:4] == [("OUTPUT", "SIGNAL"), ("INOUT", "POWER")]
+    assert macro.pins["vdd"].shapes == [("met4", (11, 10, 13, 12)), ("met3", (5, 0, 9, 2))]
+
+
+@pytest.mark.parametrize("pin, expected", [
+    ("in", ("met3", "left edge, y = 12.25 um")),
+    ("en", ("met2", "top edge, x = 12 um")),
+    ("pad", ("met3", "right edge, y = 6 um")),
+    ("vdd", ("met3", "bottom edge, x = 7 um")),
+    ("vss", ("met3", "inside, x = 21 um, y = 10 um")),
+])
+def test_pin_placement(pin, expected):
+    macro = read_macro(CASES / "abstract.lef", "lysbuf")
+    assert placement(macro, macro.pins[pin]) == expected
+
+
+def test_other_macro_of_the_file():
+    macro = read_macro(CASES / "abstract.lef", "other")
+    assert (macro.width, list(macro.pins)) == (5, ["in"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  SIZE 40.000 BY 20.000 ;\n", "", "MACRO lysbuf has no SIZE"),
+    ("SIZE 40.000 BY 20.000", "SIZE 40.000 20.000", "SIZE must read"),
+    ("        RECT 37.000 3.000 39.000 5.000 ;\n", "", "pin pad has no PORT geometry"),
+    ("RECT 19.000 7.000 21.000 9.000 ;", "RECT 19.000 7.000 21.000 9.000", "holds a word that is not a number"),
+    ("RECT -1.000 -2.000 39.000 18.000 ;", "RECT -1.000 -2.000 39.000 18.000", "has no closing ;"),
+    ("MACRO lysbuf", "MACRO buffer", "no MACRO lysbuf"),
+])
+def test_damaged_lef(tmp_path, old, new, message):
+    text = (CASES / "abstract.lef").read_text()
+    assert old in text
+    (tmp_path / "x.lef").write_text(text.replace(old, new))
+    with pytest.raises(AbstractError, match=message):
+        read_macro(tmp_path / "x.lef", "lysbuf")
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(AbstractError, match="cannot read"):
+        read_macro(tmp_path / "x.lef", "lysbuf")
+
+
+# GATE AREA
+
+NETLISTS = [CASES / "gates_top.sp", CASES / "gates_stage.sp"]
+
+
+def test_gate_area_through_instances():
+    # in: 4 x 1 and 1 x 0.5 x 3 in the stage, 2 x 0.5 x 2 in the top; en: 0.5 x 0.15 and 3 x 0.5
+    assert pin_gate_area(NETLISTS, "lysbuf", "in") == pytest.approx(7.5)
+    assert pin_gate_area(NETLISTS, "lysbuf", "en") == pytest.approx(1.575)
+
+
+def test_pin_beyond_gates_fails():
+    with pytest.raises(NetlistError, match="pad reaches xp in stage, .*xr in stage, xm3 in lysbuf"):
+        pin_gate_area(NETLISTS, "lysbuf", "pad")
+
+
+@pytest.mark.parametrize("paths, pin, message", [
+    (NETLISTS[:1], "in", "calls stage, which no netlist defines"),
+    (NETLISTS[1:], "in", "no subcircuit lysbuf"),
+    (NETLISTS, "sns", "lysbuf has no port sns"),
+])
+def test_gate_area_fails(paths, pin, message):
+    with pytest.raises(NetlistError, match=message):
+        pin_gate_area(paths, "lysbuf", pin)
+
+
+def test_gate_area_needs_plain_numbers(tmp_path):
+    (tmp_path / "top.sp").write_text((CASES / "gates_top.sp").read_text().replace("w=2 l=0.5", "w={wn} l=0.5"))
+    with pytest.raises(NetlistError, match="w={wn} is not a plain number"):
+        pin_gate_area([tmp_path / "top.sp", NETLISTS[1]], "lysbuf", "in")
+
+
+def test_pin_table():
+    lines = pin_table(read_macro(CASES / "abstract.lef", "lysbuf"), NETLISTS).splitlines()
+    assert lines[0] == "| Pin | Direction | Function | Layer | Position | Gate area (um2) |"
+    assert lines[2] == "| in | input | monitor node, 0 to VDD | met3 | left edge, y = 12.25 um | 7.5 |"
+    assert lines[3].endswith("| met2 | top edge, x = 12 um | 1.575 |")
+    assert lines[4].startswith("| pad | output |") and lines[4].endswith(" | - |")
+    assert lines[5].startswith("| vdd | supply |")
+    assert lines[6].startswith("| vss | ground |")
+
+
+def test_pin_table_needs_the_datasheet_pins(tmp_path):
+    text = (CASES / "abstract.lef").read_text().replace("PIN vss", "PIN gnd").replace("END vss", "END gnd")
+    (tmp_path / "x.lef").write_text(text)
+    with pytest.raises(DatasheetError, match="differ in gnd, vss"):
+        pin_table(read_macro(tmp_path / "x.lef", "lysbuf"), NETLISTS)
+
+
+# COMMAND LINE
+
+def datasheet(tmp_path, lef):
+    spec = tmp_path / "spec"
+    (spec / "swing").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "settling,tt,0.66,us,configured\nwake_up,ss_cold,3.007,us,configured\n")
+    write_samples(spec / "swing", "tt", [0.1, -0.1, 0.05])
+    (spec / "wake" / "ff_cold").mkdir(parents=True)
+    (spec / "wake" / "ff_cold" / "post.log").write_text("wake_excursion_v = 0.572842\n")
+    (spec / "settle" / "ss_hot").mkdir(parents=True)
+    write_raw(spec / "settle" / "ss_hot" / "settle.raw", [(TRAN, kicked_step(0.0175, 0.0366))])
+    (tmp_path / "config.toml").write_text('[[cell]]\nname = "lysbuf"\nlayout = "build/gds/lysbuf.gds"\n\n'
+                                          '[[spec]]\nname = "settling"\nfigure = "settle.settle_us"\nmax = 1.5\n'
+                                          'unit = "us"\n')
+    (tmp_path / "sheet.md.in").write_text(
+        "{{PINS}}\n\nThe macro is {{SIZE}}. Wake-up takes {{wake_up.greatest}} us at {{wake_up.greatest_corner}}, "
+        "the pad runs {{WAKE_EXCURSION}} V past at {{WAKE_EXCURSION_CORNER}}, and in is kicked by {{KICK}} mV "
+        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n")
+    command = [sys.executable, str(ROOT / "datasheet" / "build.py"), str(tmp_path / "sheet.md.in"),
+               "--spec", str(spec), "--config", str(tmp_path / "config.toml"), "--run", "signoff run x.toml",
+               "--lef", str(lef), "--netlists", *map(str, NETLISTS)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+def test_command_line(tmp_path):
+    result = datasheet(tmp_path, CASES / "abstract.lef")
+    assert result.returncode == 0, result.stderr
+    assert "The macro is 40 x 20 um. Wake-up takes 3.01 us at ss_cold, the pad runs 0.573 V past at ff_cold, " \
+           "and in is kicked by 36.6 mV (extracted, `signoff run x.toml`)." in result.stdout
+    assert "| settling | at most 1.5 us | 0.66 | 0.66 | 0.66 | tt | extracted |" in result.stdout
+    assert "Samples of the swing bench in `signoff run x.toml` (extracted)." in result.stdout
+
+
+def test_command_line_without_lef(tmp_path):
+    result = datasheet(tmp_path, tmp_path / "lysbuf.lef")
+    assert result.returncode != 0
+    assert f"{tmp_path / 'lysbuf.lef'} is missing: make layout writes it" in result.stderr
+    assert not result.stdout

@@ -7,6 +7,9 @@ import pytest
 from test_benches import ROOT, TRAN, VDD, esd_record, step_record, wake_record
 from test_raw import write_raw
 
+sys.path.insert(0, str(ROOT / "datasheet"))
+from plots import PlotError, check_netlist, load_loop  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PLOTS = ["step.png", "transfer.png", "loop.png", "wake.png", "esd.png", "thd.png"]
 
@@ -120,3 +123,25 @@ def test_missing_corner(tmp_path):
     result = plots(tmp_path, run, transfer)
     assert result.returncode != 0
     assert "ss_hot: run folder is missing" in result.stderr
+
+
+def test_loop_stops_at_100_mhz(tmp_path):
+    run, _ = synthetic_run(tmp_path)
+    for frequency, gain, level in load_loop(run / "loop", None).values():
+        assert frequency.max() <= 100e6
+        assert frequency.max() > 90e6
+        assert frequency.min() == 1e3
+        assert len(gain) == len(frequency) and level == 0.5
+
+
+@pytest.mark.parametrize("column, label, fails", [
+    ("configured", "extracted", False), ("layout", "extracted", False), ("schematic", "schematic", False),
+    ("layout", "schematic", True), ("schematic", "extracted", True),
+])
+def test_netlist_label(tmp_path, column, label, fails):
+    (tmp_path / "values.csv").write_text(f"row,where,value,unit,netlist\nsettling,tt,0.66,us,{column}\n")
+    if fails:
+        with pytest.raises(PlotError, match=f"reads {column}"):
+            check_netlist(tmp_path, label)
+    else:
+        check_netlist(tmp_path, label)
