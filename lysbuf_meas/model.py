@@ -47,21 +47,10 @@ def slew_rate(time, pad, start, stop):
 
 # HANDOVER
 
-def end_offsets(source, offset, vdd):
-    """Offsets where only the PMOS pair runs (0.15 to 0.25 of VDD) and only the NMOS pair (0.75 to 0.85)."""
-    source = np.asarray(source, dtype=float)
-    offset = np.asarray(offset, dtype=float)
-    low_end = (source >= 0.15 * vdd) & (source <= 0.25 * vdd)
-    high_end = (source >= 0.75 * vdd) & (source <= 0.85 * vdd)
-    if low_end.sum() < 2 or high_end.sum() < 2:
-        raise MeasureError("the sweep does not cover both ends of the span")
-    return {"vos_p": float(np.median(offset[low_end])), "vos_n": float(np.median(offset[high_end]))}
-
-
-def crossover_profile(levels, crossovers, reference):
-    """Fit crossover(level) / reference with g_lo (1 - s) + g_hi s + g_bump sech^2, s a tanh step at v_sw."""
+def handover_profile(levels, figures, reference):
+    """Fit figure(level) / reference with g_lo (1 - s) + g_hi s + g_bump sech^2, s a tanh step at v_sw."""
     levels = np.asarray(levels, dtype=float)
-    ratio = np.asarray(crossovers, dtype=float) / reference
+    ratio = np.asarray(figures, dtype=float) / reference
     if len(levels) < 5:
         raise MeasureError(f"{len(levels)} levels are too few to fit the handover")
     best = None

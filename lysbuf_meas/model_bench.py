@@ -8,7 +8,7 @@ import numpy as np
 
 from .__main__ import wake_case
 from .measure import MeasureError, thd_dbc, worst_max
-from .model import crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance, slew_rate
+from .model import handover_profile, loop_figures, ready_delay, series_resistance, slew_rate
 from .raw import RawError, read_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,9 +64,9 @@ def slew_deck(header, netlist, vdd, model=None):
 
 
 def sweep_deck(header, netlist, vdd, model=None):
-    drive = "v(xdut.drv)" if model is None else "v(pad)"
+    drive = " v(xdut.drv)" if model is None else ""
     sources = "vin in 0 0\nren vdd en 1k"
-    return deck("input sweep", sources, f"dc vin 0 {vdd} 0.05\nwrite sweep.raw v(in) v(pad) {drive}",
+    return deck("input sweep", sources, f"dc vin 0 {vdd} 0.05\nwrite sweep.raw v(in) v(pad){drive}",
                 model, header, netlist)
 
 
@@ -121,7 +121,10 @@ def loop_of(path, sense):
     return np.real(vectors["frequency"]), probe / (source - probe)
 
 
-def wake_times(folder):
+WAKE_CASES = 10
+
+
+def wake_times(folder, count=WAKE_CASES):
     times, excursions = {}, {}
     for path in sorted(folder.glob("wake_*.raw")):
         try:
@@ -130,85 +133,172 @@ def wake_times(folder):
             raise BenchError(f"{path}: {error}") from None
         if reason:
             raise BenchError(f"{path}: did not wake ({reason})")
-    if len(times) != 10:
-        raise BenchError(f"{folder}: {len(times)} wake cases instead of 10")
+    if len(times) != count:
+        raise BenchError(f"{folder}: {len(times)} wake cases instead of {count}")
     return times, excursions
+
+
+def wake_errors(transistors, model, t_ready=0.0):
+    """Per case, the model's wake-up time less t_ready against the macro's, in percent of the macro's."""
+    if set(transistors) != set(model):
+        raise BenchError(f"wake cases differ: {sorted(set(transistors) ^ set(model))}")
+    errors = {}
+    for case, time in transistors.items():
+        if time - t_ready <= 0:
+            raise BenchError(f"{case}: the macro wakes {time * 1e6:.4g} us after en, before t_ready")
+        errors[case] = abs(model[case] - time) / (time - t_ready) * 100
+    return errors
 
 
 # PARAMETERS
 # Every parameter comes from a block run of the extracted macro at this corner, never from the
 # wake-up waveform that the model is compared with.
 
-def parameters(folder, header, netlist, vdd):
+def bias_parameters(folder, header, netlist, vdd):
     run(folder, "ready", ready_deck(header, netlist, vdd))
     vectors = read_vectors(folder / "ready.raw", ["time", "v(en)", "v(xdut.enb)"])
-    model = {"t_ready": ready_delay(vectors["time"], vectors["v(en)"], vectors["v(xdut.enb)"])}
+    return {"t_ready": ready_delay(vectors["time"], vectors["v(en)"], vectors["v(xdut.enb)"])}
 
+
+def sweep_of(folder, vdd):
+    """Swing ends and the offsets at 0.17 and 0.83 of VDD of a DC sweep."""
+    vectors = read_vectors(folder / "sweep.raw", ["v(in)", "v(pad)"])
+    source, pad = vectors["v(in)"], vectors["v(pad)"]
+    return {"swing_low": float(pad[0]), "swing_high": vdd - float(pad[-1]),
+            "offset_low": float(np.interp(0.17 * vdd, source, pad - source)),
+            "offset_high": float(np.interp(0.83 * vdd, source, pad - source)),
+            "pad_low": float(np.interp(0.17 * vdd, source, pad)),
+            "pad_high": float(np.interp(0.83 * vdd, source, pad))}
+
+
+def output_parameters(folder, header, netlist, vdd):
+    """h_lo and h_hi at drv, where the model applies them, and Rprot; the macro's sweep figures beside."""
     run(folder, "sweep", sweep_deck(header, netlist, vdd))
     vectors = read_vectors(folder / "sweep.raw", ["v(in)", "v(pad)", "v(xdut.drv)"])
-    source, pad = vectors["v(in)"], vectors["v(pad)"]
-    model.update(end_offsets(source, pad - source, vdd))
-    model["h_lo"] = float(pad[0])
-    model["h_hi"] = vdd - float(pad[-1])
-    model["rprot"] = series_resistance(vectors["v(xdut.drv)"], pad, vdd / 2, LOAD)
+    drive = vectors["v(xdut.drv)"]
+    model = {"h_lo": float(drive[0]), "h_hi": vdd - float(drive[-1]),
+             "rprot": series_resistance(drive, vectors["v(pad)"], vdd / 2, LOAD)}
+    return model, sweep_of(folder, vdd)
+
+
+def loop_parameters(folder, header, netlist, vdd, rprot):
+    """a0, fc and f2 from the loop at VDD/2; the macro's loop figures beside."""
+    run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop"))
+    frequency, loop = loop_of(folder / "loop.raw", "v(xdut.sns)")
+    middle = loop_figures(frequency, loop)
 
     # The model draws Rprot and the bench's 20 pF itself, so their pole's phase at the crossover
     # is taken out of the phase margin before the second pole is fitted.
-    run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop"))
-    middle = loop_figures(*loop_of(folder / "loop.raw", "v(xdut.sns)"))
-    pad_pole = 1 / (2 * math.pi * model["rprot"] * LOAD_CAPACITANCE)
+    pad_pole = 1 / (2 * math.pi * rprot * LOAD_CAPACITANCE)
     rest = 90 - middle["margin"] - math.degrees(math.atan(middle["crossover"] / pad_pole))
     if rest <= 0:
         raise BenchError(f"phase margin {middle['margin']:.1f} deg leaves no second pole beside the pad pole")
-    model.update(a0=middle["dc_gain"], fc=middle["crossover"],
-                 f2=middle["crossover"] / math.tan(math.radians(rest)))
+    model = {"a0": middle["dc_gain"] * (LOAD + rprot) / LOAD, "fc": middle["crossover"],
+             "f2": middle["crossover"] / math.tan(math.radians(rest))}
+    return model, middle
 
-    # The crossover follows the input level through the pairs' handover, and its swing over a
-    # sine sets the distortion at 100 kHz.
-    crossovers = []
+
+def gain_at(level, model):
+    x = (level - model["v_sw"]) / model["w_sw"]
+    share = 0.5 * (1 + math.tanh(x))
+    return model["g_lo"] * (1 - share) + model["g_hi"] * share + model["g_bump"] / math.cosh(x) ** 2
+
+
+def profile_parameters(folder, header, netlist, vdd, crossover):
+    """The pairs' gm over the input level, read as the loop gain a decade below the crossover.
+
+    The crossover itself also moves with the poles near it, so it swings wider than the gm that
+    sets the follower's error at 100 kHz."""
+    probe = math.log10(crossover / 10)
+    gains = []
     for index, level in enumerate(PROFILE_LEVELS):
         run(folder, f"level{index}", loop_deck(header, netlist, vdd, level * vdd, f"level{index}"))
-        crossovers.append(loop_figures(*loop_of(folder / f"level{index}.raw", "v(xdut.sns)"))["crossover"])
-    model.update(crossover_profile([level * vdd for level in PROFILE_LEVELS], crossovers, middle["crossover"]))
+        frequency, loop = loop_of(folder / f"level{index}.raw", "v(xdut.sns)")
+        gains.append(float(np.interp(probe, np.log10(frequency), np.abs(loop))))
+    frequency, loop = loop_of(folder / "loop.raw", "v(xdut.sns)")
+    reference = float(np.interp(probe, np.log10(frequency), np.abs(loop)))
+    return handover_profile([level * vdd for level in PROFILE_LEVELS], gains, reference)
 
-    run(folder, "slew", slew_deck(header, netlist, vdd))
-    model["sr"] = slew_of(folder)
-    return fit(folder / "fit", header, netlist, vdd, model, middle["crossover"], model["sr"])
+
+def input_offsets(model, sweep, vdd):
+    """Offsets that put the model's pad minus in on the macro's at 0.17 and 0.83 of VDD.
+
+    pad - in of the sweep already holds the finite-gain error, which the model's a0 adds again,
+    so that error is taken out first."""
+    loop_gain = model["a0"] * LOAD / (LOAD + model["rprot"])
+    return {"vos_p": sweep["offset_low"]
+            + (sweep["pad_low"] - vdd / 2) / (loop_gain * gain_at(0.17 * vdd, model)),
+            "vos_n": sweep["offset_high"]
+            + (sweep["pad_high"] - vdd / 2) / (loop_gain * gain_at(0.83 * vdd, model))}
 
 
 def slew_of(folder):
+    """Rising and falling slew rates of the large-step deck."""
     vectors = read_vectors(folder / "slew.raw", ["time", "v(pad)"])
-    return min(slew_rate(vectors["time"], vectors["v(pad)"], 4e-6, 8e-6),
-               slew_rate(vectors["time"], vectors["v(pad)"], 8e-6, 12e-6))
+    return {"sr_rise": slew_rate(vectors["time"], vectors["v(pad)"], 4e-6, 8e-6),
+            "sr_fall": slew_rate(vectors["time"], vectors["v(pad)"], 8e-6, 12e-6)}
+
+
+def parameters(folder, header, netlist, vdd, bias=True):
+    model = bias_parameters(folder, header, netlist, vdd) if bias else {}
+    output, sweep = output_parameters(folder, header, netlist, vdd)
+    model.update(output)
+    loop, middle = loop_parameters(folder, header, netlist, vdd, model["rprot"])
+    model.update(loop)
+    model.update(profile_parameters(folder, header, netlist, vdd, middle["crossover"]))
+    model.update(input_offsets(model, sweep, vdd))
+    run(folder, "slew", slew_deck(header, netlist, vdd))
+    slew = slew_of(folder)
+    model.update(slew)
+    model, residual = fit(folder / "fit", header, netlist, vdd, model, {"crossover": middle["crossover"], **slew})
+    return model, {"sweep": sweep, "loop": middle, "slew": slew, "residual": residual}
 
 
 # The model's own Rprot, load divider and pad pole pull its crossover and slope a little below the
 # fitted values, so both are scaled until the model measures as the macro does.
 FIT_ROUNDS = 3
+FIT_TOLERANCE = 1.0   # percent left between model and macro
 
 
-def fit(folder, header, netlist, vdd, model, crossover, slew):
+def fit(folder, header, netlist, vdd, model, target):
+    """Trims fc, and sr_rise and sr_fall where target has them, to the macro's figures."""
+    slew = "sr_rise" in target
     for _ in range(FIT_ROUNDS):
-        run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop", model))
-        model["fc"] *= crossover / loop_figures(*loop_of(folder / "loop.raw", "v(pad)"))["crossover"]
+        measured = model_response(folder, header, netlist, vdd, model, slew)
+        for name in target:
+            model["fc" if name == "crossover" else name] *= target[name] / measured[name]
+    measured = model_response(folder, header, netlist, vdd, model, slew)
+    residual = max(abs(measured[name] / target[name] - 1) * 100 for name in target)
+    if not residual <= FIT_TOLERANCE:
+        worst = max(target, key=lambda name: abs(measured[name] / target[name] - 1))
+        raise BenchError(f"the fit leaves {residual:.3g}% between model and macro in {worst} "
+                         f"after {FIT_ROUNDS} rounds")
+    return model, residual
+
+
+def model_response(folder, header, netlist, vdd, model, slew=True):
+    run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop", model))
+    measured = {"crossover": loop_figures(*loop_of(folder / "loop.raw", "v(pad)"))["crossover"]}
+    if slew:
         run(folder, "slew", slew_deck(header, netlist, vdd, model))
-        model["sr"] *= slew / slew_of(folder)
-    return model
+        measured.update(slew_of(folder))
+    return measured
 
 
 # MODEL FIGURES
 
-def model_figures(folder, header, netlist, vdd, model):
+def model_loop(folder, header, netlist, vdd, model):
     run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop", model))
-    loop = loop_figures(*loop_of(folder / "loop.raw", "v(pad)"))
-    run(folder, "slew", slew_deck(header, netlist, vdd, model))
-    slew = slew_of(folder)
+    return loop_figures(*loop_of(folder / "loop.raw", "v(pad)"))
+
+
+def model_sweep(folder, header, netlist, vdd, model):
     run(folder, "sweep", sweep_deck(header, netlist, vdd, model))
-    vectors = read_vectors(folder / "sweep.raw", ["v(in)", "v(pad)"])
-    middle = int(np.argmin(np.abs(vectors["v(in)"] - vdd / 2)))
-    offset = float(vectors["v(pad)"][middle] - vectors["v(in)"][middle])
-    return {"model_crossover_mhz": loop["crossover"] / 1e6, "model_phase_margin_deg": loop["margin"],
-            "model_slew_v_per_us": slew / 1e6, "model_offset_mv": offset * 1e3}
+    return sweep_of(folder, vdd)
+
+
+def comparison(name, unit, scale, model, macro):
+    return f"# {name}: model {model * scale:.4g} {unit}, macro {macro * scale:.4g} {unit}"
 
 
 def environment():
@@ -223,39 +313,70 @@ def environment():
     return folder, header, netlist, vdd
 
 
+def parameter_lines(model):
+    return [f"# parameter {name} = {value:.6g}" for name, value in model.items()]
+
+
 def wake(folder, header, netlist, vdd):
-    model = parameters(folder / "blocks", header, netlist, vdd)
-    figures = model_figures(folder / "model", header, netlist, vdd, model)
+    model, macro = parameters(folder / "blocks", header, netlist, vdd)
+    sweep = model_sweep(folder / "model", header, netlist, vdd, model)
     run(folder / "wake_transistors", "wake", wake_deck(header, netlist))
     run(folder / "wake_model", "wake", wake_deck(header, netlist, model))
     transistors, _ = wake_times(folder / "wake_transistors")
     behaviour, excursions = wake_times(folder / "wake_model")
 
-    errors = {case: abs(behaviour[case] - transistors[case]) / transistors[case] * 100 for case in transistors}
-    worst, case = worst_max(errors)
-    lines = [f"wake_error_pct = {worst:.4g}", *(f"{name} = {value:.6g}" for name, value in figures.items()),
+    whole = wake_errors(transistors, behaviour)
+    after = wake_errors(transistors, behaviour, model["t_ready"])
+    worst, case = worst_max(whole)
+    worst_after, case_after = worst_max(after)
+    ends = {name: abs(sweep[name] - macro["sweep"][name]) for name in ("swing_low", "swing_high")}
+    lines = [f"wake_error_pct = {worst:.4g}", f"wake_after_ready_error_pct = {worst_after:.4g}",
              f"model_wake_us = {max(behaviour.values()) * 1e6:.6g}",
              f"model_wake_excursion_v = {max(excursions.values()):.6g}",
-             f"# worst agreement in {case}"]
-    lines += [f"# {name}: transistors {transistors[name] * 1e6:.4g} us, model {behaviour[name] * 1e6:.4g} us"
+             f"swing_end_error_mv = {max(ends.values()) * 1e3:.4g}",
+             f"model_swing_low_v = {sweep['swing_low']:.6g}", f"model_swing_high_v = {sweep['swing_high']:.6g}",
+             f"model_offset_low_mv = {sweep['offset_low'] * 1e3:.4g}",
+             f"model_offset_high_mv = {sweep['offset_high'] * 1e3:.4g}",
+             f"# worst agreement in {case}, after t_ready in {case_after}",
+             f"# t_ready {model['t_ready'] * 1e6:.4g} us"]
+    lines += [f"# {name}: macro {transistors[name] * 1e6:.4g} us, model {behaviour[name] * 1e6:.4g} us; "
+              f"after t_ready macro {(transistors[name] - model['t_ready']) * 1e6:.4g} us, "
+              f"model {(behaviour[name] - model['t_ready']) * 1e6:.4g} us, {after[name]:.3g}%"
               for name in transistors]
-    return lines + [f"# parameter {name} = {value:.6g}" for name, value in model.items()]
+    lines += [comparison(name.replace("_", " "), "mV", 1e3, sweep[name], macro["sweep"][name])
+              for name in ("swing_low", "swing_high", "offset_low", "offset_high")]
+    lines.append(f"# fit leaves {macro['residual']:.3g}%")
+    return lines + parameter_lines(model)
+
+
+def loop(folder, header, netlist, vdd):
+    """The loop's parameters and fit alone, and the model's own loop: a short bench for the loop rows."""
+    model, _ = output_parameters(folder / "blocks", header, netlist, vdd)
+    fitted, middle = loop_parameters(folder / "blocks", header, netlist, vdd, model["rprot"])
+    model.update(fitted)
+    model, residual = fit(folder / "fit", header, netlist, vdd, model, {"crossover": middle["crossover"]})
+    own = model_loop(folder / "model", header, netlist, vdd, model)
+    return [f"model_crossover_mhz = {own['crossover'] / 1e6:.6g}", f"model_phase_margin_deg = {own['margin']:.4g}",
+            f"phase_margin_error_deg = {abs(own['margin'] - middle['margin']):.4g}",
+            comparison("crossover", "MHz", 1e-6, own["crossover"], middle["crossover"]),
+            f"# phase margin: model {own['margin']:.4g} deg, macro {middle['margin']:.4g} deg",
+            f"# fit leaves {residual:.3g}%", *parameter_lines(model)]
 
 
 def thd(folder, header, netlist, vdd):
-    model = parameters(folder / "blocks", header, netlist, vdd)
+    model, _ = parameters(folder / "blocks", header, netlist, vdd, bias=False)
     run(folder / "model", "thd", thd_deck(header, netlist, vdd, 100e3, 1.0, model))
-    return [f"thd_dbc = {thd_of(folder / 'model', 100e3):.4g}",
-            *(f"# parameter {name} = {value:.6g}" for name, value in model.items())]
+    return [f"thd_dbc = {thd_of(folder / 'model', 100e3):.4g}", *parameter_lines(model)]
 
 
-# Model over frequency and amplitude, and the transistors at 100 kHz and 1 Vpp
+# Model over frequency and amplitude, and the transistors at three of its points
 FREQUENCIES = [10e3, 30e3, 100e3, 300e3, 1e6]
 AMPLITUDES = [0.1, 0.4, 1.0, 1.4]
+TRANSISTOR_POINTS = [(100e3, 1.0), (30e3, 1.0), (100e3, 0.4)]
 
 
 def distortion(folder, header, netlist, vdd):
-    model = parameters(folder / "blocks", header, netlist, vdd)
+    model, _ = parameters(folder / "blocks", header, netlist, vdd, bias=False)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     rows = ["kind,frequency_hz,amplitude_vpp,thd_dbc,corner"]
     for frequency in FREQUENCIES:
@@ -263,15 +384,21 @@ def distortion(folder, header, netlist, vdd):
             place = folder / f"model_{frequency:g}_{vpp:g}"
             run(place, "thd", thd_deck(header, netlist, vdd, frequency, vpp, model))
             rows.append(f"model,{frequency:g},{vpp:g},{thd_of(place, frequency):.4g},{corner}")
-    run(folder / "transistors", "thd", thd_deck(header, netlist, vdd, 100e3, 1.0))
-    transistor = thd_of(folder / "transistors", 100e3)
-    rows.append(f"transistor,100000,1,{transistor:.4g},{corner}")
+    lines = []
+    for frequency, vpp in TRANSISTOR_POINTS:
+        place = folder / f"transistors_{frequency:g}_{vpp:g}"
+        run(place, "thd", thd_deck(header, netlist, vdd, frequency, vpp))
+        value = thd_of(place, frequency)
+        rows.append(f"transistor,{frequency:g},{vpp:g},{value:.4g},{corner}")
+        point = next(row for row in rows if row.startswith(f"model,{frequency:g},{vpp:g},"))
+        label = f"{frequency / 1e3:g}khz_{vpp:g}vpp".replace(".", "p")
+        lines += [f"transistor_thd_{label}_dbc = {value:.4g}",
+                  f"model_thd_{label}_dbc = {float(point.split(',')[3]):.4g}"]
     (folder / "distortion.csv").write_text("\n".join(rows) + "\n")
-    point = next(row for row in rows if row.startswith("model,100000,1,"))
-    return [f"transistor_thd_dbc = {transistor:.4g}", f"model_thd_dbc = {float(point.split(',')[3]):.4g}"]
+    return lines
 
 
-MODES = {"wake": wake, "thd": thd, "distortion": distortion}
+MODES = {"wake": wake, "loop": loop, "thd": thd, "distortion": distortion}
 
 
 def main(arguments):

@@ -1,13 +1,15 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lysbuf_meas.measure import MeasureError
-from lysbuf_meas.model import (crossover_profile, end_offsets, loop_figures, ready_delay, series_resistance,
+from lysbuf_meas.model import (handover_profile, loop_figures, ready_delay, series_resistance,
                                slew_rate)
 from test_benches import ROOT
 
@@ -74,28 +76,13 @@ def test_slew_rate_of_a_still_pad():
 
 # HANDOVER
 
-@pytest.mark.parametrize("step", [2e-3, -3e-3])
-def test_end_offsets(step):
-    vdd = 1.8
-    source = np.arange(0, vdd + 1e-9, 0.01)
-    offset = 1e-3 + step * 0.5 * (1 + np.tanh((source - 0.8) / 0.04))
-    found = end_offsets(source, offset, vdd)
-    assert found["vos_p"] == pytest.approx(1e-3, abs=1e-5)
-    assert found["vos_n"] == pytest.approx(1e-3 + step, abs=1e-5)
-
-
-def test_end_offsets_need_both_ends():
-    with pytest.raises(MeasureError, match="both ends"):
-        end_offsets(np.linspace(0, 0.5, 20), np.zeros(20), 1.8)
-
-
 @pytest.mark.parametrize("bump", [0.12, -0.08])
-def test_crossover_profile_recovers_the_shape(bump):
+def test_handover_profile_recovers_the_shape(bump):
     levels = np.linspace(0.27, 1.53, 17)
     x = (levels - 0.74) / 0.1
     share = 0.5 * (1 + np.tanh(x))
     crossovers = 2.8e6 * (0.92 * (1 - share) + 0.99 * share + bump / np.cosh(x) ** 2)
-    found = crossover_profile(levels, crossovers, 2.8e6)
+    found = handover_profile(levels, crossovers, 2.8e6)
     assert found["g_lo"] == pytest.approx(0.92, abs=0.01)
     assert found["g_hi"] == pytest.approx(0.99, abs=0.01)
     assert found["g_bump"] == pytest.approx(bump, abs=0.02)
@@ -103,9 +90,9 @@ def test_crossover_profile_recovers_the_shape(bump):
     assert found["w_sw"] == pytest.approx(0.1, rel=0.25)
 
 
-def test_crossover_profile_needs_levels():
+def test_handover_profile_needs_levels():
     with pytest.raises(MeasureError, match="too few"):
-        crossover_profile([0.5, 0.9, 1.3], [1.0, 1.1, 1.0], 1.0)
+        handover_profile([0.5, 0.9, 1.3], [1.0, 1.1, 1.0], 1.0)
 
 
 # SERIES RESISTOR
@@ -137,11 +124,28 @@ def test_model_bench_unknown_mode():
     assert "usage" in run.stderr
 
 
-def test_model_bench_fails_on_a_broken_netlist(tmp_path):
+@pytest.fixture
+def compiled_model():
+    # The bench stops on a missing lysbuf.osdi before ngspice runs, so the model must be built first.
+    build = subprocess.run(["make", "model"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if build.returncode != 0:
+        tool = "" if shutil.which("openvaf") else "openvaf is not on PATH, "
+        pytest.fail(f"make model failed, {tool}so the model bench cannot run:\n{build.stdout}{build.stderr}")
+    assert (ROOT / "build" / "model" / "lysbuf.osdi").exists(), "make model left no build/model/lysbuf.osdi"
+
+
+def test_model_bench_fails_on_a_broken_netlist(tmp_path, compiled_model):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text(".subckt lysbuf in en pad vdd vss\nr1 in vss\n.ends\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8")
     run = bench_command(["thd"], environment)
     assert run.returncode == 1
-    assert "FAIL" in run.stderr
+    assert run.stdout == ""
+
+    # ngspice drops the resistor without a value, so the first deck has no drv to write
+    sweep = tmp_path / "blocks" / "sweep"
+    assert (f"lysbuf_meas.model_bench: FAIL: {sweep}.sp: ngspice failed "
+            "(Error during 'write': no writable vector found.), see sweep.log") in run.stderr
+    assert "'r.xdut.r1 in 0 ' is not a valid resistor instance line" in Path(f"{sweep}.log").read_text()
