@@ -321,15 +321,21 @@ def draw_distortion(table, source, netlist, out):
     fig, axis = figure()
     model = sorted({(amplitude, corner) for kind, _, amplitude, _, corner in table if kind == "model"})
     several = len({corner for _, corner in model}) > 1
+    colors = {}
     for amplitude, corner in model:
         points = sorted((frequency, thd) for kind, frequency, level, thd, where in table
                         if kind == "model" and level == amplitude and where == corner)
         label = f"model, {amplitude:g} Vpp" + (f", {corner}" if several else "")
-        axis.semilogx(*zip(*points), marker=".", lw=1.2, label=label)
-    for kind, frequency, amplitude, thd, corner in table:
-        if kind == "transistor":
-            axis.semilogx(frequency, thd, ls="none", marker="o", mfc="none", mec="black", ms=9, mew=1.5,
-                          label=f"transistors, {amplitude:g} Vpp, {corner}")
+        line, = axis.semilogx(*zip(*points), marker=".", lw=1.2, label=label)
+        colors.setdefault(amplitude, line.get_color())
+
+    # one legend entry for each amplitude, drawn in its model curve's colour
+    transistors = sorted({(amplitude, corner) for kind, _, amplitude, _, corner in table if kind == "transistor"})
+    for amplitude, corner in transistors:
+        points = sorted((frequency, thd) for kind, frequency, level, thd, where in table
+                        if kind == "transistor" and level == amplitude and where == corner)
+        axis.semilogx(*zip(*points), ls="none", marker="o", mfc="none", mec=colors.get(amplitude, "black"), ms=9,
+                      mew=1.5, label=f"transistors, {amplitude:g} Vpp, {corner}")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("THD (dBc)")
     axis.grid(alpha=0.3, which="both")

@@ -125,7 +125,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - D7
      - A model fitted to a DC sweep misses the pair handover and the finite loop gain at 100 kHz, which set the distortion.
      - moderate
-     - The model carries the handover (an offset step and a transconductance dip about v_sw, fitted to a DC sweep and an AC run of the extracted macro at that level) and a finite DC loop gain with its second pole from the loop bench's deck. The distortion sweep records one transistor point beside the model's.
+     - The model carries the handover (an offset step between the pairs and the pairs' gm over the input level, fitted to a DC sweep and to the loop gain a decade below the crossover at 17 levels of the extracted macro) and a finite DC loop gain with its second pole from the loop bench's deck. The distortion sweep records three transistor points beside the model's.
      - thd row (stretch, model); ``make distortion`` (doc/distortion.md)
    * - E1
      - At tt, ss_hot and ff_hot the end points of the gain error use different pairs, and 4, 6 and 6 of 30 mismatch samples exceeded 0.2% (-0.59% at 3 sigma at ss_hot, extracted). The shared loads added different offsets at the two ends because the pairs' gm differed (gm/ID 17.2 against 21).
@@ -140,38 +140,38 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - E3
      - The model applies the output limits at drv but takes them at the pad, so its swing is about twice the macro's.
      - serious
-     - Not yet built: the model's repairs follow the circuit of E1 and E2 and are listed in signoff/pending (model_fidelity).
-     - none yet
+     - h_lo and h_hi are taken at drv at the ends of the DC sweep, where the model applies them (doc/failures/model_limits_at_the_pad.md). The model bench prints the model's swing ends beside the macro's, and they agree within 1 uV at every corner.
+     - model_swing_ends row (model bench, every corner, within 10 mV); tests/test_model_bench.py
    * - E4
      - Most of the wake-up agreement is t_ready, which the model copies from a block run; after it the model and the macro differ by 22% at ss_cold.
      - serious
-     - Not yet built, as E3.
-     - none yet
+     - The model bench prints each wake case's time after t_ready for the model and the macro. The model's ready edge is as short as enb's, and the slew rate is taken per edge (doc/failures/model_ready_edge.md). The worst case after t_ready is within 20% at four corners and 23.2% at ff_hot, where the macro's output comes up with a kick and a slow tail that the model lacks; four attempts are recorded (doc/attempts/model_wake_after_ready.md), and the row is pending as out of reach.
+     - model_wake_after_ready row (model bench, every corner); model_wake_agreement row
    * - E5
      - The model bench's functions have almost no tests, and the broken-netlist test passes without ngspice when the compiled model is missing.
      - serious
-     - Not yet built, as E3.
-     - none yet
+     - tests/test_model_bench.py tests wake_times, wake_errors, loop_of, thd_of and the fit on synthetic raw files: known exponentials with a doubled time constant and a swapped edge, unequal errors in both orders, a case that never wakes, nine cases instead of ten, a known two-pole loop, a known two-tone and a known response for the fit, with one it cannot trim. The broken-netlist test builds the model first and asserts ngspice's own message. Each test was checked against a deliberate breakage of its function in a scratch copy.
+     - tests/test_model_bench.py; test_model_bench_fails_on_a_broken_netlist in tests/test_model.py
    * - E6
      - miller_cut is caught through model_crossover, which the fit trims to the macro's crossover, and the fit has no convergence check.
      - moderate
-     - Not yet built, as E3. The fault is now Ccn left at two pieces of five, and model_crossover still catches it (7.40 MHz at ff_hot in the sign-off run, extracted).
-     - miller_cut fault in CI
+     - A short command bench, model_loop, takes the loop's parameters, fits fc and runs the model's own loop. The model's phase margin is not a trim target, and the model_phase_margin row holds it to the specification's 55 deg. miller_cut now names that row, and the fault reruns model_loop alone. The fit prints what it leaves between model and macro and fails above 1%.
+     - miller_cut fault in CI (model_phase_margin, 47.4 deg at ff_hot with the fault, from a patched copy); tests/test_model_bench.py (the fit)
    * - E7
      - The model counts the finite-gain error twice at the span ends and takes one slew rate for both edges.
      - moderate
-     - Not yet built, as E3.
-     - none yet
+     - vos_p and vos_n are the offsets with the finite-gain error that the model's own a0 adds taken out, so the model's pad less in at 0.17 and 0.83 of VDD equals the macro's; the model bench prints both. sr_rise and sr_fall are fitted to their own edges, and the a0 comment says it is the first stage's gain from error to drive.
+     - model bench (model_offset_low_mv, model_offset_high_mv and their comparison lines, every corner); tests/test_model_bench.py (the fit of both edges)
    * - E8
      - No antenna check, and no LEF or Verilog view for the integrator.
      - moderate
-     - Not yet built, as E3.
-     - none yet
+     - ``make layout`` writes a LEF abstract with Magic (build/lef/lysbuf.lef), and signoff/lysbuf_drawn.toml checks it. circuit/lysbuf.v is the Verilog stub. The datasheet's pin table gives each pin's layer, position, and the gate area on in (288 um2) and en (9.5 um2), which the integrator's antenna check needs. Antennas themselves are not checked.
+     - lef check of signoff/lysbuf_drawn.toml; tests/test_views.py; tests/test_datasheet.py (pin table, gate area)
    * - E9
      - Several datasheet figures name no run, the From column is a fixed label, and loop.png runs to 10 GHz.
      - moderate
-     - Not yet built, as E3. The datasheet's figures are regenerated from the last sign-off run.
-     - ``make datasheet``
+     - datasheet/build.py fills the text's figures from the sign-off run (the wake excursion from the wake bench, the input kick from the settle bench's records) and names the run and its netlist. The From column comes from the run's netlist, and loop.png stops at 100 MHz. The crossover's swing is no longer quoted, and the stale texts are gone.
+     - ``make datasheet``; tests/test_datasheet.py; tests/test_plots.py
    * - E10
      - The loop rows read the closed-loop formula, which differs from the double injection by up to 4.5 dB and 16 deg below 30 MHz.
      - moderate

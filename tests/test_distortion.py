@@ -19,6 +19,7 @@ def test_every_transistor_point_beside_its_model_point(tmp_path):
     assert run.returncode == 0, run.stderr
     assert "| 100 kHz | 1 Vpp | -58.0 dBc | -56.5 dBc | +1.5 dB |" in run.stdout
     assert "| 100 kHz | 0.4 Vpp | -57.93 dBc | -64.4 dBc | -6.5 dB |" in run.stdout
+    assert "At these 2 points the model lies -6.5 to +1.5 dB from the extracted macro." in run.stdout
 
 
 def test_transistor_point_without_a_model_point(tmp_path):

@@ -21,7 +21,7 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.121 us at ss_cold, with zero DRC errors and an LVS match.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.121 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
 | esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
-| model_wake_agreement (model against extracted) | at most 20% | 10.3% | ss_cold | met |
+| model_wake_agreement (model against extracted) | at most 20% | 7.20% | ff_hot | met |
 | psrr (stretch) | at least 40 dB | 44.6 dB | tt | met |
-| thd (stretch, model) | at most -60 dBc | -54.7 dBc | tt | missed, gates nothing |
+| thd (stretch, model) | at most -60 dBc | -56.5 dBc | tt | missed, gates nothing |
 | psrr_corners (project) | at least 40 dB | 41.4 dB | ss_cold | met |
 | thd_transistor (project, stretch) | at most -60 dBc | -58.05 dBc | tt | missed after three attempts, gates nothing |
 | gain_error_mismatch (project, stretch) | within 0.2% | -0.40% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
@@ -52,8 +52,11 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | loop_gain_high (project) | at least 60 dB | 44.7 dB | ff_hot | out of reach after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.163 V | ff_hot | met |
 | model_crossover (project, model) | at most 6 MHz | 3.92 MHz | ff_hot | met |
+| model_phase_margin (project, model) | at least 55 deg | 72.1 deg | ff_hot | met |
+| model_wake_after_ready (project, model against extracted) | at most 20% | 23.2% | ff_hot | out of reach after four attempts (pending) |
+| model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um, the NMOS pair 16/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there (doc/attempts/gain_error_mismatch.md), and the datasheet gives the fraction of samples within 0.2%. Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md). The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo has only 0.12 V across it and runs in triode, so the output stage has no gain there; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 8.6 to 10.3% of the macro at every corner. Its distortion is worse than the macro's (-54.7 against -58.05 dBc), because its crossover profile does not follow the redesigned input stage yet. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um, the NMOS pair 16/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there (doc/attempts/gain_error_mismatch.md), and the datasheet gives the fraction of samples within 0.2%. Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md). The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo runs in triode, so the output stage has no gain there; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 2.0 to 7.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it stays within 20% at four corners and reaches 23.2% at ff_hot, where the macro's output comes up with a kick and a slow tail that the model does not have (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's. Its distortion at 1 Vpp and 100 kHz is -56.5 dBc against the macro's -58.05 dBc. At 0.4 Vpp the macro gives -57.9 dBc and the model -64.4 dBc, because the model has no output stage and so none of the macro's crossover distortion about VDD/2 (doc/distortion.md). Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
@@ -70,7 +73,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's fitted crossover) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `make signoff` in a working tree took 24.6 minutes on eight cores for both configurations and their three faults (the model bench and its fault about 10 of them), with the offset record and the crossings running beside it; a fresh clone adds the venv, the gm/ID tables and the layout, about a minute.
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 47.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `make signoff` in a working tree took 11.8 minutes on eight cores for both configurations and their three faults (the spec rows 6.1 minutes, the faults 4.8). A fresh clone adds the venv, the gm/ID tables and the layout, about a minute.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
@@ -82,7 +85,7 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
-| `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro at 100 kHz and 1 Vpp beside it |
+| `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp |
 | `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, and its curves |
 
 At the crossings every row holds on the extracted macro, supply rejection included (42.9 dB at least, at sf_cold), except the quiescent power at the two fast hot crossings (514 and 553 uW, a row the specification binds at tt only) and the two loop-gain rows, which are listed in signoff/pending.
@@ -94,6 +97,7 @@ At the crossings every row holds on the extracted macro, supply rejection includ
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
 | OpenVAF | compiles the Verilog-A model for ngspice |
+| Yosys | reads the Verilog stub in a test |
 | Magic, netgen, KLayout | device generation for the layout, and the DRC, LVS and extraction that signoff runs |
 | Python 3.11 with numpy, pytest, gdstk and matplotlib | gm/ID tables, sizing, the layout script, measurement code and the model bench (lysbuf_meas), the datasheet's plots, and their tests |
 | GNU make | the build |
@@ -104,12 +108,12 @@ The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block, and the top lysbuf.sp |
-| layout/ | the gdstk layout script: one module a block, the top in lysbuf.py |
+| circuit/ | one subcircuit a block, the top lysbuf.sp, and the Verilog stub lysbuf.v |
+| layout/ | the gdstk layout script: one module a block, the top in lysbuf.py, and lef.py, which has Magic write the LEF |
 | model/ | the Verilog-A model |
 | datasheet/ | the scripts that fill the datasheet's table and draw its curves |
 | bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches |
-| lysbuf_meas/ | raw-file reader and the settling, wake-up, start-up and clamp measurements |
+| lysbuf_meas/ | raw-file reader, the settling, wake-up, start-up and clamp measurements, and the model bench |
 | sizing/ | gm/ID sweeps and the sizing script |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | review table, design notes, records of the runs outside CI, attempts on unmet rows |
