@@ -374,3 +374,30 @@ def test_fit_that_cannot_trim(tmp_path, monkeypatch, response, message):
     monkeypatch.setattr(model_bench, "model_response", model_response)
     with pytest.raises(BenchError, match=re.escape(message)):
         fit(tmp_path, "header.spice", "cells.spice", VDD, dict(MODEL), TARGET)
+
+
+# DC SWEEP AND OFFSETS
+
+def test_sweep_of_a_known_transfer(tmp_path):
+    source = np.arange(0, VDD + 1e-9, 0.05)
+    pad = np.clip(source + 0.4e-3 - 1e-3 * (source > 0.9), 0.027, VDD - 0.041)
+    write_raw(tmp_path / "sweep.raw", [("DC transfer characteristic", {"v(in)": source, "v(pad)": pad})])
+    found = model_bench.sweep_of(tmp_path, VDD)
+    assert found["swing_low"] == pytest.approx(0.027)
+    assert found["swing_high"] == pytest.approx(0.041)
+    assert found["offset_low"] == pytest.approx(0.4e-3, abs=1e-9)
+    assert found["offset_high"] == pytest.approx(-0.6e-3, abs=1e-9)
+    assert found["pad_high"] == pytest.approx(0.83 * VDD - 0.6e-3, abs=1e-9)
+
+
+def test_input_offsets_leave_the_finite_gain_error_to_a0():
+    model = {"a0": 2000.0, "rprot": 300.0, "g_lo": 0.9, "g_hi": 1.1, "g_bump": 0.0, "v_sw": 0.8, "w_sw": 0.05}
+    sweep = {"offset_low": 0.4e-3, "offset_high": -0.6e-3, "pad_low": 0.306, "pad_high": 1.494}
+    offsets = model_bench.input_offsets(model, sweep, VDD)
+
+    # the model's steady state: pad = in + vos - (pad - VDD/2) / (loop gain at the level)
+    loop_gain = 2000 * 10e3 / (10e3 + 300)
+    for side, end, gain in (("low", "vos_p", 0.9), ("high", "vos_n", 1.1)):
+        pad = sweep[f"pad_{side}"]
+        model_offset = offsets[end] - (pad - VDD / 2) / (loop_gain * gain)
+        assert model_offset == pytest.approx(sweep[f"offset_{side}"], abs=1e-9)
