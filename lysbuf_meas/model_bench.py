@@ -277,8 +277,7 @@ def fit(folder, header, netlist, vdd, model, target):
 
 
 def model_response(folder, header, netlist, vdd, model, slew=True):
-    run(folder, "loop", loop_deck(header, netlist, vdd, vdd / 2, "loop", model))
-    measured = {"crossover": loop_figures(*loop_of(folder / "loop.raw", "v(pad)"))["crossover"]}
+    measured = {"crossover": model_loop(folder, header, netlist, vdd, model)["crossover"]}
     if slew:
         run(folder, "slew", slew_deck(header, netlist, vdd, model))
         measured.update(slew_of(folder))
