@@ -24,6 +24,18 @@ Settling time runs from the reference edge to the last exit of the pad from its 
 - esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
 - thd: the first 10 us of v(pad) are left to the start, and the last two periods of 100 kHz are measured, so the record must run to 30 us at least. The two periods must repeat within 50 uV, or the start has not settled. They are resampled onto a uniform grid that leaves out the repeated end point.
 
+## Loop bench
+
+The loop bench is a command bench, `python3 -m lysbuf_meas.loop`, which signoff starts once for each corner and level with the netlist in SIGNOFF_NETLIST and the level in SIGNOFF_LEVEL (0.5 of VDD when a row gives none). It writes a copy of the netlist in which every MOS gate on the top cell's sns is moved to sns_gates, following instance ports into their subcircuits, and fails when it moves none. One ngspice run then takes the closed loop, a voltage injection and a current injection at the level and at 0.15 V from either rail.
+
+| Figure | Source |
+| --- | --- |
+| phase_margin_deg, gain_margin_db, crossover_mhz | double injection at the level |
+| dc_loop_gain_db, dc_loop_gain_low_db, dc_loop_gain_high_db | double injection at 1 kHz, at the level and at 0.15 V from either rail |
+| formula_* | v(sns)/(v(in) - v(sns)) of the closed loop, for comparison only |
+
+A loop gain that never crosses 0 dB or -180 deg, or that starts near 180 deg, fails the run. The loop gain at the level goes to loop.csv (frequency_hz, loop_real, loop_imag, level), from which the datasheet draws its curve.
+
 ## Raw reader
 
 We read raw files with our own reader in raw.py (numpy only), because spicelib 1.6.4 reads the ngspice 45 files correctly but pulls in matplotlib, scipy and psutil.
