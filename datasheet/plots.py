@@ -23,8 +23,10 @@ NETLISTS = {"extracted": {"configured", "layout"}, "schematic": {"schematic"}}  
 SIZE = (9.0, 5.5)   # inches at 100 dpi
 DPI = 100
 WAKE_WINDOW = 10e-6   # the wake_up limit
-# Above 100 MHz v(sns)/(v(in) - v(sns)) of the loop bench is no longer the loop gain, so the records stop there.
+# The loop curves stop at 100 MHz, where the loop gain is more than 40 dB down. Above it the record
+# holds little but feedthrough, which would set the plot's scale.
 LOOP_STOP = 100e6
+LOOP_COLUMNS = ["frequency_hz", "loop_real", "loop_imag", "level"]
 
 
 class PlotError(Exception):
@@ -48,19 +50,6 @@ def corner_folder(bench, name):
     if not folder.is_dir():
         raise PlotError(f"{folder}: run folder is missing")
     return folder
-
-
-def run_parameter(folder, name):
-    # signoff writes its own .param ahead of the deck's, and the first one holds
-    path = folder / "run.sp"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise PlotError(f"{path}: deck of the run is missing") from None
-    found = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise PlotError(f"{path}: no '.param {name}=' line")
-    return float(found.group(1))
 
 
 def check_netlist(spec, label):
@@ -109,17 +98,35 @@ def load_transfer(bench):
     return records
 
 
+def loop_record(path):
+    """Frequency, loop gain and level of the loop bench's record of the double injection."""
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"{path}: cannot read ({error.strerror})") from None
+    if len(rows) < 2 or list(rows[0]) != LOOP_COLUMNS:
+        raise PlotError(f"{path}: needs the columns {', '.join(LOOP_COLUMNS)} and at least two rows")
+    try:
+        table = np.array([[float(row[name]) for name in LOOP_COLUMNS] for row in rows])
+    except (TypeError, ValueError):
+        raise PlotError(f"{path}: holds a value that is not a number") from None
+    frequency, real, imaginary, level = table.T
+    gain = real + 1j * imaginary
+    if not np.all(np.isfinite(table)) or np.any(np.diff(frequency) <= 0) or np.any(gain == 0):
+        raise PlotError(f"{path}: garbled, the frequencies must rise and the loop gain be finite and not zero")
+    if np.any(level != level[0]):
+        raise PlotError(f"{path}: holds more than one level")
+    return frequency, gain, float(level[0])
+
+
 def load_loop(bench, level):
     records = {}
     for corner in CORNERS:
         folder = corner_folder(bench, corner if level is None else f"{corner}_level_{level}")
-        data = vectors(folder / "loop.raw", ["frequency", "v(in)", "v(xdut.sns)"])
-        sense = data["v(xdut.sns)"]
-        difference = data["v(in)"] - sense
-        if not np.iscomplexobj(sense) or not np.all(np.abs(difference) > 0):
-            raise PlotError(f"{folder / 'loop.raw'}: not a small-signal record of the closed loop")
-        keep = data["frequency"] <= LOOP_STOP
-        records[corner] = (data["frequency"][keep], (sense / difference)[keep], run_parameter(folder, "level"))
+        frequency, gain, at = loop_record(folder / "loop.csv")
+        keep = frequency <= LOOP_STOP
+        records[corner] = (frequency[keep], gain[keep], at)
     return records
 
 

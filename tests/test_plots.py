@@ -16,11 +16,16 @@ PLOTS = ["step.png", "transfer.png", "loop.png", "wake.png", "esd.png", "thd.png
 
 # SYNTHETIC RUN
 
-def loop_record():
-    frequency = np.logspace(3, 10, 141)
-    loop = 10 ** (66 / 20) / ((1 + 1j * frequency / 1.4e3) * (1 + 1j * frequency / 8e6))
-    source = np.ones_like(frequency, dtype=complex)
-    return {"frequency": frequency, "v(in)": source, "v(xdut.sns)": source * loop / (1 + loop)}
+def loop_gain(frequency):
+    return 10 ** (66 / 20) / ((1 + 1j * frequency / 1.4e3) * (1 + 1j * frequency / 8e6))
+
+
+def write_loop(path, level=0.5):
+    frequency = np.logspace(1, 9, 321)
+    gain = loop_gain(frequency)
+    rows = ["frequency_hz,loop_real,loop_imag,level"]
+    rows += [f"{f:.9g},{value.real:.9g},{value.imag:.9g},{level:g}" for f, value in zip(frequency, gain)]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def transfer_record():
@@ -37,8 +42,7 @@ def synthetic_run(folder):
 
         loop = run / "loop" / corner
         loop.mkdir(parents=True)
-        write_raw(loop / "loop.raw", [("AC Analysis", loop_record())])
-        (loop / "run.sp").write_text(f".param vdd={VDD}\n.param level=0.5\n")
+        write_loop(loop / "loop.csv")
 
         (transfer / corner).mkdir(parents=True)
         write_raw(transfer / corner / "transfer.raw", [("DC transfer characteristic", transfer_record())])
@@ -128,10 +132,42 @@ def test_missing_corner(tmp_path):
 def test_loop_stops_at_100_mhz(tmp_path):
     run, _ = synthetic_run(tmp_path)
     for frequency, gain, level in load_loop(run / "loop", None).values():
-        assert frequency.max() <= 100e6
-        assert frequency.max() > 90e6
-        assert frequency.min() == 1e3
-        assert len(gain) == len(frequency) and level == 0.5
+        assert frequency.max() == pytest.approx(100e6)
+        assert frequency.min() == 10
+        np.testing.assert_allclose(gain, loop_gain(frequency), rtol=1e-8)
+        assert level == 0.5
+
+
+def test_loop_at_a_level(tmp_path):
+    for corner in CORNERS:
+        (tmp_path / f"{corner}_level_0.83").mkdir()
+        write_loop(tmp_path / f"{corner}_level_0.83" / "loop.csv", 0.83)
+    records = load_loop(tmp_path, "0.83")
+    assert list(records) == CORNERS
+    assert all(level == 0.83 for _, _, level in records.values())
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: None, "loop.csv: cannot read"),
+    (lambda text: text.replace("loop_imag", "phase"), "needs the columns"),
+    (lambda text: text.replace(",0.5\n", ",half\n", 1), "not a number"),
+    (lambda text: text.replace("1000,", "1e99,", 1), "garbled"),
+    (lambda text: "\n".join(text.splitlines()[:1]) + "\n", "at least two rows"),
+])
+def test_bad_loop_record(tmp_path, damage, message):
+    run, transfer = synthetic_run(tmp_path)
+    path = run / "loop" / "ss_hot" / "loop.csv"
+    text = damage(path.read_text())
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(PlotError, match=message):
+        load_loop(run / "loop", None)
+    result = plots(tmp_path, run, transfer)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not list((tmp_path / "out").glob("*.png"))
 
 
 @pytest.mark.parametrize("column, label, fails", [
