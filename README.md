@@ -60,6 +60,8 @@ The input stage is sized for matching: the PMOS pair is 128/2 um, the NMOS pair 
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
+The loop bench (lysbuf_meas/loop.py) reads the follower's loop gain by double injection, as in M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability" (IEEE Circuits and Devices Magazine, 2001). The pad is both output and pick-off, so the loop is broken inside the macro: on a copy of the netlist, extracted or schematic, the gates of the two input pairs' sense-side devices are moved from sns to a net of their own, and the probe is placed between the two. Rsense, the sense clamps and the wiring capacitance stay on sns. The bench also prints the closed-loop ratio v(sns)/(v(in) - v(sns)) under formula_ names, for comparison only. That ratio reads the margins high, because the rail-to-rail input stage also answers to the common level of its inputs.
+
 ## Running
 
 ```
@@ -81,7 +83,6 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 |---|---|---|
 | `make headroom` | doc/headroom.md | every signal device's margin above its saturation voltage at 0.15 V, VDD/2 and VDD - 0.15 V, five corners, schematic |
 | `make offset_record` | doc/offset.md | the offset bench with 200 mismatch samples and seeds other than the offset row's, at 0.17, 0.5 and 0.83 of VDD, tt, extracted |
-| `make tian` | doc/tian.md | the loop gain by double injection at sns on a copy of the top, against the loop bench's formula, tt, ss_hot, ff_cold and ff_hot at three levels, schematic |
 | `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
