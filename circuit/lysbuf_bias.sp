@@ -1,4 +1,4 @@
-.subckt lysbuf_bias en enb vbp vbpc vbn vbnc vsw vdd vss
+.subckt lysbuf_bias en enbi rdy enb vbp vbpc vbn vbnc vsw vdd vss
 
 * ENABLE INVERTERS
 * L = 0.25 on the PMOS, because an off pfet_01v8 at 0.15 leaks about 0.2 uA/um at ff_hot
@@ -54,7 +54,8 @@ xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 xmbs vsw vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * about 30 kOhm
 xrsw vsw vswd vss sky130_fd_pr__res_high_po w=1 l=90
-* replica of one NMOS pair device at 5 uA
+* NMOS pair's device type at 5 uA, so vsw follows its threshold; at 16/2 the handover sits
+* where both pairs overlap at 1.62 V and ss_cold
 xmds vswd vswd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * POWER-DOWN PULLS

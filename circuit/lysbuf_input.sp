@@ -1,4 +1,4 @@
-.subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw en enb vdd vss
+.subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw en enbi enb vdd vss
 
 * PMOS PAIR
 * two PMOS units, 10 uA tail, gm/ID 10
@@ -11,21 +11,23 @@ xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12
 * CURRENT SWITCH
 * takes the tail once the input nears vsw and hands it to the NMOS pair
 xmsw swd vsw tailp tailp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* gm/ID 13 at 10 uA, low saturation voltage under the NMOS pair
-xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Five 2/2 units in the diode and four in the tail, so the NMOS pair runs at 0.8 of the switch current.
+* Its gm then sits a little above the PMOS pair's, by what the input capacitance adds above the handover.
+xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Floor of about 0.5 uA, so tailn never floats below the handover. A stranded tail discharges
+* through the pair's gate capacitance into the in pin after every fall through the handover.
+xmpf swd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * NMOS PAIR
-* 32 um2 a device. W/L 8 gives a gm/ID 13% above the PMOS pair's: at W/L 5, with equal gm/ID, the
-* crossover peaks through the handover and the pad's second harmonic at 100 kHz rises to -56 dBc.
-* No larger, because tailn carries only the switch's current at low input levels: after a wake-up from
-* a high pad it is left high, and while it discharges its slope reaches the in pin through the pair's
-* gate capacitance and the 10 kOhm source. With 50 um2 that added 0.4 us to the wake-up at ff_hot.
-xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 128 um2 a device for matching; W/L 32 keeps it in weak inversion (gm/ID 24 at 4 uA), so its gm
+* barely rises as the handover halves its current
+xmn1 cp inp tailn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * CONSTANT OUTPUT-BRANCH CURRENT
-* half the NMOS tail is returned to each folding node, so the summing branches carry 10 uA whichever pair conducts.
+* half the NMOS tail, floor included, is returned to each folding node, so the summing branches carry
+* 10 uA whichever pair conducts.
 * Its mismatch reaches the NMOS pair's end of the span alone, as gain error, so it is regular VT at L = 4
 * with 384 um2 a device and a low gm.
 xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -65,12 +67,16 @@ xmn6 cn na vss vss sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 
 * Ccp and Ccn couple a tester's pad edges into cp and cn while asleep. The pulls must hold them
 * within 0.3 V of the rails against about 1.7 mA through Ccn from a 2 ns edge, so they are wide. L = 0.25, because
 * at 0.15 a pfet_01v8 leaks about 0.13 uA/um into cp at ff_hot.
+* Both sides let go as en rises, so the folded cascode has settled before the ready edge starts
+* the output stage. The NMOS side on enb left the stage half released at that edge and kicked the pad.
 xmucp cp en vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdcn cn enbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmucp1 cp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdcn1 cn1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdcn1 cn1 enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdna na enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tailn goes up, not down: at vss an in pin above the threshold would turn the pair on from cp
+xmutn tailn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdna na enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the tail leaks about 0.2 uA at ff_hot with vbp at vdd, and the switch mirror would copy it into both pairs
-xmdsw swd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdsw swd enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lysbuf_input

@@ -1,4 +1,4 @@
-.subckt lysbuf_output gp gn cp cn drv en enb vdd vss
+.subckt lysbuf_output gp gn cp cn drv rdy enb vdd vss
 
 * OUTPUT DEVICES
 * lvt, because an MPo of pfet_01v8 and the floating PMOS do not fit in 1.62 V at ss_cold;
@@ -21,6 +21,7 @@ xccp cp drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=1
 xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=5
 
 * POWER-DOWN PULLS
-xmpu gp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both gates let go on the ready edge, with MPo's supply switch
+xmpu gp rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lysbuf_output
