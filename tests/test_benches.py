@@ -350,3 +350,31 @@ def test_thd_truncated_raw(tmp_path):
     data = (tmp_path / "thd.raw").read_bytes()
     (tmp_path / "thd.raw").write_bytes(data[:len(data) // 2])
     failure(bench("thd", tmp_path), "thd.raw: truncated")
+
+
+# SUPPLY AND GROUND REJECTION
+
+def rejection_run(folder, deck):
+    # The stand-in sums 0.01 of vdd and 0.1 of vss into the pad, so the two runs are told apart.
+    text = deck.replace(".include $ROOT/circuit/lysbuf.sp",
+                        f".param vdd={VDD}\n.include {CASES / 'rejection_standin.sp'}")
+    (folder / "psrr.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "psrr.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in run.stdout.splitlines()) if name.endswith("_db") and value}
+
+
+def test_rejection_deck_on_a_known_stand_in(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    values = rejection_run(tmp_path, (ROOT / "bench" / "psrr.sp").read_text())
+    assert values["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert values["ground_rejection_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_rejection_deck_fails_without_its_ground_source(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "bench" / "psrr.sp").read_text().replace("alter @vss[acmag]=1\n", "")
+    values = rejection_run(tmp_path, deck)
+    assert values["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert "ground_rejection_db" not in values
