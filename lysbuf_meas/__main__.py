@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
-                      first_entry, settle_time, thd_dbc, worst_max, worst_min)
+                      first_entry, release_kick, settle_time, thd_dbc, worst_max, worst_min)
 from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
@@ -90,27 +90,51 @@ def wake_case(path):
         return float(time[-1]) - start, jump, "pad still moving at the end of the record"
 
 
+# The bias holds enb high until its reference runs, and enb's fall releases the output stage.
+# The Verilog-A model has no enb, so the model bench times its wake-up with wake_case alone.
+def release_time(time, enable, release):
+    half = float(enable.max()) / 2
+    start = crossing(time, enable, half, "rising", which="last")
+    falls = crossings(time, release, half, "falling")
+    falls = falls[falls > start]
+    if falls.size == 0:
+        raise MeasureError(f"enb never falls through {half:g} V after en rises at {microseconds(start)} us, "
+                           "so the output stage is never released")
+    return float(falls[-1])
+
+
+def kick_case(path):
+    vectors = read_vectors(path, ["time", "v(en)", "v(xdut.enb)", "v(pad)"])
+    time = vectors["time"]
+    return release_kick(time, vectors["v(pad)"], release_time(time, vectors["v(en)"], vectors["v(xdut.enb)"]))
+
+
 def wake(folder):
     paths = sorted(folder.glob("wake_*.raw"))
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times, jumps, reasons = {}, {}, {}
+    times, jumps, kicks, reasons = {}, {}, {}, {}
     for path in paths:
         try:
             times[path.stem], jumps[path.stem], reasons[path.stem] = wake_case(path)
+            kicks[path.stem] = kick_case(path)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
 
     value, case = worst_max(times)
     jump, jump_case = worst_max(jumps)
+    kick, kick_name = worst_max(kicks)
     lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}",
-             f"# worst wake case {case}", f"# largest excursion in {jump_case}"]
+             f"release_kick_mv = {kick * 1e3:.6g}",
+             f"# worst wake case {case}", f"# largest excursion in {jump_case}",
+             f"# largest release kick in {kick_name}"]
     for name in times:
+        kick_text = f"release kick {kicks[name] * 1e3:.4g} mV"
         if reasons[name]:
-            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}")
+            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}, {kick_text}")
         else:
-            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV")
+            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV, {kick_text}")
     return lines
 
 

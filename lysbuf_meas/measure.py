@@ -100,6 +100,19 @@ def excursion(time, value, start):
     return max(float(after.max()) - high, low - float(after.min()), 0.0)
 
 
+# KICK AFTER A RELEASE
+
+def release_kick(time, value, start):
+    """Largest rise of |value - final value| above its least value since start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start:g} lies outside the record ({time[0]:g} to {time[-1]:g})")
+    after = np.concatenate(([np.interp(start, time, value)], value[time > start]))
+    distance = np.abs(after - float(value[-1]))
+    return float(np.max(distance - np.minimum.accumulate(distance)))
+
+
 # ESD CLAMP
 
 def esd_figures(vdd, pad, drv, sns):

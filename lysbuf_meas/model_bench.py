@@ -79,6 +79,10 @@ def wake_deck(header, netlist, model=None):
                         else f".include {header}\n.include {netlist}")
     text = text.replace("xdut in en pad vdd 0 lysbuf", device(model))
     if model is not None:
+        # The model has no enb, and ngspice refuses a write that names a missing vector.
+        text = text.replace(" v(xdut.enb)", "")
+        if "xdut." in text:
+            raise BenchError(f"{WAKE}: the model's deck still probes a net of the macro")
         text = text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
     return text
 

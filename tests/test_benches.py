@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -113,15 +114,25 @@ def test_settle_without_pad(tmp_path):
 
 # WAKE
 
-def wake_record(source, final, tau, stop=20e-6, idle=0.3):
+def wake_record(source, final, tau, stop=20e-6, idle=0.3, start=2.001e-6, release=((2.2e-6, 0),)):
     time = np.arange(0, stop + 0.5e-9, 5e-9)
 
     # an enable glitch ahead of the real enable edge
     enable = VDD * np.interp(time, [0, 1e-6, 1.002e-6, 1.5e-6, 1.502e-6, 2e-6, 2.002e-6, stop],
                              [0, 0, 1, 1, 0, 0, 1, 1])
-    start = 2.001e-6
     pad = np.where(time < start, idle, final + (idle - final) * np.exp(-(time - start) / tau))
-    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad}
+
+    # enb is high from the start and switches at the given times, with 10 ns edges
+    times, levels = [0.0], [1.0]
+    for at, level in release:
+        times += [at, at + 10e-9]
+        levels += [levels[-1], level]
+    enb = VDD * np.interp(time, times, levels)
+    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad, "v(xdut.enb)": enb}
+
+
+def pulse(time, centre, height, width):
+    return height * np.exp(-((time - centre) / width) ** 2)
 
 
 def wake_expected(final, tau, idle=0.3):
@@ -175,6 +186,55 @@ def test_wake_still_moving(tmp_path):
 
 def test_wake_without_files(tmp_path):
     failure(bench("wake", tmp_path), "no wake_*.raw files")
+
+
+def case_kicks(run):
+    return {found[0]: float(found[1]) for found in re.findall(r"^# (\S+) .*release kick (\S+) mV$", run.stdout, re.M)}
+
+
+@pytest.mark.parametrize("names", [("wake_a", "wake_b"), ("wake_b", "wake_a")])
+def test_wake_release_kick(tmp_path, names):
+    # Held below its final value until 2.5 us, one pad kicks 30 mV further down at the
+    # release. The other comes down from above and overshoots its final value by 80 mV.
+    wrong_way = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6, start=2.5e-6)
+    wrong_way["v(pad)"] = wrong_way["v(pad)"] + pulse(wrong_way["time"], 2.3e-6, -30e-3, 30e-9)
+    overshoot = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, idle=1.2)
+    overshoot["v(pad)"] = overshoot["v(pad)"] + pulse(overshoot["time"], 6e-6, -80e-3, 0.2e-6)
+    write_raw(tmp_path / f"{names[0]}.raw", [(TRAN, wrong_way)])
+    write_raw(tmp_path / f"{names[1]}.raw", [(TRAN, overshoot)])
+
+    run = bench("wake", tmp_path)
+    assert figures(run)["release_kick_mv"] == pytest.approx(80, abs=0.5)
+    assert f"# largest release kick in {names[1]}" in run.stdout.splitlines()
+    kicks = case_kicks(run)
+    assert kicks[names[0]] == pytest.approx(30, abs=0.1)
+    assert kicks[names[1]] == pytest.approx(80, abs=0.5)
+
+
+def test_wake_release_kick_after_the_last_release(tmp_path):
+    # enb falls with the glitch, rises with en's fall, then falls twice after the real edge.
+    # Only the 10 mV kick after its last fall counts.
+    releases = ((1.2e-6, 0), (1.5e-6, 1), (2.2e-6, 0), (2.4e-6, 1), (2.6e-6, 0))
+    record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6, start=3e-6, release=releases)
+    for centre, height in ((1.3e-6, -200e-3), (2.3e-6, -50e-3), (2.8e-6, -10e-3)):
+        record["v(pad)"] = record["v(pad)"] + pulse(record["time"], centre, height, 20e-9)
+    write_raw(tmp_path / "wake_late.raw", [(TRAN, record)])
+    assert figures(bench("wake", tmp_path))["release_kick_mv"] == pytest.approx(10, abs=0.05)
+
+
+def test_wake_never_released(tmp_path):
+    # enb falls only with the glitch, before en's last rise
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    stuck = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, release=((1.2e-6, 0), (1.5e-6, 1)))
+    write_raw(tmp_path / "wake_low.raw", [(TRAN, stuck)])
+    failure(bench("wake", tmp_path), "wake_low.raw: enb never falls through 0.9 V after en rises at 2.0025 us")
+
+
+def test_wake_without_enb(tmp_path):
+    record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
+    del record["v(xdut.enb)"]
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, record)])
+    failure(bench("wake", tmp_path), "wake_high.raw: vector v(xdut.enb) not found")
 
 
 # STARTUP

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
-                                 first_entry, settle_time, thd_dbc, worst_max, worst_min)
+                                 first_entry, release_kick, settle_time, thd_dbc, worst_max, worst_min)
 
 
 # CROSSINGS
@@ -118,6 +118,60 @@ def test_excursion_counts_only_after_start():
 def test_excursion_start_outside_record():
     with pytest.raises(MeasureError, match="outside the record"):
         excursion([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# RELEASE KICK
+
+def approach(time, start, begin, final, tau=0.5):
+    return np.where(time < start, begin, final + (begin - final) * np.exp(-(time - start) / tau))
+
+
+def bump(time, centre, height, width=0.05):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+@pytest.mark.parametrize("begin, final, height", [
+    (0.3, 1.2, -0.03),      # below its final value, kicked further down
+    (1.2, 0.3, 0.03),       # above it, kicked further up
+])
+def test_release_kick_the_wrong_way(begin, final, height):
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, begin, final) + bump(time, 2.2, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("begin, final", [(0.3, 1.2), (1.2, 0.3)])
+def test_release_kick_of_a_steady_approach_is_zero(begin, final):
+    time = np.linspace(0.0, 10.0, 10001)
+    assert release_kick(time, approach(time, 2.5, begin, final), 2.0) == 0.0
+
+
+@pytest.mark.parametrize("begin, final, height", [(0.3, 1.2, 0.03), (1.2, 0.3, -0.03)])
+def test_release_kick_toward_the_final_value_and_back(begin, final, height):
+    # the pad moves away again by the bump's height on its way back
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, begin, final) + bump(time, 2.2, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("begin, final, height", [(0.3, 1.2, 0.08), (1.2, 0.3, -0.08)])
+def test_release_kick_of_a_later_overshoot(begin, final, height):
+    # the approach is over by 8, so the overshoot rises from the final value itself
+    time = np.linspace(0.0, 20.0, 20001)
+    value = approach(time, 2.5, begin, final, tau=0.2) + bump(time, 8.0, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.08, abs=1e-4)
+
+
+def test_release_kick_counts_only_after_start():
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, 0.3, 1.2) + bump(time, 1.0, -0.2) + bump(time, 2.2, -0.01)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.01, abs=1e-4)
+    assert release_kick(time, value, 0.0) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_release_kick_start_outside_record():
+    with pytest.raises(MeasureError, match="outside the record"):
+        release_kick([0.0, 1.0], [0.0, 1.0], -0.5)
 
 
 def test_esd_figures():

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ from lysbuf_meas.model import loop_figures
 from lysbuf_meas.model_bench import (FIT_ROUNDS, FIT_TOLERANCE, PERIODS, SETTLE, BenchError, fit, loop_of,
                                      thd_of, wake_errors, wake_times)
 from test_benches import TRAN, VDD
+from test_model import compiled_model  # noqa: F401, a fixture
 from test_raw import write_raw
 
 AC = "AC Analysis"
@@ -170,6 +172,35 @@ def test_wake_times_of_nine_cases_when_nine_are_asked_for(tmp_path):
     assert times == pytest.approx(known, abs=TOLERANCE)
     with pytest.raises(BenchError, match="9 wake cases instead of 10"):
         wake_times(tmp_path, count=10)
+
+
+# WAKE DECKS
+
+def test_wake_deck_of_the_macro_writes_enb():
+    text = model_bench.wake_deck("header.spice", "cells.spice")
+    writes = [line.strip() for line in text.splitlines() if line.strip().startswith(("write ", ".save "))]
+    assert len(writes) == 3
+    assert all(line.endswith(" v(en) v(in) v(pad) v(xdut.enb)") for line in writes)
+
+
+def test_wake_deck_of_the_model_runs_without_enb(tmp_path, compiled_model):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    text = model_bench.wake_deck(str(tmp_path / "header.spice"), "cells.spice", {"t_ready": 1e-6})
+    assert "enb" not in text and "xdut" not in text
+    model_bench.run(tmp_path, "wake", text)
+
+    # the model's own wake-up: t_ready, then its loop
+    times, _ = wake_times(tmp_path)
+    assert all(1e-6 < time < 3e-6 for time in times.values()), times
+
+
+def test_wake_deck_of_the_model_with_another_probe(tmp_path, monkeypatch):
+    deck = tmp_path / "wake.sp"
+    deck.write_text(model_bench.WAKE.read_text().replace(".save v(en)", ".save v(xdut.drv) v(en)"))
+    monkeypatch.setattr(model_bench, "WAKE", deck)
+    with pytest.raises(BenchError, match="the model's deck still probes a net of the macro"):
+        model_bench.wake_deck("header.spice", "cells.spice", {"t_ready": 1e-6})
 
 
 # WAKE ERRORS
