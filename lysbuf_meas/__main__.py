@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
-                      first_entry, release_kick, settle_time, thd_dbc, worst_max, worst_min)
+                      distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                      worst_max, worst_min)
 from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
@@ -16,6 +17,7 @@ EDGE_MARGIN = 1e-3     # fraction of the input step
 THD_FREQUENCY = 100e3  # Hz, the distortion deck's sine
 THD_SETTLE = 10e-6     # s, the first period is left to the start
 THD_PERIODS = 2        # measured after it
+THD_HIGHEST = 10       # harmonic order
 # The measured periods must repeat within 50 uV, 20 dB under the harmonics at -60 dBc.
 # Interpolating between ngspice's 25 ns steps accounts for up to 15 uV of it.
 THD_REPEAT = 50e-6     # V
@@ -216,8 +218,8 @@ def headroom(folder):
 
 
 def thd(folder):
-    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)"])
-    time, pad = vectors["time"], vectors["v(pad)"]
+    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)", "v(in)"])
+    time, pad, source = vectors["time"], vectors["v(pad)"], vectors["v(in)"]
     period = 1 / THD_FREQUENCY
     end = float(time[-1])
     start = end - THD_PERIODS * period
@@ -231,12 +233,19 @@ def thd(folder):
     if change > THD_REPEAT:
         raise BenchError(f"thd.raw: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
 
+    # The error is taken at the pin, behind the source resistance, so the distortion that the
+    # pin's own current puts on v(in) stays out of it.
     try:
-        value = thd_dbc(time, pad, THD_FREQUENCY, THD_PERIODS)
+        lines = harmonic_amplitudes(time, pad, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
+        error_lines = harmonic_amplitudes(time, pad - source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
+        figures = {"thd_dbc": distortion_dbc(lines[2:], lines[1]),
+                   "error_thd_dbc": distortion_dbc(error_lines[2:], lines[1])}
+        figures.update({f"h{order}_dbc": distortion_dbc(lines[order:order + 1], lines[1]) for order in (2, 3, 4)})
     except MeasureError as error:
         raise BenchError(f"thd.raw: {error}") from None
-    return [f"thd_dbc = {value:.4g}",
-            f"# harmonics 2 to 10 from {microseconds(start)} to {microseconds(end)} us"]
+    return [*(f"{name} = {value:.4g}" for name, value in figures.items()),
+            f"# harmonics 2 to {THD_HIGHEST} from {microseconds(start)} to {microseconds(end)} us",
+            f"# pad mean {lines[0]:.4g} V, fundamental {lines[1] * 2:.4g} Vpp"]
 
 
 BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom, "thd": thd}

@@ -130,21 +130,31 @@ def esd_figures(vdd, pad, drv, sns):
 
 # DISTORTION
 
-def thd_dbc(time, signal, frequency, periods, harmonics=9):
-    """THD of the last whole periods of a record, from its harmonics 2 to harmonics + 1."""
+def harmonic_amplitudes(time, signal, frequency, periods, highest=10):
+    """Amplitudes of the orders 0 (the mean) to highest over the last whole periods of a record."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     span = periods / frequency
     if time[-1] - time[0] < span:
         raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
-    points = 64 * periods * (harmonics + 1)
+    points = 64 * periods * highest
     grid = time[-1] - span + np.arange(points) * span / points
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / points
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
+    spectrum = 2 * np.abs(np.fft.rfft(np.interp(grid, time, signal))) / points
+    spectrum[0] /= 2
+    return spectrum[periods * np.arange(highest + 1)]
+
+
+def distortion_dbc(lines, fundamental):
+    """Root sum square of some harmonic amplitudes over the fundamental's, in dB."""
+    if not fundamental > 0:
         raise MeasureError("no fundamental in the record")
-    distortion = math.sqrt(sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 2)))
-    return 20 * math.log10(max(distortion, 1e-15) / fundamental)
+    return 20 * math.log10(max(math.sqrt(float(np.sum(np.square(lines)))), 1e-15) / fundamental)
+
+
+def thd_dbc(time, signal, frequency, periods, harmonics=9):
+    """THD of the last whole periods of a record, from its harmonics 2 to harmonics + 1."""
+    lines = harmonic_amplitudes(time, signal, frequency, periods, harmonics + 1)
+    return distortion_dbc(lines[2:], lines[1])
 
 
 # WORST CASE

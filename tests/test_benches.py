@@ -361,15 +361,19 @@ def test_headroom_short_record(tmp_path):
 
 # THD
 
-def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None):
+def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None, centre=VDD / 2, amplitude=0.5, source=None):
+    """The pad of the distortion deck, and the pin with its own harmonics (source)."""
     time = np.arange(0, stop + 1e-12, 5e-9)
     # ngspice ends the record a rounding error short of the stop time
     time[-1] = np.nextafter(stop, 0)
     phase = 2 * np.pi * 100e3 * time
-    pad = VDD / 2 + 0.5 * np.sin(phase) + 50e-3 * np.exp(-time / tau)
-    for order, amplitude in (harmonics or {}).items():
-        pad += amplitude * np.cos(order * phase + order)
-    return {"time": time, "v(pad)": pad}
+    pin = centre + amplitude * np.sin(phase)
+    pad = pin + 50e-3 * np.exp(-time / tau)
+    for order, height in (harmonics or {}).items():
+        pad += height * np.cos(order * phase + order)
+    for order, height in (source or {}).items():
+        pin += height * np.cos(order * phase + order)
+    return {"time": time, "v(pad)": pad, "v(in)": pin}
 
 
 def test_thd_known_harmonics(tmp_path):
@@ -380,6 +384,79 @@ def test_thd_known_harmonics(tmp_path):
     expected = 20 * np.log10(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2) / 0.5)
     assert figures(run)["thd_dbc"] == pytest.approx(expected, abs=0.01)
     assert "# harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
+
+
+def dbc(height, fundamental):
+    return 20 * np.log10(height / fundamental)
+
+
+@pytest.mark.parametrize("centre, amplitude", [(VDD / 2, 0.5), (0.25 * VDD, 0.2)])
+def test_thd_error_and_single_harmonics(tmp_path, centre, amplitude):
+    # The pin carries 100 uV of the pad's second harmonic, its third in full and a fundamental
+    # 1% of the amplitude away from the pad's, so the error holds 300 uV of the second
+    # harmonic and the fourth.
+    harmonics = {2: 400e-6, 3: 300e-6, 4: 200e-6}
+    source = {1: 0.01 * amplitude, 2: 100e-6, 3: 300e-6}
+    record = sine_record(harmonics=harmonics, centre=centre, amplitude=amplitude, source=source)
+    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
+    run = bench("thd", tmp_path)
+    values = figures(run)
+    total = np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 200e-6 ** 2)
+    assert values["thd_dbc"] == pytest.approx(dbc(total, amplitude), abs=0.01)
+    assert values["error_thd_dbc"] == pytest.approx(dbc(np.hypot(300e-6, 200e-6), amplitude), abs=0.01)
+    for order, height in harmonics.items():
+        assert values[f"h{order}_dbc"] == pytest.approx(dbc(height, amplitude), abs=0.01), order
+    assert f"# pad mean {centre:.4g} V, fundamental {2 * amplitude:.4g} Vpp" in run.stdout.splitlines()
+
+
+def test_thd_error_of_a_distorted_pin(tmp_path):
+    # Distortion that the pad only follows from the pin is no error.
+    harmonics = {2: 1e-3, 3: 500e-6}
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics=harmonics, source=harmonics))])
+    values = figures(bench("thd", tmp_path))
+    assert values["thd_dbc"] == pytest.approx(dbc(np.hypot(1e-3, 500e-6), 0.5), abs=0.01)
+    assert values["error_thd_dbc"] < -200
+
+
+def test_thd_without_pin(tmp_path):
+    record = sine_record(harmonics={2: 1e-3})
+    del record["v(in)"]
+    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
+    failure(bench("thd", tmp_path), "thd.raw: vector v(in) not found")
+
+
+def distortion_deck_run(folder, parameters):
+    # Parameters are set after the deck's own line, as signoff sets them, and the last one counts.
+    text = (ROOT / "bench" / "thd.sp").read_text()
+    own = next(line for line in text.splitlines() if line.startswith(".param center="))
+    settings = "".join(f"\n.param {name}={value}" for name, value in parameters.items())
+    text = text.replace(".include $ROOT/circuit/lysbuf.sp",
+                        f".param vdd={VDD}\n.include {CASES / 'follower_standin.sp'}")
+    (folder / "thd.sp").write_text(text.replace(own, own + settings))
+    run = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    # ngspice would raise a 0 Ohm source to 1 pOhm with a warning, which the deck must not rely on
+    assert run.returncode == 0 and "Error" not in run.stdout + run.stderr, run.stdout + run.stderr
+    assert "too small" not in run.stdout + run.stderr
+    run = bench("thd", folder)
+    figures(run)
+    found = re.search(r"^# pad mean (\S+) V, fundamental (\S+) Vpp$", run.stdout, re.M)
+    return float(found[1]), float(found[2])
+
+
+# The stand-in's pin divides the source by 1 + rsource / 10k, and its pad is 10/11 of the pin
+# plus 1/11 of the load's return.
+@pytest.mark.parametrize("parameters, mean, swing", [
+    ({}, (10 * 0.45 + 0.9) / 11, 10 / 11 * 0.5),
+    ({"center": 0.25, "vpp": 0.4}, (10 * 0.225 + 0.9) / 11, 10 / 11 * 0.2),
+    ({"center": 0.25, "vpp": 0.4, "ret": 1}, (10 * 0.225 + 0.45) / 11, 10 / 11 * 0.2),
+    ({"rsource": 0}, (10 * 0.9 + 0.9) / 11, 10 / 11),
+    ({"center": 0.75, "rsource": 0, "ret": 1}, 0.75 * VDD, 10 / 11),
+])
+def test_distortion_deck_parameters(tmp_path, parameters, mean, swing):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    found_mean, found_swing = distortion_deck_run(tmp_path, parameters)
+    assert found_mean == pytest.approx(mean, rel=2e-3)
+    assert found_swing == pytest.approx(swing, rel=2e-3)
 
 
 @pytest.mark.parametrize("stop", [15e-6, 25e-6])

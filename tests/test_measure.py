@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
-                                 first_entry, release_kick, settle_time, thd_dbc, worst_max, worst_min)
+                                 distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                                 thd_dbc, worst_max, worst_min)
 
 
 # CROSSINGS
@@ -196,6 +197,21 @@ def test_thd_of_known_harmonics():
     signal = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
     signal += 5e-4 * np.sin(4 * np.pi * frequency * time) + 5e-4 * np.cos(6 * np.pi * frequency * time)
     assert thd_dbc(time, signal, frequency, 4) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_harmonic_amplitudes_in_order():
+    time = np.linspace(0, 50e-6, 20001)
+    phase = 2 * np.pi * 100e3 * time
+    signal = 0.45 + 0.2 * np.sin(phase) + 3e-3 * np.cos(2 * phase + 0.4) + 1e-3 * np.sin(4 * phase - 1)
+    found = harmonic_amplitudes(time, signal, 100e3, 4, highest=5)
+    np.testing.assert_allclose(found, [0.45, 0.2, 3e-3, 0, 1e-3, 0], atol=2e-6)
+
+
+def test_distortion_of_some_lines():
+    assert distortion_dbc([3e-3, 4e-3], 0.5) == pytest.approx(-40.0)
+    assert distortion_dbc([5e-3], 0.05) == pytest.approx(-20.0)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        distortion_dbc([1e-3], 0.0)
 
 
 def test_thd_needs_whole_periods():
