@@ -230,6 +230,13 @@ def test_wake_never_released(tmp_path):
     failure(bench("wake", tmp_path), "wake_low.raw: enb never falls through 0.9 V after en rises at 2.0025 us")
 
 
+def test_wake_truncated_record(tmp_path):
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    data = (tmp_path / "wake_high.raw").read_bytes()
+    (tmp_path / "wake_high.raw").write_bytes(data[:len(data) // 3])
+    failure(bench("wake", tmp_path), "wake_high.raw: truncated")
+
+
 def test_wake_without_enb(tmp_path):
     record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
     del record["v(xdut.enb)"]
