@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
-                      first_entry, settle_time, thd_dbc, worst_max, worst_min)
+                      distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                      worst_max, worst_min)
 from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
@@ -16,6 +17,7 @@ EDGE_MARGIN = 1e-3     # fraction of the input step
 THD_FREQUENCY = 100e3  # Hz, the distortion deck's sine
 THD_SETTLE = 10e-6     # s, the first period is left to the start
 THD_PERIODS = 2        # measured after it
+THD_HIGHEST = 10       # harmonic order
 # The measured periods must repeat within 50 uV, 20 dB under the harmonics at -60 dBc.
 # Interpolating between ngspice's 25 ns steps accounts for up to 15 uV of it.
 THD_REPEAT = 50e-6     # V
@@ -90,27 +92,51 @@ def wake_case(path):
         return float(time[-1]) - start, jump, "pad still moving at the end of the record"
 
 
+# The bias holds enb high until its reference runs, and enb's fall releases the output stage.
+# The Verilog-A model has no enb, so the model bench times its wake-up with wake_case alone.
+def release_time(time, enable, release):
+    half = float(enable.max()) / 2
+    start = crossing(time, enable, half, "rising", which="last")
+    falls = crossings(time, release, half, "falling")
+    falls = falls[falls > start]
+    if falls.size == 0:
+        raise MeasureError(f"enb never falls through {half:g} V after en rises at {microseconds(start)} us, "
+                           "so the output stage is never released")
+    return float(falls[-1])
+
+
+def kick_case(path):
+    vectors = read_vectors(path, ["time", "v(en)", "v(xdut.enb)", "v(pad)"])
+    time = vectors["time"]
+    return release_kick(time, vectors["v(pad)"], release_time(time, vectors["v(en)"], vectors["v(xdut.enb)"]))
+
+
 def wake(folder):
     paths = sorted(folder.glob("wake_*.raw"))
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times, jumps, reasons = {}, {}, {}
+    times, jumps, kicks, reasons = {}, {}, {}, {}
     for path in paths:
         try:
             times[path.stem], jumps[path.stem], reasons[path.stem] = wake_case(path)
+            kicks[path.stem] = kick_case(path)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
 
     value, case = worst_max(times)
     jump, jump_case = worst_max(jumps)
+    kick, kick_name = worst_max(kicks)
     lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}",
-             f"# worst wake case {case}", f"# largest excursion in {jump_case}"]
+             f"release_kick_mv = {kick * 1e3:.6g}",
+             f"# worst wake case {case}", f"# largest excursion in {jump_case}",
+             f"# largest release kick in {kick_name}"]
     for name in times:
+        kick_text = f"release kick {kicks[name] * 1e3:.4g} mV"
         if reasons[name]:
-            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}")
+            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}, {kick_text}")
         else:
-            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV")
+            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV, {kick_text}")
     return lines
 
 
@@ -192,8 +218,8 @@ def headroom(folder):
 
 
 def thd(folder):
-    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)"])
-    time, pad = vectors["time"], vectors["v(pad)"]
+    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)", "v(in)"])
+    time, pad, source = vectors["time"], vectors["v(pad)"], vectors["v(in)"]
     period = 1 / THD_FREQUENCY
     end = float(time[-1])
     start = end - THD_PERIODS * period
@@ -207,12 +233,19 @@ def thd(folder):
     if change > THD_REPEAT:
         raise BenchError(f"thd.raw: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
 
+    # The error is taken at the pin, behind the source resistance, so the distortion that the
+    # pin's own current puts on v(in) stays out of it.
     try:
-        value = thd_dbc(time, pad, THD_FREQUENCY, THD_PERIODS)
+        lines = harmonic_amplitudes(time, pad, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
+        error_lines = harmonic_amplitudes(time, pad - source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
+        figures = {"thd_dbc": distortion_dbc(lines[2:], lines[1]),
+                   "error_thd_dbc": distortion_dbc(error_lines[2:], lines[1])}
+        figures.update({f"h{order}_dbc": distortion_dbc(lines[order:order + 1], lines[1]) for order in (2, 3, 4)})
     except MeasureError as error:
         raise BenchError(f"thd.raw: {error}") from None
-    return [f"thd_dbc = {value:.4g}",
-            f"# harmonics 2 to 10 from {microseconds(start)} to {microseconds(end)} us"]
+    return [*(f"{name} = {value:.4g}" for name, value in figures.items()),
+            f"# harmonics 2 to {THD_HIGHEST} from {microseconds(start)} to {microseconds(end)} us",
+            f"# pad mean {lines[0]:.4g} V, fundamental {lines[1] * 2:.4g} Vpp"]
 
 
 BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom, "thd": thd}

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -113,15 +114,25 @@ def test_settle_without_pad(tmp_path):
 
 # WAKE
 
-def wake_record(source, final, tau, stop=20e-6, idle=0.3):
+def wake_record(source, final, tau, stop=20e-6, idle=0.3, start=2.001e-6, release=((2.2e-6, 0),)):
     time = np.arange(0, stop + 0.5e-9, 5e-9)
 
     # an enable glitch ahead of the real enable edge
     enable = VDD * np.interp(time, [0, 1e-6, 1.002e-6, 1.5e-6, 1.502e-6, 2e-6, 2.002e-6, stop],
                              [0, 0, 1, 1, 0, 0, 1, 1])
-    start = 2.001e-6
     pad = np.where(time < start, idle, final + (idle - final) * np.exp(-(time - start) / tau))
-    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad}
+
+    # enb is high from the start and switches at the given times, with 10 ns edges
+    times, levels = [0.0], [1.0]
+    for at, level in release:
+        times += [at, at + 10e-9]
+        levels += [levels[-1], level]
+    enb = VDD * np.interp(time, times, levels)
+    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad, "v(xdut.enb)": enb}
+
+
+def pulse(time, centre, height, width):
+    return height * np.exp(-((time - centre) / width) ** 2)
 
 
 def wake_expected(final, tau, idle=0.3):
@@ -175,6 +186,62 @@ def test_wake_still_moving(tmp_path):
 
 def test_wake_without_files(tmp_path):
     failure(bench("wake", tmp_path), "no wake_*.raw files")
+
+
+def case_kicks(run):
+    return {found[0]: float(found[1]) for found in re.findall(r"^# (\S+) .*release kick (\S+) mV$", run.stdout, re.M)}
+
+
+@pytest.mark.parametrize("names", [("wake_a", "wake_b"), ("wake_b", "wake_a")])
+def test_wake_release_kick(tmp_path, names):
+    # Held below its final value until 2.5 us, one pad kicks 30 mV further down at the
+    # release. The other comes down from above and overshoots its final value by 80 mV.
+    wrong_way = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6, start=2.5e-6)
+    wrong_way["v(pad)"] = wrong_way["v(pad)"] + pulse(wrong_way["time"], 2.3e-6, -30e-3, 30e-9)
+    overshoot = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, idle=1.2)
+    overshoot["v(pad)"] = overshoot["v(pad)"] + pulse(overshoot["time"], 6e-6, -80e-3, 0.2e-6)
+    write_raw(tmp_path / f"{names[0]}.raw", [(TRAN, wrong_way)])
+    write_raw(tmp_path / f"{names[1]}.raw", [(TRAN, overshoot)])
+
+    run = bench("wake", tmp_path)
+    assert figures(run)["release_kick_mv"] == pytest.approx(80, abs=0.5)
+    assert f"# largest release kick in {names[1]}" in run.stdout.splitlines()
+    kicks = case_kicks(run)
+    assert kicks[names[0]] == pytest.approx(30, abs=0.1)
+    assert kicks[names[1]] == pytest.approx(80, abs=0.5)
+
+
+def test_wake_release_kick_after_the_last_release(tmp_path):
+    # enb falls with the glitch, rises with en's fall, then falls twice after the real edge.
+    # Only the 10 mV kick after its last fall counts.
+    releases = ((1.2e-6, 0), (1.5e-6, 1), (2.2e-6, 0), (2.4e-6, 1), (2.6e-6, 0))
+    record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6, start=3e-6, release=releases)
+    for centre, height in ((1.3e-6, -200e-3), (2.3e-6, -50e-3), (2.8e-6, -10e-3)):
+        record["v(pad)"] = record["v(pad)"] + pulse(record["time"], centre, height, 20e-9)
+    write_raw(tmp_path / "wake_late.raw", [(TRAN, record)])
+    assert figures(bench("wake", tmp_path))["release_kick_mv"] == pytest.approx(10, abs=0.05)
+
+
+def test_wake_never_released(tmp_path):
+    # enb falls only with the glitch, before en's last rise
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    stuck = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, release=((1.2e-6, 0), (1.5e-6, 1)))
+    write_raw(tmp_path / "wake_low.raw", [(TRAN, stuck)])
+    failure(bench("wake", tmp_path), "wake_low.raw: enb never falls through 0.9 V after en rises at 2.0025 us")
+
+
+def test_wake_truncated_record(tmp_path):
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
+    data = (tmp_path / "wake_high.raw").read_bytes()
+    (tmp_path / "wake_high.raw").write_bytes(data[:len(data) // 3])
+    failure(bench("wake", tmp_path), "wake_high.raw: truncated")
+
+
+def test_wake_without_enb(tmp_path):
+    record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
+    del record["v(xdut.enb)"]
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, record)])
+    failure(bench("wake", tmp_path), "wake_high.raw: vector v(xdut.enb) not found")
 
 
 # STARTUP
@@ -301,15 +368,19 @@ def test_headroom_short_record(tmp_path):
 
 # THD
 
-def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None):
+def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None, centre=VDD / 2, amplitude=0.5, source=None):
+    """The pad of the distortion deck, and the pin with its own harmonics (source)."""
     time = np.arange(0, stop + 1e-12, 5e-9)
     # ngspice ends the record a rounding error short of the stop time
     time[-1] = np.nextafter(stop, 0)
     phase = 2 * np.pi * 100e3 * time
-    pad = VDD / 2 + 0.5 * np.sin(phase) + 50e-3 * np.exp(-time / tau)
-    for order, amplitude in (harmonics or {}).items():
-        pad += amplitude * np.cos(order * phase + order)
-    return {"time": time, "v(pad)": pad}
+    pin = centre + amplitude * np.sin(phase)
+    pad = pin + 50e-3 * np.exp(-time / tau)
+    for order, height in (harmonics or {}).items():
+        pad += height * np.cos(order * phase + order)
+    for order, height in (source or {}).items():
+        pin += height * np.cos(order * phase + order)
+    return {"time": time, "v(pad)": pad, "v(in)": pin}
 
 
 def test_thd_known_harmonics(tmp_path):
@@ -320,6 +391,79 @@ def test_thd_known_harmonics(tmp_path):
     expected = 20 * np.log10(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2) / 0.5)
     assert figures(run)["thd_dbc"] == pytest.approx(expected, abs=0.01)
     assert "# harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
+
+
+def dbc(height, fundamental):
+    return 20 * np.log10(height / fundamental)
+
+
+@pytest.mark.parametrize("centre, amplitude", [(VDD / 2, 0.5), (0.25 * VDD, 0.2)])
+def test_thd_error_and_single_harmonics(tmp_path, centre, amplitude):
+    # The pin carries 100 uV of the pad's second harmonic, its third in full and a fundamental
+    # 1% of the amplitude away from the pad's, so the error holds 300 uV of the second
+    # harmonic and the fourth.
+    harmonics = {2: 400e-6, 3: 300e-6, 4: 200e-6}
+    source = {1: 0.01 * amplitude, 2: 100e-6, 3: 300e-6}
+    record = sine_record(harmonics=harmonics, centre=centre, amplitude=amplitude, source=source)
+    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
+    run = bench("thd", tmp_path)
+    values = figures(run)
+    total = np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 200e-6 ** 2)
+    assert values["thd_dbc"] == pytest.approx(dbc(total, amplitude), abs=0.01)
+    assert values["error_thd_dbc"] == pytest.approx(dbc(np.hypot(300e-6, 200e-6), amplitude), abs=0.01)
+    for order, height in harmonics.items():
+        assert values[f"h{order}_dbc"] == pytest.approx(dbc(height, amplitude), abs=0.01), order
+    assert f"# pad mean {centre:.4g} V, fundamental {2 * amplitude:.4g} Vpp" in run.stdout.splitlines()
+
+
+def test_thd_error_of_a_distorted_pin(tmp_path):
+    # Distortion that the pad only follows from the pin is no error.
+    harmonics = {2: 1e-3, 3: 500e-6}
+    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics=harmonics, source=harmonics))])
+    values = figures(bench("thd", tmp_path))
+    assert values["thd_dbc"] == pytest.approx(dbc(np.hypot(1e-3, 500e-6), 0.5), abs=0.01)
+    assert values["error_thd_dbc"] < -200
+
+
+def test_thd_without_pin(tmp_path):
+    record = sine_record(harmonics={2: 1e-3})
+    del record["v(in)"]
+    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
+    failure(bench("thd", tmp_path), "thd.raw: vector v(in) not found")
+
+
+def distortion_deck_run(folder, parameters):
+    # Parameters are set after the deck's own line, as signoff sets them, and the last one counts.
+    text = (ROOT / "bench" / "thd.sp").read_text()
+    own = next(line for line in text.splitlines() if line.startswith(".param center="))
+    settings = "".join(f"\n.param {name}={value}" for name, value in parameters.items())
+    text = text.replace(".include $ROOT/circuit/lysbuf.sp",
+                        f".param vdd={VDD}\n.include {CASES / 'follower_standin.sp'}")
+    (folder / "thd.sp").write_text(text.replace(own, own + settings))
+    run = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    # ngspice would raise a 0 Ohm source to 1 pOhm with a warning, which the deck must not rely on
+    assert run.returncode == 0 and "Error" not in run.stdout + run.stderr, run.stdout + run.stderr
+    assert "too small" not in run.stdout + run.stderr
+    run = bench("thd", folder)
+    figures(run)
+    found = re.search(r"^# pad mean (\S+) V, fundamental (\S+) Vpp$", run.stdout, re.M)
+    return float(found[1]), float(found[2])
+
+
+# The stand-in's pin divides the source by 1 + rsource / 10k, and its pad is 10/11 of the pin
+# plus 1/11 of the load's return.
+@pytest.mark.parametrize("parameters, mean, swing", [
+    ({}, (10 * 0.45 + 0.9) / 11, 10 / 11 * 0.5),
+    ({"center": 0.25, "vpp": 0.4}, (10 * 0.225 + 0.9) / 11, 10 / 11 * 0.2),
+    ({"center": 0.25, "vpp": 0.4, "ret": 1}, (10 * 0.225 + 0.45) / 11, 10 / 11 * 0.2),
+    ({"rsource": 0}, (10 * 0.9 + 0.9) / 11, 10 / 11),
+    ({"center": 0.75, "rsource": 0, "ret": 1}, 0.75 * VDD, 10 / 11),
+])
+def test_distortion_deck_parameters(tmp_path, parameters, mean, swing):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    found_mean, found_swing = distortion_deck_run(tmp_path, parameters)
+    assert found_mean == pytest.approx(mean, rel=2e-3)
+    assert found_swing == pytest.approx(swing, rel=2e-3)
 
 
 @pytest.mark.parametrize("stop", [15e-6, 25e-6])
@@ -350,3 +494,31 @@ def test_thd_truncated_raw(tmp_path):
     data = (tmp_path / "thd.raw").read_bytes()
     (tmp_path / "thd.raw").write_bytes(data[:len(data) // 2])
     failure(bench("thd", tmp_path), "thd.raw: truncated")
+
+
+# SUPPLY AND GROUND REJECTION
+
+def rejection_run(folder, deck):
+    # The stand-in sums 0.01 of vdd and 0.1 of vss into the pad, so the two runs are told apart.
+    text = deck.replace(".include $ROOT/circuit/lysbuf.sp",
+                        f".param vdd={VDD}\n.include {CASES / 'rejection_standin.sp'}")
+    (folder / "psrr.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "psrr.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in run.stdout.splitlines()) if name.endswith("_db") and value}
+
+
+def test_rejection_deck_on_a_known_stand_in(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    values = rejection_run(tmp_path, (ROOT / "bench" / "psrr.sp").read_text())
+    assert values["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert values["ground_rejection_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_rejection_deck_fails_without_its_ground_source(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "bench" / "psrr.sp").read_text().replace("alter @vss[acmag]=1\n", "")
+    values = rejection_run(tmp_path, deck)
+    assert values["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert "ground_rejection_db" not in values

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
-                                 first_entry, settle_time, thd_dbc, worst_max, worst_min)
+                                 distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                                 thd_dbc, worst_max, worst_min)
 
 
 # CROSSINGS
@@ -120,6 +121,60 @@ def test_excursion_start_outside_record():
         excursion([0.0, 1.0], [0.0, 1.0], 2.0)
 
 
+# RELEASE KICK
+
+def approach(time, start, begin, final, tau=0.5):
+    return np.where(time < start, begin, final + (begin - final) * np.exp(-(time - start) / tau))
+
+
+def bump(time, centre, height, width=0.05):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+@pytest.mark.parametrize("begin, final, height", [
+    (0.3, 1.2, -0.03),      # below its final value, kicked further down
+    (1.2, 0.3, 0.03),       # above it, kicked further up
+])
+def test_release_kick_the_wrong_way(begin, final, height):
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, begin, final) + bump(time, 2.2, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("begin, final", [(0.3, 1.2), (1.2, 0.3)])
+def test_release_kick_of_a_steady_approach_is_zero(begin, final):
+    time = np.linspace(0.0, 10.0, 10001)
+    assert release_kick(time, approach(time, 2.5, begin, final), 2.0) == 0.0
+
+
+@pytest.mark.parametrize("begin, final, height", [(0.3, 1.2, 0.03), (1.2, 0.3, -0.03)])
+def test_release_kick_toward_the_final_value_and_back(begin, final, height):
+    # the pad moves away again by the bump's height on its way back
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, begin, final) + bump(time, 2.2, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("begin, final, height", [(0.3, 1.2, 0.08), (1.2, 0.3, -0.08)])
+def test_release_kick_of_a_later_overshoot(begin, final, height):
+    # the approach is over by 8, so the overshoot rises from the final value itself
+    time = np.linspace(0.0, 20.0, 20001)
+    value = approach(time, 2.5, begin, final, tau=0.2) + bump(time, 8.0, height)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.08, abs=1e-4)
+
+
+def test_release_kick_counts_only_after_start():
+    time = np.linspace(0.0, 10.0, 10001)
+    value = approach(time, 2.5, 0.3, 1.2) + bump(time, 1.0, -0.2) + bump(time, 2.2, -0.01)
+    assert release_kick(time, value, 2.0) == pytest.approx(0.01, abs=1e-4)
+    assert release_kick(time, value, 0.0) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_release_kick_start_outside_record():
+    with pytest.raises(MeasureError, match="outside the record"):
+        release_kick([0.0, 1.0], [0.0, 1.0], -0.5)
+
+
 def test_esd_figures():
     time = np.linspace(0, 1, 11)
     pulse = np.interp(time, [0, 0.5, 1], [0, 1, 0])
@@ -142,6 +197,21 @@ def test_thd_of_known_harmonics():
     signal = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
     signal += 5e-4 * np.sin(4 * np.pi * frequency * time) + 5e-4 * np.cos(6 * np.pi * frequency * time)
     assert thd_dbc(time, signal, frequency, 4) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_harmonic_amplitudes_in_order():
+    time = np.linspace(0, 50e-6, 20001)
+    phase = 2 * np.pi * 100e3 * time
+    signal = 0.45 + 0.2 * np.sin(phase) + 3e-3 * np.cos(2 * phase + 0.4) + 1e-3 * np.sin(4 * phase - 1)
+    found = harmonic_amplitudes(time, signal, 100e3, 4, highest=5)
+    np.testing.assert_allclose(found, [0.45, 0.2, 3e-3, 0, 1e-3, 0], atol=2e-6)
+
+
+def test_distortion_of_some_lines():
+    assert distortion_dbc([3e-3, 4e-3], 0.5) == pytest.approx(-40.0)
+    assert distortion_dbc([5e-3], 0.05) == pytest.approx(-20.0)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        distortion_dbc([1e-3], 0.0)
 
 
 def test_thd_needs_whole_periods():
