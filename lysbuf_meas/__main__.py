@@ -27,6 +27,10 @@ class BenchError(Exception):
     pass
 
 
+class NeverReleased(MeasureError):
+    pass
+
+
 def microseconds(seconds):
     return f"{seconds * 1e6:.6g}"
 
@@ -100,15 +104,21 @@ def release_time(time, enable, release):
     falls = crossings(time, release, half, "falling")
     falls = falls[falls > start]
     if falls.size == 0:
-        raise MeasureError(f"enb never falls through {half:g} V after en rises at {microseconds(start)} us, "
+        raise NeverReleased(f"enb never falls through {half:g} V after en rises at {microseconds(start)} us, "
                            "so the output stage is never released")
     return float(falls[-1])
 
 
+# A case whose enb never falls has no kick to measure. Its wake figures still stand, so a buffer
+# whose bias never starts fails the wake row on its time, and the kick row gets no figure.
 def kick_case(path):
     vectors = read_vectors(path, ["time", "v(en)", "v(xdut.enb)", "v(pad)"])
     time = vectors["time"]
-    return release_kick(time, vectors["v(pad)"], release_time(time, vectors["v(en)"], vectors["v(xdut.enb)"]))
+    try:
+        release = release_time(time, vectors["v(en)"], vectors["v(xdut.enb)"])
+    except NeverReleased as error:
+        return None, str(error)
+    return release_kick(time, vectors["v(pad)"], release), None
 
 
 def wake(folder):
@@ -116,23 +126,28 @@ def wake(folder):
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times, jumps, kicks, reasons = {}, {}, {}, {}
+    times, jumps, kicks, reasons, unreleased = {}, {}, {}, {}, {}
     for path in paths:
         try:
             times[path.stem], jumps[path.stem], reasons[path.stem] = wake_case(path)
-            kicks[path.stem] = kick_case(path)
+            kick, unreleased[path.stem] = kick_case(path)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
+        if kick is not None:
+            kicks[path.stem] = kick
 
     value, case = worst_max(times)
     jump, jump_case = worst_max(jumps)
-    kick, kick_name = worst_max(kicks)
-    lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}",
-             f"release_kick_mv = {kick * 1e3:.6g}",
-             f"# worst wake case {case}", f"# largest excursion in {jump_case}",
-             f"# largest release kick in {kick_name}"]
+    lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}"]
+    stuck = [name for name in times if unreleased[name]]
+    if stuck:
+        lines.append(f"# release_kick_mv not measured: enb never fell in {', '.join(stuck)}")
+    else:
+        kick, kick_name = worst_max(kicks)
+        lines += [f"release_kick_mv = {kick * 1e3:.6g}", f"# largest release kick in {kick_name}"]
+    lines += [f"# worst wake case {case}", f"# largest excursion in {jump_case}"]
     for name in times:
-        kick_text = f"release kick {kicks[name] * 1e3:.4g} mV"
+        kick_text = unreleased[name] or f"release kick {kicks[name] * 1e3:.4g} mV"
         if reasons[name]:
             lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}, {kick_text}")
         else:

@@ -223,11 +223,17 @@ def test_wake_release_kick_after_the_last_release(tmp_path):
 
 
 def test_wake_never_released(tmp_path):
-    # enb falls only with the glitch, before en's last rise
+    # enb falls only with the glitch, before en's last rise, and the load holds the pad at VDD/2.
+    # The wake row must fail on its time, so the wake figures stand and the kick has no figure.
     write_raw(tmp_path / "wake_high.raw", [(TRAN, wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6))])
-    stuck = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6, release=((1.2e-6, 0), (1.5e-6, 1)))
+    stuck = wake_record(0.25 * VDD, VDD / 2, 0.05e-6, release=((1.2e-6, 0), (1.5e-6, 1)))
     write_raw(tmp_path / "wake_low.raw", [(TRAN, stuck)])
-    failure(bench("wake", tmp_path), "wake_low.raw: enb never falls through 0.9 V after en rises at 2.0025 us")
+    run = bench("wake", tmp_path)
+    assert run.returncode == 0
+    assert figures(run)["wake_us"] == pytest.approx(20 - 2.001, rel=1e-3)
+    assert "release_kick_mv" not in figures(run)
+    assert "# release_kick_mv not measured: enb never fell in wake_low" in run.stdout.splitlines()
+    assert "enb never falls through 0.9 V after en rises at 2.0025 us" in run.stdout
 
 
 def test_wake_truncated_record(tmp_path):
