@@ -15,9 +15,9 @@ FET = re.compile(r"[np]fet", re.IGNORECASE)
 LOAD = ["rl pad mid 10k", "vmid mid 0 {vdd/2}", "cl pad 0 20p"]
 SWEEP = "dec 40 10 1g"
 END_SWEEP = "dec 10 10 10k"
-# The DC loop gain is read at 1 kHz, as in the loop-gain rows' records, although that lies above
-# the dominant pole at VDD/2. The gain at 10 Hz is printed beside it in a comment.
-DC_FREQUENCY = 1e3        # Hz
+# The DC loop gain is read at the sweep's first point, well below the dominant pole (about 400 Hz
+# at VDD/2). The records before the double injection read 1 kHz, which lies above it there.
+DC_FREQUENCY = 10.0       # Hz
 SPAN_END = 0.15           # V, input from either rail for the low and high loop gain
 DEFAULT_LEVEL = 0.5       # of VDD, for rows without a level
 TIMEOUT = 1200            # s
@@ -381,7 +381,6 @@ def figures(folder, level):
     found = margins(frequency, loop)
     ends = {name: injected_loop(folder, name) for name in ("low", "high")}
     low, high = (gain_at(*ends[name], DC_FREQUENCY) for name in ("low", "high"))
-    first = [20 * np.log10(abs(gain[0])) for gain in (loop, ends["low"][1], ends["high"][1])]
     formula = margins(*closed_loop(folder, "loop"))
     formula_low, formula_high = (gain_at(*closed_loop(folder, name), DC_FREQUENCY) for name in ("low", "high"))
     write_record(folder / "loop.csv", frequency, loop, level)
@@ -398,9 +397,7 @@ def figures(folder, level):
             f"formula_dc_loop_gain_low_db = {formula_low:.4g}",
             f"formula_dc_loop_gain_high_db = {formula_high:.4g}",
             f"# phase crossing at {found['inversion'] / 1e6:.4g} MHz, by the formula at "
-            f"{formula['inversion'] / 1e6:.4g} MHz",
-            f"# loop gain at {frequency[0]:g} Hz: {first[0]:.4g} dB at the level, {first[1]:.4g} dB low, "
-            f"{first[2]:.4g} dB high"]
+            f"{formula['inversion'] / 1e6:.4g} MHz"]
 
 
 # MAIN

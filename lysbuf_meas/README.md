@@ -50,7 +50,7 @@ The loop bench is a command bench, `python3 -m lysbuf_meas.loop`, which signoff 
 | Figure | Source |
 | --- | --- |
 | phase_margin_deg, gain_margin_db, crossover_mhz | double injection at the level |
-| dc_loop_gain_db, dc_loop_gain_low_db, dc_loop_gain_high_db | double injection at 1 kHz, at the level and at 0.15 V from either rail |
+| dc_loop_gain_db, dc_loop_gain_low_db, dc_loop_gain_high_db | double injection at 10 Hz, below the dominant pole, at the level and at 0.15 V from either rail |
 | formula_* | v(sns)/(v(in) - v(sns)) of the closed loop, for comparison only |
 
 A loop gain that never crosses 0 dB or -180 deg, or that starts near 180 deg, fails the run. The loop gain at the level goes to loop.csv (frequency_hz, loop_real, loop_imag, level), from which the datasheet draws its curve.
