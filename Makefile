@@ -81,10 +81,22 @@ crossings: venv
 	bench/crossings.sh
 
 DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
+# the extracted macro at the hot corners and in the cases that separate the mechanisms
+THD_RUN := signoff sim signoff/lysbuf.toml thd_transistor
+THD_CORNERS := $(THD_RUN) --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners
+THD_LEVELS := $(THD_RUN) --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels
+THD_SOURCE := $(THD_RUN) --corner tt --at rsource=0,10k --out build/signoff/thd_source
+THD_RETURN := $(THD_RUN) --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return
+# signoff sim exits 1 when a run misses the thd_transistor row, which is a record here, not a failure
 distortion: venv model layout
 	signoff sim signoff/lysbuf.toml distortion --corner tt
-	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv \
-	  --command "make distortion" > doc/distortion.md
+	for run in "$(THD_CORNERS)" "$(THD_LEVELS)" "$(THD_SOURCE)" "$(THD_RETURN)"; do \
+	  $$run || test $$? -eq 1 || exit 1; done
+	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv --command "make distortion" \
+	  --run "$(THD_CORNERS)" build/signoff/thd_corners --run "$(THD_LEVELS)" build/signoff/thd_levels \
+	  --run "$(THD_SOURCE)" build/signoff/thd_source --run "$(THD_RETURN)" build/signoff/thd_return \
+	  > build/distortion.md
+	mv build/distortion.md doc/distortion.md
 
 # Generated: doc/datasheet.md and its curves in doc/datasheet/, from the last sign-off run of
 # signoff/lysbuf.toml, the transfer and loop benches, make distortion and the LEF of make layout

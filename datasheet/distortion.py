@@ -1,13 +1,65 @@
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
+
+# the distortion deck's parameters and their defaults
+DEFAULTS = {"center": "0.5", "vpp": "1", "rsource": "10k", "ret": "0"}
+FIGURES = ["thd_dbc", "pin_thd_dbc", "error_thd_dbc", "h2_dbc", "h3_dbc", "h4_dbc"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FLOOR = -150  # dBc, a pin driven directly has no distortion of its own
+
+
+def cell(value):
+    return f"< {FLOOR}" if value < FLOOR else f"{value:.1f}"
+
+
+def run_case(name):
+    """Corner and deck parameters of a run folder such as ss_hot_center_0.25_vpp_0.4."""
+    parts = name.split("_")
+    starts = [index for index, part in enumerate(parts) if part in DEFAULTS]
+    corner = "_".join(parts[:starts[0]] if starts else parts)
+    values = dict(DEFAULTS)
+    for index in starts:
+        values[parts[index]] = parts[index + 1]
+    return corner, values
+
+
+def read_figures(log):
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        sys.exit(f"{log}: no {', '.join(missing)}")
+    return {name: float(found[name]) for name in FIGURES}
+
+
+def transistor_runs(command, folder):
+    """Rows of one signoff sim run of the distortion deck."""
+    cases = [path for path in (folder / "spec" / "thd_transistor").glob("*") if path.is_dir()]
+    cases.sort(key=lambda path: (CORNERS.index(run_case(path.name)[0]) if run_case(path.name)[0] in CORNERS
+                                 else len(CORNERS), path.name))
+    if not cases:
+        sys.exit(f"{folder}: no runs of the thd_transistor bench")
+    lines = ["", f"`{command}`", "",
+             "| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for case in cases:
+        corner, values = run_case(case.name)
+        figures = read_figures(case / "post.log")
+        source = "direct" if float(values["rsource"].rstrip("k")) == 0 else f"{values['rsource']} Ohm"
+        load = "centre" if float(values["ret"]) else "VDD/2"
+        lines.append(f"| {corner} | {values['center']} | {values['vpp']} Vpp | {source} | {load} | "
+                     + " | ".join(cell(figures[name]) for name in FIGURES) + " |")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description="Record of the distortion sweep, as Markdown.")
     parser.add_argument("table", type=Path, help="distortion.csv written by the distortion bench")
     parser.add_argument("--command", required=True, help="the command that made the table")
+    parser.add_argument("--run", nargs=2, action="append", default=[], metavar=("COMMAND", "FOLDER"),
+                        help="a signoff sim run of the thd_transistor bench and its --out folder")
     arguments = parser.parse_args()
     if not arguments.table.exists():
         sys.exit(f"{arguments.table} is missing: run the distortion bench first")
@@ -45,6 +97,14 @@ def main():
                      f"| {differences[-1]:+.1f} dB |")
     lines += ["", f"At these {len(differences)} points the model lies {min(differences):+.1f} to "
               f"{max(differences):+.1f} dB from the extracted macro. Elsewhere the model is not compared."]
+
+    if arguments.run:
+        lines += ["", "## Transistor runs", "",
+                  "Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 "
+                  "to 10 in dBc of the pad's fundamental. Pin is the distortion of v(in) behind the source "
+                  "resistance, and pad less pin the buffer's own error."]
+        for command, folder in arguments.run:
+            lines += transistor_runs(command, Path(folder))
     print("\n".join(lines))
 
 

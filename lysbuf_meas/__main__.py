@@ -249,12 +249,14 @@ def thd(folder):
         raise BenchError(f"thd.raw: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
 
     # The error is taken at the pin, behind the source resistance, so the distortion that the
-    # pin's own current puts on v(in) stays out of it.
+    # pin's own current puts on v(in) stays out of it and shows in the pin's own figure.
     try:
         lines = harmonic_amplitudes(time, pad, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
         error_lines = harmonic_amplitudes(time, pad - source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
+        pin_lines = harmonic_amplitudes(time, source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
         figures = {"thd_dbc": distortion_dbc(lines[2:], lines[1]),
-                   "error_thd_dbc": distortion_dbc(error_lines[2:], lines[1])}
+                   "error_thd_dbc": distortion_dbc(error_lines[2:], lines[1]),
+                   "pin_thd_dbc": distortion_dbc(pin_lines[2:], lines[1])}
         figures.update({f"h{order}_dbc": distortion_dbc(lines[order:order + 1], lines[1]) for order in (2, 3, 4)})
     except MeasureError as error:
         raise BenchError(f"thd.raw: {error}") from None

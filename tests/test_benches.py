@@ -396,6 +396,7 @@ def test_thd_known_harmonics(tmp_path):
     run = bench("thd", tmp_path)
     expected = 20 * np.log10(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2) / 0.5)
     assert figures(run)["thd_dbc"] == pytest.approx(expected, abs=0.01)
+    assert figures(run)["pin_thd_dbc"] < -200
     assert "# harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
 
 
@@ -417,6 +418,7 @@ def test_thd_error_and_single_harmonics(tmp_path, centre, amplitude):
     total = np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 200e-6 ** 2)
     assert values["thd_dbc"] == pytest.approx(dbc(total, amplitude), abs=0.01)
     assert values["error_thd_dbc"] == pytest.approx(dbc(np.hypot(300e-6, 200e-6), amplitude), abs=0.01)
+    assert values["pin_thd_dbc"] == pytest.approx(dbc(np.hypot(100e-6, 300e-6), amplitude), abs=0.01)
     for order, height in harmonics.items():
         assert values[f"h{order}_dbc"] == pytest.approx(dbc(height, amplitude), abs=0.01), order
     assert f"# pad mean {centre:.4g} V, fundamental {2 * amplitude:.4g} Vpp" in run.stdout.splitlines()
@@ -429,6 +431,7 @@ def test_thd_error_of_a_distorted_pin(tmp_path):
     values = figures(bench("thd", tmp_path))
     assert values["thd_dbc"] == pytest.approx(dbc(np.hypot(1e-3, 500e-6), 0.5), abs=0.01)
     assert values["error_thd_dbc"] < -200
+    assert values["pin_thd_dbc"] == pytest.approx(values["thd_dbc"], abs=0.01)
 
 
 def test_thd_without_pin(tmp_path):
