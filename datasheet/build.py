@@ -140,6 +140,23 @@ def yield_table(rows, run, word):
     return "\n".join(lines + ["", f"Samples of the swing bench in `{run}` ({word})."])
 
 
+def rejection_table(values, run, word):
+    """Supply and ground rejection side by side at every corner of the run."""
+    corners = {}
+    for name, column in (("psrr_corners", 0), ("ground_rejection", 1)):
+        found = [value for value in values if value["row"] == name]
+        if not found:
+            raise DatasheetError(f"values.csv holds no value of the row {name}")
+        for value in found:
+            corners.setdefault(place(value), [None, None])[column] = float(value["value"])
+    lines = ["| Corner | Ripple on vdd (dB) | Ripple on vss (dB) |", "|---|---|---|"]
+    for corner, (supply, ground) in corners.items():
+        if supply is None or ground is None:
+            raise DatasheetError(f"values.csv has only one of the two rejection rows at {corner}")
+        lines.append(f"| {corner} | {supply:.1f} | {ground:.1f} |")
+    return "\n".join(lines + ["", f"Rejection of 1 V at 100 kHz, from the psrr bench in `{run}` ({word})."])
+
+
 # FIGURES IN THE TEXT
 
 def number(value):
@@ -301,6 +318,7 @@ def main():
         fields = {
             "ROWS": table(values, limits(config), cell, arguments.run),
             "GAIN_ERROR_YIELD": yield_table(gain_error_yield(arguments.spec / "swing"), arguments.run, word),
+            "REJECTION": rejection_table(values, arguments.run, word),
             "PINS": pin_table(macro, arguments.netlists),
             "SIZE": f"{macro.width:g} x {macro.height:g} um",
             "RUN": arguments.run,

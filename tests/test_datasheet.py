@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
 from abstract import AbstractError, placement, read_macro  # noqa: E402
 from build import (DatasheetError, bench_figures, fill, gain_error_yield, input_kicks, kick_figures,  # noqa: E402
-                   pin_table, row_figure, run_word, table)
+                   pin_table, rejection_table, row_figure, run_word, table)
 from gates import NetlistError, pin_gate_area  # noqa: E402
 from test_benches import ROOT, TRAN, VDD  # noqa: E402
 from test_offset_report import write_sample_runs  # noqa: E402
@@ -340,3 +340,29 @@ def test_command_line_without_lef(tmp_path):
     assert result.returncode != 0
     assert f"{tmp_path / 'lysbuf.lef'} is missing: make layout writes it" in result.stderr
     assert not result.stdout
+
+
+# REJECTION
+
+REJECTION = [value("psrr_corners", "tt", 44.56, "dB", "configured"), value("psrr_corners", "ss_cold", 41.38, "dB", "configured"),
+             value("ground_rejection", "ss_cold", 27.7, "dB", "configured"),
+             value("ground_rejection", "tt", 30.58, "dB", "configured")]
+
+
+def test_rejection_table_pairs_each_corner():
+    lines = rejection_table(REJECTION, "signoff run signoff/lysbuf.toml", "extracted").splitlines()
+    assert "| tt | 44.6 | 30.6 |" in lines
+    assert "| ss_cold | 41.4 | 27.7 |" in lines
+
+
+@pytest.mark.parametrize("dropped, message", [("ground_rejection", "no value of the row ground_rejection"),
+                                              ("psrr_corners", "no value of the row psrr_corners")])
+def test_rejection_table_needs_both_rows(dropped, message):
+    with pytest.raises(DatasheetError, match=message):
+        rejection_table([value for value in REJECTION if value["row"] != dropped], "run", "extracted")
+
+
+def test_rejection_table_needs_both_at_each_corner():
+    with pytest.raises(DatasheetError, match="only one of the two rejection rows at ss_cold"):
+        rejection_table([value for value in REJECTION if value["row"] != "ground_rejection" or value["where"] != "ss_cold"],
+                        "run", "extracted")
