@@ -307,7 +307,8 @@ def datasheet(tmp_path, lef):
     spec = tmp_path / "spec"
     (spec / "swing").mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
-                                     "settling,tt,0.66,us,configured\nwake_up,ss_cold,3.007,us,configured\n")
+                                     "settling,tt,0.66,us,configured\nwake_up,ss_cold,3.007,us,configured\n"
+                                     "psrr_corners,tt,44.56,dB,configured\nground_rejection,tt,30.58,dB,configured\n")
     write_samples(spec / "swing", "tt", [0.1, -0.1, 0.05])
     (spec / "wake" / "ff_cold").mkdir(parents=True)
     (spec / "wake" / "ff_cold" / "post.log").write_text("wake_excursion_v = 0.572842\n")
@@ -319,7 +320,7 @@ def datasheet(tmp_path, lef):
     (tmp_path / "sheet.md.in").write_text(
         "{{PINS}}\n\nThe macro is {{SIZE}}. Wake-up takes {{wake_up.greatest}} us at {{wake_up.greatest_corner}}, "
         "the pad runs {{WAKE_EXCURSION}} V past at {{WAKE_EXCURSION_CORNER}}, and in is kicked by {{KICK}} mV "
-        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n")
+        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n\n{{REJECTION}}\n")
     command = [sys.executable, str(ROOT / "datasheet" / "build.py"), str(tmp_path / "sheet.md.in"),
                "--spec", str(spec), "--config", str(tmp_path / "config.toml"), "--run", "signoff run x.toml",
                "--lef", str(lef), "--netlists", *map(str, NETLISTS)]
@@ -333,6 +334,7 @@ def test_command_line(tmp_path):
            "and in is kicked by 36.6 mV (extracted, `signoff run x.toml`)." in result.stdout
     assert "| settling | at most 1.5 us | 0.66 | 0.66 | 0.66 | tt | extracted |" in result.stdout
     assert "Samples of the swing bench in `signoff run x.toml` (extracted)." in result.stdout
+    assert "| tt | 44.6 | 30.6 |" in result.stdout
 
 
 def test_command_line_without_lef(tmp_path):
