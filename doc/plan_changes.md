@@ -13,3 +13,17 @@ We also moved the MPo and MNo sizes and the folded-cascode bias away from the pl
 The repairs after that review keep the plan's ports. The enable that the bias hands to the other blocks (enb) is now held high until the reference runs, which is one way the review's fix for the wake-up jump named. The Miller capacitors are two 24.75 um pieces each, because the MIM generator draws 30 um at most.
 
 The planted fault miller_cut is caught by the model's own phase margin (model_phase_margin, on the short model_loop bench) and not by the model's bandwidth, because the model bench trims fc until the model's crossover equals the macro's, so the bandwidth only relays the macro's figure. The model's second pole comes from the macro's phase margin, but nothing trims the model's margin. With Ccn at two pieces of five it falls to 47.4 deg at ff_hot against the 55 deg limit (model_loop on a patched copy, extracted).
+
+## After the review of the matched macro
+
+| Change | Reason | Where |
+|---|---|---|
+| The NMOS pair's tail is pulled to vdd while asleep, not to vss | pulled to vss, an in pin above the threshold turns the pair on from cp, which is pulled to vdd: 230.6 uA asleep at ff_hot | lysbuf_input (xmutn), note tail_pull_crowbar |
+| lysbuf_bias hands out enbi (the inverted enable) and rdy (the inverse of enb) as ports; lysbuf_input takes enbi for the NMOS-side pulls, lysbuf_output takes rdy in place of en for the gp pull | both sides of the folded cascode are released as en rises, and both output gates with MPo's supply switch on the ready edge | lysbuf_bias, lysbuf_input, lysbuf_output |
+| The switch mirror is five 2/2 units in the diode and four in the tail and the adder, so the NMOS pair runs at 0.8 of the switch current, at a higher gm/ID than the PMOS pair | the plan's one gm/ID leaves the in pin's capacitance step above the handover uncancelled; the NMOS pair's gm is set a little above the PMOS pair's so the loop's error cancels the drop that this current makes across the 10 kOhm source | lysbuf_input, doc/distortion.md |
+| vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
+| The loop bench reads the loop gain by double injection at the input pairs' sense-side gates, and the DC loop gain at 10 Hz | the closed-loop formula assumes that the amplifier answers only to the difference of its inputs; 1 kHz lies above the dominant pole at VDD/2 | lysbuf_meas/loop.py |
+
+The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz. At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. A 1 kOhm sense resistor wins back only 1 to 1.5 deg and costs ESD margin, and a 100 um2 pair wins 1 to 2 deg and loses 1 to 2 dB of distortion, so neither was taken. The extracted figures are in the README's table.
+
+The Miller split stays at one piece on cp and five on cn. Supply and ground rejection share what the loop gain at 100 kHz gives, so the plan's 40 dB on both rails needs about 4 dB more loop gain there than a balanced split has, which the phase margin above does not leave. Ground rejection is printed at every corner (ground_rejection, stretch) and stands in signoff/pending.
