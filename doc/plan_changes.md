@@ -24,6 +24,14 @@ The planted fault miller_cut is caught by the model's own phase margin (model_ph
 | vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
 | The loop bench reads the loop gain by double injection at the input pairs' sense-side gates, and the DC loop gain at 10 Hz | the closed-loop formula assumes that the amplifier answers only to the difference of its inputs; 1 kHz lies above the dominant pole at VDD/2 | lysbuf_meas/loop.py |
 
-The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz. At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. A 1 kOhm sense resistor wins back only 1 to 1.5 deg and costs ESD margin, and a 100 um2 pair wins 1 to 2 deg and loses 1 to 2 dB of distortion, so neither was taken. The extracted figures are in the README's table.
+The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz. At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. Two remedies were run on the schematic with `signoff sim signoff/lysbuf.toml loop esd thd_transistor --schematic` at ff_hot, ff_cold and tt, one line changed each, and neither was taken:
+
+| Change | Phase margin, ff_hot | Gain margin, ff_hot | Other |
+|---|---|---|---|
+| as built | 60.1 deg | 11.95 dB | THD -62.3 dBc at tt, -63.1 dBc at ff_hot; sense ratio 0.321 at ff_cold |
+| Rsense 1 kOhm (xrsense w=2.85) | 61.1 deg | 12.34 dB | sense ratio 0.340 at ff_cold |
+| NMOS pair 50/2 (100 um2) | 60.9 deg | 12.41 dB | THD -61.2 dBc at tt, -61.0 dBc at ff_hot |
+
+The extracted figures are in the README's table.
 
 The Miller split stays at one piece on cp and five on cn. Supply and ground rejection share what the loop gain at 100 kHz gives, so the plan's 40 dB on both rails needs about 4 dB more loop gain there than a balanced split has, which the phase margin above does not leave. Ground rejection is printed at every corner (ground_rejection, stretch) and stands in signoff/pending.
