@@ -2,7 +2,9 @@ import gdstk
 
 import devices
 from devices import rect
-from pieces import RAIL, Channel, Rail, height, nwell_row, schematic_sizes, strap_nets, wire_resistor, wire_row
+from input import NPAIR_UNITS
+from pieces import (RAIL, Channel, Rail, height, nwell_row, schematic, schematic_sizes, strap_nets, wire_resistor,
+                    wire_row)
 
 
 # LYSBUF_BIAS
@@ -16,9 +18,13 @@ def bias():
         kinds[instance] = (kind, dict(w=size[instance]["w"] / count, l=size[instance]["l"], nf=1, guard=1))
         return instance
 
-    # xmds replicates one NMOS pair device, so it is drawn as that device's four units
-    if size["xmds"] != schematic_sizes("lysbuf_input")["xmn1"]:
-        raise ValueError("xmds is not the size of xmn1")
+    # xmds is the NMOS pair's device type and length, so it is drawn in that pair's unit
+    pair_kind, pair_width, pair_length, _ = schematic("lysbuf_input")["xmn1"]
+    if (schematic("lysbuf_bias")["xmds"][0], size["xmds"]["l"]) != (pair_kind, pair_length):
+        raise ValueError("xmds is not the device type and length of xmn1")
+    xmds_units = round(size["xmds"]["w"] * NPAIR_UNITS / pair_width)
+    if abs(xmds_units * pair_width / NPAIR_UNITS - size["xmds"]["w"]) > 1e-6:
+        raise ValueError("xmds is not a whole number of the NMOS pair's units")
 
     # rows: (device, (left strip, right strip, gate, body))
     nmos = [
@@ -27,7 +33,7 @@ def bias():
         (fet("xmb1", "nfet_01v8"), ("vss", "nref", "nref", "vss")),
         (fet("xmb2c", "nfet_01v8"), ("nr", "vbp", "nref", "vss")),
         (fet("xmb2d", "nfet_01v8"), ("nr", "vbp", "nref", "vss")),
-        *[(fet("xmds", "nfet_01v8_lvt", 4), ("vss", "vswd", "vswd", "vss"))] * 4,
+        *[(fet("xmds", pair_kind, xmds_units), ("vss", "vswd", "vswd", "vss"))] * xmds_units,
         (fet("xmdn", "nfet_01v8"), ("vss", "vbn", "vbn", "vss")),
         (fet("xmbpc", "nfet_01v8"), ("vss", "vbpc", "vbn", "vss")),
         (fet("xmdnc", "nfet_01v8"), ("vss", "vbnc", "vbnc", "vss")),
@@ -91,7 +97,7 @@ def bias():
     over_nmos = Channel(nmos_y + height(parts, nmos) + gap,
                         ["en", "enb", "enbi", "ena", "sux", "vswd", "vbp", "nref", "vbn", "vbpc", "vbnc", "vsw",
                          "rdyb", "rdy"],
-                        pins=["en", "enb"])
+                        pins=["en", "enb", "enbi", "rdy"])
     under_pmos = Channel(over_nmos.top + gap, ["enbi", "en", "ena", "vbp", "vbpc", "sux", "su2", "vdd",
                                                "rdyb", "rdy", "enb", "rw2", "vss"])
     pmos_y = under_pmos.top + gap

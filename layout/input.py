@@ -15,6 +15,7 @@ GROUP_GAP = 1.0  # between groups in one well
 WELL_GAP = 2.0   # between n-wells on different nets (nwell.2a is 1.27)
 LEFT = 2.0       # room for the left pins
 DUMMY = None
+NPAIR_UNITS = 8  # units in each NMOS pair device
 
 
 class Channel:
@@ -70,9 +71,9 @@ def wire_dummy(cell, device, x, y, net, near, flip=False):
     return devices.bbox(device)[2] - devices.bbox(device)[0]
 
 
-def common_centroid(half):
+def common_centroid(half, middle=""):
     """A row mirror-symmetric about its middle: every device's centroid lands in the middle."""
-    return list(half) + list(half)[::-1]
+    return list(half) + list(middle) + list(half)[::-1]
 
 
 def input_block():
@@ -103,14 +104,16 @@ def input_block():
     ucp = unit("xmucp", "pfet_01v8", 2)
     ucp1 = unit("xmucp1", "pfet_01v8", 1)
     upa = unit("xmupa", "pfet_01v8", 1)
+    tail_pull = unit("xmutn", "pfet_01v8", 1)
 
-    npair = unit("xmn1", "nfet_01v8_lvt", 4)
-    if unit("xmn2", "nfet_01v8_lvt", 4) != npair:
+    npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
+    if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
         raise ValueError("xmn1 and xmn2 differ")
-    swm = unit("xmn3", "nfet_01v8", 2)
+    swm = unit("xmn3", "nfet_01v8", 5)
     for instance in ("xmn4", "xmn9"):
-        if unit(instance, "nfet_01v8", 2) != swm:
-            raise ValueError(f"{instance} differs from xmn3")
+        if unit(instance, "nfet_01v8", 4) != swm:
+            raise ValueError(f"{instance} is not 4 units of xmn3's unit")
+    floor = unit("xmpf", "pfet_01v8_lvt", 1)
     summ = unit("xmn5", "nfet_01v8", 8)
     if unit("xmn6", "nfet_01v8", 8) != summ:
         raise ValueError("xmn5 and xmn6 differ")
@@ -149,7 +152,8 @@ def input_block():
     row_pe = [("vdd", matched(top, "CABCFBCAEDD-EEDACBFCBAC", family, "vdd"))]
 
     row_pc = [
-        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8),
+        # tail and the switch mirror's floor source, both on vbp
+        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
         ("tailp", matched(ppair, common_centroid("ABBAABBA"),
                           {"A": ("tailp", "cn", "inp", "tailp"), "B": ("tailp", "cn1", "inn", "tailp")},
                           "tailp")
@@ -157,14 +161,15 @@ def input_block():
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
-         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]),
+         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd")),
+            (tail_pull, ("vdd", "tailn", "en", "vdd"))]),
     ]
 
     row_nb = [
-        (None, matched(npair, common_centroid("ABBA"),
+        (None, matched(npair, common_centroid("ABBAABBA"),
                        {"A": ("tailn", "cp", "inp", "vss"), "B": ("tailn", "cp1", "inn", "vss")}, "vss")),
-        # diode xmn3 in the middle, xmn9 and xmn4 about it
-        (None, matched(swm, common_centroid("CBA"),
+        # five diode units of xmn3, one of them in the middle, with four each of xmn9 and xmn4 about them
+        (None, matched(swm, common_centroid("CABACB", "A"),
                        {"A": ("vss", "swd", "swd", "vss"), "B": ("vss", "addp", "swd", "vss"),
                         "C": ("vss", "tailn", "swd", "vss")}, "vss")),
     ]
@@ -175,8 +180,8 @@ def input_block():
         (None, matched(ncasc, common_centroid("ABBA"),
                        {"A": ("cn1", "na", "vbnc", "vss"), "B": ("cn", "gn", "vbnc", "vss")}, "vss")),
         # power-down pulls, xmbpr and the start-up sinks
-        (None, [(dcn, ("vss", "cn", "enb", "vss"))] * 2
-         + [(small, ("vss", net, "enb", "vss")) for net in ("cn1", "na", "swd")]
+        (None, [(dcn, ("vss", "cn", "enbi", "vss"))] * 2
+         + [(small, ("vss", net, "enbi", "vss")) for net in ("cn1", "na", "swd")]
          + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
          + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
             (start_sink, ("startn", "vss", "en", "vss"))]),
@@ -187,12 +192,12 @@ def input_block():
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
     ch_a = Channel(["cn1", "cn", "startn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "vbpr", "addp", "en", "vss"],
-                   left=["vbnc", "enb"], right=["na", "gn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss"],
+                   left=["vbnc", "enb", "enbi"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
-    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp", "cp1",
-                    "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
+    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "tailn", "en", "pa", "gp", "vbp", "cp",
+                    "cp1", "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
     ch_f = Channel(["vdd", "cp", "cp1", "tailp"])
     ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 

@@ -84,11 +84,11 @@ def top(blocks):
     # The input sits between two channels. Class AB over the output stage and the protection beside it face
     # the right channel, and the bias sits over the output stage with its own channel beside the class AB.
     base = 2.5  # room for the sns return under the vss rail
-    left = 10.0
+    left = 11.0
     right = left + width["lysbuf_input"] + 11.0
     protect_x = right + width["lysbuf_output"] + 4.0
     # The bias's right end stays over the protection, where the supply straps join the two.
-    bias_x = max(right + width["lysbuf_classab"] + 9.0, protect_x + width["lysbuf_protect"] - width["lysbuf_bias"])
+    bias_x = max(right + width["lysbuf_classab"] + 11.0, protect_x + width["lysbuf_protect"] - width["lysbuf_bias"])
     placed = {
         "input": place(cell, blocks["lysbuf_input"], left, base),
         "output": place(cell, blocks["lysbuf_output"], right, base),
@@ -104,10 +104,12 @@ def top(blocks):
 
     # channel columns and the tracks over the input
     # The input's na pin shares its band with the output stage's enb pin, so na must stay left of enb.
-    west = spread(["en", "enb", "vbp", "vbpc", "vbnc", "vsw", "sns"], 2.5)
-    east = spread(["cp", "gp", "gn", "pa", "na", "vbp", "vbn", "enb", "en"], left + width["lysbuf_input"] + 1.5)
-    middle = spread(["en", "enb", "vbp", "vbn", "vbnc", "vsw", "vbpc"], right + width["lysbuf_classab"] + 1.5)
-    tracks = spread(["vbn", "vbp", "enb", "en", "vbpc", "vbnc", "vsw"], base + height["lysbuf_input"] + 0.8)
+    west = spread(["en", "enb", "enbi", "vbp", "vbpc", "vbnc", "vsw", "sns"], 2.5)
+    east = spread(["cp", "gp", "gn", "pa", "na", "vbp", "vbn", "enb", "rdy"], left + width["lysbuf_input"] + 1.5)
+    middle = spread(["en", "enb", "enbi", "rdy", "vbp", "vbn", "vbnc", "vsw", "vbpc"],
+                    right + width["lysbuf_classab"] + 1.5)
+    tracks = spread(["vbn", "vbp", "enb", "enbi", "rdy", "en", "vbpc", "vbnc", "vsw"],
+                    base + height["lysbuf_input"] + 0.8)
 
     # bias lines over the input and the class AB
     for net, y in tracks.items():

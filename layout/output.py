@@ -204,7 +204,7 @@ def output():
     ring_to_rail(cell, mpu["ring"][1])
     stripe(cell, mpu["sd"][0], "left", vdd_y + RAIL - 0.3, vdd_y + RAIL - 0.3)
     via_point(cell, stripe(cell, mpu["sd"][1], "right", gp, gp), gp, "met1", "met2")
-    edge_pin(cell, "en", gate_bar(cell, [mpu["gate"][0]], 0))
+    edge_pin(cell, "rdy", gate_bar(cell, [mpu["gate"][0]], 0))
     gate_bar(cell, [mpu["gate"][1]])
 
     # MPo rings joined on met1 and taken up to vdd beside xmps
