@@ -6,25 +6,28 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 470.8 x 139.3 um (65,586 um2).
+The macro is 478.8 x 147.4 um (70,574 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
-| lysbuf_input | 10.0, 2.5 | 178.4 x 130.8 |
-| lysbuf_output | 199.4, 2.5 | 203.8 x 34.8 |
-| lysbuf_classab | 199.4, 76.9 | 71.1 x 56.4 |
-| lysbuf_bias | 338.7, 39.8 | 129.6 x 92.6 |
-| lysbuf_protect | 407.2, 2.5 | 61.1 x 34.5 |
+| lysbuf_input | 11.0, 2.5 | 185.4 x 135.9 |
+| lysbuf_output | 207.4, 2.5 | 203.8 x 34.8 |
+| lysbuf_classab | 207.4, 82.0 | 71.1 x 56.4 |
+| lysbuf_bias | 346.7, 39.8 | 129.6 x 92.6 |
+| lysbuf_protect | 415.2, 2.5 | 61.1 x 34.5 |
 
 The ports in, en, vdd and vss sit on the left outline and pad on the right, all on met3. sns is labelled on its return path along the bottom edge, where the loop bench probes it. Every block has a 2 um met3 vss rail along its bottom edge and a vdd rail along its top edge, joined by met3 and 4 um met4 straps. The bias's right end lines up with the protection's, where the straps join their rails. No met4 crosses the MIM capacitors.
 
-The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right end of the input's bottom NMOS row, after the power-down pulls and xmbpr, and their local net startn runs in the channel under that row.
+The bias and enable lines (vbp, vbpc, vbn, vbnc, vsw, en, enb, enbi and rdy) run from the bias's left edge on met3 tracks over the input and the class AB, with met4 columns in the channels on both sides of the input and between the class AB and the bias. enbi reaches the input's power-down pulls on cn, cn1, na and swd, and rdy the gate of the output's gp pull-up. The input's start-up sinks stay on enb.
+
+The input's rows are, bottom up: the summing mirror and its cascodes, the NMOS pair and the switch mirror, the PMOS pair between its tail and the PMOS cascodes, and the top sources with the R12 adder. The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right end of the input's bottom NMOS row, after the power-down pulls and xmbpr, and their local net startn runs in the channel under that row. The floor source xmpf sits at the end of the tail's n-well on vdd, beside the tail units that share its gate vbp. The tail pull-up xmutn sits after the other enable pulls in the cascodes' n-well on vdd, and tailn reaches it through the channel under that row.
 
 ## Matching
 
-- Both input pairs are common-centroid (ABBAABBA) from equal single-finger units, with a shorted dummy at each end. The NMOS pair is four 4/2 um units a device and the PMOS pair eight 16/2 um units. The PMOS pair and the current switch share an n-well tied to tailp.
-- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds, the replica of one NMOS pair device, is four of that pair's 4/2 um units.
-- The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies, and the switch mirror xmn3/xmn4/xmn9 is placed symmetrically about its diode.
+- Both input pairs are common-centroid (ABBAABBAABBAABBA) from eight equal single-finger units a device, with a shorted dummy at each end. The NMOS pair's unit is 8/2 um and the PMOS pair's 16/2 um. The PMOS pair and the current switch share an n-well tied to tailp.
+- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds has the NMOS pair's device type and length and is two of that pair's 8/2 um units.
+- The switch mirror is thirteen 2/2 um units, five of the diode xmn3 and four each of the tail xmn4 and the adder xmn9, in a row mirrored about a diode unit (CABACB A BCABAC, where A is a diode unit, B an adder unit and C a tail unit) with a dummy at each end.
+- The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.
 - MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and five pieces of one 20.2 um MIM unit, in a row.
@@ -57,4 +60,6 @@ The Verilog stub declares module lysbuf with the subcircuit's ports in the same 
 
 ## Checks
 
-`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match), Magic's capacitance extraction (5.0 pF of wiring) and the LEF's size, pins and cover, then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
+`signoff run signoff/lysbuf_drawn.toml` runs Magic's full DRC and the kit's KLayout deck (zero errors), netgen LVS against circuit/lysbuf*.sp (a unique match), Magic's capacitance extraction (5.2 pF of wiring) and the LEF's size, pins and cover, then the settling row on the extracted macro. Density and antenna rules are not run. `signoff extract signoff/lysbuf_drawn.toml lysbuf` gives the match in about 20 s while drawing.
+
+The last run of `signoff run signoff/lysbuf_drawn.toml` on this layout passed every check. The extracted macro settles in 0.613 us at tt, 1.085 us at ss_cold and 0.420 us at ff_hot, and the planted fault tests/faults/sense_tap_layout.patch was caught by LVS.
