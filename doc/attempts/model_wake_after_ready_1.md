@@ -10,3 +10,5 @@ Change: the model's ready edge sharpened from a tanh width of 0.02 to 0.001 on t
 | ff_hot | 31% | 20.7% |
 
 Kept. Model figures against the extracted macro's wake cases of the sign-off run of 82ec8a8, with that run's fitted parameters (method in model_wake_after_ready.md).
+
+These figures were judged by a script outside the project (model_wake_after_ready.md) and cannot be rerun as they stand.

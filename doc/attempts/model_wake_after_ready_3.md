@@ -11,3 +11,5 @@ Change: an output turn-on delay of 50 ns after t_ready, on top of attempts 1 and
 | ff_hot | 29.8% |
 
 Undone. The delay moves most ff_hot cases onto the macro, but the falling cases at the slow corners, which the macro's release kick speeds up, move further away, and the ff_hot case that starts at VDD (0.25 of VDD, pad held at VDD) becomes 30% late.
+
+These figures were judged by a script outside the project (model_wake_after_ready.md) and cannot be rerun as they stand.

@@ -9,3 +9,5 @@ Change: the output's release as a disturbance, on top of attempts 1 and 2. The m
 | ff_hot | 44.4% |
 
 Undone. At ff_hot the rising cases come within 8% of the macro, but the falling cases go from 15 to 20% early to 12 to 44% late. The scratch scripts of the method in model_wake_after_ready.md made the fit and the runs.
+
+These figures were judged by a script outside the project (model_wake_after_ready.md) and cannot be rerun as they stand.
