@@ -15,7 +15,7 @@ The model_wake_after_ready row compares the part of the wake-up that the model c
 At ss_cold the model's time after t_ready is one number for each level, 0.69 us at 0.25 of VDD and 0.63 us at 0.75 of VDD, whatever the pad's start and the length of the sleep. The macro's ranges from 0.67 to 0.94 us at 0.25 of VDD and from 0.37 to 0.51 us at 0.75 of VDD. Two things in the macro have no state in the model:
 
 - The folded cascode is released as en rises, so the first stage runs through the bias start with the output stage held. It integrates the error between the in pin and the held pad, and at the ready edge its output sits wherever that error drove it, which depends on the pad's start. The model holds its whole amplifier in its bias state until t_ready.
-- While the pad slews, the NMOS pair's tail follows sns, and the pair's gate capacitance moves the in pin through the 10 kOhm source by up to about 9 mV at ff_hot. The pad follows the pin, so the last approach to the 0.1% band rings once more than the model's.
+- While the pad slews, the NMOS pair's tail follows sns, and the pair's gate capacitance moves the in pin through the 10 kOhm source. The pad follows the pin, so the last approach to the 0.1% band rings once more than the model's.
 
 The first is the price of releasing each stage on one edge, which the review asked for (each stage's two sides together), and the second of the NMOS pair's 128 um2, which matching asks for. A model of either needs the first stage's output and the pin as states of their own, which is model work beyond this circuit change. The whole wake-up agrees within 16.8% at every corner, inside the locked row's 20%.
 
