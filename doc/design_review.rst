@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - H/(1 - H) from v(pad)/v(in) overstates the margins when Rsense and the sns capacitance add a pole.
      - serious
      - T = v(sns)/(v(in) - v(sns)) in the closed loop, Rsense 2 kOhm, sns well below 0.5 pF.
-     - loop rows; ``make tian`` (doc/tian.md, schematic, tt, ss_hot, ff_cold and ff_hot at three levels): the double injection at sns gives a phase margin 4 to 9 deg below the loop bench's and a gain margin up to 4.7 dB below it, at least 62.4 deg and 11.7 dB
+     - loop rows, which read the double injection at the input pairs' sense-side gates since F5; the loop bench prints the closed-loop formula's figures beside it
    * - R7
      - The end points of the gain error use different pairs, so the offset step between the pairs is gain error in a real part.
      - serious
@@ -176,4 +176,4 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The loop rows read the closed-loop formula, which differs from the double injection by up to 4.5 dB and 16 deg below 30 MHz.
      - moderate
      - The rows keep the closed-loop formula, which the specification's locked rows read. ``make tian`` now runs at four corners and three levels, and a change that moves the crossover is checked with it: a cut of Ccn to four pieces passed the loop rows with 12.9 dB but left 9.95 dB by double injection, and was undone (doc/failures/gain_margin_double_injection.md). As built, the double injection gives at least 62.4 deg and 11.7 dB (schematic).
-     - ``make tian`` (doc/tian.md)
+     - superseded by F5: the loop bench itself reads the double injection, and ``make tian`` is gone
