@@ -9,4 +9,4 @@ Change: as attempt 1, MP5/MP6 96/1 (twice the gain of the PMOS cascodes), MNo 12
 
 Cost: the top sources fall to 26 to 47 mV of saturation margin at every corner.
 
-Schematic, from `signoff sim signoff/lysbuf.toml loop --corner CORNER --schematic` (dc_loop_gain_low_db and dc_loop_gain_high_db at 1 kHz) on the circuit of that time. The analysis of why the high end stays low is in loop_gain_ends.md beside this record.
+Schematic, from the loop bench as committed in 25d92c0 (`signoff sim signoff/lysbuf.toml loop --corner CORNER --schematic`, dc_loop_gain_low_db and dc_loop_gain_high_db from the closed-loop formula at 1 kHz), run on a working copy of the circuit with this change. That copy was never committed, so these figures and the cost cannot be rerun. The analysis of why the high end stays low is in "DC loop gain at the ends of the span" beside this record.
