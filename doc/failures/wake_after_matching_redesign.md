@@ -7,3 +7,15 @@ After the input stage was redesigned for matching, the model's wake-up agreement
 - enb fell before the folded cascode had settled, and the pad first moved the wrong way.
 
 Fix: two weak sinks pull vbpr and addp toward their running level while the bias starts (en high, enb still high; a series device on en keeps them off while asleep), and xmrn in the ready detector is 2/2 um, so enb falls 0.1 to 0.2 us later (a figure from outside the project, which cannot be rerun). The agreement was then 7.4 to 9.7% at five corners on the schematic (`signoff sim signoff/lysbuf.toml model --schematic` at 54df02b), with the NMOS pair at 20/2.5 um, but 29% at ff_hot on the extracted macro (`signoff sim signoff/lysbuf.toml model --corner ff_hot` at c6d618b), where the tail's discharge still reached the in pin. With the NMOS pair at 16/2 um (32 um2) the same command at cae2a1c gives 9.2% at ff_hot. A hand-scaled copy of the wake deck had shown 8% before that commit, a figure that cannot be rerun.
+
+## True cause and fix
+
+Shrinking the pair hid the second mechanism without mending it, and cost the gain error with mismatch: -0.40% at 3 sigma at ss_hot against -0.216% with 128 um2 (sign-off runs at cae2a1c and 19fd1ea, extracted). The cause is that the NMOS pair's tail has no current of its own below the handover, so nothing defines it: sns lifts it as a source follower while the pad is high, and when sns falls it is stranded and discharges through the pair's gate capacitance into the in pin. The same happens after every fall through the handover, not only at wake-up.
+
+Fix, in the input stage as built now:
+
+- A floor source (xmpf, about 0.5 uA from vbp) feeds the switch mirror's diode, so tailn and the adder both carry it at every input level, and the summing branches keep their current.
+- tailn is pulled to vdd while asleep (note tail_pull_crowbar), and comes down through the floor while the bias starts.
+- The NMOS pair is back at matching size, 64/2 um (128 um2), in weak inversion.
+
+With the floor the tail follows sns instead of being stranded. Its motion still reaches the in pin through the larger pair's gate capacitance while the pad slews, which shows in the model's wake-up agreement (doc/attempts/model_wake_after_ready.md) but not in the wake row. The figures are in the README's table, from the last sign-off run.
