@@ -10,12 +10,12 @@ Fix: two weak sinks pull vbpr and addp toward their running level while the bias
 
 ## True cause and fix
 
-Shrinking the pair hid the second mechanism without mending it, and cost the gain error with mismatch: -0.40% at 3 sigma at ss_hot against -0.216% with 128 um2 (sign-off runs at cae2a1c and 19fd1ea, extracted). The cause is that the NMOS pair's tail has no current of its own below the handover, so nothing defines it: sns lifts it as a source follower while the pad is high, and when sns falls it is stranded and discharges through the pair's gate capacitance into the in pin. The same happens after every fall through the handover, not only at wake-up.
+Shrinking the pair hid the second mechanism without mending it, and cost the gain error with mismatch: -0.40% at 3 sigma at ss_hot in the sign-off run of 71e30ae (extracted), where the 32/4 um pair of 128 um2 had given -0.216% (the gain-error attempts record). The cause is that the NMOS pair's tail has no current of its own below the handover, so nothing defines it: sns lifts it as a source follower while the pad is high, and when sns falls it is stranded and discharges through the pair's gate capacitance into the in pin. The same happens after every fall through the handover, not only at wake-up.
 
 Fix, in the input stage as built now:
 
 - A floor source (xmpf, about 0.5 uA from vbp) feeds the switch mirror's diode, so tailn and the adder both carry it at every input level, and the summing branches keep their current.
-- tailn is pulled to vdd while asleep (note tail_pull_crowbar), and comes down through the floor while the bias starts.
+- tailn is pulled to vdd while asleep (see the note on the NMOS tail pulled to vss), and comes down through the floor while the bias starts.
 - The NMOS pair is back at matching size, 64/2 um (128 um2), in weak inversion.
 
-With the floor the tail follows sns instead of being stranded. Its motion still reaches the in pin through the larger pair's gate capacitance while the pad slews, which shows in the model's wake-up agreement (doc/attempts/model_wake_after_ready.md) but not in the wake row. The figures are in the README's table, from the last sign-off run.
+With the floor the tail follows sns instead of being stranded. Its motion still reaches the in pin through the larger pair's gate capacitance while the pad slews, which shows in the model's wake-up agreement (the record of the model's wake-up after the bias is ready) but not in the wake row. The figures are in the README's table, from the last sign-off run.
