@@ -1,18 +1,17 @@
 # Distortion on the transistors
 
-The project row thd_transistor holds the pad's THD (harmonics 2 to 10) for 1 Vpp at 100 kHz about VDD/2, into 10 kOhm and 20 pF, at -60 dBc or less at tt on the extracted macro. The design aims at -62 dBc, so that the model row, which follows the macro, has room.
+The project row thd_transistor holds the pad's THD (harmonics 2 to 10) for 1 Vpp at 100 kHz about VDD/2, into 10 kOhm and 20 pF, from a 10 kOhm source, at -60 dBc or less at tt on the extracted macro. It is met: -60.81 dBc in the last sign-off run (`signoff run signoff/lysbuf.toml`, extracted). The design aimed at -62 dBc, which the schematic gives (-62.31 dBc, `signoff sim signoff/lysbuf.toml thd_transistor --schematic --corner tt` at a166126) and the extraction does not.
 
-The distortion is the loop's error at 100 kHz, which is the input's slope divided by the loop gain, modulated as the crossover moves with the input level. Through the handover both pairs carry part of the tail, each at a higher gm/ID than with the whole tail, so the crossover peaks there. Where the peak sits off the middle of the swing the error has an even part (second and fourth harmonics), and the rest is odd. The input pin adds a little of its own, because the closed-loop input capacitance changes with the pair that conducts and the source is 10 kOhm.
+## What sets it
 
-Every figure below is from `signoff sim signoff/lysbuf.toml thd_transistor --corner tt`, schematic unless marked, with the harmonics read from the same record.
+Both error terms at the pad are proportional to the input's slope. The loop's error is dv/dt over 2 pi times the crossover, and the crossover follows the input stage's gm over the input level. The drop across the source is the in pin's current times 10 kOhm, and the pin's capacitance follows the input level too: it is small where the PMOS pair runs, because the pair and its well follow the input, and rises above the handover, where the idle PMOS pair's gate capacitance is no longer bootstrapped: 0.39 pF at 0.17 of VDD, 0.74 pF at VDD/2 and 0.88 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz). The pad's distortion follows the sum of the two. The runs that separate them are in the distortion record (`make distortion`): a direct drive, 0.4 Vpp about several levels, and the load returned to the sine's centre. The load's return makes no difference, so the output stage does not set the figure.
 
-| Attempt | Change | THD (dBc) | H2 / H3 / H4 (dBc) |
-|---|---|---|---|
-| before | pairs 80/1.4 and 14/2, 2.5 pF + 2.5 pF | -57.9 (extracted) | |
-| 1 | pairs 128/2 and 20/4 at one gm/ID (matching redesign), 0.83 pF + 4.1 pF | -53.3 | -55.6 / -69.2 / -59.6 |
-| 2 | as 1, NMOS pair 32/4, its gm/ID 13% above the PMOS pair's | -59.0 | -73.1 / -64.7 / -63.2 |
-| 3 | as 2, Ccn four pieces (4.2 pF in all), crossover 3.6 MHz at tt | -59.9 | -71.5 / -65.9 / -64.2 |
+## Fix
 
-Attempt 1 shows the cost of equal gm/ID (doc/failures/equal_gm_distortion.md). A scan of the NMOS pair from W/L 3.5 to 12 at L = 4 put the least THD at W/L 8 to 10; wider pairs trade the second harmonic for the third. Attempt 3 buys loop gain with stability. The loop bench still shows 12.9 dB of gain margin at ff_hot, but the double injection (`signoff sim signoff/lysbuf.toml tian --schematic --corner ff_hot,ff_cold,ss_hot --at level=0.17,0.5,0.83`) gives 9.95 dB at ff_cold and 0.83 of VDD, below the 10 dB row, against 11.7 dB with five pieces. The design therefore keeps attempt 2 with 5 pF. The NMOS pair then became 16/2 um at the same W/L, for the wake-up (doc/failures/wake_after_matching_redesign.md), which gives -58.9 dBc on the schematic; the extracted figure is the sign-off run's.
+The handover's gm peak came from both pairs in moderate inversion, and the step came from the NMOS pair's higher gm/ID. The NMOS pair is now 64/2 um in weak inversion (gm/ID 24), so its gm barely rises as the handover halves its current, and the switch mirror feeds it 0.8 of the switch current, which sets its gm a little above the PMOS pair's. The rise of the loop gain above the handover then cancels the rise of the pin's capacitance, for the 10 kOhm source. Driven directly, the same circuit gives the loop's error alone, which the distortion record lists.
 
-What is left is mostly the third and fourth harmonics of the crossover's peak through the handover. Flattening it needs both pairs deeper in weak inversion, and a wider PMOS pair takes the saturation margin that it needs at 0.15 V and ff_hot (doc/failures/pair_width_headroom.md). More loop gain at 100 kHz needs a higher crossover, which the true gain margin does not allow in this two-stage loop.
+The mirror ratio was chosen by scanning it on the schematic at tt, which put the least THD near 0.8 (0.75 leaves the pin's step uncancelled, 0.85 over-corrects it). That scan ran in a scratch copy outside the project and cannot be rerun as it stands; the design's own figures above and in the distortion record come from the project's benches.
+
+## Earlier attempts
+
+Three attempts before this change kept the 16/2 um NMOS pair's ratio to the PMOS pair's gm/ID and moved the Miller capacitance (commits 9d4bf74, 02a5977 and 6ab9980): -53.3, -59.0 and -59.9 dBc at tt on the schematic, the last with four pieces of Ccn, which the double injection showed to leave under 10 dB of gain margin. They are superseded by the fix above.
