@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, the review of the first cut on transistors added D1 to D7, and the review of the drawn macro added E1 to E10. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, the review of the first cut on transistors added D1 to D7, the review of the drawn macro added E1 to E10, and the review of the matched macro added F1 to F8. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,43 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - moderate
      - The rows keep the closed-loop formula, which the specification's locked rows read. ``make tian`` now runs at four corners and three levels, and a change that moves the crossover is checked with it: a cut of Ccn to four pieces passed the loop rows with 12.9 dB but left 9.95 dB by double injection, and was undone (doc/failures/gain_margin_double_injection.md). As built, the double injection gives at least 62.4 deg and 11.7 dB (schematic).
      - superseded by F5: the loop bench itself reads the double injection, and ``make tian`` is gone
+   * - F1
+     - The NMOS pair had been shrunk to 32 um2 to hide a floating tail: below the handover nothing defined tailn, so after a fall of sns it was stranded and discharged into the in pin. The gain error with mismatch reached -0.40% at 3 sigma at ss_hot.
+     - serious
+     - A floor source (about 0.5 uA from vbp) feeds the switch mirror's diode, so tailn and the adder carry it at every level. tailn is pulled to vdd while asleep; the plan's pull to vss crowbarred 230.6 uA at ff_hot through the pair (note on the NMOS tail pulled to vss). The NMOS pair is 64/2 um (128 um2) again. Extracted: wake-up 3.29 us at ss_cold, powered-down current 1.05 uA at ff_hot, gain error with mismatch -0.317% at ss_hot (29 of 30 samples within 0.2%), unmet after three new attempts, each of which costs the specification's margins.
+     - wake_up and off_current rows; gain_error_mismatch row (stretch), doc/attempts/gain_error_mismatch_1.md to _3.md; note on the wake-up after the matching redesign
+   * - F2
+     - No run showed what sets the distortion, and the fixes tried were local.
+     - serious
+     - ``make distortion`` runs the extracted macro with a direct drive, at 0.4 Vpp about several levels and with the load returned to the sine's centre, and prints the pin's own distortion beside the pad's error. The pad follows the sum of the loop's error and the drop that the in pin's current makes across the 10 kOhm source; the pin's capacitance rises above the handover. The NMOS pair now runs in weak inversion at 0.8 of the switch current, so the loop gain's rise above the handover cancels the pin's. thd_transistor is -60.81 dBc at tt (extracted), met; the datasheet states the source resistance.
+     - thd_transistor row; ``make distortion`` (doc/distortion.md, with ss_hot and ff_hot)
+   * - F3
+     - Ground ripple reached the pad at 29 to 31 dB, and the datasheet gave only the vdd figure.
+     - serious
+     - The psrr bench also ripples the macro's vss with the input and the load on a quiet ground and prints ground_rejection_db. Both rails share what the loop gain at 100 kHz gives, and the true phase margin leaves no room for more, so the split stays where psrr_corners holds (41.5 dB at ss_cold). Ground rejection is 27.7 to 33.4 dB, unmet, and the datasheet gives both figures at every corner.
+     - ground_rejection row (stretch, every corner, listed in signoff/pending); psrr_corners row; the datasheet's rejection table
+   * - F4
+     - The model is compared with the macro almost only where it was fitted.
+     - serious
+     - Not built yet: agreement rows at conditions that the fit never reads are the next piece of work, and stand in signoff/pending under model_agreement.
+     - signoff/pending (model_agreement)
+   * - F5
+     - The stability rows read the closed-loop formula, which overstates the margins.
+     - serious
+     - The loop bench is a command bench that splits the input pairs' sense-side gates from sns on a copy of the netlist that signoff gives it and breaks the loop there by double injection; it fails if it moves no gate. Extracted: 60.7 deg at ff_hot (0.17 of VDD) and 11.8 dB at ff_hot (0.83 of VDD), both met. The DC loop gain is read at 10 Hz, which meets loop_gain_low at every corner.
+     - phase_margin, gain_margin, loop_gain_low and loop_gain_high rows; tests/test_loop.py
+   * - F6
+     - The two sides of the output stage were released on different edges, so the pad kicked by about 0.1 V at wake-up.
+     - moderate
+     - Each stage is released by one edge: both sides of the folded cascode as en rises, both output gates and MPo's supply switch on the ready edge. The wake bench prints release_kick_mv: 21.7 to 71.0 mV over the corners, from 77.7 to 149.9 mV. The rest is the floating class-AB pair's turn-on, faster than the loop; it stays unmet.
+     - release_kick row (stretch, listed in signoff/pending); wake_up row; tests/test_benches.py (release kick)
+   * - F7
+     - The ready detector's ratio of two weak currents was never run with mismatch.
+     - moderate
+     - Checked in the review and sound. This work brought enbi and rdy out of the bias block as ports and changed none of its devices, so the run was not repeated.
+     - none beyond the review's own run
+   * - F8
+     - Figures in the attempts and failure records came from scripts outside the project and a hand-edited deck.
+     - moderate
+     - Every figure in doc/attempts/ and doc/failures/ names the command and commit that give it, was rerun, or says plainly that it cannot be rerun. model_wake_after_ready was judged again on the current circuit from the model bench's own per-case lines: 70.4% at ss_cold, still out of reach.
+     - the records themselves; model_wake_after_ready row (listed in signoff/pending)
