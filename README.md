@@ -21,42 +21,44 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.121 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.085 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
-| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.663 us | tt | met |
-| settling | at most 1.5 us | 1.121 us | ss_cold | met |
+| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.613 us | tt | met |
+| settling | at most 1.5 us | 1.085 us | ss_cold | met |
 | swing_low | at most 0.15 V | 0.029 V | ss_hot | met |
 | swing_high | at most 0.15 V | 0.047 V | ss_hot | met |
-| gain_error | at most 0.2% | 0.050% | ff_hot | met |
-| wake_up | at most 10 us | 3.01 us | ss_cold | met |
+| gain_error | at most 0.2% | 0.046% | ff_hot | met |
+| wake_up | at most 10 us | 3.29 us | ss_cold | met |
 | startup_time | at most 10 us | 2.49 us | ss_cold, 1 us ramp | met |
-| startup_error | at most 10 mV | 0.14 mV | ff_hot | met |
-| phase_margin | at least 55 deg | 71.4 deg | ff_hot, 0.17 of VDD | met |
-| gain_margin | at least 10 dB | 15.4 dB | ff_hot, 0.17 of VDD | met |
-| offset, 3 sigma of 30 samples | within 9 mV | -5.59 mV | tt, 0.83 of VDD | met |
-| quiescent_power | at most 500 uW | 389 uW | tt | met |
-| off_current | at most 5 uA | 1.04 uA | ff_hot | met |
+| startup_error | at most 10 mV | 0.13 mV | ff_hot | met |
+| phase_margin (double injection) | at least 55 deg | 60.7 deg | ff_hot, 0.17 of VDD | met |
+| gain_margin (double injection) | at least 10 dB | 11.8 dB | ff_hot, 0.83 of VDD | met |
+| offset, 3 sigma of 30 samples | within 9 mV | 4.66 mV | tt, 0.17 of VDD | met |
+| quiescent_power | at most 500 uW | 385 uW | tt | met |
+| off_current | at most 5 uA | 1.05 uA | ff_hot | met |
 | off_pad_leak | at most 1 uA | 0.009 uA | ff_hot | met |
 | esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
 | esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
-| model_wake_agreement (model against extracted) | at most 20% | 7.20% | ff_hot | met |
-| psrr (stretch) | at least 40 dB | 44.6 dB | tt | met |
-| thd (stretch, model) | at most -60 dBc | -56.5 dBc | tt | missed, gates nothing |
-| psrr_corners (project) | at least 40 dB | 41.4 dB | ss_cold | met |
-| thd_transistor (project, stretch) | at most -60 dBc | -58.05 dBc | tt | missed after three attempts, gates nothing |
-| gain_error_mismatch (project, stretch) | within 0.2% | -0.40% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
-| loop_gain_low (project) | at least 60 dB | 55.6 dB | ff_hot | out of reach after three attempts (pending) |
-| loop_gain_high (project) | at least 60 dB | 44.7 dB | ff_hot | out of reach after three attempts (pending) |
-| sleep_edge_excursion (project) | at most 0.3 V | 0.163 V | ff_hot | met |
-| model_crossover (project, model) | at most 6 MHz | 3.92 MHz | ff_hot | met |
-| model_phase_margin (project, model) | at least 55 deg | 72.1 deg | ff_hot | met |
-| model_wake_after_ready (project, model against extracted) | at most 20% | 23.2% | ff_hot | out of reach after four attempts (pending) |
+| model_wake_agreement (model against extracted) | at most 20% | 16.8% | ff_hot | met |
+| psrr (stretch) | at least 40 dB | 44.8 dB | tt | met |
+| thd (stretch, model) | at most -60 dBc | -57.97 dBc | tt | missed, gates nothing |
+| psrr_corners (project) | at least 40 dB | 41.5 dB | ss_cold | met |
+| ground_rejection (project, stretch) | at least 40 dB | 27.7 dB | ss_cold | missed, gates nothing |
+| thd_transistor (project, stretch) | at most -60 dBc | -60.81 dBc | tt | met |
+| gain_error_mismatch (project, stretch) | within 0.2% | -0.317% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
+| loop_gain_low (project, double injection at 10 Hz) | at least 60 dB | 67.0 dB | ff_hot | met |
+| loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.2 dB | ff_hot | out of reach after three attempts (pending) |
+| sleep_edge_excursion (project) | at most 0.3 V | 0.162 V | ff_hot | met |
+| release_kick (project, stretch) | at most 10 mV | 71.0 mV | ss_hot | missed, gates nothing |
+| model_crossover (project, model) | at most 6 MHz | 4.19 MHz | ff_hot | met |
+| model_phase_margin (project, model) | at least 55 deg | 68.2 deg | ff_hot | met |
+| model_wake_after_ready (project, model against extracted) | at most 20% | 70.4% | ss_cold | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um, the NMOS pair 16/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there (doc/attempts/gain_error_mismatch.md), and the datasheet gives the fraction of samples within 0.2%. Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md). The loop-gain rows ask for 60 dB at both ends of the span. At VDD - 0.15 V MPo runs in triode, so the output stage has no gain there; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 2.0 to 7.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it stays within 20% at four corners and reaches 23.2% at ff_hot, where the macro's output comes up with a kick and a slow tail that the model does not have (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's. Its distortion at 1 Vpp and 100 kHz is -56.5 dBc against the macro's -58.05 dBc. At 0.4 Vpp the macro gives -57.9 dBc and the model -64.4 dBc, because the model has no output stage and so none of the macro's crossover distortion about VDD/2 (doc/distortion.md). Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 3.3 to 16.8% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 70.4% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
@@ -75,7 +77,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 47.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `make signoff` in a working tree took 11.8 minutes on eight cores for both configurations and their three faults (the spec rows 6.1 minutes, the faults 4.8). A fresh clone adds the venv, the gm/ID tables and the layout, about a minute.
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 39.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `make signoff` in a working tree took 11.8 minutes on eight cores for both configurations and their three faults (the spec rows 6.1 minutes, the faults 4.8). A fresh clone adds the venv, the gm/ID tables and the layout, about a minute.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
