@@ -98,13 +98,17 @@ def load_transfer(bench):
     return records
 
 
-def loop_record(path):
-    """Frequency, loop gain and level of the loop bench's record of the double injection."""
+def csv_rows(path):
     try:
         with path.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            return list(csv.DictReader(handle))
     except OSError as error:
         raise PlotError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def loop_record(path):
+    """Frequency, loop gain and level of the loop bench's record of the double injection."""
+    rows = csv_rows(path)
     if len(rows) < 2 or list(rows[0]) != LOOP_COLUMNS:
         raise PlotError(f"{path}: needs the columns {', '.join(LOOP_COLUMNS)} and at least two rows")
     try:
@@ -163,11 +167,7 @@ def load_esd(bench):
 
 
 def load_distortion(path):
-    try:
-        with path.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise PlotError(f"{path}: cannot read ({error.strerror})") from None
+    rows = csv_rows(path)
     columns = {"kind", "frequency_hz", "amplitude_vpp", "thd_dbc", "corner"}
     if not rows or not columns <= set(rows[0]):
         raise PlotError(f"{path}: needs the columns {', '.join(sorted(columns))} and at least one row")
