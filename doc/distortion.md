@@ -8,18 +8,53 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -95.65 dBc | -84.18 dBc | -76.3 dBc | -74.89 dBc |
-| 30 kHz | -86.45 dBc | -75.04 dBc | -66.79 dBc | -65.37 dBc |
-| 100 kHz | -76.04 dBc | -64.6 dBc | -56.52 dBc | -55.05 dBc |
-| 300 kHz | -66.51 dBc | -54.66 dBc | -48.3 dBc | -44.28 dBc |
-| 1000 kHz | -55.93 dBc | -38.45 dBc | -21.54 dBc | -19.02 dBc |
+| 10 kHz | -98.17 dBc | -88.3 dBc | -77.72 dBc | -76.07 dBc |
+| 30 kHz | -88.74 dBc | -78.86 dBc | -68.2 dBc | -66.55 dBc |
+| 100 kHz | -78.29 dBc | -68.38 dBc | -57.97 dBc | -56.26 dBc |
+| 300 kHz | -68.71 dBc | -58.12 dBc | -49.39 dBc | -43.43 dBc |
+| 1000 kHz | -56.9 dBc | -36.72 dBc | -20.31 dBc | -18.84 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -58.05 dBc | -56.52 dBc | +1.5 dB |
-| 30 kHz | 1 Vpp | -68.69 dBc | -66.79 dBc | +1.9 dB |
-| 100 kHz | 0.4 Vpp | -57.93 dBc | -64.6 dBc | -6.7 dB |
+| 100 kHz | 1 Vpp | -60.81 dBc | -57.97 dBc | +2.8 dB |
+| 30 kHz | 1 Vpp | -72.28 dBc | -68.2 dBc | +4.1 dB |
+| 100 kHz | 0.4 Vpp | -61.28 dBc | -68.38 dBc | -7.1 dB |
 
-At these 3 points the model lies -6.7 to +1.9 dB from the extracted macro. Elsewhere the model is not compared.
+At these 3 points the model lies -7.1 to +4.1 dB from the extracted macro. Elsewhere the model is not compared.
+
+## Transistor runs
+
+Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 to 10 in dBc of the pad's fundamental. Pin is the distortion of v(in) behind the source resistance, and pad less pin the buffer's own error.
+
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners`
+
+| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
+| ss_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -57.6 | -58.8 | -57.4 | -62.6 | -63.2 | -68.3 |
+| ff_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -61.8 | -61.8 | -61.2 | -65.5 | -74.0 | -66.6 |
+
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels`
+
+| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.25 | 0.4 Vpp | 10k Ohm | VDD/2 | -66.8 | -69.7 | -65.9 | -69.2 | -77.3 | -71.8 |
+| tt | 0.4 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.0 | -62.6 | -56.3 | -64.2 | -64.8 | -72.0 |
+| tt | 0.5 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.3 | -69.9 | -64.5 | -61.9 | -75.2 | -72.7 |
+| tt | 0.75 | 0.4 Vpp | 10k Ohm | VDD/2 | -70.9 | -73.9 | -69.3 | -71.3 | -82.1 | -90.5 |
+
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at rsource=0,10k --out build/signoff/thd_source`
+
+| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -60.9 | -62.5 | -65.3 |
+| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
+
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return`
+
+| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.25 | 0.4 Vpp | 10k Ohm | centre | -66.9 | -69.7 | -65.9 | -69.2 | -77.5 | -71.8 |
+| tt | 0.75 | 0.4 Vpp | 10k Ohm | centre | -71.7 | -73.9 | -69.0 | -71.8 | -86.3 | -95.5 |
