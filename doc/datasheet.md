@@ -9,13 +9,13 @@ Every figure is labelled model, schematic or extracted. Extracted figures simula
 
 | Pin | Direction | Function | Layer | Position | Gate area (um2) |
 |---|---|---|---|---|---|
-| in | input | monitor node, 0 to VDD | met3 | left edge, y = 49.23 um | 288 |
-| en | input | 1.8 V CMOS level, high runs the buffer and low powers it down | met3 | left edge, y = 136.06 um | 9.475 |
+| in | input | monitor node, 0 to VDD | met3 | left edge, y = 54.53 um | 384 |
+| en | input | 1.8 V CMOS level, high runs the buffer and low powers it down | met3 | left edge, y = 144.16 um | 9.575 |
 | pad | output | bare pad, high-impedance while powered down | met3 | right edge, y = 24.45 um | - |
-| vdd | supply | 1.62 to 1.98 V | met3 | left edge, y = 131.26 um | - |
+| vdd | supply | 1.62 to 1.98 V | met3 | left edge, y = 137.36 um | - |
 | vss | ground | ground return, 0 V | met3 | left edge, y = 3.5 um | - |
 
-Direction, layer and position are taken from the LEF that `make layout` writes, on the outline of 470.79 x 139.31 um with its origin at the lower-left corner. The gate area is the sum of W x L over the MOS gates that each input reaches in the schematic netlists, for the integrator's antenna check. Both inputs reach nothing but gates.
+Direction, layer and position are taken from the LEF that `make layout` writes, on the outline of 478.76 x 147.41 um with its origin at the lower-left corner. The gate area is the sum of W x L over the MOS gates that each input reaches in the schematic netlists, for the integrator's antenna check. Both inputs reach nothing but gates.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ Direction, layer and position are taken from the LEF that `make layout` writes, 
          │    └────────────────┘                                    │
          └──────────────────────────────────────────────────────────┘
    en ──► ┌─────────────┐
-          │ lysbuf_bias │──► vbp vbpc vbn vbnc vsw enb to every block
+          │ lysbuf_bias │──► vbp vbpc vbn vbnc vsw enbi rdy enb to every block
           └─────────────┘
 ```
 
@@ -50,78 +50,92 @@ Least, typical and greatest over the corners where each row runs. A row that run
 
 | Row | Limit | Least | Typical (tt) | Greatest | Where it runs | From |
 |---|---|---|---|---|---|---|
-| follower_typical | at most 1.5 us | 0.6626 | 0.6626 | 0.6626 | tt | extracted |
-| settling | at most 1.5 us | 0.4234 | 0.6626 | 1.121 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| follower_typical | at most 1.5 us | 0.6127 | 0.6127 | 0.6127 | tt | extracted |
+| settling | at most 1.5 us | 0.42 | 0.6127 | 1.085 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | swing_low | at most 0.15 V | 0.02504 | 0.02722 | 0.02943 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| swing_high | at most 0.15 V | 0.03621 | 0.04107 | 0.04742 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_error | at most 0.2 % | 0.01807 | 0.02599 | 0.0497 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| wake_up | at most 10 us | 0.978 | 1.665 | 3.007 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_time | at most 10 us | 0 | 1.161, 0 | 2.486 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_error | at most 10 mV | 0.01841 | 0.01848, 0.01841 | 0.1395 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| phase_margin | at least 55 deg | 71.38 | 75, 76.09, 75.36 | 79.81 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_margin | at least 10 dB | 15.44 | 17.84, 19.48, 18.65 | 20.29 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| offset | -9 to 9 mV | -5.588 | -4.197, 4.541, -5.277, 5.347, -5.588, 5.386 | 5.386 | tt, 3 sigma of 30 samples | extracted |
-| quiescent_power | at most 500 uW | 388.9 | 388.9 | 388.9 | tt | extracted |
-| off_current | at most 5 uA | 1.039 | - | 1.039 | ff_hot | extracted |
-| off_pad_leak | at most 1 uA | 0.001661 | 0.002007 | 0.00908 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_pad_rise | at least 3 V | 3.172 | 3.299 | 3.411 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| swing_high | at most 0.15 V | 0.03621 | 0.04107 | 0.04741 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_error | at most 0.2 % | 0.01822 | 0.02523 | 0.04599 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| wake_up | at most 10 us | 1.082 | 1.732 | 3.287 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_time | at most 10 us | 0 | 1.146, 0 | 2.491 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_error | at most 10 mV | 0.01652 | 0.01652, 0.01662 | 0.1342 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin | at least 55 deg | 60.71 | 68.19, 68.13, 67.99 | 74.01 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin | at least 10 dB | 11.81 | 16.51, 15.16, 13.91 | 19.69 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| offset | -9 to 9 mV | -4.355 | -4.355, 4.658, -3.525, 3.87, -3.617, 3.7 | 4.658 | tt, 3 sigma of 30 samples | extracted |
+| quiescent_power | at most 500 uW | 385.3 | 385.3 | 385.3 | tt | extracted |
+| off_current | at most 5 uA | 1.053 | - | 1.053 | ff_hot | extracted |
+| off_pad_leak | at most 1 uA | 0.001675 | 0.002024 | 0.009081 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_pad_rise | at least 3 V | 3.168 | 3.297 | 3.411 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_drain_ratio | at most 0.5 | 0.2198 | 0.2667 | 0.299 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_sense_ratio | at most 0.5 | 0.2216 | 0.2762 | 0.3177 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_wake_agreement | at most 20 % | 1.953 | 2.694 | 7.204 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| psrr (stretch) | at least 40 dB | 44.56 | 44.56 | 44.56 | tt | extracted |
-| thd (stretch) | at most -60 dBc | -56.52 | -56.52 | -56.52 | tt | model, fitted to the extracted macro |
-| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.4041 | -0.3428, 0.2826 | 0.3036 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
-| loop_gain_low | at least 60 dB | 55.63 | 68.12 | 70.86 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| loop_gain_high | at least 60 dB | 44.71 | 51.86 | 56.82 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_crossover | at most 6 MHz | 2.002 | 2.851 | 3.917 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_phase_margin | at least 55 deg | 72.09 | 76.27 | 79.98 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_wake_after_ready | at most 20 % | 7.134 | 10.07 | 23.2 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_swing_ends | at most 10 mV | 2.219e-05 | 3.234e-05 | 0.0005685 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| sleep_edge_excursion | at most 0.3 V | 0.09334 | 0.1208 | 0.1631 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| thd_transistor (stretch) | at most -60 dBc | -58.05 | -58.05 | -58.05 | tt | extracted |
-| psrr_corners | at least 40 dB | 41.38 | 44.56 | 47.16 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_sense_ratio | at most 0.5 | 0.2216 | 0.2765 | 0.3181 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_wake_agreement | at most 20 % | 3.295 | 7.176 | 16.77 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| psrr (stretch) | at least 40 dB | 44.8 | 44.8 | 44.8 | tt | extracted |
+| thd (stretch) | at most -60 dBc | -57.97 | -57.97 | -57.97 | tt | model, fitted to the extracted macro |
+| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.3173 | -0.2704, 0.2302 | 0.2436 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
+| loop_gain_low | at least 60 dB | 67.02 | 78.17 | 80.57 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| loop_gain_high | at least 60 dB | 45.24 | 52.14 | 57.25 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_crossover | at most 6 MHz | 2.043 | 2.974 | 4.185 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_phase_margin | at least 55 deg | 68.2 | 73.38 | 77.37 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_wake_after_ready | at most 20 % | 15.39 | 33.38 | 70.43 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_swing_ends | at most 10 mV | 1.365e-05 | 3.248e-05 | 0.0005758 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| sleep_edge_excursion | at most 0.3 V | 0.09306 | 0.1204 | 0.1625 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| thd_transistor (stretch) | at most -60 dBc | -60.81 | -60.81 | -60.81 | tt | extracted |
+| psrr_corners | at least 40 dB | 41.5 | 44.8 | 47.54 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| ground_rejection (stretch) | at least 40 dB | 27.74 | 30.76 | 33.36 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| release_kick (stretch) | at most 10 mV | 21.69 | 52.73 | 71.03 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 
 Figures from `signoff run signoff/lysbuf.toml`.
 
-The two loop-gain rows are unmet and recorded as out of reach after three attempts (doc/attempts/loop_gain_ends.md). At VDD - 0.15 V MPo runs in triode, with its drain-source voltage 199 mV short of VDSAT at tt (`make headroom`, schematic, doc/headroom.md), so the output stage has no gain there. The gain error, which the specification binds, holds at every corner.
+The loop-gain rows read the double injection at 10 Hz. The low end is met at every corner, and the high end is unmet and recorded as out of reach after three attempts (doc/attempts/loop_gain_ends.md). At VDD - 0.15 V MPo runs in triode, with its drain-source voltage 199 mV short of VDSAT at tt (`make headroom`, schematic, doc/headroom.md), so the output stage has no gain there. The gain error, which the specification binds, holds at every corner.
 
-The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 23.2% at ff_hot, where the macro's output comes up with a kick and a slow tail that the model does not have, and is recorded as out of reach after four attempts (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 7.2% at every corner.
+The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 70.4% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 16.8% at every corner.
 
 ## Mismatch
 
-The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.82 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners (three attempts are recorded in doc/attempts/gain_error_mismatch.md), and the fraction of samples within 0.2% is:
+The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.82 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners, and the attempts on pair area that would meet it cost the specification's phase and gain margins (doc/attempts/gain_error_mismatch.md). The fraction of samples within 0.2% is:
 
 | Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |
 |---|---|---|---|---|
-| ff_hot | 30 | 28 | -0.052 | 0.092 |
-| ss_hot | 30 | 26 | -0.050 | 0.118 |
-| tt | 30 | 28 | -0.030 | 0.104 |
+| ff_hot | 30 | 30 | -0.042 | 0.072 |
+| ss_hot | 30 | 29 | -0.037 | 0.093 |
+| tt | 30 | 30 | -0.020 | 0.083 |
 
 Samples of the swing bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Input
 
-The closed-loop input capacitance is 0.13 pF at 0.17 of VDD, 0.59 pF at VDD/2 and 0.76 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz), because the follower bootstraps the pairs' gate capacitance. While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 36.6 mV beyond its final value, on a falling step at ss_hot. Kicks on rising steps are 13.7 to 18.2 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
+The closed-loop input capacitance is 0.39 pF at 0.17 of VDD, 0.74 pF at VDD/2 and 0.88 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz), because the follower bootstraps the pairs' gate capacitance. While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 29.3 mV beyond its final value, on a falling step at ss_hot. Kicks on rising steps are 11.7 to 19.0 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Supply rejection and distortion
 
-Supply rejection at 100 kHz is 44.6 dB at tt and at least 41.4 dB at every corner (ss_cold), extracted, from `signoff run signoff/lysbuf.toml`. Most of the Miller capacitance returns to cn, which is referred to ground, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF is -58.0 dBc at tt (extracted, thd_transistor row). Three attempts at the -60 dBc stretch goal are recorded in doc/attempts/thd_transistor.md. The model gives -56.5 dBc at the same point (thd row). `make distortion` (doc/distortion.md, tt) records the model over frequency and amplitude beside the extracted macro at three points. At 1 Vpp, at 30 and 100 kHz, the model lies within 2 dB of the macro. At 0.4 Vpp and 100 kHz it is 6.7 dB too clean, because it has no output stage and so none of the macro's crossover distortion about VDD/2, where the load current changes sign.
+Supply rejection at 100 kHz is 44.8 dB at tt and at least 41.5 dB at every corner (ss_cold). Ripple on vss, with the input and the load on a quiet ground, is rejected by only 27.7 dB at ss_cold:
+
+| Corner | Ripple on vdd (dB) | Ripple on vss (dB) |
+|---|---|---|
+| tt | 44.8 | 30.8 |
+| ss_cold | 41.5 | 27.7 |
+| ss_hot | 42.8 | 29.2 |
+| ff_cold | 47.1 | 32.7 |
+| ff_hot | 47.5 | 33.4 |
+
+Rejection of 1 V at 100 kHz, from the psrr bench in `signoff run signoff/lysbuf.toml` (extracted).
+
+Most of the Miller capacitance returns to cn, which is referred to vss, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). The two rails share one budget: the rejections add up to what the loop gain at 100 kHz gives, so moving a piece of Miller capacitance from cn to cp buys ground rejection with supply rejection. A monitor node referred to the tester's ground therefore sees ground ripple less attenuated than supply ripple, by the difference in the table. THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF, from a 10 kOhm source, is -60.8 dBc at tt (extracted, thd_transistor row). The figure holds for that source resistance. The in pin's capacitance rises above the handover, where the idle PMOS pair's gate capacitance is no longer bootstrapped, and the NMOS pair's gm is set a little above the PMOS pair's so that the loop's error cancels the drop that this current makes across 10 kOhm. Driven directly, the pin shows the loop's error alone, which doc/distortion.md records beside the 10 kOhm figure, with the hot corners and runs at 0.4 Vpp about several levels (`make distortion`, extracted). The load's return makes no difference there, so the output stage does not set the figure. The model gives -58.0 dBc at the same point (thd row). `make distortion` also records the model over frequency and amplitude beside the extracted macro at three points, where it lies -7.1 to +4.1 dB from the macro. The model's equations hold no in pin capacitance, and comparing it where its fit does not read is the next piece of work.
 
 ## Power-down
 
-With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, and the summing nodes are pulled to the rails, so a tester can drive the pad with fast edges. The supply current is 1.04 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.163 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
+With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, the summing nodes are pulled to the rails and the NMOS pair's tail to vdd, so a tester can drive the pad with fast edges and no node floats. The supply current is 1.05 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.162 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
 
-At wake-up the bias holds the output devices off until the reference runs and the first stage has settled, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2, up to 0.573 V beyond its start and final values at ff_cold, and then the buffer slews it to the input. Wake-up takes 3.01 us at the worst corner (ss_cold). Both figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
+At wake-up the folded cascode is released as en rises, and the bias holds both output gates and MPo's supply switch until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2, up to 0.508 V beyond its start and final values at ff_cold, and then the buffer slews it to the input. Wake-up takes 3.29 us at the worst corner (ss_cold). Both figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Layout
 
-The macro is 470.79 x 139.31 um, from the LEF that `make layout` writes. doc/layout.md describes the floorplan and the matching.
+The macro is 478.76 x 147.41 um, from the LEF that `make layout` writes. doc/layout.md describes the floorplan and the matching.
 
 ![layout](layout.png)
 
 ## Curves
 
-Generated by `make datasheet` from the sign-off run and the transfer, loop and distortion runs. The loop gain is v(sns)/(v(in) - v(sns)) on the loop bench, and the curve stops at 100 MHz, because above it that ratio no longer gives the loop gain.
+Generated by `make datasheet` from the sign-off run and the transfer, loop and distortion runs. The loop gain is the loop bench's double injection at the input pairs' sense-side gates, the same figure that the stability rows read.
 
 ![step response](datasheet/step.png)
 
