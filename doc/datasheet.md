@@ -91,7 +91,7 @@ The model_wake_after_ready row judges the part of the wake-up that the model com
 
 ## Mismatch
 
-The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.82 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners, and the attempts on pair area that would meet it cost the specification's phase and gain margins (doc/attempts/gain_error_mismatch.md). The fraction of samples within 0.2% is:
+The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.73 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners, and the attempts on pair area that would meet it cost the specification's phase and gain margins (doc/attempts/gain_error_mismatch.md). The fraction of samples within 0.2% is:
 
 | Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |
 |---|---|---|---|---|
