@@ -9,75 +9,77 @@ its row is a mismatch row judged at tt.
 
 ```
 $ signoff sim bench/crossings.toml settle swing wake power offstate esd psrr --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-settle ff_low_supply_hot: settle_us=0.42177, settle_rise_us=0.41147, settle_fall_us=0.42177
-settle sf_cold: settle_us=0.8911, settle_rise_us=0.81528, settle_fall_us=0.8911
-settle fs_cold: settle_us=0.76843, settle_rise_us=0.73135, settle_fall_us=0.76843
-settle ss_low_passives: settle_us=0.60426, settle_rise_us=0.60308, settle_fall_us=0.60426
-settle ff_high_passives: settle_us=0.67617, settle_rise_us=0.59633, settle_fall_us=0.67617
-swing ff_low_supply_hot: pad_low=0.023328, pad_high=1.5819, out_low=0.14995, out_high=1.4692, source_low=0.15, source_high=1.47, low_v=0.023328, high_drop_v=0.038146, gain_error_pct=0.0555, gain_error_signed_pct=-0.0555
-swing sf_cold: pad_low=0.023797, pad_high=1.5811, out_low=0.15006, out_high=1.4697, source_low=0.15, source_high=1.47, low_v=0.023797, high_drop_v=0.038857, gain_error_pct=0.024432, gain_error_signed_pct=-0.024432
-swing fs_cold: pad_low=0.023861, pad_high=1.5851, out_low=0.15008, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.023861, high_drop_v=0.03495, gain_error_pct=0.022591, gain_error_signed_pct=-0.022591
-swing ss_low_passives: pad_low=0.020621, pad_high=1.5848, out_low=0.15005, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.020621, high_drop_v=0.035166, gain_error_pct=0.022629, gain_error_signed_pct=-0.022629
-swing ff_high_passives: pad_low=0.035902, pad_high=1.93, out_low=0.14998, out_high=1.8291, source_low=0.15, source_high=1.83, low_v=0.035902, high_drop_v=0.05004, gain_error_pct=0.052994, gain_error_signed_pct=-0.052994
-wake ff_low_supply_hot: wake_us=1.151, wake_excursion_v=0.44016
-wake sf_cold: wake_us=2.8823, wake_excursion_v=0.52448
-wake fs_cold: wake_us=2.0559, wake_excursion_v=0.4997
-wake ss_low_passives: wake_us=2.5274, wake_excursion_v=0.54176
-wake ff_high_passives: wake_us=1.3138, wake_excursion_v=0.52523
-power ff_low_supply_hot: power_w=0.00051363, pad_v=0.80979, power_uw=513.63
-power sf_cold: power_w=0.00021446, pad_v=0.80996, power_uw=214.46
-power fs_cold: power_w=0.00026509, pad_v=0.81, power_uw=265.09
-power ss_low_passives: power_w=0.0002632, pad_v=0.80997, power_uw=263.2
-power ff_high_passives: power_w=0.00055253, pad_v=0.98977, power_uw=552.53
-offstate ff_low_supply_hot: idd_low=-9.7753e-07, idd_high=-9.7712e-07, idd_return=-9.7702e-07, pad_low=2.1045e-09, pad_high=7.3504e-09, pad_return=2.1457e-09, idd_off_ua=0.97753, pad_leak_ua=0.0073504, edge_excursion_v=0.14527, idd_peak_ma=0.49179
-offstate sf_cold: idd_low=-9.8172e-09, idd_high=-9.9286e-09, idd_return=-9.8155e-09, pad_low=-4.7783e-11, pad_high=1.652e-09, pad_return=-5.0966e-11, idd_off_ua=0.0099286, pad_leak_ua=0.001652, edge_excursion_v=0.087402, idd_peak_ma=0.50016
-offstate fs_cold: idd_low=-3.1614e-10, idd_high=-4.2655e-10, idd_return=-2.6409e-10, pad_low=-5.4112e-11, pad_high=1.6896e-09, pad_return=-4.4272e-10, idd_off_ua=0.00042655, pad_leak_ua=0.0016896, edge_excursion_v=0.09355, idd_peak_ma=0.495
-offstate ss_low_passives: idd_low=-2.3215e-09, idd_high=-2.436e-09, idd_return=-2.3201e-09, pad_low=-4.8307e-11, pad_high=1.6608e-09, pad_return=-5.1959e-11, idd_off_ua=0.002436, pad_leak_ua=0.0016608, edge_excursion_v=0.096471, idd_peak_ma=0.51291
-offstate ff_high_passives: idd_low=-1.0386e-06, idd_high=-1.0381e-06, idd_return=-1.0381e-06, pad_low=2.0794e-09, pad_high=9.0805e-09, pad_return=2.123e-09, idd_off_ua=1.0386, pad_leak_ua=0.0090805, edge_excursion_v=0.15483, idd_peak_ma=0.59594
-esd ff_low_supply_hot: pad_rise_v=3.2482, drain_ratio=0.23212, sense_ratio=0.23656, pad_rise_on_v=3.2482, pad_rise_off_v=3.4387
-esd sf_cold: pad_rise_v=3.3129, drain_ratio=0.29221, sense_ratio=0.30335, pad_rise_on_v=3.3129, pad_rise_off_v=3.5123
-esd fs_cold: pad_rise_v=3.3046, drain_ratio=0.29101, sense_ratio=0.30339, pad_rise_on_v=3.3046, pad_rise_off_v=3.5116
-esd ss_low_passives: pad_rise_v=3.2293, drain_ratio=0.29993, sense_ratio=0.31291, pad_rise_on_v=3.2293, pad_rise_off_v=3.446
-esd ff_high_passives: pad_rise_v=3.3649, drain_ratio=0.21883, sense_ratio=0.22365, pad_rise_on_v=3.3649, pad_rise_off_v=3.5551
-psrr ff_low_supply_hot: supply_gain_db=-47.329, psrr_db=47.329
-psrr sf_cold: supply_gain_db=-42.863, psrr_db=42.863
-psrr fs_cold: supply_gain_db=-44.297, psrr_db=44.297
-psrr ss_low_passives: supply_gain_db=-45.639, psrr_db=45.639
-psrr ff_high_passives: supply_gain_db=-43.242, psrr_db=43.242
-row follower_typical, met: 0.891099 us (at most 1.5) at sf_cold; 5 values from 0.42177 to 0.8911
-row settling, met: 0.891099 us (at most 1.5) at sf_cold; 5 values from 0.42177 to 0.8911
-row swing_low, met: 0.0359022 V (at most 0.15) at ff_high_passives; 5 values from 0.020621 to 0.035902
-row swing_high, met: 0.05004 V (at most 0.15) at ff_high_passives; 5 values from 0.03495 to 0.05004
-row gain_error, met: 0.0555 % (at most 0.2) at ff_low_supply_hot; 5 values from 0.022591 to 0.0555
-row wake_up, met: 2.88229 us (at most 10) at sf_cold; 5 values from 1.151 to 2.8823
-row quiescent_power, missed: 552.532 uW (at most 500) at ff_high_passives; 5 values from 214.46 to 552.53, 2 outside
-row off_current, met: 1.03858 uA (at most 5) at ff_high_passives; 5 values from 0.00042655 to 1.0386
-row off_pad_leak, met: 0.00908046 uA (at most 1) at ff_high_passives; 5 values from 0.001652 to 0.0090805
-row esd_pad_rise, met: 3.22929 V (at least 3) at ss_low_passives; 5 values from 3.2293 to 3.3649
-row esd_drain_ratio, met: 0.299929 (at most 0.5) at ss_low_passives; 5 values from 0.21883 to 0.29993
-row esd_sense_ratio, met: 0.312915 (at most 0.5) at ss_low_passives; 5 values from 0.22365 to 0.31291
-row psrr, met: 42.8629 dB (at least 40) at sf_cold; 5 values from 42.863 to 47.329
-row sleep_edge_excursion, met: 0.154828 V (at most 0.3) at ff_high_passives; 5 values from 0.087402 to 0.15483
-row psrr_corners, met: 42.8629 dB (at least 40) at sf_cold; 5 values from 42.863 to 47.329
+settle ff_low_supply_hot: settle_us=0.4338, settle_rise_us=0.4338, settle_fall_us=0.4293
+settle sf_cold: settle_us=0.83851, settle_rise_us=0.83737, settle_fall_us=0.83851
+settle fs_cold: settle_us=0.73318, settle_rise_us=0.73019, settle_fall_us=0.73318
+settle ss_low_passives: settle_us=0.58906, settle_rise_us=0.58906, settle_fall_us=0.57442
+settle ff_high_passives: settle_us=0.62448, settle_rise_us=0.61357, settle_fall_us=0.62448
+swing ff_low_supply_hot: pad_low=0.02333, pad_high=1.5819, out_low=0.14995, out_high=1.4693, source_low=0.15, source_high=1.47, low_v=0.02333, high_drop_v=0.038119, gain_error_pct=0.051462, gain_error_signed_pct=-0.051462
+swing sf_cold: pad_low=0.023798, pad_high=1.5811, out_low=0.15006, out_high=1.4697, source_low=0.15, source_high=1.47, low_v=0.023798, high_drop_v=0.038862, gain_error_pct=0.024379, gain_error_signed_pct=-0.024379
+swing fs_cold: pad_low=0.023862, pad_high=1.585, out_low=0.15008, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.023862, high_drop_v=0.034952, gain_error_pct=0.022909, gain_error_signed_pct=-0.022909
+swing ss_low_passives: pad_low=0.020621, pad_high=1.5848, out_low=0.15005, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.020621, high_drop_v=0.035167, gain_error_pct=0.022318, gain_error_signed_pct=-0.022318
+swing ff_high_passives: pad_low=0.035903, pad_high=1.93, out_low=0.14998, out_high=1.8291, source_low=0.15, source_high=1.83, low_v=0.035903, high_drop_v=0.050038, gain_error_pct=0.051143, gain_error_signed_pct=-0.051143
+wake ff_low_supply_hot: wake_us=1.2271, wake_excursion_v=0.41211, release_kick_mv=70.052
+wake sf_cold: wake_us=3.0388, wake_excursion_v=0.40842, release_kick_mv=71.753
+wake fs_cold: wake_us=2.4208, wake_excursion_v=0.41273, release_kick_mv=39.032
+wake ss_low_passives: wake_us=2.8925, wake_excursion_v=0.40887, release_kick_mv=44.203
+wake ff_high_passives: wake_us=1.3047, wake_excursion_v=0.48146, release_kick_mv=45.268
+power ff_low_supply_hot: power_w=0.00051207, pad_v=0.80979, power_uw=512.07
+power sf_cold: power_w=0.00021249, pad_v=0.80996, power_uw=212.49
+power fs_cold: power_w=0.00026416, pad_v=0.81, power_uw=264.16
+power ss_low_passives: power_w=0.00026214, pad_v=0.80997, power_uw=262.14
+power ff_high_passives: power_w=0.00054717, pad_v=0.98978, power_uw=547.17
+offstate ff_low_supply_hot: idd_low=-9.9128e-07, idd_high=-9.9085e-07, idd_return=-9.9128e-07, pad_low=2.1045e-09, pad_high=7.3508e-09, pad_return=2.1039e-09, idd_off_ua=0.99128, pad_leak_ua=0.0073508, edge_excursion_v=0.14476, idd_peak_ma=0.50479
+offstate sf_cold: idd_low=-9.8601e-09, idd_high=-9.9227e-09, idd_return=-9.8624e-09, pad_low=-4.7783e-11, pad_high=1.6662e-09, pad_return=-5.1718e-11, idd_off_ua=0.0099227, pad_leak_ua=0.0016662, edge_excursion_v=0.087132, idd_peak_ma=0.51083
+offstate fs_cold: idd_low=-3.6108e-10, idd_high=-4.1848e-10, idd_return=-3.1183e-10, pad_low=-5.4112e-11, pad_high=1.7042e-09, pad_return=-4.4093e-10, idd_off_ua=0.00041848, pad_leak_ua=0.0017042, edge_excursion_v=0.093238, idd_peak_ma=0.50643
+offstate ss_low_passives: idd_low=-2.3649e-09, idd_high=-2.4272e-09, idd_return=-2.3673e-09, pad_low=-4.8307e-11, pad_high=1.6753e-09, pad_return=-5.262e-11, idd_off_ua=0.0024272, pad_leak_ua=0.0016753, edge_excursion_v=0.096164, idd_peak_ma=0.52454
+offstate ff_high_passives: idd_low=-1.053e-06, idd_high=-1.0525e-06, idd_return=-1.053e-06, pad_low=2.0794e-09, pad_high=9.0808e-09, pad_return=2.0787e-09, idd_off_ua=1.053, pad_leak_ua=0.0090808, edge_excursion_v=0.15438, idd_peak_ma=0.61251
+esd ff_low_supply_hot: pad_rise_v=3.2484, drain_ratio=0.23212, sense_ratio=0.23661, pad_rise_on_v=3.2484, pad_rise_off_v=3.4387
+esd sf_cold: pad_rise_v=3.3104, drain_ratio=0.29221, sense_ratio=0.30362, pad_rise_on_v=3.3104, pad_rise_off_v=3.5123
+esd fs_cold: pad_rise_v=3.3024, drain_ratio=0.291, sense_ratio=0.30363, pad_rise_on_v=3.3024, pad_rise_off_v=3.5116
+esd ss_low_passives: pad_rise_v=3.2264, drain_ratio=0.29993, sense_ratio=0.31323, pad_rise_on_v=3.2264, pad_rise_off_v=3.446
+esd ff_high_passives: pad_rise_v=3.3647, drain_ratio=0.21883, sense_ratio=0.22375, pad_rise_on_v=3.3647, pad_rise_off_v=3.5551
+psrr ff_low_supply_hot: supply_gain_db=-47.331, psrr_db=47.331, ground_gain_db=-33.562, ground_rejection_db=33.562
+psrr sf_cold: supply_gain_db=-42.958, psrr_db=42.958, ground_gain_db=-29.356, ground_rejection_db=29.356
+psrr fs_cold: supply_gain_db=-44.377, psrr_db=44.377, ground_gain_db=-30.511, ground_rejection_db=30.511
+psrr ss_low_passives: supply_gain_db=-45.741, psrr_db=45.741, ground_gain_db=-31.915, ground_rejection_db=31.915
+psrr ff_high_passives: supply_gain_db=-43.458, psrr_db=43.458, ground_gain_db=-29.427, ground_rejection_db=29.427
+row follower_typical, met: 0.838509 us (at most 1.5) at sf_cold; 5 values from 0.4338 to 0.83851
+row settling, met: 0.838509 us (at most 1.5) at sf_cold; 5 values from 0.4338 to 0.83851
+row swing_low, met: 0.0359029 V (at most 0.15) at ff_high_passives; 5 values from 0.020621 to 0.035903
+row swing_high, met: 0.050038 V (at most 0.15) at ff_high_passives; 5 values from 0.034952 to 0.050038
+row gain_error, met: 0.0514621 % (at most 0.2) at ff_low_supply_hot; 5 values from 0.022318 to 0.051462
+row wake_up, met: 3.03884 us (at most 10) at sf_cold; 5 values from 1.2271 to 3.0388
+row quiescent_power, missed: 547.168 uW (at most 500) at ff_high_passives; 5 values from 212.49 to 547.17, 2 outside
+row off_current, met: 1.05296 uA (at most 5) at ff_high_passives; 5 values from 0.00041848 to 1.053
+row off_pad_leak, met: 0.00908077 uA (at most 1) at ff_high_passives; 5 values from 0.0016662 to 0.0090808
+row esd_pad_rise, met: 3.22644 V (at least 3) at ss_low_passives; 5 values from 3.2264 to 3.3647
+row esd_drain_ratio, met: 0.299927 (at most 0.5) at ss_low_passives; 5 values from 0.21883 to 0.29993
+row esd_sense_ratio, met: 0.313232 (at most 0.5) at ss_low_passives; 5 values from 0.22375 to 0.31323
+row psrr, met: 42.9577 dB (at least 40) at sf_cold; 5 values from 42.958 to 47.331
+row sleep_edge_excursion, met: 0.154375 V (at most 0.3) at ff_high_passives; 5 values from 0.087132 to 0.15438
+row psrr_corners, met: 42.9577 dB (at least 40) at sf_cold; 5 values from 42.958 to 47.331
+row ground_rejection, missed: 29.3563 dB (at least 40) at sf_cold; 5 values from 29.356 to 33.562, 5 outside
+row release_kick, missed: 71.7528 mV (at most 10) at sf_cold; 5 values from 39.032 to 71.753, 5 outside
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.settle+swing+wake+power+offstate+esd+psrr/spec
 $ signoff sim bench/crossings.toml startup --at ramp_us=1 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-startup ff_low_supply_hot ramp_us=1.0: start_us=0.76537, error_mv=0.15564
-startup sf_cold ramp_us=1.0: start_us=2.3543, error_mv=0.026469
-startup fs_cold ramp_us=1.0: start_us=1.6223, error_mv=0.056072
-startup ss_low_passives ramp_us=1.0: start_us=2.0329, error_mv=0.022502
-startup ff_high_passives ramp_us=1.0: start_us=0.78883, error_mv=0.13275
-row startup_time, met: 2.35433 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.76537 to 2.3543
-row startup_error, met: 0.155641 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.022502 to 0.15564
+startup ff_low_supply_hot ramp_us=1.0: start_us=0.69403, error_mv=0.1486
+startup sf_cold ramp_us=1.0: start_us=2.2707, error_mv=0.024366
+startup fs_cold ramp_us=1.0: start_us=1.5536, error_mv=0.05195
+startup ss_low_passives ramp_us=1.0: start_us=1.9314, error_mv=0.020505
+startup ff_high_passives ramp_us=1.0: start_us=0.71175, error_mv=0.12831
+row startup_time, met: 2.27067 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.69403 to 2.2707
+row startup_error, met: 0.148603 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.020505 to 0.1486
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.startup/spec
 $ signoff sim bench/crossings.toml loop --at level=0.5 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-loop ff_low_supply_hot level=0.5: crossover_hz=4.3186e+06, phase_at_crossover=-110.75, phase180_hz=1.7081e+07, gain_at_180=-15.911, dc_gain_db=67.507, phase_margin_deg=69.254, gain_margin_db=15.911, crossover_mhz=4.3186, dc_loop_gain_db=67.507, dc_loop_gain_low_db=57.145, dc_loop_gain_high_db=46.032
-loop sf_cold level=0.5: crossover_hz=2.421e+06, phase_at_crossover=-102.3, phase180_hz=1.8265e+07, gain_at_180=-19.862, dc_gain_db=66.503, phase_margin_deg=77.697, gain_margin_db=19.862, crossover_mhz=2.421, dc_loop_gain_db=66.504, dc_loop_gain_low_db=67.191, dc_loop_gain_high_db=57.9
-loop fs_cold level=0.5: crossover_hz=2.886e+06, phase_at_crossover=-103.1, phase180_hz=1.7064e+07, gain_at_180=-18.802, dc_gain_db=67.686, phase_margin_deg=76.896, gain_margin_db=18.802, crossover_mhz=2.886, dc_loop_gain_db=67.686, dc_loop_gain_low_db=67.875, dc_loop_gain_high_db=55.505
-loop ss_low_passives level=0.5: crossover_hz=3.4627e+06, phase_at_crossover=-104.76, phase180_hz=1.9541e+07, gain_at_180=-18.311, dc_gain_db=68.313, phase_margin_deg=75.239, gain_margin_db=18.311, crossover_mhz=3.4627, dc_loop_gain_db=68.313, dc_loop_gain_low_db=69.808, dc_loop_gain_high_db=57.756
-loop ff_high_passives level=0.5: crossover_hz=2.3932e+06, phase_at_crossover=-103.59, phase180_hz=1.6083e+07, gain_at_180=-19.97, dc_gain_db=66.17, phase_margin_deg=76.407, gain_margin_db=19.97, crossover_mhz=2.3931, dc_loop_gain_db=66.17, dc_loop_gain_low_db=57.806, dc_loop_gain_high_db=44.167
-row phase_margin, met: 69.2544 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 69.254 to 77.697
-row gain_margin, met: 15.9106 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 15.911 to 19.97
-row loop_gain_low, missed: 57.14537 dB (at least 60) at ff_low_supply_hot level=0.5; 5 values from 57.145 to 69.808, 2 outside
-row loop_gain_high, missed: 44.16664 dB (at least 60) at ff_high_passives level=0.5; 5 values from 44.167 to 57.9, 5 outside
+loop ff_low_supply_hot level=0.5: phase_margin_deg=57.55, gain_margin_db=11.9, crossover_mhz=4.0469, dc_loop_gain_db=74.29, dc_loop_gain_low_db=67.57, dc_loop_gain_high_db=46.54, formula_phase_margin_deg=65.23, formula_gain_margin_db=13.88, formula_crossover_mhz=4.3561, formula_dc_loop_gain_db=70.71, formula_dc_loop_gain_low_db=57.84, formula_dc_loop_gain_high_db=46.51
+loop sf_cold level=0.5: phase_margin_deg=70.47, gain_margin_db=15.83, crossover_mhz=2.4905, dc_loop_gain_db=74.02, dc_loop_gain_low_db=78.33, dc_loop_gain_high_db=58.19, formula_phase_margin_deg=75.08, formula_gain_margin_db=18.05, formula_crossover_mhz=2.4767, formula_dc_loop_gain_db=72.51, formula_dc_loop_gain_low_db=78.89, formula_dc_loop_gain_high_db=58.25
+loop fs_cold level=0.5: phase_margin_deg=66.75, gain_margin_db=14.71, crossover_mhz=2.8185, dc_loop_gain_db=78.21, dc_loop_gain_low_db=79.57, dc_loop_gain_high_db=55.57, formula_phase_margin_deg=73.45, formula_gain_margin_db=16.63, formula_crossover_mhz=2.9349, formula_dc_loop_gain_db=73.57, formula_dc_loop_gain_low_db=80.05, formula_dc_loop_gain_high_db=55.57
+loop ss_low_passives level=0.5: phase_margin_deg=64.38, gain_margin_db=13.61, crossover_mhz=3.3789, dc_loop_gain_db=76.28, dc_loop_gain_low_db=79.53, dc_loop_gain_high_db=57.98, formula_phase_margin_deg=71.4, formula_gain_margin_db=16.1, formula_crossover_mhz=3.5332, formula_dc_loop_gain_db=72.7, formula_dc_loop_gain_low_db=79.99, formula_dc_loop_gain_high_db=58.05
+loop ff_high_passives level=0.5: phase_margin_deg=70.28, gain_margin_db=16.32, crossover_mhz=2.5322, dc_loop_gain_db=72.72, dc_loop_gain_low_db=66.93, dc_loop_gain_high_db=44.38, formula_phase_margin_deg=74.07, formula_gain_margin_db=18.06, formula_crossover_mhz=2.4842, formula_dc_loop_gain_db=71.96, formula_dc_loop_gain_low_db=58.73, formula_dc_loop_gain_high_db=44.37
+row phase_margin, met: 57.55 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 57.55 to 70.47
+row gain_margin, met: 11.9 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 11.9 to 16.32
+row loop_gain_low, met: 66.93 dB (at least 60) at ff_high_passives level=0.5; 5 values from 66.93 to 79.57
+row loop_gain_high, missed: 44.38 dB (at least 60) at ff_high_passives level=0.5; 5 values from 44.38 to 58.19, 5 outside
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.loop/spec
 ```
