@@ -1,11 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .measure import MeasureError, crossing
 from .raw import RawError, read_vectors
 
@@ -267,21 +267,10 @@ def deck(header, netlist, vdd, level):
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LoopError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice did not finish {name}.sp within {TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines()
-              if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"{folder / name}.sp: ngspice failed ({errors[0] if errors else result.returncode}), "
-                        f"see {name}.log")
+        spice.run(folder, name, text, TIMEOUT)
+    except spice.SimulationError as error:
+        raise LoopError(str(error)) from None
 
 
 # LOOP GAIN

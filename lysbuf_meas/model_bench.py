@@ -1,11 +1,11 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .__main__ import wake_case
 from .measure import MeasureError, thd_dbc, worst_max
 from .model import handover_profile, loop_figures, ready_delay, series_resistance, slew_rate
@@ -108,15 +108,10 @@ def thd_of(folder, frequency):
 # RUNS
 
 def run(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{folder / name}.sp: ngspice failed ({errors[0] if errors else result.returncode}), "
-                         f"see {name}.log")
+    try:
+        spice.run(folder, name, text, 1800)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def loop_of(path, sense):
