@@ -79,10 +79,16 @@ def settle(folder):
             f"settle_fall_us = {microseconds(fall)}"]
 
 
+WAKE_VECTORS = ["time", "v(en)", "v(in)", "v(pad)"]
+
+
+def wake_case(path):
+    return wake_figures(read_vectors(path, WAKE_VECTORS))
+
+
 # A buffer that does not wake is a failing part, not a failed measurement. Its wake-up
 # time is at least the rest of the record, which runs well past the limit.
-def wake_case(path):
-    vectors = read_vectors(path, ["time", "v(en)", "v(in)", "v(pad)"])
+def wake_figures(vectors):
     time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
     start = crossing(time, enable, enable.max() / 2, "rising", which="last")
     jump = excursion(time, pad, start)
@@ -111,8 +117,7 @@ def release_time(time, enable, release):
 
 # A case whose enb never falls has no kick to measure. Its wake figures still stand, so a buffer
 # whose bias never starts fails the wake row on its time, and the kick row gets no figure.
-def kick_case(path):
-    vectors = read_vectors(path, ["time", "v(en)", "v(xdut.enb)", "v(pad)"])
+def kick_case(vectors):
     time = vectors["time"]
     try:
         release = release_time(time, vectors["v(en)"], vectors["v(xdut.enb)"])
@@ -129,8 +134,9 @@ def wake(folder):
     times, jumps, kicks, reasons, unreleased = {}, {}, {}, {}, {}
     for path in paths:
         try:
-            times[path.stem], jumps[path.stem], reasons[path.stem] = wake_case(path)
-            kick, unreleased[path.stem] = kick_case(path)
+            vectors = read_vectors(path, WAKE_VECTORS + ["v(xdut.enb)"])
+            times[path.stem], jumps[path.stem], reasons[path.stem] = wake_figures(vectors)
+            kick, unreleased[path.stem] = kick_case(vectors)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
         if kick is not None:
