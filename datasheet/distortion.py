@@ -36,9 +36,11 @@ def read_figures(log):
 
 def transistor_runs(command, folder):
     """Rows of one signoff sim run of the distortion deck."""
-    cases = [path for path in (folder / "spec" / "thd_transistor").glob("*") if path.is_dir()]
-    cases.sort(key=lambda path: (CORNERS.index(run_case(path.name)[0]) if run_case(path.name)[0] in CORNERS
-                                 else len(CORNERS), path.name))
+    def order(path):
+        corner = run_case(path.name)[0]
+        return CORNERS.index(corner) if corner in CORNERS else len(CORNERS), path.name
+
+    cases = sorted((path for path in (folder / "spec" / "thd_transistor").glob("*") if path.is_dir()), key=order)
     if not cases:
         sys.exit(f"{folder}: no runs of the thd_transistor bench")
     lines = ["", f"`{command}`", "",
