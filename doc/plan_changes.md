@@ -24,7 +24,7 @@ The planted fault miller_cut is caught by the model's own phase margin (model_ph
 | vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
 | The loop bench reads the loop gain by double injection at the input pairs' sense-side gates, and the DC loop gain at 10 Hz | the closed-loop formula assumes that the amplifier answers only to the difference of its inputs; 1 kHz lies above the dominant pole at VDD/2 | lysbuf_meas/loop.py |
 
-The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz. At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. Two remedies were run on the schematic with `signoff sim signoff/lysbuf.toml loop esd thd_transistor --schematic` at ff_hot, ff_cold and tt, one line changed each, and neither was taken:
+The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz: at ff_hot and 0.83 of VDD its phase lies 4.1 deg lower at 4 MHz and 7.8 deg lower at 10 MHz than before (loop.csv of the runs below). At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. Two remedies were run on the schematic with `signoff sim signoff/lysbuf.toml loop esd thd_transistor --schematic` at ff_hot, ff_cold and tt, one line changed each, and neither was taken:
 
 | Change | Phase margin, ff_hot | Gain margin, ff_hot | Other |
 |---|---|---|---|
