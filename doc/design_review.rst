@@ -206,7 +206,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The two sides of the output stage were released on different edges, so the pad kicked by about 0.1 V at wake-up.
      - moderate
      - Each stage is released by one edge: both sides of the folded cascode as en rises, both output gates and MPo's supply switch on the ready edge. The wake bench prints release_kick_mv: 21.7 to 71.0 mV over the corners, from 77.7 to 149.9 mV. The rest is the floating class-AB pair's turn-on, faster than the loop; it stays unmet.
-     - release_kick row (stretch, listed in signoff/pending); wake_up row; tests/test_benches.py (release kick)
+     - release_kick row (stretch, listed in signoff/pending); wake_up row; tests/test_benches.py (release kick); note on the pad kick when the output stage is released
    * - F7
      - The ready detector's ratio of two weak currents was never run with mismatch.
      - moderate
