@@ -77,7 +77,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 39.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 30.6 minutes on eight cores: the spec rows of signoff/lysbuf.toml 16.7 minutes, its faults 10.7, the drawn configuration about 3, and the venv, gm/ID tables, layout and pytest the rest. The wake and model benches set that time, at 5 to 8 minutes a corner each on this machine; the wake bench of the circuit before the 64/2 NMOS pair takes as long here (4 min 57 s at tt, against 4 min 13 s now).
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 39.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 27.8 minutes on eight cores: the spec rows of signoff/lysbuf.toml 14.8 minutes, its faults 9.9, the drawn configuration about 3, and the venv, gm/ID tables, layout and pytest the rest. The wake and model benches set that time, at 5 to 8 minutes a corner each on this machine; the wake bench of the circuit before the 64/2 NMOS pair takes as long here (4 min 57 s at tt, against 4 min 13 s now).
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
