@@ -51,8 +51,9 @@ def edge_start(time, source, start, middle, previous):
     return crossing(time[:stop], source[:stop], level + margin, "rising", which="last")
 
 
-def settle(folder):
-    vectors = read_vectors(folder / "settle.raw", ["time", "v(in)", "v(pad)"])
+def settle_edges(path):
+    """The worst settling time of each edge direction in a settle deck's record, in s."""
+    vectors = read_vectors(path, ["time", "v(in)", "v(pad)"])
     time, source, pad = vectors["time"], vectors["v(in)"], vectors["v(pad)"]
     level = (source.min() + source.max()) / 2
 
@@ -61,7 +62,7 @@ def settle(folder):
     edges.sort()
     for direction in ("rise", "fall"):
         if not any(edge == direction for _, edge in edges):
-            raise BenchError(f"settle.raw: input has no {direction} edge through {level:g} V")
+            raise BenchError(f"{path.name}: input has no {direction} edge through {level:g} V")
 
     results = {"rise": [], "fall": []}
     for index, (start, direction) in enumerate(edges):
@@ -71,9 +72,13 @@ def settle(folder):
                 end = edge_start(time, source, start, edges[index + 1][0], direction)
             results[direction].append(settle_time(time, pad, start, SETTLE_BAND, end=end))
         except MeasureError as error:
-            raise BenchError(f"settle.raw: {direction} edge at {start * 1e6:.6g} us: {error}") from None
+            raise BenchError(f"{path.name}: {direction} edge at {start * 1e6:.6g} us: {error}") from None
+    return {direction: max(times) for direction, times in results.items()}
 
-    rise, fall = max(results["rise"]), max(results["fall"])
+
+def settle(folder):
+    edges = settle_edges(folder / "settle.raw")
+    rise, fall = edges["rise"], edges["fall"]
     return [f"settle_us = {microseconds(max(rise, fall))}",
             f"settle_rise_us = {microseconds(rise)}",
             f"settle_fall_us = {microseconds(fall)}"]

@@ -241,29 +241,45 @@ def split_netlist(text, top=TOP, split=SPLIT):
 # DECK
 
 def deck(header, netlist, vdd, level):
+    runs = [("loop", level * vdd, SWEEP), ("low", SPAN_END, END_SWEEP), ("high", vdd - SPAN_END, END_SWEEP)]
+    return injection_deck(header, netlist, level * vdd, runs)
+
+
+def injection_deck(header, netlist, start, runs, closed=True):
+    """Double injection at each (name, input level, sweep) of runs, and the closed loop where closed is set."""
     net, gate_net = SPLIT
-    low, high = SPAN_END, vdd - SPAN_END
-    runs = [("loop", level * vdd), ("low", low), ("high", high)]
     lines = ["lysbuf loop gain by double injection at the sense node",
              f".include {header}", f".include {netlist}",
              f"xdut in en pad vdd 0 {net} {gate_net} {TOP}",
-             "vdd vdd 0 {vdd}", f"vin vins 0 dc {level * vdd:.6g} ac 0", "rin vins in 10k", "ren vdd en 1k",
+             "vdd vdd 0 {vdd}", f"vin vins 0 dc {start:.6g} ac 0", "rin vins in 10k", "ren vdd en 1k",
              *LOAD,
              f"vprobe {gate_net} {net} dc 0 ac 0", f"iprobe 0 {gate_net} dc 0 ac 0",
              ".control", "set num_threads=1", f"save v(in) v({net}) v({gate_net}) i(vprobe)"]
 
     # closed loop, voltage injection and current injection at each input level
-    for name, source in runs:
-        sweep = SWEEP if name == "loop" else END_SWEEP
-        lines += [f"alter @vin[dc]={source:.6g}",
-                  "alter @iprobe[acmag]=0", "alter @vin[acmag]=1", f"ac {sweep}",
-                  f"write {name}_closed.raw v(in) v({net})",
-                  "alter @vin[acmag]=0", "alter @vprobe[acmag]=1", f"ac {sweep}",
+    for name, source, sweep in runs:
+        lines.append(f"alter @vin[dc]={source:.6g}")
+        if closed:
+            lines += ["alter @iprobe[acmag]=0", "alter @vin[acmag]=1", f"ac {sweep}",
+                      f"write {name}_closed.raw v(in) v({net})", "alter @vin[acmag]=0"]
+        lines += ["alter @vprobe[acmag]=1", f"ac {sweep}",
                   f"write {name}_voltage.raw v({net}) v({gate_net})",
                   "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1", f"ac {sweep}",
-                  f"write {name}_current.raw i(vprobe)"]
+                  f"write {name}_current.raw i(vprobe)", "alter @iprobe[acmag]=0"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def split_copy(folder, netlist):
+    """Writes the split copy of the netlist to folder/split.spice; returns its path and the gates moved."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LoopError(f"{netlist}: cannot read ({error.strerror})") from None
+    split, moved = split_netlist(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "split.spice").write_text(split)
+    return folder / "split.spice", moved
 
 
 def simulate(folder, name, text):
@@ -407,13 +423,8 @@ def environment():
 
 
 def measure(folder, header, netlist, vdd, level):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise LoopError(f"{netlist}: cannot read ({error.strerror})") from None
-    split, moved = split_netlist(text)
-    (folder / "split.spice").write_text(split)
-    simulate(folder, "loop", deck(header, folder / "split.spice", vdd, level))
+    split, moved = split_copy(folder, netlist)
+    simulate(folder, "loop", deck(header, split, vdd, level))
     return [f"# moved {moved} gates from {SPLIT[0]}", *figures(folder, level)]
 
 

@@ -69,6 +69,45 @@ def handover_profile(levels, figures, reference):
             "w_sw": float(width)}
 
 
+# PROFILES OVER THE INPUT LEVEL
+# A cubic spline in u = (level - v_lo)/(v_hi - v_lo) with nine inner knots at u = 0.1 ... 0.9, in the
+# truncated-power form that model/lysbuf.va evaluates: p0 + p1 u + p2 u^2 + p3 u^3 + sum d_k (u - k/10)^3,
+# each (u - k/10)^3 taken only where it is positive. Outside [0, 1] the model holds the end value.
+KNOTS = [index / 10 for index in range(1, 10)]
+
+
+def spline_basis(u):
+    u = np.asarray(u, dtype=float)
+    return np.column_stack([np.ones_like(u), u, u ** 2, u ** 3] + [np.clip(u - knot, 0, None) ** 3 for knot in KNOTS])
+
+
+def spline_names(prefix):
+    return [f"{prefix}_p{power}" for power in range(4)] + [f"{prefix}_d{index}" for index in range(1, 10)]
+
+
+def spline_profile(levels, values, prefix):
+    """Least-squares spline through values(levels), its coefficients named after prefix, and its worst residual."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(levels) < 2 * len(spline_names(prefix)):
+        raise MeasureError(f"{len(levels)} levels are too few for a spline of {len(spline_names(prefix))} coefficients")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the profile's levels do not rise")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the profile holds non-finite values")
+    u = (levels - levels[0]) / (levels[-1] - levels[0])
+    basis = spline_basis(u)
+    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = float(np.max(np.abs(basis @ weights - values)))
+    return dict(zip(spline_names(prefix), (float(weight) for weight in weights))), residual
+
+
+def spline_at(level, model, prefix):
+    """The model's spline named prefix at an input level, held at its end values outside the profile run."""
+    u = min(max((level - model["v_lo"]) / (model["v_hi"] - model["v_lo"]), 0.0), 1.0)
+    return float(spline_basis([u])[0] @ np.array([model[name] for name in spline_names(prefix)]))
+
+
 # SERIES RESISTOR
 
 def series_resistance(drive, pad, middle, load):
