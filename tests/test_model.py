@@ -10,7 +10,7 @@ import pytest
 
 from lysbuf_meas.measure import MeasureError
 from lysbuf_meas.model import (handover_profile, loop_figures, ready_delay, series_resistance,
-                               slew_rate)
+                               slew_rate, spline_at, spline_basis, spline_profile)
 from test_benches import ROOT
 
 
@@ -93,6 +93,97 @@ def test_handover_profile_recovers_the_shape(bump):
 def test_handover_profile_needs_levels():
     with pytest.raises(MeasureError, match="too few"):
         handover_profile([0.5, 0.9, 1.3], [1.0, 1.1, 1.0], 1.0)
+
+
+# SPLINE PROFILES
+
+LOW, HIGH = 0.27, 1.53                      # V, 0.15 and 0.85 of VDD
+LEVELS = np.linspace(LOW, HIGH, 49)
+POWERS = [1.0, -0.3, 0.8, -0.5]
+STEPS = [0.2, -1.1, 3.0, -2.0, 0.5, 0.0, 1.5, -0.7, 0.4]
+
+
+def known_spline(level):
+    u = (np.asarray(level, dtype=float) - LOW) / (HIGH - LOW)
+    value = sum(power * u ** order for order, power in enumerate(POWERS))
+    for index, step in enumerate(STEPS, start=1):
+        value = value + step * np.where(u > index / 10, u - index / 10, 0.0) ** 3
+    return value
+
+
+def known_model(prefix):
+    model = {"v_lo": LOW, "v_hi": HIGH}
+    model.update({f"{prefix}_p{order}": power for order, power in enumerate(POWERS)})
+    model.update({f"{prefix}_d{index}": step for index, step in enumerate(STEPS, start=1)})
+    return model
+
+
+def test_spline_basis_at_a_point():
+    row = spline_basis([0.35])[0]
+    assert row == pytest.approx([1, 0.35, 0.35 ** 2, 0.35 ** 3, 0.25 ** 3, 0.15 ** 3, 0.05 ** 3, 0, 0, 0, 0, 0, 0])
+    assert spline_basis(np.linspace(0, 1, 7)).shape == (7, 13)
+
+
+def test_spline_profile_recovers_a_known_spline():
+    found, residual = spline_profile(LEVELS, known_spline(LEVELS), "g")
+    expected = known_model("g")
+    del expected["v_lo"], expected["v_hi"]
+    assert list(found) == list(expected)
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_spline_profile_reports_its_worst_residual():
+    # a 10 mV zigzag from level to level, which a spline with knots about five levels apart cannot follow
+    values = known_spline(LEVELS) + 0.01 * (-1) ** np.arange(49)
+    found, residual = spline_profile(LEVELS, values, "g")
+    fitted = [spline_at(level, {"v_lo": LOW, "v_hi": HIGH, **found}, "g") for level in LEVELS]
+    assert residual == pytest.approx(np.max(np.abs(np.array(fitted) - values)), rel=1e-6)
+    assert residual > 0.005
+
+
+def test_spline_profile_of_the_fewest_levels():
+    levels = np.linspace(LOW, HIGH, 26)
+    found, residual = spline_profile(levels, known_spline(levels), "c")
+    assert found["c_d5"] == pytest.approx(0.5, abs=1e-6) and residual < 1e-9
+    with pytest.raises(MeasureError, match="25 levels are too few for a spline of 13 coefficients"):
+        spline_profile(levels[:25], known_spline(levels[:25]), "c")
+
+
+@pytest.mark.parametrize("swap", [(3, 4), (47, 48)])
+def test_spline_profile_of_levels_that_do_not_rise(swap):
+    levels = LEVELS.copy()
+    levels[list(swap)] = levels[list(reversed(swap))]
+    with pytest.raises(MeasureError, match="levels do not rise"):
+        spline_profile(levels, known_spline(LEVELS), "g")
+    with pytest.raises(MeasureError, match="levels do not rise"):
+        spline_profile(np.repeat(LEVELS[:25], 2), np.ones(50), "g")
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_spline_profile_of_non_finite_values(bad):
+    values = known_spline(LEVELS)
+    values[20] = bad
+    with pytest.raises(MeasureError, match="non-finite"):
+        spline_profile(LEVELS, values, "g")
+
+
+def test_spline_at_inside_the_profile():
+    model = known_model("c")
+    for level in (LOW, 0.5, 0.9, 1.2, HIGH):
+        assert spline_at(level, model, "c") == pytest.approx(float(known_spline(level)), abs=1e-12)
+
+
+def test_spline_at_holds_the_end_values_outside_the_profile():
+    model = known_model("g")
+    assert spline_at(LOW, model, "g") == pytest.approx(1.0)
+    for level in (0.0, 0.1, LOW - 1e-3):
+        assert spline_at(level, model, "g") == pytest.approx(1.0, abs=1e-12)
+
+    # u = 1: the powers sum to 1.0, the steps add sum d_k (1 - k/10)^3
+    end = 1.0 + sum(step * (1 - index / 10) ** 3 for index, step in enumerate(STEPS, start=1))
+    for level in (HIGH, HIGH + 1e-3, 1.8):
+        assert spline_at(level, model, "g") == pytest.approx(end, abs=1e-12)
 
 
 # SERIES RESISTOR

@@ -5,12 +5,14 @@ import shutil
 import numpy as np
 import pytest
 
+from lysbuf_meas import loop as injection
 from lysbuf_meas import model_bench
 from lysbuf_meas.measure import worst_max
-from lysbuf_meas.model import loop_figures
+from lysbuf_meas.model import loop_figures, spline_names
 from lysbuf_meas.model_bench import (FIT_ROUNDS, FIT_TOLERANCE, PERIODS, SETTLE, BenchError, fit, loop_of,
                                      thd_of, wake_errors, wake_times)
-from test_benches import TRAN, VDD
+from lysbuf_meas.raw import RawError
+from test_benches import TRAN, VDD, step_record
 from test_model import compiled_model  # noqa: F401, a fixture
 from test_raw import write_raw
 
@@ -329,11 +331,11 @@ def fake_ngspice(loop_response, runs):
         folder.mkdir(parents=True, exist_ok=True)
         values = model_values(text)
         runs.append((name, text))
-        if name == "loop":
+        if name == "loop_0.5":
             # one pole from a gain of 1e4 crosses 0 dB within 5e-9 of the unity-gain frequency
             frequency = np.logspace(1, 9, 321)
             loop = 1e4 / (1 + 1j * frequency * 1e4 / loop_response(values["fc"]))
-            write_raw(folder / "loop.raw", [(AC, {"frequency": frequency + 0j, "v(in)": np.ones(321) + 0j,
+            write_raw(folder / f"{name}.raw", [(AC, {"frequency": frequency + 0j, "v(in)": np.ones(321) + 0j,
                                                   "v(pad)": loop / (1 + loop)})])
         elif name == "slew":
             low, high = VDD / 4, 3 * VDD / 4
@@ -370,7 +372,7 @@ def test_fit_trims_to_the_macro(tmp_path, monkeypatch, loop_response):
         assert model["fc"] == pytest.approx(TARGET["crossover"] / 0.9, rel=1e-5)
     assert {name: model[name] for name in ("a0", "f2", "rprot")} == {"a0": 2500.0, "f2": 12e6, "rprot": 300.0}
 
-    assert [name for name, _ in runs] == ["loop", "slew"] * (FIT_ROUNDS + 1)
+    assert [name for name, _ in runs] == ["loop_0.5", "slew"] * (FIT_ROUNDS + 1)
     assert all("pre_osdi" in text and "ndut in en pad vdd 0 lysbuf_model" in text for _, text in runs)
 
 
@@ -381,7 +383,7 @@ def test_fit_of_the_crossover_alone(tmp_path, monkeypatch):
     assert model["fc"] == pytest.approx(2.8e6 / 0.9, rel=1e-5)
     assert residual <= FIT_TOLERANCE
     assert (model["sr_rise"], model["sr_fall"]) == (MODEL["sr_rise"], MODEL["sr_fall"])
-    assert [name for name, _ in runs] == ["loop"] * (FIT_ROUNDS + 1)
+    assert [name for name, _ in runs] == ["loop_0.5"] * (FIT_ROUNDS + 1)
 
 
 def stuck_crossover(model):
@@ -422,13 +424,318 @@ def test_sweep_of_a_known_transfer(tmp_path):
 
 
 def test_input_offsets_leave_the_finite_gain_error_to_a0():
-    model = {"a0": 2000.0, "rprot": 300.0, "g_lo": 0.9, "g_hi": 1.1, "g_bump": 0.0, "v_sw": 0.8, "w_sw": 0.05}
+    # gm rises from 0.9 to 1.1 of its middle value across the profile run
+    model = {"a0": 2000.0, "rprot": 300.0, "v_lo": 0.27, "v_hi": 1.53, "v_sw": 0.8, "w_sw": 0.05,
+             **{name: 0.0 for name in spline_names("g")}, "g_p0": 0.9, "g_p1": 0.2}
     sweep = {"offset_low": 0.4e-3, "offset_high": -0.6e-3, "pad_low": 0.306, "pad_high": 1.494}
     offsets = model_bench.input_offsets(model, sweep, VDD)
 
     # the model's steady state: pad = in + vos - (pad - VDD/2) / (loop gain at the level)
     loop_gain = 2000 * 10e3 / (10e3 + 300)
-    for side, end, gain in (("low", "vos_p", 0.9), ("high", "vos_n", 1.1)):
+    for side, end, share in (("low", "vos_p", 0.17), ("high", "vos_n", 0.83)):
+        gain = 0.9 + 0.2 * (share * VDD - 0.27) / 1.26
         pad = sweep[f"pad_{side}"]
         model_offset = offsets[end] - (pad - VDD / 2) / (loop_gain * gain)
         assert model_offset == pytest.approx(sweep[f"offset_{side}"], abs=1e-9)
+
+
+# PROFILE OVER THE INPUT LEVEL
+
+CROSSOVER = 1e6         # Hz, so the gm is read at 100 kHz, a point of the sweep
+
+
+def profile_record(path, gain, capacitance, second=None, conductance=0.0, frequency=None):
+    """A level of the profile run: an integrator loop crossing at gain * CROSSOVER behind a pin of C || G."""
+    frequency = np.logspace(1, 7, 61) if frequency is None else frequency     # ac dec 10 10 10meg
+    s = 1j * frequency
+    loop = gain * CROSSOVER / s
+    if second is not None:
+        loop = loop / (1 + s / second)
+    pin = 1 / (1 + model_bench.SOURCE * (conductance + 2j * math.pi * frequency * capacitance))
+    write_raw(path, [(AC, {"frequency": frequency + 0j, "v(in)": pin, "v(xdut.sns)": pin * loop / (1 + loop)})])
+
+
+def write_profile(folder, gains, capacitances, changes=None):
+    for index, (gain, capacitance) in enumerate(zip(gains, capacitances)):
+        profile_record(folder / f"level{index}.raw", gain, capacitance, **(changes or {}).get(index, {}))
+    return list(np.linspace(0.27, 1.53, len(gains)))
+
+
+def test_profile_levels_centre_on_half_vdd():
+    levels = model_bench.PROFILE_LEVELS
+    assert len(levels) == 49
+    assert levels[len(levels) // 2] == pytest.approx(0.5)
+    assert (levels[0], levels[-1]) == pytest.approx((0.15, 0.85))
+
+
+def test_profile_of_a_gm_doubled_away_from_the_middle(tmp_path):
+    levels = write_profile(tmp_path, [2, 2, 1, 2, 2], [1e-12] * 5)
+    gains, _ = model_bench.profile_of(tmp_path, levels, CROSSOVER)
+    np.testing.assert_allclose(gains, [2, 2, 1, 2, 2], rtol=1e-9)
+
+
+def test_profile_of_reads_gm_a_decade_below_the_crossover(tmp_path):
+    # A second pole at the probe frequency costs 3 dB there; at the crossover it would cost 20 dB.
+    levels = write_profile(tmp_path, [1, 1, 1], [1e-12] * 3, {0: {"second": CROSSOVER / 10}})
+    gains, _ = model_bench.profile_of(tmp_path, levels, CROSSOVER)
+    np.testing.assert_allclose(gains, [1 / math.sqrt(2), 1, 1], rtol=1e-9)
+
+
+def test_profile_of_a_known_pin_capacitance(tmp_path):
+    # a 500 kOhm leak across the pin must not show in the capacitance
+    capacitances = [0.8e-12, 1.1e-12, 1.5e-12, 1.2e-12, 0.9e-12]
+    levels = write_profile(tmp_path, [1] * 5, capacitances,
+                           {index: {"conductance": 2e-6} for index in range(5)})
+    _, found = model_bench.profile_of(tmp_path, levels, CROSSOVER)
+    np.testing.assert_allclose(found, capacitances, rtol=1e-3)
+
+
+@pytest.mark.parametrize("frequency, message", [
+    (np.logspace(1, 4.7, 38), "the record does not reach 100000 Hz"),
+    (np.logspace(1.05, 7.05, 61), "no point at 100000 Hz"),
+])
+def test_profile_of_a_sweep_without_the_capacitance_point(tmp_path, frequency, message):
+    levels = write_profile(tmp_path, [1] * 3, [1e-12] * 3, {1: {"frequency": frequency}})
+    with pytest.raises(BenchError, match=re.escape(f"{tmp_path / 'level1.raw'}: {message}")):
+        model_bench.profile_of(tmp_path, levels, CROSSOVER)
+
+
+def test_profile_of_a_missing_level(tmp_path):
+    levels = write_profile(tmp_path, [1] * 5, [1e-12] * 5)
+    (tmp_path / "level3.raw").unlink()
+    with pytest.raises(RawError, match=re.escape(f"{tmp_path / 'level3.raw'}: raw file is missing")):
+        model_bench.profile_of(tmp_path, levels, CROSSOVER)
+
+
+def test_profile_of_a_truncated_level(tmp_path):
+    levels = write_profile(tmp_path, [1] * 5, [1e-12] * 5)
+    path = tmp_path / "level1.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(RawError, match=re.escape(f"{path}: truncated")):
+        model_bench.profile_of(tmp_path, levels, CROSSOVER)
+
+
+# AGREEMENT: DC POINTS
+
+POINTS = [0.15, 1.65, 0.54, 0.8, 1.26]      # span ends, 0.3 VDD, v_sw, 0.7 VDD
+OFFSETS = {"0p3": 0.4e-3, "handover": -1.2e-3, "0p7": 0.7e-3}
+
+
+def points_record(path, source, pad):
+    write_raw(path, [("DC transfer characteristic", {"v(in)": np.asarray(source), "v(pad)": np.asarray(pad)})])
+
+
+def test_static_points_of_a_model():
+    assert model_bench.static_points(VDD, {"v_sw": 0.8}) == pytest.approx(POINTS)
+
+
+def test_points_of_a_known_record(tmp_path):
+    # the ends 1.5 V apart move the pad 1.5 mV less: a gain error of -0.1%
+    pad = [0.15 + 0.2e-3, 1.65 - 1.3e-3, *(level + OFFSETS[name] for level, name in zip(POINTS[2:], OFFSETS))]
+    points_record(tmp_path / "points.raw", POINTS, pad)
+    found = model_bench.points_of(tmp_path / "points.raw", POINTS)
+    assert found["gain_error"] == pytest.approx(-0.1, abs=1e-9)
+    assert list(found["offsets"]) == ["0p3", "handover", "0p7"]
+    assert found["offsets"] == pytest.approx(OFFSETS, abs=1e-12)
+
+
+def test_points_of_a_record_in_another_order(tmp_path):
+    swapped = [0.15, 1.65, 0.8, 0.54, 1.26]
+    points_record(tmp_path / "points.raw", swapped, swapped)
+    with pytest.raises(BenchError, match=re.escape(
+            f"{tmp_path / 'points.raw'}: point 2 has the input at 0.8 V, not at 0.54 V")):
+        model_bench.points_of(tmp_path / "points.raw", POINTS)
+
+
+def test_points_of_a_record_short_of_a_point(tmp_path):
+    points_record(tmp_path / "points.raw", POINTS[:4], POINTS[:4])
+    with pytest.raises(BenchError, match=re.escape(f"{tmp_path / 'points.raw'}: 4 points instead of 5")):
+        model_bench.points_of(tmp_path / "points.raw", POINTS)
+
+
+def test_points_of_a_missing_or_garbled_record(tmp_path):
+    path = tmp_path / "points.raw"
+    with pytest.raises(RawError, match=re.escape(f"{path}: raw file is missing")):
+        model_bench.points_of(path, POINTS)
+    points_record(path, POINTS, POINTS)
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 5", b"No. Points: five"))
+    with pytest.raises(RawError, match=re.escape(f"{path}: garbled header")):
+        model_bench.points_of(path, POINTS)
+
+
+def test_static_agreement_on_known_numbers():
+    macro = {"gain_error": -0.1, "offsets": OFFSETS}
+    model = {"gain_error": -0.25, "offsets": {"0p3": 0.5e-3, "handover": -0.9e-3, "0p7": 0.7e-3}}
+    offset, gain_error = model_bench.static_agreement(macro, model)
+    assert offset == pytest.approx(0.3e-3)
+    assert gain_error == pytest.approx(0.15)
+
+
+def test_static_agreement_of_different_levels():
+    model = {"gain_error": -0.1, "offsets": {"0p3": 0.4e-3, "0p7": 0.7e-3}}
+    with pytest.raises(BenchError, match=re.escape("offset levels differ: ['handover']")):
+        model_bench.static_agreement({"gain_error": -0.1, "offsets": OFFSETS}, model)
+
+
+# AGREEMENT: LOOP
+
+def macro_loop(crossover, margin):
+    return {"crossover": crossover, "phase_margin": margin, "gain_margin": 12.0, "inversion": 4 * crossover,
+            "dc_gain_db": 66.0}
+
+
+def test_loop_agreement_on_known_numbers():
+    macro = {0.17: macro_loop(2e6, 60.0), 0.83: macro_loop(3e6, 55.0)}
+    model = {0.17: {"crossover": 4e6, "margin": 60.0, "dc_gain": 2000.0},
+             0.83: {"crossover": 3e6, "margin": 48.0, "dc_gain": 2000.0}}
+    # in % of the macro's crossover, so twice it reads 100, not 50
+    assert model_bench.loop_agreement(macro, model) == pytest.approx((100.0, 7.0))
+
+
+def test_loop_agreement_of_different_levels():
+    macro = {0.17: macro_loop(2e6, 60.0), 0.83: macro_loop(3e6, 55.0)}
+    with pytest.raises(BenchError, match=re.escape("loop levels differ: [0.83]")):
+        model_bench.loop_agreement(macro, {0.17: {"crossover": 2e6, "margin": 60.0}})
+
+
+def injected(gain):
+    frequency = np.logspace(1, 9, 321)
+    return frequency, gain / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 5e6) ** 2)
+
+
+def test_injected_loops_keeps_each_level_apart(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(injection, "split_copy", lambda folder, netlist: (folder / "split.spice", []))
+    monkeypatch.setattr(model_bench, "run", lambda folder, name, text: decks.append(text))
+    monkeypatch.setattr(injection, "injected_loop",
+                        lambda folder, name: injected({"level_0.17": 1000.0, "level_0.83": 3000.0}[name]))
+    loops = model_bench.injected_loops(tmp_path, "header.spice", "cells.spice", VDD, [0.17, 0.83])
+
+    assert loops == {0.17: injection.margins(*injected(1000.0)), 0.83: injection.margins(*injected(3000.0))}
+    assert loops[0.17]["crossover"] < loops[0.83]["crossover"]
+    assert "alter @vin[dc]=0.306" in decks[0] and "alter @vin[dc]=1.494" in decks[0]
+
+
+def test_injected_loops_turns_a_loop_error_into_a_bench_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(injection, "split_copy", lambda folder, netlist: (folder / "split.spice", []))
+    monkeypatch.setattr(model_bench, "run", lambda folder, name, text: None)
+    monkeypatch.setattr(injection, "injected_loop", lambda folder, name: injected(-1000.0))
+    with pytest.raises(BenchError, match="not that of a negative-feedback loop"):
+        model_bench.injected_loops(tmp_path, "header.spice", "cells.spice", VDD, [0.17])
+
+
+# AGREEMENT: SETTLING
+
+def write_settle(folder, edges):
+    folder.mkdir()
+    write_raw(folder / "settle.raw", [(TRAN, step_record(edges))])
+    return folder / "settle.raw"
+
+
+def test_settle_agreement_compares_edge_with_edge(tmp_path):
+    # the model rises slowly and falls fast, the macro the other way round
+    macro = model_bench.edges_of(write_settle(tmp_path / "macro", [(1e-6, 0.1e-6), (11e-6, 0.3e-6)]))
+    model = model_bench.edges_of(write_settle(tmp_path / "model", [(1e-6, 0.3e-6), (11e-6, 0.1e-6)]))
+    assert macro == pytest.approx({"rise": 0.1e-6 * math.log(1000), "fall": 0.3e-6 * math.log(1000)}, rel=1e-2)
+    assert model == pytest.approx({"rise": macro["fall"], "fall": macro["rise"]}, rel=1e-2)
+
+    # 0.2 us over 0.1 us on the rise, 0.2 us over 0.3 us on the fall; rise against fall would read near 0
+    assert model_bench.settle_agreement(macro, model) == pytest.approx(200.0, rel=2e-2)
+
+
+def test_settle_agreement_without_an_edge():
+    with pytest.raises(BenchError, match="lacks its rise or fall edge"):
+        model_bench.settle_agreement({"rise": 1e-6, "fall": 1e-6}, {"rise": 1e-6})
+
+
+def test_edges_of_a_record_with_one_edge(tmp_path):
+    path = write_settle(tmp_path / "model", [(1e-6, 0.1e-6)])
+    with pytest.raises(BenchError, match="settle.raw: input has no fall edge"):
+        model_bench.edges_of(path)
+
+
+@pytest.mark.xfail(strict=True, reason="edges_of passes on settle_edges' message, which names the record "
+                   "by its file name alone, so the model's and the macro's settle.raw cannot be told apart")
+def test_edges_of_names_the_record_that_fails(tmp_path):
+    path = write_settle(tmp_path / "model", [(1e-6, 0.1e-6)])
+    with pytest.raises(BenchError, match=re.escape(str(path))):
+        model_bench.edges_of(path)
+
+
+def test_edges_of_a_missing_or_garbled_record(tmp_path):
+    path = tmp_path / "settle.raw"
+    with pytest.raises(RawError, match=re.escape(f"{path}: raw file is missing")):
+        model_bench.edges_of(path)
+    write_raw(path, [(TRAN, step_record([(1e-6, 0.1e-6), (11e-6, 0.1e-6)]))])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(RawError, match=re.escape(f"{path}: truncated")):
+        model_bench.edges_of(path)
+
+
+# AGREEMENT: DISTORTION
+
+def test_thd_agreement_picks_the_worst_point():
+    macro = {(100e3, 1.0): -62.0, (30e3, 1.0): -65.0, (100e3, 0.4): -70.0}
+    model = {(100e3, 1.0): -60.5, (30e3, 1.0): -66.0, (100e3, 0.4): -73.5}
+    assert model_bench.thd_agreement(macro, model) == (pytest.approx(3.5), (100e3, 0.4))
+
+
+def test_thd_agreement_of_different_points():
+    macro = {(100e3, 1.0): -62.0, (30e3, 1.0): -65.0}
+    with pytest.raises(BenchError, match=re.escape("distortion points differ: [(30000.0, 1.0)]")):
+        model_bench.thd_agreement(macro, {(100e3, 1.0): -62.0})
+
+
+# AGREEMENT DECKS
+
+def test_settle_deck_of_the_macro():
+    text = model_bench.settle_deck("header.spice", "cells.spice")
+    assert ".include header.spice\n.include cells.spice\n" in text
+    assert "xdut in en pad vdd 0 lysbuf" in text
+    assert "$ROOT" not in text and "pre_osdi" not in text
+    assert "write settle.raw v(in) v(pad)" in text
+
+
+def test_settle_deck_of_the_model():
+    text = model_bench.settle_deck("header.spice", "cells.spice", MODEL)
+    assert ".include header.spice\n" in text and "cells.spice" not in text
+    assert "ndut in en pad vdd 0 lysbuf_model\n.model lysbuf_model lysbuf a0=2500 fc=3e+06 " in text
+    assert f".control\npre_osdi {model_bench.OSDI}\n" in text
+    assert "xdut" not in text
+    assert "write settle.raw v(in) v(pad)" in text
+
+
+def test_settle_deck_of_the_model_with_a_macro_probe(tmp_path, monkeypatch):
+    deck = tmp_path / "settle.sp"
+    deck.write_text(model_bench.SETTLE_DECK.read_text().replace(".save v(in) v(pad)", ".save v(in) v(pad) v(xdut.sns)"))
+    monkeypatch.setattr(model_bench, "SETTLE_DECK", deck)
+    assert "v(xdut.sns)" in model_bench.settle_deck("header.spice", "cells.spice")
+    with pytest.raises(BenchError, match="the model's deck still probes a net of the macro"):
+        model_bench.settle_deck("header.spice", "cells.spice", MODEL)
+
+
+def test_bench_copy_of_a_bench_without_the_device(tmp_path):
+    deck = tmp_path / "settle.sp"
+    text = model_bench.SETTLE_DECK.read_text()
+    deck.write_text(text.replace("xdut in en pad vdd 0 lysbuf", "xdut in en pad vdd 0 other"))
+    with pytest.raises(BenchError, match=re.escape(f"{deck}: no line 'xdut in en pad vdd 0 lysbuf'")):
+        model_bench.bench_copy(deck, "header.spice", "cells.spice", MODEL)
+
+
+@pytest.mark.parametrize("model", [None, MODEL])
+def test_points_deck_steps_through_the_points(model):
+    text = model_bench.points_deck("header.spice", "cells.spice", VDD, POINTS, model)
+    assert "bin in 0 v = pwl(v(ctl), 0, 0.15, 1, 1.65, 2, 0.54, 3, 0.8, 4, 1.26)" in text
+    assert "dc vctl 0 4 1\nwrite points.raw v(in) v(pad)" in text
+    assert ("pre_osdi" in text) == (model is not None)
+    assert ("xdut" in text) == (model is None)
+
+
+def test_profile_deck_writes_a_record_a_level():
+    text = model_bench.profile_deck("header.spice", "cells.spice", VDD, [0.27, 0.9, 1.53])
+    assert "vin vins 0 dc 0.27 ac 1\nrin vins in 10000\n" in text
+    for index, level in enumerate([0.27, 0.9, 1.53]):
+        assert (f"alter @vin[dc]={level:g}\nac dec 10 10 10meg\nwrite level{index}.raw v(in) v(xdut.sns)\n"
+                "destroy all\n") in text
+    assert text.count("write ") == 3
+    assert "pre_osdi" not in text and ".include cells.spice" in text
