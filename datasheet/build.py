@@ -204,12 +204,12 @@ def corner_runs(folder):
     return runs
 
 
-def bench_figures(folder, name):
-    """One figure that a bench's post script printed, at each corner of the run."""
+def bench_figures(folder, name, log_name="post.log"):
+    """One figure that a bench's post script (or command, with its log) printed, at each corner of the run."""
     line = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.M)
     found = {}
     for run in corner_runs(folder):
-        log = run / "post.log"
+        log = run / log_name
         matches = line.findall(log.read_text()) if log.is_file() else []
         if len(matches) != 1:
             raise DatasheetError(f"{log}: {len(matches)} {name} lines, expected one")
@@ -260,6 +260,37 @@ def kick_figures(folder):
     return {"KICK": number(largest), "KICK_STEP": direction, "KICK_CORNER": corner,
             "KICK_OTHER": f"{number(min(other))} to {number(max(other))}",
             "KICK_OTHER_STEP": "falling" if direction == "rising" else "rising"}
+
+
+# MODEL AGAINST MACRO
+# Each condition: label, unit, the figure's name after model_ and macro_, its bench and the row that judges it.
+MODEL_CONDITIONS = [
+    ("Pad minus in at 0.3 of VDD", "mV", "offset_0p3_mv", "model", "model_offset_agreement"),
+    ("Pad minus in at the handover's middle", "mV", "offset_handover_mv", "model", "model_offset_agreement"),
+    ("Pad minus in at 0.7 of VDD", "mV", "offset_0p7_mv", "model", "model_offset_agreement"),
+    ("End-point gain error, 0.15 V to VDD - 0.15 V", "%", "gain_error_pct", "model", "model_gain_error_agreement"),
+    ("Crossover at 0.17 of VDD", "MHz", "crossover_0p17_mhz", "model", "model_loop_agreement"),
+    ("Crossover at 0.83 of VDD", "MHz", "crossover_0p83_mhz", "model", "model_loop_agreement"),
+    ("Phase margin at 0.17 of VDD", "deg", "phase_margin_0p17_deg", "model", "model_margin_agreement"),
+    ("Phase margin at 0.83 of VDD", "deg", "phase_margin_0p83_deg", "model", "model_margin_agreement"),
+    ("Settling of the 1 V step, rising", "us", "settle_rise_us", "model", "model_settle_agreement"),
+    ("Settling of the 1 V step, falling", "us", "settle_fall_us", "model", "model_settle_agreement"),
+    ("THD, 1 Vpp at 100 kHz", "dBc", "thd_100khz_1vpp_dbc", "thd", "model_thd_agreement"),
+    ("THD, 1 Vpp at 30 kHz", "dBc", "thd_30khz_1vpp_dbc", "thd", "model_thd_agreement"),
+    ("THD, 0.4 Vpp at 100 kHz", "dBc", "thd_100khz_0p4vpp_dbc", "thd", "model_thd_agreement"),
+]
+
+
+def model_table(spec, run, word):
+    """Model and macro side by side at every compared condition and corner, from the command benches' logs."""
+    corners = [path.name for path in corner_runs(spec / "model")]
+    lines = [f"| Condition | Unit | {' | '.join(corners)} | Row |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for label, unit, name, bench, row in MODEL_CONDITIONS:
+        model = bench_figures(spec / bench, f"model_{name}", "command.log")
+        macro = bench_figures(spec / bench, f"macro_{name}", "command.log")
+        cells = [f"{number(model[corner])} / {number(macro[corner])}" if corner in model else "-" for corner in corners]
+        lines.append(f"| {label} | {unit} | {' | '.join(cells)} | {row} |")
+    return "\n".join(lines + ["", f"Model / macro, from the model and thd benches in `{run}` (model, and {word} macro)."])
 
 
 # PINS
@@ -319,6 +350,7 @@ def main():
             "ROWS": table(values, limits(config), cell, arguments.run),
             "GAIN_ERROR_YIELD": yield_table(gain_error_yield(arguments.spec / "swing"), arguments.run, word),
             "REJECTION": rejection_table(values, arguments.run, word),
+            "MODEL": model_table(arguments.spec, arguments.run, word),
             "PINS": pin_table(macro, arguments.netlists),
             "SIZE": f"{macro.width:g} x {macro.height:g} um",
             "RUN": arguments.run,

@@ -424,7 +424,7 @@ def edges_of(path):
     try:
         return settle_edges(path)
     except RecordError as error:
-        raise BenchError(str(error)) from None
+        raise BenchError(f"{path.parent}/{error}") from None
 
 
 def agreement(folder, header, netlist, vdd, model):

@@ -654,8 +654,6 @@ def test_edges_of_a_record_with_one_edge(tmp_path):
         model_bench.edges_of(path)
 
 
-@pytest.mark.xfail(strict=True, reason="edges_of passes on settle_edges' message, which names the record "
-                   "by its file name alone, so the model's and the macro's settle.raw cannot be told apart")
 def test_edges_of_names_the_record_that_fails(tmp_path):
     path = write_settle(tmp_path / "model", [(1e-6, 0.1e-6)])
     with pytest.raises(BenchError, match=re.escape(str(path))):
