@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
 from abstract import AbstractError, placement, read_macro  # noqa: E402
-from build import (DatasheetError, bench_figures, fill, gain_error_yield, input_kicks, kick_figures,  # noqa: E402
-                   pin_table, rejection_table, row_figure, run_word, table)
+from build import (MODEL_CONDITIONS, DatasheetError, bench_figures, fill, gain_error_yield,  # noqa: E402
+                   input_kicks, kick_figures, model_table, pin_table, rejection_table, row_figure, run_word, table)
 from gates import NetlistError, pin_gate_area  # noqa: E402
 from test_benches import ROOT, TRAN, VDD  # noqa: E402
 from test_offset_report import write_sample_runs  # noqa: E402
@@ -314,13 +314,14 @@ def datasheet(tmp_path, lef):
     (spec / "wake" / "ff_cold" / "post.log").write_text("wake_excursion_v = 0.572842\n")
     (spec / "settle" / "ss_hot").mkdir(parents=True)
     write_raw(spec / "settle" / "ss_hot" / "settle.raw", [(TRAN, kicked_step(0.0175, 0.0366))])
+    write_command_logs(spec)
     (tmp_path / "config.toml").write_text('[[cell]]\nname = "lysbuf"\nlayout = "build/gds/lysbuf.gds"\n\n'
                                           '[[spec]]\nname = "settling"\nfigure = "settle.settle_us"\nmax = 1.5\n'
                                           'unit = "us"\n')
     (tmp_path / "sheet.md.in").write_text(
         "{{PINS}}\n\nThe macro is {{SIZE}}. Wake-up takes {{wake_up.greatest}} us at {{wake_up.greatest_corner}}, "
         "the pad runs {{WAKE_EXCURSION}} V past at {{WAKE_EXCURSION_CORNER}}, and in is kicked by {{KICK}} mV "
-        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n\n{{REJECTION}}\n")
+        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n\n{{REJECTION}}\n\n{{MODEL}}\n")
     command = [sys.executable, str(ROOT / "datasheet" / "build.py"), str(tmp_path / "sheet.md.in"),
                "--spec", str(spec), "--config", str(tmp_path / "config.toml"), "--run", "signoff run x.toml",
                "--lef", str(lef), "--netlists", *map(str, NETLISTS)]
@@ -335,6 +336,7 @@ def test_command_line(tmp_path):
     assert "| settling | at most 1.5 us | 0.66 | 0.66 | 0.66 | tt | extracted |" in result.stdout
     assert "Samples of the swing bench in `signoff run x.toml` (extracted)." in result.stdout
     assert "| tt | 44.6 | 30.6 |" in result.stdout
+    assert "| Crossover at 0.17 of VDD | MHz | 5.5 / 4.5 | 5.5 / 4.5 | model_loop_agreement |" in result.stdout
 
 
 def test_command_line_without_lef(tmp_path):
@@ -368,3 +370,37 @@ def test_rejection_table_needs_both_at_each_corner():
     with pytest.raises(DatasheetError, match="only one of the two rejection rows at ss_cold"):
         rejection_table([value for value in REJECTION if value["row"] != "ground_rejection" or value["where"] != "ss_cold"],
                         "run", "extracted")
+
+
+# MODEL TABLE
+
+def write_command_logs(spec, corners=("tt", "ss_cold")):
+    """Every compared figure in the model and thd benches' logs, the model's 1 above the macro's."""
+    for number, (_, _, name, bench, _) in enumerate(MODEL_CONDITIONS):
+        for corner in corners if bench == "model" else ("tt",):
+            log = spec / bench / corner / "command.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            with log.open("a") as handle:
+                handle.write(f"model_{name} = {number + 1.5}\nmacro_{name} = {number + 0.5}\n# parameter a0 = 7000\n")
+
+
+def test_model_table_sets_model_beside_macro(tmp_path):
+    write_command_logs(tmp_path)
+    lines = model_table(tmp_path, "signoff run signoff/lysbuf.toml", "extracted").splitlines()
+    assert lines[0] == "| Condition | Unit | ss_cold | tt | Row |"
+    assert "| Pad minus in at 0.3 of VDD | mV | 1.5 / 0.5 | 1.5 / 0.5 | model_offset_agreement |" in lines
+    assert "| THD, 0.4 Vpp at 100 kHz | dBc | - | 13.5 / 12.5 | model_thd_agreement |" in lines
+    assert len([line for line in lines if line.startswith("| ") and " / " in line]) == len(MODEL_CONDITIONS)
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    write_command_logs(tmp_path)
+    log = tmp_path / "model" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("macro_settle_fall_us", "macro_settle_us"))
+    with pytest.raises(DatasheetError, match="0 macro_settle_fall_us lines"):
+        model_table(tmp_path, "run", "extracted")
+
+
+def test_model_table_without_the_model_bench(tmp_path):
+    with pytest.raises(DatasheetError, match="no runs of the bench"):
+        model_table(tmp_path, "run", "extracted")
