@@ -118,12 +118,18 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on ERROR; the last line is checked as well,
-# so a crash that leaves no verdict also stops the build.
+# so a crash that leaves no verdict also stops the build. The configurations run side by side,
+# because the faults of the first leave cores idle that the drawn macro's checks can use.
 signoff: venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; rm -f build/signoff-*.log.status; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config | tee $$log || status=1; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  test "$$(cat $$log.status)" = 0 || status=1; \
 	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -263,6 +263,7 @@ def kick_figures(folder):
 
 
 # MODEL AGAINST MACRO
+CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # Each condition: label, unit, the figure's name after model_ and macro_, its bench and the row that judges it.
 MODEL_CONDITIONS = [
     ("Pad minus in at 0.3 of VDD", "mV", "offset_0p3_mv", "model", "model_offset_agreement"),
@@ -283,7 +284,8 @@ MODEL_CONDITIONS = [
 
 def model_table(spec, run, word):
     """Model and macro side by side at every compared condition and corner, from the command benches' logs."""
-    corners = [path.name for path in corner_runs(spec / "model")]
+    found = [path.name for path in corner_runs(spec / "model")]
+    corners = [corner for corner in CORNER_ORDER if corner in found] + [corner for corner in found if corner not in CORNER_ORDER]
     lines = [f"| Condition | Unit | {' | '.join(corners)} | Row |", "|---|---|" + "---|" * len(corners) + "---|"]
     for label, unit, name, bench, row in MODEL_CONDITIONS:
         model = bench_figures(spec / bench, f"model_{name}", "command.log")

@@ -125,12 +125,12 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - D7
      - A model fitted to a DC sweep misses the pair handover and the finite loop gain at 100 kHz, which set the distortion.
      - moderate
-     - The model carries the handover (an offset step between the pairs and the pairs' gm over the input level, fitted to a DC sweep and to the loop gain a decade below the crossover at 17 levels of the extracted macro) and a finite DC loop gain with its second pole from the loop bench's deck. The distortion sweep records three transistor points beside the model's.
-     - thd row (stretch, model); ``make distortion`` (doc/distortion.md)
+     - The model carries the handover (an offset step between the pairs) and the pairs' gm and the in pin's capacitance over the input level, read from the closed loop at 49 levels of the extracted macro, with a finite DC loop gain and a second pole from the loop broken by double injection. The distortion sweep records three transistor points beside the model's, and the model_thd_agreement row holds them within 2 dB.
+     - thd row (stretch, model); model_thd_agreement row; ``make distortion`` (doc/distortion.md)
    * - E1
      - At tt, ss_hot and ff_hot the end points of the gain error use different pairs, and 4, 6 and 6 of 30 mismatch samples exceeded 0.2% (-0.59% at 3 sigma at ss_hot, extracted). The shared loads added different offsets at the two ends because the pairs' gm differed (gm/ID 17.2 against 21).
      - serious
-     - The PMOS pair is 128/2 um (256 um2), the top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads' share at the two ends differs by under 0.1 mV. The pairs' own mismatch is the floor: three attempts (doc/attempts/gain_error_mismatch.md) reach -0.32% at best on the schematic, where the gain margin falls to 11.8 dB, and a 128 um2 NMOS pair slowed the wake-up after a long sleep (doc/failures/wake_after_matching_redesign.md), so the NMOS pair is 16/2 um. Its gm/ID is 13% above the PMOS pair's, because equal gm/ID raised the second harmonic at 100 kHz to -56 dBc (doc/failures/equal_gm_distortion.md). The row stays printed as unmet, and the datasheet gives the fraction of samples within 0.2% at each corner.
+     - The PMOS pair is 128/2 um (256 um2), the top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads' share at the two ends differs by under 0.1 mV. The NMOS pair came back to 64/2 um (128 um2) once its tail was defined (F1). The pairs' own mismatch is the floor: -0.317% at 3 sigma at ss_hot on the extraction, 29 or 30 of 30 samples within 0.2% at each corner, after three recorded attempts (doc/attempts/gain_error_mismatch.md). The row stays printed as unmet, and the datasheet gives the fraction of samples within 0.2% at each corner.
      - gain_error_mismatch row (stretch, 30 samples at tt, ss_hot and ff_hot, extracted); datasheet section Mismatch
    * - E2
      - The offset row read -8.15 mV at 3 sigma of 30 samples at 0.83 of VDD, and the loads (lvt top sources and adder, summing mirror in weak inversion) set most of it.
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - E4
      - Most of the wake-up agreement is t_ready, which the model copies from a block run; after it the model and the macro differ by 22% at ss_cold.
      - serious
-     - The model bench prints each wake case's time after t_ready for the model and the macro. The model's ready edge is as short as enb's, and the slew rate is taken per edge (doc/failures/model_ready_edge.md). The worst case after t_ready is within 20% at four corners and 23.2% at ff_hot, where the macro's output comes up with a kick and a slow tail that the model lacks; four attempts are recorded (doc/attempts/model_wake_after_ready.md), and the row is pending as out of reach.
+     - The model bench prints each wake case's time after t_ready for the model and the macro. The model's ready edge is as short as enb's, and the slew rate is taken per edge (doc/failures/model_ready_edge.md). The worst case after t_ready is 26.7 to 58.2% over the corners (ss_cold worst), because the macro's first stage runs through the bias start and its output stage comes up with a kick that the model lacks; four attempts are recorded and the row was judged again on the current circuit and model (doc/attempts/model_wake_after_ready.md). It is pending as out of reach, and the whole wake-up agrees within 11.2%.
      - model_wake_after_ready row (model bench, every corner); model_wake_agreement row
    * - E5
      - The model bench's functions have almost no tests, and the broken-netlist test passes without ngspice when the compiled model is missing.
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - miller_cut is caught through model_crossover, which the fit trims to the macro's crossover, and the fit has no convergence check.
      - moderate
      - A short command bench, model_loop, takes the loop's parameters, fits fc and runs the model's own loop. The model's phase margin is not a trim target, and the model_phase_margin row holds it to the specification's 55 deg. miller_cut now names that row, and the fault reruns model_loop alone. The fit prints what it leaves between model and macro and fails above 1%.
-     - miller_cut fault in CI (model_phase_margin, 47.4 deg at ff_hot with the fault, from a patched copy); tests/test_model_bench.py (the fit)
+     - miller_cut fault in CI (model_phase_margin, 31.3 deg at ff_hot with the fault in the fault run of `signoff run signoff/lysbuf.toml`); tests/test_model_bench.py (the fit)
    * - E7
      - The model counts the finite-gain error twice at the span ends and takes one slew rate for both edges.
      - moderate
@@ -195,8 +195,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - F4
      - The model is compared with the macro almost only where it was fitted.
      - serious
-     - Not built yet: agreement rows at conditions that the fit never reads are the next piece of work, and stand in signoff/pending under model_agreement.
-     - signoff/pending (model_agreement)
+     - The fit reads the bias block run, the loop at VDD/2 broken by double injection, a profile run at 49 input levels, the large step and the DC sweep's ends and offsets at 0.17 and 0.83 of VDD. Five project rows compare the model with the extracted macro elsewhere, at every corner: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle (0.068 mV at worst), the end-point gain error (0.024 points of %), the crossover (3.6%) and phase margin (3.4 deg) at 0.17 and 0.83 of VDD against the macro's broken loop, and the settle bench's step on each edge (12.0%). A sixth holds THD at three points at tt within 2 dB (1.5 dB). The model's equations now hold the pairs' gm and the in pin's capacitance over the input level, so its THD follows the macro's (-62.31 dBc against -60.81 dBc) and the thd row is met on the model. model_crossover, which relayed a trimmed figure, is gone; the crossover row reads the macro's own. The datasheet has a table of model against macro at every compared condition and says what the model leaves out.
+     - model_offset_agreement, model_gain_error_agreement, model_loop_agreement, model_margin_agreement, model_settle_agreement and model_thd_agreement rows; thd row (model); crossover row; tests/test_model_bench.py and tests/test_model.py (each measurement broken once: a swapped level, a wrong edge, a factor of 2, a garbled or missing record); notes model_pin_capacitance and model_loop_on_the_formula
    * - F5
      - The stability rows read the closed-loop formula, which overstates the margins.
      - serious
@@ -215,5 +215,5 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - F8
      - Figures in the attempts and failure records came from scripts outside the project and a hand-edited deck.
      - moderate
-     - Every figure in doc/attempts/ and doc/failures/ names the command and commit that give it, was rerun, or says plainly that it cannot be rerun. model_wake_after_ready was judged again on the current circuit from the model bench's own per-case lines: 70.4% at ss_cold, still out of reach.
+     - Every figure in doc/attempts/ and doc/failures/ names the command and commit that give it, was rerun, or says plainly that it cannot be rerun. model_wake_after_ready was judged again on the current circuit and model from the model bench's own per-case lines (`signoff run signoff/lysbuf.toml`): 58.2% at ss_cold, still out of reach.
      - the records themselves; model_wake_after_ready row (listed in signoff/pending)

@@ -387,9 +387,9 @@ def write_command_logs(spec, corners=("tt", "ss_cold")):
 def test_model_table_sets_model_beside_macro(tmp_path):
     write_command_logs(tmp_path)
     lines = model_table(tmp_path, "signoff run signoff/lysbuf.toml", "extracted").splitlines()
-    assert lines[0] == "| Condition | Unit | ss_cold | tt | Row |"
+    assert lines[0] == "| Condition | Unit | tt | ss_cold | Row |"
     assert "| Pad minus in at 0.3 of VDD | mV | 1.5 / 0.5 | 1.5 / 0.5 | model_offset_agreement |" in lines
-    assert "| THD, 0.4 Vpp at 100 kHz | dBc | - | 13.5 / 12.5 | model_thd_agreement |" in lines
+    assert "| THD, 0.4 Vpp at 100 kHz | dBc | 13.5 / 12.5 | - | model_thd_agreement |" in lines
     assert len([line for line in lines if line.startswith("| ") and " / " in line]) == len(MODEL_CONDITIONS)
 
 

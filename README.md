@@ -42,9 +42,9 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
 | esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
-| model_wake_agreement (model against extracted) | at most 20% | 16.8% | ff_hot | met |
+| model_wake_agreement (model against extracted) | at most 20% | 11.2% | tt | met |
 | psrr (stretch) | at least 40 dB | 44.8 dB | tt | met |
-| thd (stretch, model) | at most -60 dBc | -57.97 dBc | tt | missed, gates nothing |
+| thd (stretch, model) | at most -60 dBc | -62.31 dBc | tt | met |
 | psrr_corners (project) | at least 40 dB | 41.5 dB | ss_cold | met |
 | ground_rejection (project, stretch) | at least 40 dB | 27.7 dB | ss_cold | missed, gates nothing |
 | thd_transistor (project, stretch) | at most -60 dBc | -60.81 dBc | tt | met |
@@ -53,12 +53,18 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.2 dB | ff_hot | out of reach after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.162 V | ff_hot | met |
 | release_kick (project, stretch) | at most 10 mV | 71.0 mV | ss_hot | missed, gates nothing |
-| model_crossover (project, model) | at most 6 MHz | 4.19 MHz | ff_hot | met |
-| model_phase_margin (project, model) | at least 55 deg | 68.2 deg | ff_hot | met |
-| model_wake_after_ready (project, model against extracted) | at most 20% | 70.4% | ss_cold | out of reach (pending) |
+| crossover (project, double injection) | at most 6 MHz | 4.28 MHz | ff_hot, 0.83 of VDD | met |
+| model_phase_margin (project, model) | at least 55 deg | 61.9 deg | ff_hot | met |
+| model_wake_after_ready (project, model against extracted) | at most 20% | 58.2% | ss_cold | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
+| model_offset_agreement (project, model against extracted) | at most 0.2 mV | 0.068 mV | ss_hot | met |
+| model_loop_agreement (project, crossover at 0.17 and 0.83 of VDD) | at most 10% | 3.6% | ss_hot | met |
+| model_margin_agreement (project, phase margin at 0.17 and 0.83 of VDD) | at most 5 deg | 3.4 deg | ff_hot | met |
+| model_settle_agreement (project, model against extracted) | at most 20% | 12.0% | ff_cold | met |
+| model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
+| model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model wakes through the wake bench's ten cases within 3.3 to 16.8% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 70.4% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 4.3 to 11.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
@@ -77,7 +83,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 39.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 27.8 minutes on eight cores: the spec rows of signoff/lysbuf.toml 14.8 minutes, its faults 9.9, the drawn configuration about 3, and the venv, gm/ID tables, layout and pytest the rest. The wake and model benches set that time, at 5 to 8 minutes a corner each on this machine; the wake bench of the circuit before the 64/2 NMOS pair takes as long here (4 min 57 s at tt, against 4 min 13 s now).
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 31.3 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 27.8 minutes on eight cores: the spec rows of signoff/lysbuf.toml 14.8 minutes, its faults 9.9, the drawn configuration about 3, and the venv, gm/ID tables, layout and pytest the rest. The wake and model benches set that time, at 5 to 8 minutes a corner each on this machine; the wake bench of the circuit before the 64/2 NMOS pair takes as long here (4 min 57 s at tt, against 4 min 13 s now).
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 

@@ -67,15 +67,21 @@ Least, typical and greatest over the corners where each row runs. A row that run
 | esd_pad_rise | at least 3 V | 3.168 | 3.297 | 3.411 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_drain_ratio | at most 0.5 | 0.2198 | 0.2667 | 0.299 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_sense_ratio | at most 0.5 | 0.2216 | 0.2765 | 0.3181 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_wake_agreement | at most 20 % | 3.295 | 7.176 | 16.77 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_wake_agreement | at most 20 % | 4.287 | 11.21 | 11.21 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | psrr (stretch) | at least 40 dB | 44.8 | 44.8 | 44.8 | tt | extracted |
-| thd (stretch) | at most -60 dBc | -57.97 | -57.97 | -57.97 | tt | model, fitted to the extracted macro |
+| thd (stretch) | at most -60 dBc | -62.31 | -62.31 | -62.31 | tt | model, fitted to the extracted macro |
 | gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.3173 | -0.2704, 0.2302 | 0.2436 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
 | loop_gain_low | at least 60 dB | 67.02 | 78.17 | 80.57 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | loop_gain_high | at least 60 dB | 45.24 | 52.14 | 57.25 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_crossover | at most 6 MHz | 2.043 | 2.974 | 4.185 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_phase_margin | at least 55 deg | 68.2 | 73.38 | 77.37 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_wake_after_ready | at most 20 % | 15.39 | 33.38 | 70.43 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| crossover | at most 6 MHz | 1.835 | 2.697, 3, 3.092 | 4.28 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_phase_margin | at least 55 deg | 61.86 | 68.32 | 72.37 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_offset_agreement | at most 0.2 mV | 0.02535 | 0.03636 | 0.06806 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_loop_agreement | at most 10 % | 2.013 | 2.013 | 3.612 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_margin_agreement | at most 5 deg | 1.457 | 2.148 | 3.406 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_settle_agreement | at most 20 % | 5.99 | 10.41 | 12.02 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_gain_error_agreement | at most 0.05 % | 0.004008 | 0.009029 | 0.02437 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_thd_agreement | at most 2 dB | 1.5 | 1.5 | 1.5 | tt | model, fitted to the extracted macro |
+| model_wake_after_ready | at most 20 % | 26.72 | 34.66 | 58.22 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | model_swing_ends | at most 10 mV | 1.365e-05 | 3.248e-05 | 0.0005758 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | sleep_edge_excursion | at most 0.3 V | 0.09306 | 0.1204 | 0.1625 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | thd_transistor (stretch) | at most -60 dBc | -60.81 | -60.81 | -60.81 | tt | extracted |
@@ -87,7 +93,7 @@ Figures from `signoff run signoff/lysbuf.toml`.
 
 The loop-gain rows read the double injection at 10 Hz. The low end is met at every corner, and the high end is unmet and recorded as out of reach after three attempts (doc/attempts/loop_gain_ends.md). At VDD - 0.15 V MPo runs in triode, with its drain-source voltage 199 mV short of VDSAT at tt (`make headroom`, schematic, doc/headroom.md), so the output stage has no gain there. The gain error, which the specification binds, holds at every corner.
 
-The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 70.4% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 16.8% at every corner.
+The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 11.2% at every corner.
 
 ## Mismatch
 
@@ -119,7 +125,35 @@ Supply rejection at 100 kHz is 44.8 dB at tt and at least 41.5 dB at every corne
 
 Rejection of 1 V at 100 kHz, from the psrr bench in `signoff run signoff/lysbuf.toml` (extracted).
 
-Most of the Miller capacitance returns to cn, which is referred to vss, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). The two rails share one budget: the rejections add up to what the loop gain at 100 kHz gives, so moving a piece of Miller capacitance from cn to cp buys ground rejection with supply rejection. A monitor node referred to the tester's ground therefore sees ground ripple less attenuated than supply ripple, by the difference in the table. THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF, from a 10 kOhm source, is -60.8 dBc at tt (extracted, thd_transistor row). The figure holds for that source resistance. The in pin's capacitance rises above the handover, where the idle PMOS pair's gate capacitance is no longer bootstrapped, and the NMOS pair's gm is set a little above the PMOS pair's so that the loop's error cancels the drop that this current makes across 10 kOhm. Driven directly, the pin shows the loop's error alone, which doc/distortion.md records beside the 10 kOhm figure, with the hot corners and runs at 0.4 Vpp about several levels (`make distortion`, extracted). The load's return makes no difference there, so the output stage does not set the figure. The model gives -58.0 dBc at the same point (thd row). `make distortion` also records the model over frequency and amplitude beside the extracted macro at three points, where it lies -7.1 to +4.1 dB from the macro. The model's equations hold no in pin capacitance, and comparing it where its fit does not read is the next piece of work.
+Most of the Miller capacitance returns to cn, which is referred to vss, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). The two rails share one budget: the rejections add up to what the loop gain at 100 kHz gives, so moving a piece of Miller capacitance from cn to cp buys ground rejection with supply rejection. A monitor node referred to the tester's ground therefore sees ground ripple less attenuated than supply ripple, by the difference in the table. THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF, from a 10 kOhm source, is -60.8 dBc at tt (extracted, thd_transistor row). The figure holds for that source resistance. The in pin's capacitance rises above the handover, where the idle PMOS pair's gate capacitance is no longer bootstrapped, and the NMOS pair's gm is set a little above the PMOS pair's so that the loop's error cancels the drop that this current makes across 10 kOhm. Driven directly, the pin shows the loop's error alone, which doc/distortion.md records beside the 10 kOhm figure, with the hot corners and runs at 0.4 Vpp about several levels (`make distortion`, extracted). The load's return makes no difference there, so the output stage does not set the figure. The model gives -62.3 dBc at the same point (thd row), and `make distortion` records it over frequency and amplitude.
+
+## Model
+
+model/lysbuf.va is a Verilog-A model of the macro for the integrator's simulations, compiled by OpenVAF. It holds the bias start-up as three equal lags, one integrating stage with a tanh-limited current on each edge and a finite DC gain, a second pole, the offset of each input pair with a step across the handover, the output's limits at drv with Rprot in series, and a pad left open while asleep. The pairs' gm and the in pin's capacitance follow the input level as cubic splines, read from the closed loop's AC response at 49 levels between 0.15 and 0.85 of VDD. The gm is taken a decade below the crossover and the capacitance at 100 kHz. The pin's capacitance behind the source resistance and the loop's error at 100 kHz set the distortion.
+
+The model bench fits the parameters at each corner to block runs of the extracted macro: the bias start-up, the loop at VDD/2 broken at the input pairs' gates by double injection (its crossover trims fc and its phase margin sets f2), the profile run, a large step between VDD/4 and 3 VDD/4 (its slopes trim the slew rates), and a DC sweep (its ends set the output limits, its middle Rprot, and its offsets at 0.17 and 0.83 of VDD the pairs' offsets). The crossover at VDD/2 is therefore a parameter, not a prediction. The model is compared with the macro only where the fit reads nothing:
+
+| Condition | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Row |
+|---|---|---|---|---|---|---|---|
+| Pad minus in at 0.3 of VDD | mV | 0.000581 / 0.0166 | 0.0252 / 0.0458 | -0.0372 / -0.0204 | 0.0234 / 0.0361 | -0.155 / -0.134 | model_offset_agreement |
+| Pad minus in at the handover's middle | mV | -0.0452 / -0.00888 | -0.0279 / 0.0117 | -0.135 / -0.0722 | -0.00445 / 0.0209 | -0.216 / -0.159 | model_offset_agreement |
+| Pad minus in at 0.7 of VDD | mV | -0.131 / -0.0977 | -0.119 / -0.0938 | -0.246 / -0.178 | -0.0839 / -0.0604 | -0.345 / -0.286 | model_offset_agreement |
+| End-point gain error, 0.15 V to VDD - 0.15 V | % | -0.0162 / -0.0252 | -0.0208 / -0.0248 | -0.0264 / -0.044 | -0.0121 / -0.0182 | -0.0216 / -0.046 | model_gain_error_agreement |
+| Crossover at 0.17 of VDD | MHz | 2.71 / 2.7 | 1.8 / 1.83 | 2.15 / 2.2 | 3.69 / 3.62 | 3.85 / 3.84 | model_loop_agreement |
+| Crossover at 0.83 of VDD | MHz | 3.03 / 3.09 | 2.01 / 2.07 | 2.18 / 2.26 | 4.19 / 4.25 | 4.17 / 4.28 | model_loop_agreement |
+| Phase margin at 0.17 of VDD | deg | 70.3 / 68.2 | 74.2 / 74.0 | 69.3 / 68.8 | 67.5 / 65.2 | 64.1 / 60.7 | model_margin_agreement |
+| Phase margin at 0.83 of VDD | deg | 68.1 / 68.0 | 72.4 / 73.8 | 69.1 / 71.9 | 64.6 / 63.0 | 62.1 / 61.3 | model_margin_agreement |
+| Settling of the 1 V step, rising | us | 0.659 / 0.597 | 1.18 / 1.09 | 0.754 / 0.725 | 0.582 / 0.52 | 0.44 / 0.4 | model_settle_agreement |
+| Settling of the 1 V step, falling | us | 0.646 / 0.613 | 1.17 / 1.08 | 0.706 / 0.666 | 0.575 / 0.58 | 0.441 / 0.42 | model_settle_agreement |
+| THD, 1 Vpp at 100 kHz | dBc | -62.3 / -60.8 | - | - | - | - | model_thd_agreement |
+| THD, 1 Vpp at 30 kHz | dBc | -72.6 / -72.3 | - | - | - | - | model_thd_agreement |
+| THD, 0.4 Vpp at 100 kHz | dBc | -60.8 / -61.3 | - | - | - | - | model_thd_agreement |
+
+Model / macro, from the model and thd benches in `signoff run signoff/lysbuf.toml` (model, and extracted macro).
+
+The offsets agree within 0.0681 mV, the gain error within 0.0244 points of %, the crossovers within 3.61%, the phase margins within 3.41 deg, the settling within 12.0% and the distortion within 1.5 dB, each at its worst corner. The wake-up through the wake bench's ten cases agrees within 11.2%.
+
+The model's loop is the loop broken at the pairs' gates, which is what the stability rows judge. Read through the closed-loop formula v(sns)/(v(in) - v(sns)), which the loop bench prints beside its own figures, the macro shows a few degrees more phase margin, because the rail-to-rail stage also answers to the common level of its inputs. The model has no common-level path. Its settling on the settle bench's step is slower than the macro's on every edge but one, by up to 12.0%. The model does not cover noise, supply and ground rejection, mismatch, the clamps and the pad's behaviour beyond the rails, or the macro's first stage during the bias start (model_wake_after_ready).
 
 ## Power-down
 

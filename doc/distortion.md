@@ -8,21 +8,21 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -98.17 dBc | -88.3 dBc | -77.72 dBc | -76.07 dBc |
-| 30 kHz | -88.74 dBc | -78.86 dBc | -68.2 dBc | -66.55 dBc |
-| 100 kHz | -78.29 dBc | -68.38 dBc | -57.97 dBc | -56.26 dBc |
-| 300 kHz | -68.71 dBc | -58.12 dBc | -49.39 dBc | -43.43 dBc |
-| 1000 kHz | -56.9 dBc | -36.72 dBc | -20.31 dBc | -18.84 dBc |
+| 10 kHz | -89.4 dBc | -80.55 dBc | -81.91 dBc | -81.93 dBc |
+| 30 kHz | -79.92 dBc | -71.28 dBc | -72.61 dBc | -72.59 dBc |
+| 100 kHz | -69.46 dBc | -60.83 dBc | -62.31 dBc | -62.7 dBc |
+| 300 kHz | -59.91 dBc | -50.93 dBc | -50.16 dBc | -44.01 dBc |
+| 1000 kHz | -49.2 dBc | -34.22 dBc | -19.99 dBc | -18.95 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -60.81 dBc | -57.97 dBc | +2.8 dB |
-| 30 kHz | 1 Vpp | -72.28 dBc | -68.2 dBc | +4.1 dB |
-| 100 kHz | 0.4 Vpp | -61.28 dBc | -68.38 dBc | -7.1 dB |
+| 100 kHz | 1 Vpp | -60.81 dBc | -62.31 dBc | -1.5 dB |
+| 30 kHz | 1 Vpp | -72.28 dBc | -72.61 dBc | -0.3 dB |
+| 100 kHz | 0.4 Vpp | -61.28 dBc | -60.83 dBc | +0.5 dB |
 
-At these 3 points the model lies -7.1 to +4.1 dB from the extracted macro. Elsewhere the model is not compared.
+At these 3 points the model lies -1.5 to +0.5 dB from the extracted macro. Elsewhere the model is not compared.
 
 ## Transistor runs
 

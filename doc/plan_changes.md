@@ -35,3 +35,13 @@ The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. I
 The extracted figures are in the README's table.
 
 The Miller split stays at one piece on cp and five on cn. Supply and ground rejection share what the loop gain at 100 kHz gives, so the plan's 40 dB on both rails needs about 4 dB more loop gain there than a balanced split has, which the phase margin above does not leave. Ground rejection is printed at every corner (ground_rejection, stretch) and stands in signoff/pending.
+
+## The model checked where it was not fitted
+
+| Change | Reason | Where |
+|---|---|---|
+| The model's loop at VDD/2 is read by double injection at the pairs' gates, so fc and f2 follow the loop that the stability rows judge | fitted to the closed-loop formula, the model's own phase margin sits about 5 deg above the macro's true one at every level | lysbuf_meas/model_bench.py, note model_loop_on_the_formula |
+| The pairs' gm over the input level is a cubic spline read at 49 levels, not a tanh step with a bump at 17 | the step and bump cannot follow the peak at the handover and the dip just above it, which set the distortion at 0.4 Vpp | model/lysbuf.va, note model_pin_capacitance |
+| The model holds the in pin's capacitance over the input level as a charge, from the same profile run | the drop that the pin's current makes across the 10 kOhm source is half of the macro's distortion balance | model/lysbuf.va, note model_pin_capacitance |
+| model_crossover is gone; the crossover row reads the macro's own crossover by double injection at 0.17, 0.5 and 0.83 of VDD, against the plan's 6 MHz | the fit trims the model's crossover at VDD/2 to the macro's, so the old row relayed a fitted figure | signoff/lysbuf.toml |
+| The crossover and the phase margin are compared in two rows, model_loop_agreement (10%) and model_margin_agreement (5 deg) | each limit keeps its own unit and figure | signoff/lysbuf.toml |

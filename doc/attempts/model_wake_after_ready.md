@@ -1,23 +1,25 @@
 # Model wake-up after the bias is ready
 
-The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. Every figure below is from `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage), read from the per-case lines of each corner's command.log.
+The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. Every figure below is from `signoff run signoff/lysbuf.toml` at 15f6d2a (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage, the model with its loop fitted by double injection and its gm and pin capacitance over the input level), read from the per-case lines of each corner's command.log in the model bench's folder.
 
 | Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case |
 |---|---|---|---|---|
-| tt | 1.17 us | 7.2% | 33.4% | wake_l0.75_p1 |
-| ss_cold | 2.35 us | 9.5% | 70.4% | wake_l0.75_s1u |
-| ss_hot | 1.29 us | 9.3% | 50.5% | wake_l0.75_p0 |
-| ff_cold | 1.42 us | 3.3% | 15.4% | wake_l0.75_s1u |
-| ff_hot | 0.65 us | 16.8% | 41.9% | wake_l0.25_p1 |
+| tt | 1.17 us | 11.2% | 34.7% | wake_l0.25_p1 |
+| ss_cold | 2.35 us | 9.7% | 58.2% | wake_l0.75_s1u |
+| ss_hot | 1.29 us | 8.5% | 30.5% | wake_l0.75_p0 |
+| ff_cold | 1.42 us | 4.3% | 26.7% | wake_l0.75_s1u |
+| ff_hot | 0.65 us | 11.0% | 27.5% | wake_l0.25_p1 |
+
+Before the model's loop was fitted by double injection (the same run at c27bd27) the worst figures after t_ready were 33.4, 70.4, 50.5, 15.4 and 41.9% in the same order, and the whole wake-up agreed within 16.8%.
 
 ## What the model lacks
 
-At ss_cold the model's time after t_ready is one number for each level, 0.69 us at 0.25 of VDD and 0.63 us at 0.75 of VDD, whatever the pad's start and the length of the sleep. The macro's ranges from 0.67 to 0.94 us at 0.25 of VDD and from 0.37 to 0.51 us at 0.75 of VDD. Two things in the macro have no state in the model:
+At ss_cold the model's time after t_ready is one number for each level, 0.62 us at 0.25 of VDD and 0.58 us at 0.75 of VDD, whatever the pad's start and the length of the sleep. The macro's ranges from 0.67 to 0.94 us at 0.25 of VDD and from 0.37 to 0.51 us at 0.75 of VDD. Two things in the macro have no state in the model:
 
 - The folded cascode is released as en rises, so the first stage runs through the bias start with the output stage held. It integrates the error between the in pin and the held pad, and at the ready edge its output sits wherever that error drove it, which depends on the pad's start. The model holds its whole amplifier in its bias state until t_ready.
 - While the pad slews, the NMOS pair's tail follows sns, and the pair's gate capacitance moves the in pin through the 10 kOhm source. The pad follows the pin, so the last approach to the 0.1% band rings once more than the model's.
 
-The first is the price of releasing each stage on one edge, which the review asked for (each stage's two sides together), and the second of the NMOS pair's 128 um2, which matching asks for. A model of either needs the first stage's output and the pin as states of their own, which is model work beyond this circuit change. The whole wake-up agrees within 16.8% at every corner, inside the locked row's 20%.
+The first is the price of releasing each stage on one edge, which the review asked for (each stage's two sides together), and the second of the NMOS pair's 128 um2, which matching asks for. The model now holds the pin's capacitance over the input level as read at 100 kHz with the loop closed, which follows small signals, but not the large swing of the tail while the pad slews. A model of either mechanism needs the first stage's output and the tail as states of their own. The whole wake-up agrees within 11.2% at every corner, inside the locked row's 20%.
 
 ## Earlier attempts
 
