@@ -150,7 +150,11 @@ def run(folder, name, text):
 
 
 def loop_of(path, sense):
-    vectors = read_vectors(path, ["frequency", "v(in)", sense])
+    return closed_loop(read_vectors(path, ["frequency", "v(in)", sense]), sense)
+
+
+def closed_loop(vectors, sense):
+    """Frequency and the closed loop's gain v(sense)/(v(in) - v(sense)) of an AC record's vectors."""
     source, probe = vectors["v(in)"], vectors[sense]
     return np.real(vectors["frequency"]), probe / (source - probe)
 
@@ -253,8 +257,9 @@ def profile_of(folder, levels, crossover):
     gains, capacitances = [], []
     for index in range(len(levels)):
         path = folder / f"level{index}.raw"
-        frequency, loop = loop_of(path, "v(xdut.sns)")
-        pin = read_vectors(path, ["v(in)"])["v(in)"]
+        vectors = read_vectors(path, ["frequency", "v(in)", "v(xdut.sns)"])
+        frequency, loop = closed_loop(vectors, "v(xdut.sns)")
+        pin = vectors["v(in)"]
         if not frequency[0] <= CAPACITANCE_FREQUENCY <= frequency[-1] or not frequency[0] <= 10 ** probe <= frequency[-1]:
             raise BenchError(f"{path}: the record does not reach {CAPACITANCE_FREQUENCY:g} Hz and {10 ** probe:.4g} Hz")
         gains.append(float(np.interp(probe, np.log10(frequency), np.abs(loop))))
@@ -543,12 +548,13 @@ def point_label(frequency, vpp):
     return f"{frequency / 1e3:g}khz_{vpp:g}vpp".replace(".", "p")
 
 
-def thd_points(folder, header, netlist, vdd, model, points, kind):
-    """THD at each point, of the model (kind "model") or of the macro (kind "transistors")."""
+def thd_points(folder, header, netlist, vdd, points, model=None):
+    """THD at each point, of the model or, without one, of the macro."""
+    kind = "transistors" if model is None else "model"
     figures = {}
     for frequency, vpp in points:
         place = folder / f"{kind}_{frequency:g}_{vpp:g}"
-        run(place, "thd", thd_deck(header, netlist, vdd, frequency, vpp, model if kind == "model" else None))
+        run(place, "thd", thd_deck(header, netlist, vdd, frequency, vpp, model))
         figures[(frequency, vpp)] = thd_of(place, frequency)
     return figures
 
@@ -562,8 +568,8 @@ def thd_agreement(macro, model):
 
 def thd(folder, header, netlist, vdd):
     model, macro = parameters(folder / "blocks", header, netlist, vdd, bias=False)
-    own = thd_points(folder, header, netlist, vdd, model, THD_POINTS, "model")
-    transistors = thd_points(folder, header, netlist, vdd, model, THD_POINTS, "transistors")
+    own = thd_points(folder, header, netlist, vdd, THD_POINTS, model)
+    transistors = thd_points(folder, header, netlist, vdd, THD_POINTS)
     worst, (frequency, vpp) = thd_agreement(transistors, own)
     lines = [f"thd_dbc = {own[THD_POINTS[0]]:.4g}", f"thd_agreement_db = {worst:.3g}",
              f"# worst agreement at {frequency / 1e3:g} kHz, {vpp:g} Vpp"]
@@ -582,8 +588,8 @@ def distortion(folder, header, netlist, vdd):
     model, _ = parameters(folder / "blocks", header, netlist, vdd, bias=False)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     grid = [(frequency, vpp) for frequency in FREQUENCIES for vpp in AMPLITUDES]
-    own = thd_points(folder, header, netlist, vdd, model, grid, "model")
-    transistors = thd_points(folder, header, netlist, vdd, model, THD_POINTS, "transistors")
+    own = thd_points(folder, header, netlist, vdd, grid, model)
+    transistors = thd_points(folder, header, netlist, vdd, THD_POINTS)
     rows = ["kind,frequency_hz,amplitude_vpp,thd_dbc,corner"]
     rows += [f"model,{frequency:g},{vpp:g},{value:.4g},{corner}" for (frequency, vpp), value in own.items()]
     rows += [f"transistor,{frequency:g},{vpp:g},{value:.4g},{corner}" for (frequency, vpp), value in transistors.items()]
