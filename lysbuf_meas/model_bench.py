@@ -104,7 +104,7 @@ def settle_deck(header, netlist, model=None):
     return bench_copy(SETTLE_DECK, header, netlist, model)
 
 
-def profile_deck(header, netlist, vdd, levels):
+def profile_deck(header, netlist, levels):
     """The closed loop's AC response at each input level, one record a level, in one run."""
     sources = f"vin vins 0 dc {levels[0]:.6g} ac 1\nrin vins in {SOURCE:g}\nren vdd en 1k"
     analysis = []
@@ -114,7 +114,7 @@ def profile_deck(header, netlist, vdd, levels):
     return deck("profile over the input level", sources, "\n".join(analysis), None, header, netlist)
 
 
-def points_deck(header, netlist, vdd, points, model=None):
+def points_deck(header, netlist, points, model=None):
     """DC points of the input, one a step of vctl, as the swing bench takes its end points."""
     corners = ", ".join(f"{index}, {level:.6g}" for index, level in enumerate(points))
     sources = f"vctl ctl 0 0\nbin in 0 v = pwl(v(ctl), {corners})\nren vdd en 1k"
@@ -150,13 +150,8 @@ def run(folder, name, text):
 
 
 def loop_of(path, sense):
-    return closed_loop(read_vectors(path, ["frequency", "v(in)", sense]), sense)
-
-
-def closed_loop(vectors, sense):
-    """Frequency and the closed loop's gain v(sense)/(v(in) - v(sense)) of an AC record's vectors."""
-    source, probe = vectors["v(in)"], vectors[sense]
-    return np.real(vectors["frequency"]), probe / (source - probe)
+    vectors = read_vectors(path, ["frequency", "v(in)", sense])
+    return np.real(vectors["frequency"]), injection.closed_loop_formula(vectors["v(in)"], vectors[sense])
 
 
 WAKE_CASES = 10
@@ -258,8 +253,8 @@ def profile_of(folder, levels, crossover):
     for index in range(len(levels)):
         path = folder / f"level{index}.raw"
         vectors = read_vectors(path, ["frequency", "v(in)", "v(xdut.sns)"])
-        frequency, loop = closed_loop(vectors, "v(xdut.sns)")
-        pin = vectors["v(in)"]
+        frequency, pin = np.real(vectors["frequency"]), vectors["v(in)"]
+        loop = injection.closed_loop_formula(pin, vectors["v(xdut.sns)"])
         if not frequency[0] <= CAPACITANCE_FREQUENCY <= frequency[-1] or not frequency[0] <= 10 ** probe <= frequency[-1]:
             raise BenchError(f"{path}: the record does not reach {CAPACITANCE_FREQUENCY:g} Hz and {10 ** probe:.4g} Hz")
         gains.append(float(np.interp(probe, np.log10(frequency), np.abs(loop))))
@@ -275,7 +270,7 @@ def profile_of(folder, levels, crossover):
 def profile_parameters(folder, header, netlist, vdd, crossover):
     """The gm and capacitance splines over the input level, and the handover's place and width."""
     levels = [level * vdd for level in PROFILE_LEVELS]
-    run(folder, "profile", profile_deck(header, netlist, vdd, levels))
+    run(folder, "profile", profile_deck(header, netlist, levels))
     gains, capacitances = profile_of(folder, levels, crossover)
     model = {"v_lo": levels[0], "v_hi": levels[-1]}
     gm, gm_left = spline_profile(levels, gains, "g")
@@ -435,8 +430,8 @@ def edges_of(path):
 def agreement(folder, header, netlist, vdd, model):
     """The agreement rows' figures, and each compared condition's model and macro figures."""
     points = static_points(vdd, model)
-    run(folder / "points_transistors", "points", points_deck(header, netlist, vdd, points))
-    run(folder / "points_model", "points", points_deck(header, netlist, vdd, points, model))
+    run(folder / "points_transistors", "points", points_deck(header, netlist, points))
+    run(folder / "points_model", "points", points_deck(header, netlist, points, model))
     static = {kind: points_of(folder / f"points_{kind}" / "points.raw", points) for kind in ("transistors", "model")}
     offset, gain_error = static_agreement(static["transistors"], static["model"])
 

@@ -722,7 +722,7 @@ def test_bench_copy_of_a_bench_without_the_device(tmp_path):
 
 @pytest.mark.parametrize("model", [None, MODEL])
 def test_points_deck_steps_through_the_points(model):
-    text = model_bench.points_deck("header.spice", "cells.spice", VDD, POINTS, model)
+    text = model_bench.points_deck("header.spice", "cells.spice", POINTS, model)
     assert "bin in 0 v = pwl(v(ctl), 0, 0.15, 1, 1.65, 2, 0.54, 3, 0.8, 4, 1.26)" in text
     assert "dc vctl 0 4 1\nwrite points.raw v(in) v(pad)" in text
     assert ("pre_osdi" in text) == (model is not None)
@@ -730,7 +730,7 @@ def test_points_deck_steps_through_the_points(model):
 
 
 def test_profile_deck_writes_a_record_a_level():
-    text = model_bench.profile_deck("header.spice", "cells.spice", VDD, [0.27, 0.9, 1.53])
+    text = model_bench.profile_deck("header.spice", "cells.spice", [0.27, 0.9, 1.53])
     assert "vin vins 0 dc 0.27 ac 1\nrin vins in 10000\n" in text
     for index, level in enumerate([0.27, 0.9, 1.53]):
         assert (f"alter @vin[dc]={level:g}\nac dec 10 10 10meg\nwrite level{index}.raw v(in) v(xdut.sns)\n"
