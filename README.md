@@ -83,7 +83,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 31.3 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 19.2 minutes on eight cores: the spec rows of signoff/lysbuf.toml 11.3 minutes and its faults 6.7, with the drawn configuration's 1.3 minutes beside them, and the venv, gm/ID tables, layout and pytest about one minute (16.1 minutes in the run before, on the same code but for a refactoring of the model bench). The model bench sets the spec rows' time, at about 6 minutes a corner, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes. Both benches run several times longer when the machine carries other work.
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 31.3 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 22.1 minutes on eight cores: the spec rows of signoff/lysbuf.toml 14.1 minutes and its faults 6.1, with the drawn configuration's checks beside them, and the venv, gm/ID tables, layout and pytest about two minutes. The two runs before it, on code that gives the same figures, took 16.1 and 19.2 minutes, so the time follows what else the machine carries. The model bench sets the spec rows' time, at about 6.5 minutes a corner, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
