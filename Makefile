@@ -11,7 +11,7 @@ GDS := build/gds/lysbuf.gds
 # Recipes, and the posts that signoff starts, take python3 from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths crossings distortion datasheet pytest signoff test clean
+.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths crossings attempt distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -79,6 +79,12 @@ psrr_paths: venv
 
 crossings: venv
 	bench/crossings.sh
+
+# a recorded design attempt, rerun on a copy of its base commit:
+# make attempt PATCH=doc/attempts/NAME.patch RUN="loop --corner ff_hot --at level=0.4"
+attempt:
+	@test -n "$(PATCH)" -a -n "$(RUN)" || { echo "make attempt needs PATCH and RUN" >&2; exit 2; }
+	bench/attempt.sh $(PATCH) $(RUN)
 
 DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
 # the extracted macro at the hot corners and in the cases that separate the mechanisms
