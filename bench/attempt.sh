@@ -23,7 +23,8 @@ copy=build/attempts/$name
 rm -rf "$copy"
 mkdir -p "$copy"
 git archive "$base" | tar -x -C "$copy"
-(cd "$copy" && git apply --whitespace=nowarn "$patch")
+# git apply, run inside the project, would skip the copy's paths silently; --directory aims it there
+git apply --verbose --whitespace=nowarn --directory="$copy" "$patch"
 
 # RUN
 # The copy builds its own venv and layout, so the attempt's extraction follows its schematic.
