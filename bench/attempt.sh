@@ -28,7 +28,12 @@ git apply --verbose --whitespace=nowarn --directory="$copy" "$patch"
 
 # RUN
 # The copy builds its own venv and layout, so the attempt's extraction follows its schematic.
+# A run on the schematic needs no layout, and an attempt that only a schematic holds may not draw.
 cd "$copy"
-make model layout > build-layout.log 2>&1 || { cat build-layout.log >&2; exit 1; }
+targets="model layout"
+for argument in "$@"; do
+  [ "$argument" = "--schematic" ] && targets="venv model"
+done
+make $targets > build-copy.log 2>&1 || { cat build-copy.log >&2; exit 1; }
 export PATH=$PWD/build/venv/bin:$PATH
 signoff sim signoff/lysbuf.toml "$@"
