@@ -15,6 +15,6 @@ Rerun with:
 | ff_cold | 33.6 dB | 33.5 dB | 46.9 dB | 48.1 dB |
 | ff_hot | 34.2 dB | 34.1 dB | 47.4 dB | 48.5 dB |
 
-Schematic. The phase margin falls to 52.2 deg and the gain margin to 9.1 dB at ff_hot (0.42 of VDD), below the specification's 55 deg and 10 dB.
+Schematic. The phase margin falls to 52.2 deg (ff_hot, 0.42 of VDD) and the gain margin to 9.1 dB (ff_hot, 0.17 of VDD), below the specification's 55 deg and 10 dB.
 
 The ground rejection does not move, because gn does not stand still against ground ripple: the class-AB stack refers gn to vss and holds MNo's gate-source voltage, so gn follows vss and the capacitor carries no current. What it adds is 4.1 pF on the second stage's input, which lowers the output pole. Not kept.

@@ -15,6 +15,6 @@ Rerun with:
 | ff_cold | 35.1 dB | 33.5 dB | 48.2 dB | 48.1 dB |
 | ff_hot | 35.7 dB | 34.1 dB | 48.6 dB | 48.5 dB |
 
-Schematic. The crossover at ff_hot rises from 4.65 to 5.50 MHz (0.83 of VDD), and the phase margin falls to 50.7 deg and the gain margin to 9.8 dB (ff_hot, 0.42 of VDD), below the specification's 55 deg and 10 dB.
+Schematic. The crossover at ff_hot rises from 4.68 to 5.50 MHz (0.83 of VDD), and the phase margin falls to 50.7 deg and the gain margin to 9.8 dB (ff_hot, 0.42 of VDD), below the specification's 55 deg and 10 dB.
 
 Ground ripple gains 1.6 to 1.9 dB, as the higher crossover predicts, and the vdd figure holds because cp's share grows from 1/6 to 1/5 while the crossover rises. Reaching 40 dB at ss_cold this way needs more than three times the crossover. Not kept.
