@@ -23,4 +23,4 @@ Each attempt is a patch on the circuit of acb712c, rerun on a copy by the comman
 | ground_rejection_2.md | two pieces on cp, four on cn | 30.1 dB | 36.5 dB | 56.3 deg | 11.1 dB |
 | ground_rejection_3.md | four pieces on cn | 30.2 dB | 42.3 dB | 50.7 deg | 9.8 dB |
 
-The worst ground and supply figures are at ss_cold, and the margins at ff_hot, among 0.17, 0.42 and 0.83 of VDD. Every attempt follows the expression above: a split moves rejection from one rail to the other, and a higher crossover buys 1.8 dB on ground for 6.7 deg of phase margin and 1.8 dB of gain margin, which takes both below the specification's limits. The row stays printed as unmet (stretch), and the datasheet gives both rails at every corner.
+The worst ground and supply figures are at ss_cold, and the margins at ff_hot, among 0.17, 0.42 and 0.83 of VDD. Every attempt follows the expression above: a split moves rejection from one rail to the other, and a higher crossover buys 1.8 dB on ground for 6.6 deg of phase margin and 1.8 dB of gain margin, which takes both below the specification's limits. The row stays printed as unmet (stretch), and the datasheet gives both rails at every corner.
