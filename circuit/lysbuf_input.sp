@@ -1,4 +1,4 @@
-.subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw en enbi enb vdd vss
+.subckt lysbuf_input inp inn pa na gp gn cp cn vbp vbpc vbnc vsw en enbi enb rdy vdd vss
 
 * PMOS PAIR
 * two PMOS units, 10 uA tail, gm/ID 10
@@ -74,9 +74,19 @@ xmdcn cn enbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58
 xmucp1 cp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdcn1 cn1 enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tailn goes up, not down: at vss an in pin above the threshold would turn the pair on from cp
-xmutn tailn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdna na enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the tail leaks about 0.2 uA at ff_hot with vbp at vdd, and the switch mirror would copy it into both pairs
 xmdsw swd enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TAIL HOLDS
+* Each tail is held near its running level from sleep until the ready edge by a weak current, about
+* 0.5 uA at ff_hot, that the pair itself carries from the folding nodes' pulls. A hard pull to vss
+* crowbarred through the NMOS pair from cp, and a pull to vdd left tailn stranded there until vbp ran.
+xmhp1 tailp rdy hp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp2 hp1 rdy hp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp3 hp2 rdy hp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp4 hp3 rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn1 tailn enb hn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn2 hn1 enb hn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn3 hn2 enb hn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhn4 hn3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends lysbuf_input

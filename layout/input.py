@@ -104,7 +104,14 @@ def input_block():
     ucp = unit("xmucp", "pfet_01v8", 2)
     ucp1 = unit("xmucp1", "pfet_01v8", 1)
     upa = unit("xmupa", "pfet_01v8", 1)
-    tail_pull = unit("xmutn", "pfet_01v8", 1)
+    hold_p = unit("xmhp1", "pfet_01v8", 1)
+    hold_n = unit("xmhn1", "nfet_01v8", 1)
+    for instance in ("xmhp2", "xmhp3", "xmhp4"):
+        if unit(instance, "pfet_01v8", 1) != hold_p:
+            raise ValueError(f"{instance} differs from xmhp1")
+    for instance in ("xmhn2", "xmhn3", "xmhn4"):
+        if unit(instance, "nfet_01v8", 1) != hold_n:
+            raise ValueError(f"{instance} differs from xmhn1")
 
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
     if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
@@ -161,8 +168,10 @@ def input_block():
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
-         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd")),
-            (tail_pull, ("vdd", "tailn", "en", "vdd"))]),
+         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]
+         # PMOS tail hold, four in series from vdd
+         + [(hold_p, nets) for nets in (("vdd", "hp3", "rdy", "vdd"), ("hp2", "hp3", "rdy", "vdd"),
+                                        ("hp2", "hp1", "rdy", "vdd"), ("tailp", "hp1", "rdy", "vdd"))]),
     ]
 
     row_nb = [
@@ -184,21 +193,24 @@ def input_block():
          + [(small, ("vss", net, "enbi", "vss")) for net in ("cn1", "na", "swd")]
          + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
          + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
-            (start_sink, ("startn", "vss", "en", "vss"))]),
+            (start_sink, ("startn", "vss", "en", "vss"))]
+         # NMOS tail hold, four in series to vss
+         + [(hold_n, nets) for nets in (("hn1", "tailn", "enb", "vss"), ("hn1", "hn2", "enb", "vss"),
+                                        ("hn3", "hn2", "enb", "vss"), ("hn3", "vss", "enb", "vss"))]),
     ]
 
     # CHANNELS AND ROWS, BOTTOM UP
     gap = 0.8
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
-    ch_a = Channel(["cn1", "cn", "startn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss"],
+    ch_a = Channel(["cn1", "cn", "startn", "hn1", "hn3"], right=["cn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss", "tailn", "hn2"],
                    left=["vbnc", "enb", "enbi"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
-    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "tailn", "en", "pa", "gp", "vbp", "cp",
-                    "cp1", "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
-    ch_f = Channel(["vdd", "cp", "cp1", "tailp"])
+    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp",
+                    "cp1", "tailp", "rdy", "hp1", "hp3"], left=["vsw", "vbpc", "en", "rdy"], right=["pa", "gp"])
+    ch_f = Channel(["vdd", "cp", "cp1", "tailp", "hp2"])
     ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 
     def height(row):

@@ -104,8 +104,8 @@ def top(blocks):
 
     # channel columns and the tracks over the input
     # The input's na pin shares its band with the output stage's enb pin, so na must stay left of enb.
-    west = spread(["en", "enb", "enbi", "vbp", "vbpc", "vbnc", "vsw", "sns"], 2.5)
-    east = spread(["cp", "gp", "gn", "pa", "na", "vbp", "vbn", "enb", "rdy"], left + width["lysbuf_input"] + 1.5)
+    west = spread(["en", "enb", "enbi", "vbp", "vbpc", "vbnc", "vsw", "sns", "rdy"], 2.5)
+    east = spread(["cp", "gp", "gn", "pa", "na", "vbp", "vbn", "enb", "rdy", "enbi"], left + width["lysbuf_input"] + 1.5)
     middle = spread(["en", "enb", "enbi", "rdy", "vbp", "vbn", "vbnc", "vsw", "vbpc"],
                     right + width["lysbuf_classab"] + 1.5)
     tracks = spread(["vbn", "vbp", "enb", "enbi", "rdy", "en", "vbpc", "vbnc", "vsw"],

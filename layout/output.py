@@ -34,16 +34,18 @@ def classab():
         return [(instance, nets)] * count
 
     # rows: (device, (left strip, right strip, gate, body))
-    nmos = (fet("xmfn", ("gn", "gp", "vabn", "vss")) + fet("xmfn2", ("na", "pa", "vabn", "vss"))
+    nmos = (fet("xmfn", ("gn", "gp", "vabno", "vss")) + fet("xmfn2", ("na", "pa", "vabn", "vss"))
             + fet("xmdn2", ("dn1", "vabn", "vabn", "vss")) + fet("xmdn1", ("vss", "dn1", "dn1", "vss"))
-            + fet("xmsk", ("vss", "vabp", "vbn", "vss")) + fet("xmpd", ("vss", "vabn", "enb", "vss")))
+            + fet("xmsk", ("vss", "vabp", "vbn", "vss")) + fet("xmpd", ("vss", "vabn", "enbi", "vss"))
+            + fet("xmtp", ("vabpo", "vabp", "rdy", "vss")) + fet("xmon", ("vss", "vabno", "enb", "vss")))
 
     # One n-well per body net: xmfp, xmfp2 and xmdp2 each sit on their own source.
     wells = [
-        fet("xmfp", ("gp", "gn", "vabp", "gp")),
+        fet("xmfp", ("gp", "gn", "vabpo", "gp")),
         fet("xmfp2", ("pa", "na", "vabp", "pa")),
         fet("xmdp2", ("dp1", "vabp", "vabp", "dp1")),
-        fet("xmdp1", ("vdd", "dp1", "dp1", "vdd")) + fet("xmsr", ("vdd", "vabn", "vbp", "vdd")),
+        fet("xmdp1", ("vdd", "dp1", "dp1", "vdd")) + fet("xmsr", ("vdd", "vabn", "vbp", "vdd"))
+        + fet("xmtn", ("vabn", "vabno", "enb", "vdd")) + fet("xmop", ("vdd", "vabpo", "rdy", "vdd")),
     ]
     pmos = [part for well in wells for part in well]
     parts = devices.generate(kinds)
@@ -51,14 +53,14 @@ def classab():
     # channels and rows, bottom up
     gap = 0.8
     vss = Rail("vss", 0)
-    under_nmos = Channel(RAIL + gap, ["gn", "na", "dn1"])
+    under_nmos = Channel(RAIL + gap, ["gn", "na", "dn1", "vabpo"])
     nmos_y = under_nmos.top + gap
     over_nmos = Channel(nmos_y + height(parts, nmos) + gap,
-                        ["pa", "na", "gp", "gn", "vbp", "vbn", "enb", "vabn", "vabp", "dn1"],
-                        pins=["pa", "na", "gp", "gn", "vbp", "vbn", "enb"])
-    under_pmos = Channel(over_nmos.top + gap, ["gn", "na", "vabp", "dp1", "vabn", "vbp"])
+                        ["pa", "na", "gp", "gn", "vbp", "vbn", "enb", "enbi", "rdy", "vabn", "vabp", "vabno", "dn1"],
+                        pins=["pa", "na", "gp", "gn", "vbp", "vbn", "enb", "enbi", "rdy"])
+    under_pmos = Channel(over_nmos.top + gap, ["gn", "na", "vabp", "dp1", "vabn", "vbp", "vabno", "vabpo", "enb", "rdy"])
     pmos_y = under_pmos.top + gap
-    over_pmos = Channel(pmos_y + height(parts, pmos) + gap, ["gp", "pa", "dp1"])
+    over_pmos = Channel(pmos_y + height(parts, pmos) + gap, ["gp", "pa", "dp1", "vabn"])
     vdd = Rail("vdd", over_pmos.top + gap)
     channels = [vss, under_nmos, over_nmos, under_pmos, over_pmos, vdd]
 
