@@ -11,7 +11,7 @@ GDS := build/gds/lysbuf.gds
 # Recipes, and the posts that signoff starts, take python3 from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths crossings attempt distortion datasheet pytest signoff test clean
+.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths crossings wake_record attempt distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -79,6 +79,15 @@ psrr_paths: venv
 
 crossings: venv
 	bench/crossings.sh
+
+# Generated: doc/wake.md and doc/wake_tail.png, the wake bench at ss_hot with the NMOS tail beside the pad
+# signoff sim exits 1 when a run misses a row (the stretch kick rows), which is a record here, not a failure
+WAKE_RUN := signoff sim signoff/lysbuf.toml wake --corner ss_hot -j 2 --out build/signoff/wake_record
+wake_record: venv layout
+	$(WAKE_RUN) || test $$? -eq 1
+	$(PYTHON) datasheet/wake_record.py build/signoff/wake_record/spec/wake/ss_hot --command "$(WAKE_RUN)" \
+	  --commit "$$(git rev-parse --short HEAD)" --png doc/wake_tail.png > build/wake.md
+	mv build/wake.md doc/wake.md
 
 # a recorded design attempt, rerun on a copy of its base commit:
 # make attempt PATCH=doc/attempts/NAME.patch RUN="loop --corner ff_hot --at level=0.4"

@@ -21,7 +21,7 @@ vgrab grab 0 pwl(0 1 2u 1 2.01u 0)
 shold pad hold grab 0 tester
 .model tester sw vt=0.5 vh=0.1 ron=50 roff=1e12
 
-.save v(en) v(in) v(pad) v(xdut.enb)
+.save v(en) v(vins) v(in) v(pad) v(xdut.enb) v(xdut.xin.tailn)
 .control
 set num_threads=1
 
@@ -33,7 +33,7 @@ foreach level 0.25 0.75
     alterparam tfall = 1
     reset
     tran 5n 22u
-    write wake_l{$level}_p{$start}.raw v(en) v(in) v(pad) v(xdut.enb)
+    write wake_l{$level}_p{$start}.raw v(en) v(vins) v(in) v(pad) v(xdut.enb) v(xdut.xin.tailn)
     destroy all
   end
 end
@@ -48,7 +48,7 @@ foreach level 0.25 0.75
     reset
     let stop = 22u + $pause + 20u
     tran 5n $&stop
-    write wake_l{$level}_s{$pause}.raw v(en) v(in) v(pad) v(xdut.enb)
+    write wake_l{$level}_s{$pause}.raw v(en) v(vins) v(in) v(pad) v(xdut.enb) v(xdut.xin.tailn)
     destroy all
   end
 end

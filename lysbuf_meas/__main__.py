@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, crossings, crossing, esd_figures, excursion,
-                      distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                      distortion_dbc, first_entry, harmonic_amplitudes, input_kick, release_kick, settle_time,
                       worst_max, worst_min)
 from .raw import RawError, read_raw, read_vectors
 
@@ -120,6 +120,14 @@ def release_time(time, enable, release):
     return float(falls[-1])
 
 
+# The pin's departure from its source after the last enable edge, from the bias start on.
+def input_case(vectors):
+    time = vectors["time"]
+    enable = vectors["v(en)"]
+    start = crossing(time, enable, float(enable.max()) / 2, "rising", which="last")
+    return input_kick(time, vectors["v(in)"], vectors["v(vins)"], start)
+
+
 # A case whose enb never falls has no kick to measure. Its wake figures still stand, so a buffer
 # whose bias never starts fails the wake row on its time, and the kick row gets no figure.
 def kick_case(vectors):
@@ -136,12 +144,13 @@ def wake(folder):
     if not paths:
         raise BenchError(f"{folder}: no wake_*.raw files")
 
-    times, jumps, kicks, reasons, unreleased = {}, {}, {}, {}, {}
+    times, jumps, kicks, inputs, reasons, unreleased = {}, {}, {}, {}, {}, {}
     for path in paths:
         try:
-            vectors = read_vectors(path, WAKE_VECTORS + ["v(xdut.enb)"])
+            vectors = read_vectors(path, WAKE_VECTORS + ["v(vins)", "v(xdut.enb)"])
             times[path.stem], jumps[path.stem], reasons[path.stem] = wake_figures(vectors)
             kick, unreleased[path.stem] = kick_case(vectors)
+            inputs[path.stem] = input_case(vectors)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {error}") from None
         if kick is not None:
@@ -149,7 +158,10 @@ def wake(folder):
 
     value, case = worst_max(times)
     jump, jump_case = worst_max(jumps)
-    lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}"]
+    input_worst, input_name = worst_max({name: abs(kick) for name, kick in inputs.items()})
+    lines = [f"wake_us = {microseconds(value)}", f"wake_excursion_v = {jump:.6g}",
+             f"wake_input_kick_mv = {input_worst * 1e3:.6g}",
+             f"# largest input kick in {input_name}, {inputs[input_name] * 1e3:+.4g} mV"]
     stuck = [name for name in times if unreleased[name]]
     if stuck:
         lines.append(f"# release_kick_mv not measured: enb never fell in {', '.join(stuck)}")
@@ -160,9 +172,11 @@ def wake(folder):
     for name in times:
         kick_text = unreleased[name] or f"release kick {kicks[name] * 1e3:.4g} mV"
         if reasons[name]:
-            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}, {kick_text}")
+            lines.append(f"# {name} did not wake within {microseconds(times[name])} us: {reasons[name]}, {kick_text}, "
+                         f"input kick {inputs[name] * 1e3:+.4g} mV")
         else:
-            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV, {kick_text}")
+            lines.append(f"# {name} {microseconds(times[name])} us, excursion {jumps[name] * 1e3:.4g} mV, {kick_text}, "
+                         f"input kick {inputs[name] * 1e3:+.4g} mV")
     return lines
 
 

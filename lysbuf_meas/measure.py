@@ -113,6 +113,18 @@ def release_kick(time, value, start):
     return float(np.max(distance - np.minimum.accumulate(distance)))
 
 
+# PIN AGAINST ITS SOURCE
+
+def input_kick(time, pin, source, start):
+    """The signed largest departure of pin from source after start."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"start {start:g} lies outside the record ({time[0]:g} to {time[-1]:g})")
+    after = time >= start
+    departure = np.asarray(pin, dtype=float)[after] - np.asarray(source, dtype=float)[after]
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 # ESD CLAMP
 
 def esd_figures(vdd, pad, drv, sns):

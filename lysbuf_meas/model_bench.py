@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "lysbuf.osdi"
 WAKE = ROOT / "bench" / "wake.sp"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
+MACRO_PROBES = ("v(xdut.enb)", "v(xdut.xin.tailn)")   # nets of the macro that the wake deck saves
 LOAD = 10e3        # Ohm, to VDD/2 in every bench
 LOAD_CAPACITANCE = 20e-12
 SOURCE = 10e3      # Ohm, in front of the in pin in every bench
@@ -88,8 +89,9 @@ def bench_copy(path, header, netlist, model=None):
                         else f".include {header}\n.include {netlist}")
     text = text.replace("xdut in en pad vdd 0 lysbuf", device(model))
     if model is not None:
-        # The model has no enb, and ngspice refuses a write that names a missing vector.
-        text = text.replace(" v(xdut.enb)", "")
+        # The model has no enb or tail, and ngspice refuses a write that names a missing vector.
+        for probe in MACRO_PROBES:
+            text = text.replace(f" {probe}", "")
         if "xdut." in text:
             raise BenchError(f"{path}: the model's deck still probes a net of the macro")
         text = text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)

@@ -128,7 +128,8 @@ def wake_record(source, final, tau, stop=20e-6, idle=0.3, start=2.001e-6, releas
         times += [at, at + 10e-9]
         levels += [levels[-1], level]
     enb = VDD * np.interp(time, times, levels)
-    return {"time": time, "v(en)": enable, "v(in)": np.full_like(time, source), "v(pad)": pad, "v(xdut.enb)": enb}
+    return {"time": time, "v(en)": enable, "v(vins)": np.full_like(time, source), "v(in)": np.full_like(time, source),
+            "v(pad)": pad, "v(xdut.enb)": enb}
 
 
 def pulse(time, centre, height, width):
@@ -189,7 +190,7 @@ def test_wake_without_files(tmp_path):
 
 
 def case_kicks(run):
-    return {found[0]: float(found[1]) for found in re.findall(r"^# (\S+) .*release kick (\S+) mV$", run.stdout, re.M)}
+    return {found[0]: float(found[1]) for found in re.findall(r"^# (\S+) .*release kick (\S+) mV,", run.stdout, re.M)}
 
 
 @pytest.mark.parametrize("names", [("wake_a", "wake_b"), ("wake_b", "wake_a")])
@@ -248,6 +249,45 @@ def test_wake_without_enb(tmp_path):
     del record["v(xdut.enb)"]
     write_raw(tmp_path / "wake_high.raw", [(TRAN, record)])
     failure(bench("wake", tmp_path), "wake_high.raw: vector v(xdut.enb) not found")
+
+
+def case_inputs(run):
+    return {found[0]: float(found[1]) for found in re.findall(r"^# (\S+) .*input kick (\S+) mV$", run.stdout, re.M)}
+
+
+@pytest.mark.parametrize("names", [("wake_a", "wake_b"), ("wake_b", "wake_a")])
+def test_wake_input_kick(tmp_path, names):
+    # One pin is pushed 12 mV above its source at the bias start, the other pulled 20 mV below
+    # it at the release. A 50 mV glitch before en's last rise is not counted.
+    up = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6)
+    up["v(in)"] = up["v(in)"] + pulse(up["time"], 2.1e-6, 12e-3, 30e-9) + pulse(up["time"], 1.3e-6, 50e-3, 30e-9)
+    down = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
+    down["v(in)"] = down["v(in)"] + pulse(down["time"], 2.3e-6, -20e-3, 30e-9)
+    write_raw(tmp_path / f"{names[0]}.raw", [(TRAN, up)])
+    write_raw(tmp_path / f"{names[1]}.raw", [(TRAN, down)])
+
+    run = bench("wake", tmp_path)
+    assert figures(run)["wake_input_kick_mv"] == pytest.approx(20, abs=0.05)
+    assert f"# largest input kick in {names[1]}, -20 mV" in run.stdout.splitlines()
+    kicks = case_inputs(run)
+    assert kicks[names[0]] == pytest.approx(12, abs=0.05)
+    assert kicks[names[1]] == pytest.approx(-20, abs=0.05)
+
+
+def test_wake_input_kick_against_the_source_node(tmp_path):
+    # The source itself sits 0.1 V off the level of the other case: only the pin's departure counts.
+    record = wake_record(0.25 * VDD, 0.25 * VDD, 0.5e-6)
+    record["v(vins)"] = record["v(vins)"] + 0.1
+    record["v(in)"] = record["v(vins)"] + pulse(record["time"], 3e-6, 4e-3, 30e-9)
+    write_raw(tmp_path / "wake_low.raw", [(TRAN, record)])
+    assert figures(bench("wake", tmp_path))["wake_input_kick_mv"] == pytest.approx(4, abs=0.02)
+
+
+def test_wake_without_the_source(tmp_path):
+    record = wake_record(0.75 * VDD, 0.75 * VDD, 0.5e-6)
+    del record["v(vins)"]
+    write_raw(tmp_path / "wake_high.raw", [(TRAN, record)])
+    failure(bench("wake", tmp_path), "wake_high.raw: vector v(vins) not found")
 
 
 # STARTUP

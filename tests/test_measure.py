@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lysbuf_meas.measure import (MeasureError, crossing, crossings, esd_figures, excursion,
-                                 distortion_dbc, first_entry, harmonic_amplitudes, release_kick, settle_time,
+                                 distortion_dbc, first_entry, harmonic_amplitudes, input_kick, release_kick, settle_time,
                                  thd_dbc, worst_max, worst_min)
 
 
@@ -168,6 +168,29 @@ def test_release_kick_counts_only_after_start():
     value = approach(time, 2.5, 0.3, 1.2) + bump(time, 1.0, -0.2) + bump(time, 2.2, -0.01)
     assert release_kick(time, value, 2.0) == pytest.approx(0.01, abs=1e-4)
     assert release_kick(time, value, 0.0) == pytest.approx(0.2, abs=1e-4)
+
+
+# INPUT KICK
+
+@pytest.mark.parametrize("height", [0.027, -0.027])
+def test_input_kick_keeps_its_sign(height):
+    time = np.linspace(0.0, 10.0, 10001)
+    source = np.full_like(time, 0.45)
+    pin = source + bump(time, 3.0, height) + bump(time, 5.0, -height / 3)
+    assert input_kick(time, pin, source, 2.0) == pytest.approx(height, abs=1e-5)
+
+
+def test_input_kick_counts_only_after_start():
+    time = np.linspace(0.0, 10.0, 10001)
+    source = np.full_like(time, 1.35)
+    pin = source + bump(time, 1.0, 0.1) + bump(time, 3.0, -0.004)
+    assert input_kick(time, pin, source, 2.0) == pytest.approx(-0.004, abs=1e-5)
+    assert input_kick(time, pin, source, 0.0) == pytest.approx(0.1, abs=1e-5)
+
+
+def test_input_kick_start_outside_record():
+    with pytest.raises(MeasureError, match="outside the record"):
+        input_kick([0.0, 1.0], [0.0, 1.0], [0.0, 1.0], 1.5)
 
 
 def test_release_kick_start_outside_record():

@@ -178,11 +178,18 @@ def test_wake_times_of_nine_cases_when_nine_are_asked_for(tmp_path):
 
 # WAKE DECKS
 
-def test_wake_deck_of_the_macro_writes_enb():
+def test_wake_deck_of_the_macro_writes_enb_and_the_tail():
     text = model_bench.wake_deck("header.spice", "cells.spice")
     writes = [line.strip() for line in text.splitlines() if line.strip().startswith(("write ", ".save "))]
     assert len(writes) == 3
-    assert all(line.endswith(" v(en) v(in) v(pad) v(xdut.enb)") for line in writes)
+    assert all(line.endswith(" v(en) v(vins) v(in) v(pad) v(xdut.enb) v(xdut.xin.tailn)") for line in writes)
+
+
+def test_wake_deck_of_the_model_drops_the_macro_probes():
+    text = model_bench.wake_deck("header.spice", "cells.spice", {"t_ready": 1e-6})
+    writes = [line.strip() for line in text.splitlines() if line.strip().startswith(("write ", ".save "))]
+    assert len(writes) == 3
+    assert all(line.endswith(" v(en) v(vins) v(in) v(pad)") for line in writes)
 
 
 def test_wake_deck_of_the_model_runs_without_enb(tmp_path, compiled_model):
