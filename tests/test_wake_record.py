@@ -75,8 +75,18 @@ def test_record_of_a_case_without_the_tail(tmp_path):
     vectors = tailed(0.75)
     del vectors["v(xdut.xin.tailn)"]
     write_raw(tmp_path / "wake_l0.75_p0.raw", [(TRAN, vectors)])
-    with pytest.raises(RecordError, match="wake_l0.75_p0.raw: vector v\\(xdut.xin.tailn\\) not found"):
+    with pytest.raises(RecordError, match="wake_l0.75_p0.raw: no tail vector"):
         record(tmp_path, "wake_l0.25_p1", "make it", "abc1234", tmp_path / "wake_tail.png")
+
+
+def test_record_of_an_extracted_run(tmp_path):
+    # an extracted run writes the tail under its flat name
+    write_cases(tmp_path)
+    vectors = tailed(0.25, tail_end=0.2)
+    vectors["v(xdut.xin_tailn)"] = vectors.pop("v(xdut.xin.tailn)")
+    write_raw(tmp_path / "wake_l0.25_p1.raw", [(TRAN, vectors)])
+    text = record(tmp_path, "wake_l0.25_p1", "make it", "abc1234", tmp_path / "wake_tail.png")
+    assert "within 50 mV of its final 0.200 V" in text
 
 
 def test_script_fails_on_an_empty_folder(tmp_path):
