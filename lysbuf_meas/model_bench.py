@@ -17,7 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "lysbuf.osdi"
 WAKE = ROOT / "bench" / "wake.sp"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
-MACRO_PROBES = ("v(xdut.enb)", "v(xdut.xin.tailn)")   # nets of the macro that the wake deck saves
+# Nets of the macro that the wake deck saves. A net inside a block has another name in the extracted
+# netlist, which signoff maps for a deck bench but not for this command, so it is dropped for both.
+INNER_PROBES = ("v(xdut.xin.tailn)",)
+MACRO_PROBES = ("v(xdut.enb)",) + INNER_PROBES
 LOAD = 10e3        # Ohm, to VDD/2 in every bench
 LOAD_CAPACITANCE = 20e-12
 SOURCE = 10e3      # Ohm, in front of the in pin in every bench
@@ -88,10 +91,10 @@ def bench_copy(path, header, netlist, model=None):
     text = text.replace(".include $ROOT/circuit/lysbuf.sp", f".include {header}" if model is not None
                         else f".include {header}\n.include {netlist}")
     text = text.replace("xdut in en pad vdd 0 lysbuf", device(model))
+    # ngspice refuses a write that names a missing vector, and the model has no enb or tail.
+    for probe in INNER_PROBES if model is None else MACRO_PROBES:
+        text = text.replace(f" {probe}", "")
     if model is not None:
-        # The model has no enb or tail, and ngspice refuses a write that names a missing vector.
-        for probe in MACRO_PROBES:
-            text = text.replace(f" {probe}", "")
         if "xdut." in text:
             raise BenchError(f"{path}: the model's deck still probes a net of the macro")
         text = text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)

@@ -178,11 +178,13 @@ def test_wake_times_of_nine_cases_when_nine_are_asked_for(tmp_path):
 
 # WAKE DECKS
 
-def test_wake_deck_of_the_macro_writes_enb_and_the_tail():
+def test_wake_deck_of_the_macro_writes_enb_but_no_inner_net():
+    # the extracted netlist names the tail xin_tailn, so the copy must not probe xin.tailn
+    assert "v(xdut.xin.tailn)" in model_bench.WAKE.read_text()
     text = model_bench.wake_deck("header.spice", "cells.spice")
     writes = [line.strip() for line in text.splitlines() if line.strip().startswith(("write ", ".save "))]
     assert len(writes) == 3
-    assert all(line.endswith(" v(en) v(vins) v(in) v(pad) v(xdut.enb) v(xdut.xin.tailn)") for line in writes)
+    assert all(line.endswith(" v(en) v(vins) v(in) v(pad) v(xdut.enb)") for line in writes)
 
 
 def test_wake_deck_of_the_model_drops_the_macro_probes():
