@@ -23,7 +23,7 @@ xmdn2 vabn vabn dn1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 xmdn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * POWER-DOWN PULL
-* vabn floats near 0.5 V on leakage while asleep, and MFN then carries 20 uA from the gp pull-up to the gn pull-down
+* vabn floats near 0.5 V on leakage while asleep, so it is held at vss until en rises
 xmpd vabn enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT PAIR GATES

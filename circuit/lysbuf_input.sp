@@ -77,10 +77,11 @@ xmupa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 p
 xmdna na enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the tail leaks about 0.2 uA at ff_hot with vbp at vdd, and the switch mirror would copy it into both pairs
 xmdsw swd enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * TAIL HOLDS
 * Each tail is held near its running level from sleep until the ready edge by a weak current, about
-* 0.5 uA at ff_hot, that the pair itself carries from the folding nodes' pulls. A hard pull to vss
-* crowbarred through the NMOS pair from cp, and a pull to vdd left tailn stranded there until vbp ran.
+* 1 uA at the fast corners, that the pair itself carries from the folding nodes' pulls. A hard pull to
+* vss crowbarred through the NMOS pair from cp, and a pull to vdd left tailn stranded there until vbp ran.
 xmhp1 tailp rdy hp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhp2 hp1 rdy hp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhp3 hp2 rdy hp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -4,4 +4,4 @@ The NMOS pair's tail got a sleep pull beside the other power-down pulls, first a
 
 Fix: the tail is pulled to vdd instead (xmutn, a pfet_01v8 on en, like the cp pull-up). The pair's source then sits above its gate for any input level, and no current flows. The same command gives 1.06 uA, as before the pull existed. At wake-up the tail comes down from vdd through the floor current while the bias starts, before the ready edge.
 
-The pull to vdd left the tail stranded there through the bias start, because the floor current comes from vbp (doc/failures/tail_stranded_at_wake.md). Both tails are now held by weak currents that the pairs carry from the folding nodes' pulls, about 0.5 uA at ff_hot each, which also keeps this crowbar down to that current.
+The pull to vdd left the tail stranded there through the bias start, because the floor current comes from vbp (doc/failures/tail_stranded_at_wake.md). Both tails are now held by weak currents that the pairs carry from the folding nodes' pulls, about 1 uA each at the fast corners, which also keeps this crowbar down to that current.
