@@ -1,6 +1,22 @@
 # Model wake-up after the bias is ready
 
-The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. Every figure below is from `signoff run signoff/lysbuf.toml` at 15f6d2a (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage, the model with its loop fitted by double injection and its gm and pin capacitance over the input level), read from the per-case lines of each corner's command.log in the model bench's folder.
+The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. The figures of the earlier circuit are from `signoff run signoff/lysbuf.toml` at 15f6d2a (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage, the model with its loop fitted by double injection and its gm and pin capacitance over the input level), read from the per-case lines of each corner's command.log in the model bench's folder.
+
+## The circuit with held tails
+
+Both input pairs' tails are now held near their running levels until the ready edge, and the output pair's gates are switched onto the class-AB stacks at that edge (doc/failures/release_kick.md, doc/failures/tail_stranded_at_wake.md). The figures below are from `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 95e9d4d (extracted, the model as before), read from the per-case lines of each corner's command.log.
+
+| Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case | Macro after t_ready | Model after t_ready |
+|---|---|---|---|---|---|---|
+| tt | 1.20 us | 1.5% | 6.3% | wake_l0.75_p0 | 0.35 to 0.42 us | 0.34 to 0.41 us |
+| ss_cold | 2.41 us | 7.2% | 52.4% | wake_l0.75_s1u | 0.38 to 0.45 us at 0.75 of VDD | 0.58 us at 0.75 of VDD |
+| ss_hot | 1.32 us | 2.0% | 8.3% | wake_l0.75_p0.5 | 0.41 to 0.52 us | 0.38 to 0.49 us |
+| ff_cold | 1.43 us | 3.1% | 18.2% | wake_l0.75_s1u | 0.29 to 0.40 us | 0.35 to 0.38 us |
+| ff_hot | 0.66 us | 10.5% | 26.7% | wake_l0.25_p1 | 0.38 to 0.43 us at 0.25 of VDD | 0.29 to 0.31 us at 0.25 of VDD |
+
+The macro's time after t_ready hardly depends on the pad's start any more: at ss_cold it spans 0.38 to 0.45 us over the five cases at 0.75 of VDD, against 0.37 to 0.51 us before. What is left splits by level. The output pair is switched in from off, MPo turns on ahead of MNo, and the pad moves up for a few tens of nanoseconds. With in at 0.75 of VDD that move is toward the final value, and at ss_cold the macro arrives 0.14 to 0.2 us ahead of the model. With in at 0.25 it is a kick away from the final value (64.6 mV at ff_hot in the wake bench), and at ff_hot the macro arrives about 0.1 us behind the model. The model holds its output at the bias state until t_ready and then starts its loop from there, so it has neither effect. Because t_ready at ss_cold is about twice as long as at tt, ss_hot and ff_cold while the time after it is not, the same error weighs most there.
+
+## The earlier circuit
 
 | Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case |
 |---|---|---|---|---|
@@ -12,7 +28,7 @@ The model_wake_after_ready row compares the part of the wake-up that the model c
 
 Before the model's loop was fitted by double injection (the same run at c27bd27) the worst figures after t_ready were 33.4, 70.4, 50.5, 15.4 and 41.9% in the same order, and the whole wake-up agreed within 16.8%.
 
-## What the model lacks
+### What the model lacked
 
 At ss_cold the model's time after t_ready is one number for each level, 0.62 us at 0.25 of VDD and 0.58 us at 0.75 of VDD, whatever the pad's start and the length of the sleep. The macro's ranges from 0.67 to 0.94 us at 0.25 of VDD and from 0.37 to 0.51 us at 0.75 of VDD. Two things in the macro have no state in the model:
 
@@ -21,6 +37,6 @@ At ss_cold the model's time after t_ready is one number for each level, 0.62 us 
 
 The first is the price of releasing each stage on one edge, which the review asked for (each stage's two sides together), and the second of the NMOS pair's 128 um2, which matching asks for. The model now holds the pin's capacitance over the input level as read at 100 kHz with the loop closed, which follows small signals, but not the large swing of the tail while the pad slews. A model of either mechanism needs the first stage's output and the tail as states of their own. The whole wake-up agrees within 11.2% at every corner, inside the locked row's 20%.
 
-## Earlier attempts
+### Earlier attempts
 
 The four attempts before this circuit change (model_wake_after_ready_1.md to _4.md) sharpened the model's ready edge and split its slew rate by edge (both kept in model/lysbuf.va), and tried an output turn-on delay and a release disturbance (both undone). Their figures were judged by a script outside the project on the wake times of the sign-off run of 82ec8a8, and cannot be rerun as they stand. The figures above come from the model bench itself.
