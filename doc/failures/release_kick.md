@@ -6,7 +6,7 @@ At wake-up the folded cascode and the class-AB stacks run from en, and the ready
 
 Until 0fc5b25, xmpd held vabn at vss until the ready edge, while the PMOS stack already ran from en. The output pair's floating PMOS (xmfp) was therefore biased through the whole wait and conducted from gp, held at vdd by the 1/0.15 pull-up, into gn, held at vss. The pull-up cannot hold gp against that current, so gp sank toward MPo's threshold before the release. At the ready edge MPo conducted while gn was still near its pull, and the pad jumped up at every input level. The row only sees that jump when the final value lies below the pad, which is the case with in at 0.25 of VDD. The wake bench gives 71.0 mV at ss_hot in wake_l0.25_p1 (`signoff sim signoff/lysbuf.toml wake --corner ss_hot` at 92a8bc0, extracted).
 
-Releasing the NMOS stack with the first stage does not help by itself. With both floating devices biased and gp and gn held at the rails, the pair conducts from one pull to the other, and a stronger gp pull only raises that current (attempt 2 keeps the PMOS side biased behind a 10/0.25 pull-up).
+Releasing the NMOS stack with the first stage does not help by itself. With both floating devices biased and gp and gn held at the rails, the pair conducts from one pull to the other, and a stronger gp pull only raises that current (attempt 2 keeps the PMOS side biased behind a 6/0.25 pull-up).
 
 ## Fix
 
