@@ -158,6 +158,9 @@ def input_block():
               "E": ("vdd", "cp", "addp", "vdd"), "F": ("vdd", "vbpr", "vbpr", "vdd")}
     row_pe = [("vdd", matched(top, "CABCFBCAEDD-EEDACBFCBAC", family, "vdd"))]
 
+    # PMOS tail hold, four in series from vdd
+    hold_pc = [("vdd", [(hold_p, nets) for nets in (("vdd", "hp3", "rdy", "vdd"), ("hp2", "hp3", "rdy", "vdd"),
+                                                    ("hp2", "hp1", "rdy", "vdd"), ("tailp", "hp1", "rdy", "vdd"))])]
     row_pc = [
         # tail and the switch mirror's floor source, both on vbp
         ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
@@ -168,10 +171,7 @@ def input_block():
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
-         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]
-         # PMOS tail hold, four in series from vdd
-         + [(hold_p, nets) for nets in (("vdd", "hp3", "rdy", "vdd"), ("hp2", "hp3", "rdy", "vdd"),
-                                        ("hp2", "hp1", "rdy", "vdd"), ("tailp", "hp1", "rdy", "vdd"))]),
+         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]),
     ]
 
     row_nb = [
@@ -183,6 +183,9 @@ def input_block():
                         "C": ("vss", "tailn", "swd", "vss")}, "vss")),
     ]
 
+    # NMOS tail hold, four in series to vss
+    hold_na = [(None, [(hold_n, nets) for nets in (("hn1", "tailn", "enb", "vss"), ("hn1", "hn2", "enb", "vss"),
+                                                   ("hn3", "hn2", "enb", "vss"), ("hn3", "vss", "enb", "vss"))])]
     row_na = [
         (None, matched(summ, common_centroid("ABBAABBA"),
                        {"A": ("vss", "cn1", "na", "vss"), "B": ("vss", "cn", "na", "vss")}, "vss")),
@@ -193,10 +196,7 @@ def input_block():
          + [(small, ("vss", net, "enbi", "vss")) for net in ("cn1", "na", "swd")]
          + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
          + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
-            (start_sink, ("startn", "vss", "en", "vss"))]
-         # NMOS tail hold, four in series to vss
-         + [(hold_n, nets) for nets in (("hn1", "tailn", "enb", "vss"), ("hn1", "hn2", "enb", "vss"),
-                                        ("hn3", "hn2", "enb", "vss"), ("hn3", "vss", "enb", "vss"))]),
+            (start_sink, ("startn", "vss", "en", "vss"))]),
     ]
 
     # CHANNELS AND ROWS, BOTTOM UP
@@ -232,10 +232,9 @@ def input_block():
     vdd = Rail("vdd", pe_y + height(row_pe) + gap)
     channels = [vss, ch_a, ch_b, ch_c, ch_d, ch_e, ch_f, ch_i, vdd]
 
-    def draw_row(row, y, below, above, flip):
+    def draw_row(row, y, below, above, flip, x=LEFT):
         """Left strips and rings go to the near side (below, or above when flipped)."""
         near = above if flip else below
-        x = LEFT
         previous = "start"
         for well, units in row:
             if previous != "start":
@@ -254,11 +253,15 @@ def input_block():
             previous = well
         return x
 
+    # Every row starts right of the holds, so the rows keep their alignment and only the left-hand
+    # pins' tracks grow.
+    rows_x = max(draw_row(hold_na, na_y, [ch_a, vss], [ch_b], flip=False),
+                draw_row(hold_pc, pc_y, [ch_e], [ch_f], flip=True)) + WELL_GAP
     rights = [
-        draw_row(row_na, na_y, [ch_a, vss], [ch_b], flip=False),
-        draw_row(row_nb, nb_y, [ch_c], [ch_d], flip=False),
-        draw_row(row_pc, pc_y, [ch_e], [ch_f], flip=True),
-        draw_row(row_pe, pe_y, [ch_i], [vdd], flip=True),
+        draw_row(row_na, na_y, [ch_a, vss], [ch_b], flip=False, x=rows_x),
+        draw_row(row_nb, nb_y, [ch_c], [ch_d], flip=False, x=rows_x),
+        draw_row(row_pc, pc_y, [ch_e], [ch_f], flip=True, x=rows_x),
+        draw_row(row_pe, pe_y, [ch_i], [vdd], flip=True, x=rows_x),
     ]
 
     # STRAPS joining a net's tracks across channels
