@@ -30,11 +30,11 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | swing_low | at most 0.15 V | 0.029 V | ss_hot | met |
 | swing_high | at most 0.15 V | 0.047 V | ss_hot | met |
 | gain_error | at most 0.2% | 0.046% | ff_hot | met |
-| wake_up | at most 10 us | 3.10 us | ss_cold | met |
-| startup_time | at most 10 us | 2.54 us | ss_cold, 1 us ramp | met |
+| wake_up | at most 10 us | 3.09 us | ss_cold | met |
+| startup_time | at most 10 us | 2.53 us | ss_cold, 1 us ramp | met |
 | startup_error | at most 10 mV | 0.13 mV | ff_hot | met |
-| phase_margin (double injection) | at least 55 deg | 60.7 deg | ff_hot, 0.17 of VDD | met |
-| gain_margin (double injection) | at least 10 dB | 11.8 dB | ff_hot, 0.83 of VDD | met |
+| phase_margin (double injection) | at least 55 deg | 56.5 deg | ff_hot, 0.38 of VDD | met |
+| gain_margin (double injection) | at least 10 dB | 11.7 dB | ff_hot, 0.83 of VDD | met |
 | offset, 3 sigma of 30 samples | within 9 mV | 4.66 mV | tt, 0.17 of VDD | met |
 | quiescent_power | at most 500 uW | 385 uW | tt | met |
 | off_current | at most 5 uA | 4.07 uA | ff_cold | met |
@@ -42,7 +42,7 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
 | esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
-| model_wake_agreement (model against extracted) | at most 20% | 10.5% | ff_hot | met |
+| model_wake_agreement (model against extracted) | at most 20% | 10.3% | ff_hot | met |
 | psrr (stretch) | at least 40 dB | 44.8 dB | tt | met |
 | thd (stretch, model) | at most -60 dBc | -62.31 dBc | tt | met |
 | psrr_corners (project) | at least 40 dB | 41.5 dB | ss_cold | met |
@@ -52,22 +52,22 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | loop_gain_low (project, double injection at 10 Hz) | at least 60 dB | 67.0 dB | ff_hot | met |
 | loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.2 dB | ff_hot | out of reach after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.162 V | ff_hot | met |
-| release_kick (project, stretch) | at most 10 mV | 64.6 mV | ff_hot | missed after three attempts, gates nothing |
-| wake_input_kick (project, stretch) | at most 5 mV | 56.9 mV | ff_hot | missed, gates nothing |
-| crossover (project, double injection) | at most 6 MHz | 4.28 MHz | ff_hot, 0.83 of VDD | met |
+| release_kick (project, stretch) | at most 10 mV | 65.4 mV | ff_hot | missed after three attempts, gates nothing |
+| wake_input_kick (project, stretch) | at most 5 mV | 57.1 mV | ff_hot | missed, gates nothing |
+| crossover (project, double injection) | at most 6 MHz | 4.30 MHz | ff_hot, 0.42 of VDD | met |
 | model_phase_margin (project, model) | at least 55 deg | 61.9 deg | ff_hot | met |
-| model_wake_after_ready (project, model against extracted) | at most 20% | 52.4% | ss_cold | out of reach (pending) |
+| model_wake_after_ready (project, model against extracted) | at most 20% | 50.9% | ss_cold | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
 | model_offset_agreement (project, model against extracted) | at most 0.2 mV | 0.068 mV | ss_hot | met |
-| model_loop_agreement (project, crossover at 0.17 and 0.83 of VDD) | at most 10% | 3.7% | ss_hot | met |
-| model_margin_agreement (project, phase margin at 0.17 and 0.83 of VDD) | at most 5 deg | 3.1 deg | ff_hot | met |
-| model_settle_agreement (project, model against extracted) | at most 20% | 19.4% | tt | met |
+| model_loop_agreement (project, crossover at 0.17 and 0.83 of VDD) | at most 10% | 3.6% | ss_hot | met |
+| model_margin_agreement (project, phase margin at 0.17 and 0.83 of VDD) | at most 5 deg | 3.3 deg | ff_hot | met |
+| model_settle_agreement (project, model against extracted) | at most 20% | 12.5% | ff_cold | met |
 | model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
 | model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 1.5 to 10.5% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 52.4% at ss_cold and 26.7% at ff_hot and holds 20% at the other three corners, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). The model rows were last run with `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 95e9d4d (extracted). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 1.8 to 10.3% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 50.9% at ss_cold and 26.4% at ff_hot and holds 20% at the other three corners, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). The model rows were last run with `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
-The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. It prints the largest departure of the in pin from its source after en rises as well, and `make wake_record` (doc/wake.md) draws the NMOS pair's tail beside the pad at ss_hot. Both tails are held near their running levels by weak currents from sleep until the ready edge, which is what raised the off current from 1.05 uA. The wake, startup, power and offstate rows above were rerun on that circuit with `signoff sim signoff/lysbuf.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0fc5b25 (extracted), not yet with `signoff run`. The esd bench prints the pad rise of each case.
+The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. It prints the largest departure of the in pin from its source after en rises as well, and `make wake_record` (doc/wake.md) draws the NMOS pair's tail beside the pad at ss_hot. Both tails are held near their running levels by weak currents from sleep until the ready edge, which is what raised the off current from 1.05 uA. The wake, startup, power and offstate rows above were rerun on that circuit with `signoff sim signoff/lysbuf.toml wake offstate startup power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted), not yet with `signoff run`, and so were the loop rows at the eight levels (`signoff sim signoff/lysbuf.toml loop` at the same corners). The same loop run at 92a8bc0, before the change, gives 56.6 deg, 11.8 dB and 4.30 MHz, so the gate switches and holds cost about 0.1 deg and 0.07 dB through their wiring. The esd bench prints the pad rise of each case.
 
 The loop bench (lysbuf_meas/loop.py) reads the follower's loop gain by double injection, as in M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability" (IEEE Circuits and Devices Magazine, 2001). The pad is both output and pick-off, so the loop is broken inside the macro: on a copy of the netlist, extracted or schematic, the gates of the two input pairs' sense-side devices are moved from sns to a net of their own, and the probe is placed between the two. Rsense, the sense clamps and the wiring capacitance stay on sns. The bench also prints the closed-loop ratio v(sns)/(v(in) - v(sns)) under formula_ names, for comparison only. That ratio reads the margins high, because the rail-to-rail input stage also answers to the common level of its inputs.
 

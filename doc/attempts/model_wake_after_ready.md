@@ -4,17 +4,17 @@ The model_wake_after_ready row compares the part of the wake-up that the model c
 
 ## The circuit with held tails
 
-Both input pairs' tails are now held near their running levels until the ready edge, and the output pair's gates are switched onto the class-AB stacks at that edge (doc/failures/release_kick.md, doc/failures/tail_stranded_at_wake.md). The figures below are from `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 95e9d4d (extracted, the model as before), read from the per-case lines of each corner's command.log.
+Both input pairs' tails are now held near their running levels until the ready edge, and the output pair's gates are switched onto the class-AB stacks at that edge (doc/failures/release_kick.md, doc/failures/tail_stranded_at_wake.md). The figures below are from `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted, the model as before), read from the per-case lines of each corner's command.log.
 
 | Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case | Macro after t_ready | Model after t_ready |
 |---|---|---|---|---|---|---|
-| tt | 1.20 us | 1.5% | 6.3% | wake_l0.75_p0 | 0.35 to 0.42 us | 0.34 to 0.41 us |
-| ss_cold | 2.41 us | 7.2% | 52.4% | wake_l0.75_s1u | 0.38 to 0.45 us at 0.75 of VDD | 0.58 us at 0.75 of VDD |
-| ss_hot | 1.32 us | 2.0% | 8.3% | wake_l0.75_p0.5 | 0.41 to 0.52 us | 0.38 to 0.49 us |
-| ff_cold | 1.43 us | 3.1% | 18.2% | wake_l0.75_s1u | 0.29 to 0.40 us | 0.35 to 0.38 us |
-| ff_hot | 0.66 us | 10.5% | 26.7% | wake_l0.25_p1 | 0.38 to 0.43 us at 0.25 of VDD | 0.29 to 0.31 us at 0.25 of VDD |
+| tt | 1.19 us | 3.5% | 13.5% | wake_l0.25_p1 | 0.35 to 0.42 us | 0.35 to 0.37 us |
+| ss_cold | 2.40 us | 7.1% | 50.9% | wake_l0.75_s1u | 0.39 to 0.45 us at 0.75 of VDD | 0.58 us at 0.75 of VDD |
+| ss_hot | 1.32 us | 1.8% | 7.7% | wake_l0.75_p0.5 | 0.41 to 0.51 us | 0.38 to 0.49 us |
+| ff_cold | 1.43 us | 3.0% | 17.7% | wake_l0.75_s1u | 0.29 to 0.40 us | 0.34 to 0.37 us |
+| ff_hot | 0.66 us | 10.3% | 26.4% | wake_l0.25_p1 | 0.38 to 0.43 us at 0.25 of VDD | 0.29 to 0.31 us at 0.25 of VDD |
 
-The macro's time after t_ready hardly depends on the pad's start any more: at ss_cold it spans 0.38 to 0.45 us over the five cases at 0.75 of VDD, against 0.37 to 0.51 us before. What is left splits by level. The output pair is switched in from off, MPo turns on ahead of MNo, and the pad moves up for a few tens of nanoseconds. With in at 0.75 of VDD that move is toward the final value, and at ss_cold the macro arrives 0.14 to 0.2 us ahead of the model. With in at 0.25 it is a kick away from the final value (64.6 mV at ff_hot in the wake bench), and at ff_hot the macro arrives about 0.1 us behind the model. The model holds its output at the bias state until t_ready and then starts its loop from there, so it has neither effect. Because t_ready at ss_cold is about twice as long as at tt, ss_hot and ff_cold while the time after it is not, the same error weighs most there.
+The macro's time after t_ready hardly depends on the pad's start any more: at ss_cold it spans 0.39 to 0.45 us over the five cases at 0.75 of VDD, against 0.37 to 0.51 us before. What is left splits by level. The output pair is switched in from off, MPo turns on ahead of MNo, and the pad moves up for a few tens of nanoseconds. With in at 0.75 of VDD that move is toward the final value, and at ss_cold the macro arrives 0.13 to 0.2 us ahead of the model. With in at 0.25 it is a kick away from the final value (65.4 mV at ff_hot in the wake bench), and at ff_hot the macro arrives about 0.1 us behind the model. The model holds its output at the bias state until t_ready and then starts its loop from there, so it has neither effect. Because t_ready at ss_cold is about twice as long as at tt, ss_hot and ff_cold while the time after it is not, the same error weighs most there.
 
 ## The earlier circuit
 
