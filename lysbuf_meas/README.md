@@ -9,18 +9,19 @@ A check that cannot be made fails. A missing, truncated or garbled raw file, a m
 | Bench | Raw files | Figures |
 | --- | --- | --- |
 | settle | settle.raw | settle_us (worst edge), settle_rise_us, settle_fall_us |
-| wake | wake_*.raw | wake_us, wake_excursion_v and release_kick_mv (each the worst case, named in a comment) |
+| wake | wake_*.raw | wake_us, wake_excursion_v, wake_input_kick_mv and release_kick_mv (each the worst case, named in a comment) |
 | startup | startup.raw | start_us, error_mv |
 | esd | esd_on.raw, esd_off.raw | pad_rise_v (smaller case), drain_ratio and sense_ratio (larger case) |
 | thd | thd.raw | thd_dbc (harmonics 2 to 10 of the pad), error_thd_dbc (harmonics 2 to 10 of pad minus pin), pin_thd_dbc (harmonics 2 to 10 of the pin itself), h2_dbc, h3_dbc, h4_dbc, all over the pad's fundamental |
 
-Times are printed in us, voltages in V, error_mv and release_kick_mv in mV and distortion in dBc. Every figure held to a maximum is a magnitude.
+Times are printed in us, voltages in V, error_mv, wake_input_kick_mv and release_kick_mv in mV and distortion in dBc. Every figure held to a maximum is a magnitude.
 
 Settling time runs from the reference edge to the last exit of the pad from its band around the final value. A pad that is outside the band anywhere in the last 5% of the window is reported as not settled, so a signal still moving at the end of the record never passes.
 
 - settle: each window starts at the input's 50% crossing and ends where the input leaves its level for the next edge (0.1% of the step). The pad has already moved by the next 50% crossing, which would shift the final value by a large part of the 1 mV band.
 - wake: the reference is the last rising 50% crossing of v(en). A case fails when the pad ends more than 10 mV from v(in), because a buffer that never woke still settles somewhere under its load.
 - release kick: the bias holds enb (v(xdut.enb)) high until its reference runs, and its fall releases the output stage. From enb's last fall through VDD/2 after the enable edge, the kick is the largest rise of |pad - final| above its least value since that fall. A kick the wrong way at the release and a later move away from the final value both count. A case in which enb never falls ends the command with an error. The model bench runs the same deck without enb, because the model has no such net.
+- input kick: the largest departure of v(in) from its source node v(vins) after the last rising 50% crossing of v(en), so the level and VDD need not be known. The comment gives its sign. The deck also saves the NMOS pair's tail for `make wake_record`, and the model bench drops that probe from both of its copies of the deck, because the extracted netlist names the net otherwise.
 - startup: the ramp ends when v(vdd) first comes within 0.1% of its final value.
 - esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
 - thd: the first 10 us of v(pad) are left to the start, and the last two periods of 100 kHz are measured, so the record must run to 30 us at least. The two periods must repeat within 50 uV, or the start has not settled. They are resampled onto a uniform grid that leaves out the repeated end point. The error is v(pad) - v(in) at the pin, behind the source resistance, so distortion that the pad merely follows from the pin is left out of error_thd_dbc and shows in pin_thd_dbc.
