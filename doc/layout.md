@@ -6,7 +6,7 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 478.8 x 147.4 um (70,574 um2).
+The macro is 519.2 x 153.5 um (79,701 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
