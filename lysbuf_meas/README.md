@@ -20,7 +20,7 @@ Settling time runs from the reference edge to the last exit of the pad from its 
 
 - settle: each window starts at the input's 50% crossing and ends where the input leaves its level for the next edge (0.1% of the step). The pad has already moved by the next 50% crossing, which would shift the final value by a large part of the 1 mV band.
 - wake: the reference is the last rising 50% crossing of v(en). A case fails when the pad ends more than 10 mV from v(in), because a buffer that never woke still settles somewhere under its load.
-- release kick: the bias holds enb (v(xdut.enb)) high until its reference runs, and its fall releases the output stage. From enb's last fall through VDD/2 after the enable edge, the kick is the largest rise of |pad - final| above its least value since that fall. A kick the wrong way at the release and a later move away from the final value both count. A case in which enb never falls ends the command with an error. The model bench runs the same deck without enb, because the model has no such net.
+- release kick: the bias holds enb (v(xdut.enb)) high until its reference runs, and its fall releases the output stage. From enb's last fall through VDD/2 after the enable edge, the kick is the largest rise of |pad - final| above its least value since that fall. A kick the wrong way at the release and a later move away from the final value both count. A case in which enb never falls keeps its wake figures, and release_kick_mv is then not printed but named in a comment, so the wake row fails on the time. The model bench runs the same deck without enb, because the model has no such net.
 - input kick: the largest departure of v(in) from its source node v(vins) after the last rising 50% crossing of v(en), so the level and VDD need not be known. The comment gives its sign. The deck also saves the NMOS pair's tail for `make wake_record`, and the model bench drops that probe from both of its copies of the deck, because the extracted netlist names the net otherwise.
 - startup: the ramp ends when v(vdd) first comes within 0.1% of its final value.
 - esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
