@@ -104,7 +104,14 @@ def input_block():
     ucp = unit("xmucp", "pfet_01v8", 2)
     ucp1 = unit("xmucp1", "pfet_01v8", 1)
     upa = unit("xmupa", "pfet_01v8", 1)
-    tail_pull = unit("xmutn", "pfet_01v8", 1)
+    hold_p = unit("xmhp1", "pfet_01v8", 1)
+    hold_n = unit("xmhn1", "nfet_01v8", 1)
+    for instance in ("xmhp2", "xmhp3", "xmhp4"):
+        if unit(instance, "pfet_01v8", 1) != hold_p:
+            raise ValueError(f"{instance} differs from xmhp1")
+    for instance in ("xmhn2", "xmhn3", "xmhn4"):
+        if unit(instance, "nfet_01v8", 1) != hold_n:
+            raise ValueError(f"{instance} differs from xmhn1")
 
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
     if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
@@ -151,6 +158,9 @@ def input_block():
               "E": ("vdd", "cp", "addp", "vdd"), "F": ("vdd", "vbpr", "vbpr", "vdd")}
     row_pe = [("vdd", matched(top, "CABCFBCAEDD-EEDACBFCBAC", family, "vdd"))]
 
+    # PMOS tail hold, four in series from vdd
+    hold_pc = [("vdd", [(hold_p, nets) for nets in (("vdd", "hp3", "rdy", "vdd"), ("hp2", "hp3", "rdy", "vdd"),
+                                                    ("hp2", "hp1", "rdy", "vdd"), ("tailp", "hp1", "rdy", "vdd"))])]
     row_pc = [
         # tail and the switch mirror's floor source, both on vbp
         ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
@@ -161,8 +171,7 @@ def input_block():
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
-         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd")),
-            (tail_pull, ("vdd", "tailn", "en", "vdd"))]),
+         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]),
     ]
 
     row_nb = [
@@ -174,6 +183,9 @@ def input_block():
                         "C": ("vss", "tailn", "swd", "vss")}, "vss")),
     ]
 
+    # NMOS tail hold, four in series to vss
+    hold_na = [(None, [(hold_n, nets) for nets in (("hn1", "tailn", "enb", "vss"), ("hn1", "hn2", "enb", "vss"),
+                                                   ("hn3", "hn2", "enb", "vss"), ("hn3", "vss", "enb", "vss"))])]
     row_na = [
         (None, matched(summ, common_centroid("ABBAABBA"),
                        {"A": ("vss", "cn1", "na", "vss"), "B": ("vss", "cn", "na", "vss")}, "vss")),
@@ -191,14 +203,14 @@ def input_block():
     gap = 0.8
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
-    ch_a = Channel(["cn1", "cn", "startn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss"],
+    ch_a = Channel(["cn1", "cn", "startn", "hn1", "hn3"], right=["cn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss", "tailn", "hn2"],
                    left=["vbnc", "enb", "enbi"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
-    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "tailn", "en", "pa", "gp", "vbp", "cp",
-                    "cp1", "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
-    ch_f = Channel(["vdd", "cp", "cp1", "tailp"])
+    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp",
+                    "cp1", "tailp", "rdy", "hp1", "hp3"], left=["vsw", "vbpc", "en", "rdy"], right=["pa", "gp"])
+    ch_f = Channel(["vdd", "cp", "cp1", "tailp", "hp2"])
     ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 
     def height(row):
@@ -220,10 +232,9 @@ def input_block():
     vdd = Rail("vdd", pe_y + height(row_pe) + gap)
     channels = [vss, ch_a, ch_b, ch_c, ch_d, ch_e, ch_f, ch_i, vdd]
 
-    def draw_row(row, y, below, above, flip):
+    def draw_row(row, y, below, above, flip, x=LEFT):
         """Left strips and rings go to the near side (below, or above when flipped)."""
         near = above if flip else below
-        x = LEFT
         previous = "start"
         for well, units in row:
             if previous != "start":
@@ -242,11 +253,15 @@ def input_block():
             previous = well
         return x
 
+    # Every row starts right of the holds, so the rows keep their alignment and only the left-hand
+    # pins' tracks grow.
+    rows_x = max(draw_row(hold_na, na_y, [ch_a, vss], [ch_b], flip=False),
+                draw_row(hold_pc, pc_y, [ch_e], [ch_f], flip=True)) + WELL_GAP
     rights = [
-        draw_row(row_na, na_y, [ch_a, vss], [ch_b], flip=False),
-        draw_row(row_nb, nb_y, [ch_c], [ch_d], flip=False),
-        draw_row(row_pc, pc_y, [ch_e], [ch_f], flip=True),
-        draw_row(row_pe, pe_y, [ch_i], [vdd], flip=True),
+        draw_row(row_na, na_y, [ch_a, vss], [ch_b], flip=False, x=rows_x),
+        draw_row(row_nb, nb_y, [ch_c], [ch_d], flip=False, x=rows_x),
+        draw_row(row_pc, pc_y, [ch_e], [ch_f], flip=True, x=rows_x),
+        draw_row(row_pe, pe_y, [ch_i], [vdd], flip=True, x=rows_x),
     ]
 
     # STRAPS joining a net's tracks across channels
