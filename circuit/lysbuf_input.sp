@@ -4,15 +4,18 @@
 * two PMOS units, 10 uA tail, gm/ID 10
 xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * 256 um2 a device for offset; W/L 64 gives the NMOS pair's gm/ID and keeps 50 mV of VSD at 0.15 V
-* and ff_hot; own well at the tail
-xmp1 cn inp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* and ff_hot
+* The wells are on vdd, not on the tail. A well on the tail bootstraps the gates only while the pair
+* conducts, so the in pin gained 0.5 pF where the switch holds the tail, and a source impedance
+* turned that step into distortion.
+xmp1 cn inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmp2 cn1 inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
 * CURRENT SWITCH
 * takes the tail once the input nears vsw and hands it to the NMOS pair
 xmsw swd vsw tailp tailp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * Five 2/2 units in the diode and four in the tail, so the NMOS pair runs at 0.8 of the switch current.
-* Its gm then sits a little above the PMOS pair's, by what the input capacitance adds above the handover.
+* That ratio keeps the crossover flattest over the input level, the handover included, at the worst corner.
 xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Floor of about 0.5 uA, so tailn never floats below the handover. A stranded tail discharges

@@ -154,10 +154,9 @@ def input_block():
     row_pc = [
         # tail and the switch mirror's floor source, both on vbp
         ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
-        ("tailp", matched(ppair, common_centroid("ABBAABBA"),
-                          {"A": ("tailp", "cn", "inp", "tailp"), "B": ("tailp", "cn1", "inn", "tailp")},
-                          "tailp")
-         + [(switch, ("tailp", "swd", "vsw", "tailp"))] * 2),
+        ("vdd", matched(ppair, common_centroid("ABBAABBA"),
+                        {"A": ("tailp", "cn", "inp", "vdd"), "B": ("tailp", "cn1", "inn", "vdd")}, "vdd")),
+        ("tailp", [(switch, ("tailp", "swd", "vsw", "tailp"))] * 2),
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2

@@ -18,7 +18,7 @@ with the input at each level and the pad loaded by 10 kOhm to VDD/2.
 | ff_cold | 0.15 V | xmn5.in | 64 | xmpo.out +1711, xmno.out +72 |
 | ff_cold | VDD/2 | xmn5.in | 72 | xmpo.out +821, xmno.out +943 |
 | ff_cold | VDD - 0.15 V | xmn5.in | 74 | xmpo.out -155, xmno.out +1809 |
-| ff_hot | 0.15 V | xmp1.in | 53 | xmpo.out +1542, xmno.out +22 |
+| ff_hot | 0.15 V | xmdp1.ab | 72 | xmpo.out +1542, xmno.out +22 |
 | ff_hot | VDD/2 | xmdp1.ab | 72 | xmpo.out +642, xmno.out +900 |
 | ff_hot | VDD - 0.15 V | xmdp1.ab | 72 | xmpo.out -434, xmno.out +1775 |
 
