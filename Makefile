@@ -86,21 +86,25 @@ attempt:
 	@test -n "$(PATCH)" -a -n "$(RUN)" || { echo "make attempt needs PATCH and RUN" >&2; exit 2; }
 	bench/attempt.sh $(PATCH) $(RUN)
 
+# cores for each signoff sim run of the records below (make distortion JOBS=2); the figures do not depend on it
+JOBS ?=
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
+
 DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
-# the extracted macro at the hot corners and in the cases that separate the mechanisms
+# the extracted macro at the corners and in the cases that separate the mechanisms; every run of
+# the deck drives the pin directly and through 10 kOhm
 THD_RUN := signoff sim signoff/lysbuf.toml thd_transistor
-THD_CORNERS := $(THD_RUN) --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners
+THD_CORNERS := $(THD_RUN) --corner tt,ss_cold,ss_hot,ff_hot --out build/signoff/thd_corners
 THD_LEVELS := $(THD_RUN) --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels
-THD_SOURCE := $(THD_RUN) --corner tt --at rsource=0,10k --out build/signoff/thd_source
 THD_RETURN := $(THD_RUN) --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return
 # signoff sim exits 1 when a run misses the thd_transistor row, which is a record here, not a failure
 distortion: venv model layout
-	signoff sim signoff/lysbuf.toml distortion --corner tt
-	for run in "$(THD_CORNERS)" "$(THD_LEVELS)" "$(THD_SOURCE)" "$(THD_RETURN)"; do \
-	  $$run || test $$? -eq 1 || exit 1; done
+	signoff sim signoff/lysbuf.toml distortion --corner tt $(SIM_JOBS)
+	for run in "$(THD_CORNERS)" "$(THD_LEVELS)" "$(THD_RETURN)"; do \
+	  $$run $(SIM_JOBS) || test $$? -eq 1 || exit 1; done
 	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv --command "make distortion" \
 	  --run "$(THD_CORNERS)" build/signoff/thd_corners --run "$(THD_LEVELS)" build/signoff/thd_levels \
-	  --run "$(THD_SOURCE)" build/signoff/thd_source --run "$(THD_RETURN)" build/signoff/thd_return \
+	  --run "$(THD_RETURN)" build/signoff/thd_return \
 	  > build/distortion.md
 	mv build/distortion.md doc/distortion.md
 

@@ -5,8 +5,10 @@ import sys
 from pathlib import Path
 
 # the distortion deck's parameters and their defaults
-DEFAULTS = {"center": "0.5", "vpp": "1", "rsource": "10k", "ret": "0"}
-FIGURES = ["thd_dbc", "pin_thd_dbc", "error_thd_dbc", "h2_dbc", "h3_dbc", "h4_dbc"]
+DEFAULTS = {"center": "0.5", "vpp": "1", "ret": "0"}
+# each run of the deck drives the pin directly and then through 10 kOhm
+SOURCES = {"direct": "direct", "source": "10 kOhm"}
+FIGURES = ["thd", "pin_thd", "error_thd", "h2", "h3", "h4"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FLOOR = -150  # dBc, a pin driven directly has no distortion of its own
 
@@ -27,11 +29,18 @@ def run_case(name):
 
 
 def read_figures(log):
+    """Figures of each source in one post log of the distortion deck."""
+    if not log.is_file():
+        sys.exit(f"{log} is missing")
     found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
-    missing = [name for name in FIGURES if name not in found]
+    wanted = [f"{name}_{source}_dbc" for source in SOURCES for name in FIGURES]
+    missing = [name for name in wanted if name not in found]
     if missing:
         sys.exit(f"{log}: no {', '.join(missing)}")
-    return {name: float(found[name]) for name in FIGURES}
+    try:
+        return {source: [float(found[f"{name}_{source}_dbc"]) for name in FIGURES] for source in SOURCES}
+    except ValueError as error:
+        sys.exit(f"{log}: {error}")
 
 
 def transistor_runs(command, folder):
@@ -48,11 +57,10 @@ def transistor_runs(command, folder):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         corner, values = run_case(case.name)
-        figures = read_figures(case / "post.log")
-        source = "direct" if float(values["rsource"].rstrip("k")) == 0 else f"{values['rsource']} Ohm"
         load = "centre" if float(values["ret"]) else "VDD/2"
-        lines.append(f"| {corner} | {values['center']} | {values['vpp']} Vpp | {source} | {load} | "
-                     + " | ".join(cell(figures[name]) for name in FIGURES) + " |")
+        for source, figures in read_figures(case / "post.log").items():
+            lines.append(f"| {corner} | {values['center']} | {values['vpp']} Vpp | {SOURCES[source]} | {load} | "
+                         + " | ".join(cell(value) for value in figures) + " |")
     return lines
 
 
@@ -103,8 +111,9 @@ def main():
     if arguments.run:
         lines += ["", "## Transistor runs", "",
                   "Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 "
-                  "to 10 in dBc of the pad's fundamental. Pin is the distortion of v(in) behind the source "
-                  "resistance, and pad less pin the buffer's own error."]
+                  "to 10 in dBc of the pad's fundamental. Every case is run with the pin driven directly and "
+                  "through 10 kOhm, and the thd_transistor row reads the worse of the two. Pin is the distortion "
+                  "of v(in) behind the source resistance, and pad less pin the buffer's own error."]
         for command, folder in arguments.run:
             lines += transistor_runs(command, Path(folder))
     print("\n".join(lines))

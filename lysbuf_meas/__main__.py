@@ -243,21 +243,27 @@ def headroom(folder):
     return lines
 
 
-def thd(folder):
-    vectors = read_vectors(folder / "thd.raw", ["time", "v(pad)", "v(in)"])
+# the distortion deck's two runs: the pin driven directly, and through 10 kOhm
+THD_RECORDS = {"direct": "thd_direct.raw", "source": "thd_source.raw"}
+THD_NAMES = ["thd", "error_thd", "pin_thd", "h2", "h3", "h4"]
+
+
+def thd_record(path):
+    """Figures of one distortion run, and the comment lines that place them."""
+    vectors = read_vectors(path, ["time", "v(pad)", "v(in)"])
     time, pad, source = vectors["time"], vectors["v(pad)"], vectors["v(in)"]
     period = 1 / THD_FREQUENCY
     end = float(time[-1])
     start = end - THD_PERIODS * period
     # ngspice ends the record a rounding error short of the stop time
     if start < THD_SETTLE - 1e-12:
-        raise BenchError(f"thd.raw: record ends at {microseconds(end)} us, before {THD_PERIODS} periods "
+        raise BenchError(f"{path.name}: record ends at {microseconds(end)} us, before {THD_PERIODS} periods "
                          f"after the first {microseconds(THD_SETTLE)} us")
 
     later = time[time >= start + period]
     change = float(np.max(np.abs(np.interp(later, time, pad) - np.interp(later - period, time, pad))))
     if change > THD_REPEAT:
-        raise BenchError(f"thd.raw: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
+        raise BenchError(f"{path.name}: not settled, the pad moves {change * 1e3:.3g} mV from one period to the next")
 
     # The error is taken at the pin, behind the source resistance, so the distortion that the
     # pin's own current puts on v(in) stays out of it and shows in the pin's own figure.
@@ -265,15 +271,27 @@ def thd(folder):
         lines = harmonic_amplitudes(time, pad, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
         error_lines = harmonic_amplitudes(time, pad - source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
         pin_lines = harmonic_amplitudes(time, source, THD_FREQUENCY, THD_PERIODS, THD_HIGHEST)
-        figures = {"thd_dbc": distortion_dbc(lines[2:], lines[1]),
-                   "error_thd_dbc": distortion_dbc(error_lines[2:], lines[1]),
-                   "pin_thd_dbc": distortion_dbc(pin_lines[2:], lines[1])}
-        figures.update({f"h{order}_dbc": distortion_dbc(lines[order:order + 1], lines[1]) for order in (2, 3, 4)})
+        figures = {"thd": distortion_dbc(lines[2:], lines[1]),
+                   "error_thd": distortion_dbc(error_lines[2:], lines[1]),
+                   "pin_thd": distortion_dbc(pin_lines[2:], lines[1])}
+        figures.update({f"h{order}": distortion_dbc(lines[order:order + 1], lines[1]) for order in (2, 3, 4)})
     except MeasureError as error:
-        raise BenchError(f"thd.raw: {error}") from None
-    return [*(f"{name} = {value:.4g}" for name, value in figures.items()),
-            f"# harmonics 2 to {THD_HIGHEST} from {microseconds(start)} to {microseconds(end)} us",
-            f"# pad mean {lines[0]:.4g} V, fundamental {lines[1] * 2:.4g} Vpp"]
+        raise BenchError(f"{path.name}: {error}") from None
+    notes = [f"harmonics 2 to {THD_HIGHEST} from {microseconds(start)} to {microseconds(end)} us",
+             f"pad mean {lines[0]:.4g} V, fundamental {lines[1] * 2:.4g} Vpp"]
+    return figures, notes
+
+
+def thd(folder):
+    results = {case: thd_record(folder / name) for case, name in THD_RECORDS.items()}
+    worst, case = worst_max({case: figures["thd"] for case, (figures, _) in results.items()})
+    lines = [f"thd_dbc = {worst:.4g}"]
+    for name in THD_NAMES:
+        lines += [f"{name}_{case}_dbc = {figures[name]:.4g}" for case, (figures, _) in results.items()]
+    lines.append(f"# worst: {case}")
+    for case, (_, notes) in results.items():
+        lines += [f"# {case}: {note}" for note in notes]
+    return lines
 
 
 BENCHES = {"settle": settle, "wake": wake, "startup": startup, "esd": esd, "headroom": headroom, "thd": thd}

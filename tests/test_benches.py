@@ -389,19 +389,44 @@ def sine_record(stop=30e-6, tau=0.3e-6, harmonics=None, centre=VDD / 2, amplitud
     return {"time": time, "v(pad)": pad, "v(in)": pin}
 
 
-def test_thd_known_harmonics(tmp_path):
-    # The 10th harmonic is counted and the 11th is not.
-    harmonics = {2: 400e-6, 3: 300e-6, 10: 100e-6, 11: 200e-6}
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics=harmonics))])
-    run = bench("thd", tmp_path)
-    expected = 20 * np.log10(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2) / 0.5)
-    assert figures(run)["thd_dbc"] == pytest.approx(expected, abs=0.01)
-    assert figures(run)["pin_thd_dbc"] < -200
-    assert "# harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
+def write_thd(folder, direct, source, binary=True):
+    for name, record in (("thd_direct.raw", direct), ("thd_source.raw", source)):
+        if record is not None:
+            write_raw(folder / name, [(TRAN, record)], binary=binary)
 
 
 def dbc(height, fundamental):
     return 20 * np.log10(height / fundamental)
+
+
+def test_thd_known_harmonics(tmp_path):
+    # The 10th harmonic is counted and the 11th is not.
+    harmonics = {2: 400e-6, 3: 300e-6, 10: 100e-6, 11: 200e-6}
+    write_thd(tmp_path, sine_record(harmonics=harmonics), sine_record(harmonics={3: 100e-6}))
+    run = bench("thd", tmp_path)
+    values = figures(run)
+    expected = dbc(np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 100e-6 ** 2), 0.5)
+    assert values["thd_direct_dbc"] == pytest.approx(expected, abs=0.01)
+    assert values["thd_source_dbc"] == pytest.approx(dbc(100e-6, 0.5), abs=0.01)
+    assert values["thd_dbc"] == values["thd_direct_dbc"]
+    assert values["pin_thd_direct_dbc"] < -200
+    assert "# direct: harmonics 2 to 10 from 10 to 30 us" in run.stdout.splitlines()
+    assert "# worst: direct" in run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("worse", ["direct", "source"])
+def test_thd_worst_of_both_sources(tmp_path, worse):
+    # A second harmonic twice as high reads 6.02 dB worse, whichever record holds it.
+    records = {"direct": sine_record(harmonics={2: 250e-6}), "source": sine_record(harmonics={2: 250e-6})}
+    records[worse] = sine_record(harmonics={2: 500e-6})
+    write_thd(tmp_path, records["direct"], records["source"])
+    run = bench("thd", tmp_path)
+    values = figures(run)
+    better = "source" if worse == "direct" else "direct"
+    assert values[f"thd_{worse}_dbc"] - values[f"thd_{better}_dbc"] == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert values["thd_dbc"] == pytest.approx(dbc(500e-6, 0.5), abs=0.01)
+    assert values[f"h2_{worse}_dbc"] == values["thd_dbc"]
+    assert f"# worst: {worse}" in run.stdout.splitlines()
 
 
 @pytest.mark.parametrize("centre, amplitude", [(VDD / 2, 0.5), (0.25 * VDD, 0.2)])
@@ -412,33 +437,37 @@ def test_thd_error_and_single_harmonics(tmp_path, centre, amplitude):
     harmonics = {2: 400e-6, 3: 300e-6, 4: 200e-6}
     source = {1: 0.01 * amplitude, 2: 100e-6, 3: 300e-6}
     record = sine_record(harmonics=harmonics, centre=centre, amplitude=amplitude, source=source)
-    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
+    write_thd(tmp_path, sine_record(centre=centre, amplitude=amplitude), record)
     run = bench("thd", tmp_path)
     values = figures(run)
     total = np.sqrt(400e-6 ** 2 + 300e-6 ** 2 + 200e-6 ** 2)
-    assert values["thd_dbc"] == pytest.approx(dbc(total, amplitude), abs=0.01)
-    assert values["error_thd_dbc"] == pytest.approx(dbc(np.hypot(300e-6, 200e-6), amplitude), abs=0.01)
-    assert values["pin_thd_dbc"] == pytest.approx(dbc(np.hypot(100e-6, 300e-6), amplitude), abs=0.01)
+    assert values["thd_source_dbc"] == pytest.approx(dbc(total, amplitude), abs=0.01)
+    assert values["error_thd_source_dbc"] == pytest.approx(dbc(np.hypot(300e-6, 200e-6), amplitude), abs=0.01)
+    assert values["pin_thd_source_dbc"] == pytest.approx(dbc(np.hypot(100e-6, 300e-6), amplitude), abs=0.01)
     for order, height in harmonics.items():
-        assert values[f"h{order}_dbc"] == pytest.approx(dbc(height, amplitude), abs=0.01), order
-    assert f"# pad mean {centre:.4g} V, fundamental {2 * amplitude:.4g} Vpp" in run.stdout.splitlines()
+        assert values[f"h{order}_source_dbc"] == pytest.approx(dbc(height, amplitude), abs=0.01), order
+        assert values[f"h{order}_direct_dbc"] < -200, order
+    assert values["thd_dbc"] == values["thd_source_dbc"]
+    assert f"# source: pad mean {centre:.4g} V, fundamental {2 * amplitude:.4g} Vpp" in run.stdout.splitlines()
 
 
 def test_thd_error_of_a_distorted_pin(tmp_path):
     # Distortion that the pad only follows from the pin is no error.
     harmonics = {2: 1e-3, 3: 500e-6}
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics=harmonics, source=harmonics))])
+    record = sine_record(harmonics=harmonics, source=harmonics)
+    write_thd(tmp_path, record, record)
     values = figures(bench("thd", tmp_path))
-    assert values["thd_dbc"] == pytest.approx(dbc(np.hypot(1e-3, 500e-6), 0.5), abs=0.01)
-    assert values["error_thd_dbc"] < -200
-    assert values["pin_thd_dbc"] == pytest.approx(values["thd_dbc"], abs=0.01)
+    for case in ("direct", "source"):
+        assert values[f"thd_{case}_dbc"] == pytest.approx(dbc(np.hypot(1e-3, 500e-6), 0.5), abs=0.01)
+        assert values[f"error_thd_{case}_dbc"] < -200
+        assert values[f"pin_thd_{case}_dbc"] == pytest.approx(values[f"thd_{case}_dbc"], abs=0.01)
 
 
 def test_thd_without_pin(tmp_path):
     record = sine_record(harmonics={2: 1e-3})
     del record["v(in)"]
-    write_raw(tmp_path / "thd.raw", [(TRAN, record)])
-    failure(bench("thd", tmp_path), "thd.raw: vector v(in) not found")
+    write_thd(tmp_path, sine_record(harmonics={2: 1e-3}), record)
+    failure(bench("thd", tmp_path), "thd_source.raw: vector v(in) not found")
 
 
 def distortion_deck_run(folder, parameters):
@@ -450,59 +479,63 @@ def distortion_deck_run(folder, parameters):
                         f".param vdd={VDD}\n.include {CASES / 'follower_standin.sp'}")
     (folder / "thd.sp").write_text(text.replace(own, own + settings))
     run = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    # ngspice would raise a 0 Ohm source to 1 pOhm with a warning, which the deck must not rely on
     assert run.returncode == 0 and "Error" not in run.stdout + run.stderr, run.stdout + run.stderr
-    assert "too small" not in run.stdout + run.stderr
     run = bench("thd", folder)
     figures(run)
-    found = re.search(r"^# pad mean (\S+) V, fundamental (\S+) Vpp$", run.stdout, re.M)
-    return float(found[1]), float(found[2])
+    found = dict((case, (float(mean), float(swing))) for case, mean, swing in
+                 re.findall(r"^# (\w+): pad mean (\S+) V, fundamental (\S+) Vpp$", run.stdout, re.M))
+    assert sorted(found) == ["direct", "source"], run.stdout
+    return found
 
 
-# The stand-in's pin divides the source by 1 + rsource / 10k, and its pad is 10/11 of the pin
-# plus 1/11 of the load's return.
-@pytest.mark.parametrize("parameters, mean, swing", [
-    ({}, (10 * 0.45 + 0.9) / 11, 10 / 11 * 0.5),
-    ({"center": 0.25, "vpp": 0.4}, (10 * 0.225 + 0.9) / 11, 10 / 11 * 0.2),
-    ({"center": 0.25, "vpp": 0.4, "ret": 1}, (10 * 0.225 + 0.45) / 11, 10 / 11 * 0.2),
-    ({"rsource": 0}, (10 * 0.9 + 0.9) / 11, 10 / 11),
-    ({"center": 0.75, "rsource": 0, "ret": 1}, 0.75 * VDD, 10 / 11),
+# The stand-in's pin divides the source by 1 + rsource / 10k, 1 driven directly and 2 through
+# 10 kOhm, and its pad is 10/11 of the pin plus 1/11 of the load's return.
+@pytest.mark.parametrize("parameters, centre, amplitude, back", [
+    ({}, 0.9, 0.5, 0.9),
+    ({"center": 0.25, "vpp": 0.4}, 0.45, 0.2, 0.9),
+    ({"center": 0.25, "vpp": 0.4, "ret": 1}, 0.45, 0.2, 0.45),
+    ({"center": 0.75, "ret": 1}, 1.35, 0.5, 1.35),
 ])
-def test_distortion_deck_parameters(tmp_path, parameters, mean, swing):
+def test_distortion_deck_parameters(tmp_path, parameters, centre, amplitude, back):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    found_mean, found_swing = distortion_deck_run(tmp_path, parameters)
-    assert found_mean == pytest.approx(mean, rel=2e-3)
-    assert found_swing == pytest.approx(swing, rel=2e-3)
+    found = distortion_deck_run(tmp_path, parameters)
+    for case, divider in (("direct", 1), ("source", 2)):
+        mean, swing = found[case]
+        assert mean == pytest.approx((10 * centre / divider + back) / 11, rel=2e-3), case
+        assert swing == pytest.approx(10 / 11 * 2 * amplitude / divider, rel=2e-3), case
 
 
 @pytest.mark.parametrize("stop", [15e-6, 25e-6])
 def test_thd_short_record(tmp_path, stop):
     # 15 us is shorter than the two periods, and 25 us leaves the start in them.
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(stop=stop, harmonics={2: 1e-3}))])
-    failure(bench("thd", tmp_path), "before 2 periods after the first 10 us")
+    write_thd(tmp_path, sine_record(stop=stop, harmonics={2: 1e-3}), sine_record(harmonics={2: 1e-3}))
+    failure(bench("thd", tmp_path), "thd_direct.raw: record ends at")
 
 
 def test_thd_start_not_settled(tmp_path):
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(tau=5e-6, harmonics={2: 1e-3}))])
-    failure(bench("thd", tmp_path), "thd.raw: not settled")
+    write_thd(tmp_path, sine_record(harmonics={2: 1e-3}), sine_record(tau=5e-6, harmonics={2: 1e-3}))
+    failure(bench("thd", tmp_path), "thd_source.raw: not settled")
 
 
-def test_thd_without_raw(tmp_path):
-    failure(bench("thd", tmp_path), "thd.raw: raw file is missing")
+@pytest.mark.parametrize("missing", ["thd_direct.raw", "thd_source.raw"])
+def test_thd_without_raw(tmp_path, missing):
+    write_thd(tmp_path, sine_record(harmonics={2: 1e-3}), sine_record(harmonics={2: 1e-3}))
+    (tmp_path / missing).unlink()
+    failure(bench("thd", tmp_path), f"{missing}: raw file is missing")
 
 
 def test_thd_garbled_raw(tmp_path):
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics={2: 1e-3}))], binary=False)
-    text = (tmp_path / "thd.raw").read_text()
-    (tmp_path / "thd.raw").write_text(text.replace("No. Points:", "Points"))
-    failure(bench("thd", tmp_path), "thd.raw: garbled header line")
+    write_thd(tmp_path, sine_record(harmonics={2: 1e-3}), sine_record(harmonics={2: 1e-3}), binary=False)
+    text = (tmp_path / "thd_source.raw").read_text()
+    (tmp_path / "thd_source.raw").write_text(text.replace("No. Points:", "Points"))
+    failure(bench("thd", tmp_path), "thd_source.raw: garbled header line")
 
 
 def test_thd_truncated_raw(tmp_path):
-    write_raw(tmp_path / "thd.raw", [(TRAN, sine_record(harmonics={2: 1e-3}))])
-    data = (tmp_path / "thd.raw").read_bytes()
-    (tmp_path / "thd.raw").write_bytes(data[:len(data) // 2])
-    failure(bench("thd", tmp_path), "thd.raw: truncated")
+    write_thd(tmp_path, sine_record(harmonics={2: 1e-3}), sine_record(harmonics={2: 1e-3}))
+    data = (tmp_path / "thd_direct.raw").read_bytes()
+    (tmp_path / "thd_direct.raw").write_bytes(data[:len(data) // 2])
+    failure(bench("thd", tmp_path), "thd_direct.raw: truncated")
 
 
 # SUPPLY AND GROUND REJECTION

@@ -12,7 +12,7 @@ A check that cannot be made fails. A missing, truncated or garbled raw file, a m
 | wake | wake_*.raw | wake_us, wake_excursion_v and release_kick_mv (each the worst case, named in a comment) |
 | startup | startup.raw | start_us, error_mv |
 | esd | esd_on.raw, esd_off.raw | pad_rise_v (smaller case), drain_ratio and sense_ratio (larger case) |
-| thd | thd.raw | thd_dbc (harmonics 2 to 10 of the pad), error_thd_dbc (harmonics 2 to 10 of pad minus pin), pin_thd_dbc (harmonics 2 to 10 of the pin itself), h2_dbc, h3_dbc, h4_dbc, all over the pad's fundamental |
+| thd | thd_direct.raw, thd_source.raw | thd_dbc (the worse source, named in a comment); for each source (direct, source) thd_CASE_dbc (harmonics 2 to 10 of the pad), error_thd_CASE_dbc (harmonics 2 to 10 of pad minus pin), pin_thd_CASE_dbc (harmonics 2 to 10 of the pin itself), h2_CASE_dbc, h3_CASE_dbc, h4_CASE_dbc, all over the pad's fundamental |
 
 Times are printed in us, voltages in V, error_mv and release_kick_mv in mV and distortion in dBc. Every figure held to a maximum is a magnitude.
 
@@ -23,24 +23,22 @@ Settling time runs from the reference edge to the last exit of the pad from its 
 - release kick: the bias holds enb (v(xdut.enb)) high until its reference runs, and its fall releases the output stage. From enb's last fall through VDD/2 after the enable edge, the kick is the largest rise of |pad - final| above its least value since that fall. A kick the wrong way at the release and a later move away from the final value both count. A case in which enb never falls ends the command with an error. The model bench runs the same deck without enb, because the model has no such net.
 - startup: the ramp ends when v(vdd) first comes within 0.1% of its final value.
 - esd: VDD is v(vdd) at t = 0. A node whose peak stays below VDD counts as zero rise.
-- thd: the first 10 us of v(pad) are left to the start, and the last two periods of 100 kHz are measured, so the record must run to 30 us at least. The two periods must repeat within 50 uV, or the start has not settled. They are resampled onto a uniform grid that leaves out the repeated end point. The error is v(pad) - v(in) at the pin, behind the source resistance, so distortion that the pad merely follows from the pin is left out of error_thd_dbc and shows in pin_thd_dbc.
+- thd: the deck drives the pin directly (thd_direct.raw) and then through 10 kOhm (thd_source.raw), and each record is measured alone. The first 10 us of v(pad) are left to the start, and the last two periods of 100 kHz are measured, so the record must run to 30 us at least. The two periods must repeat within 50 uV, or the start has not settled. They are resampled onto a uniform grid that leaves out the repeated end point. The error is v(pad) - v(in) at the pin, behind the source resistance, so distortion that the pad merely follows from the pin is left out of error_thd_dbc and shows in pin_thd_dbc.
 
 ## Distortion modes
 
-The distortion deck takes four parameters, whose defaults give the thd_transistor row's point.
+The distortion deck takes three parameters, whose defaults give the thd_transistor row's point. Each run covers both sources: the pin is driven through 1 mOhm and then, after `alter`, through 10 kOhm.
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
 | center | 0.5 | centre of the sine, as a fraction of VDD |
 | vpp | 1 | peak-to-peak amplitude in V |
-| rsource | 10k | source resistance in Ohm, 0 for a direct drive (1 mOhm) |
 | ret | 0 | return of the 10 kOhm load: 0 for VDD/2, 1 for the sine's centre |
 
 Every parameter needs its own `--at`, because commas in one `--at` make a sweep of that parameter:
 
 ```
 signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4
-signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at rsource=0
 ```
 
 ## Loop bench
