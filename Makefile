@@ -109,18 +109,23 @@ distortion: venv model layout
 	mv build/distortion.md doc/distortion.md
 
 # Generated: doc/datasheet.md and its curves in doc/datasheet/, from the last sign-off run of
-# signoff/lysbuf.toml, the transfer and loop benches, make distortion and the LEF of make layout
+# signoff/lysbuf.toml, the transfer and loop benches, the input bench over the input level,
+# make distortion and the LEF of make layout
 # signoff sim exits 1 when a row misses, and the loop-gain rows are out of reach; the curves need only
 # the runs, which plots.py refuses to draw without, so only that status is let through.
+INPUT_RUN := signoff sim signoff/lysbuf.toml input --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+  --at level=0.1,0.17,0.25,0.3,0.35,0.4,0.45,0.5,0.6,0.7,0.83,0.9 --out build/signoff/input_loading
 datasheet: venv
-	signoff sim signoff/lysbuf.toml transfer loop || test $$? -eq 1
+	signoff sim signoff/lysbuf.toml transfer loop $(SIM_JOBS) || test $$? -eq 1
+	$(INPUT_RUN) $(SIM_JOBS)
 	$(PYTHON) datasheet/plots.py --run build/signoff/lysbuf/spec --netlist extracted \
 	  --transfer build/signoff/lysbuf.sim.transfer+loop/spec/transfer \
 	  --loop build/signoff/lysbuf.sim.transfer+loop/spec/loop \
-	  --distortion $(DISTORTION_RUN)/distortion.csv --out doc/datasheet
+	  --distortion $(DISTORTION_RUN)/distortion.csv --input build/signoff/input_loading/spec/input --out doc/datasheet
 	$(PYTHON) datasheet/build.py datasheet/datasheet.md.in --spec build/signoff/lysbuf/spec \
 	  --config signoff/lysbuf.toml --run "signoff run signoff/lysbuf.toml" \
-	  --lef build/lef/lysbuf.lef --netlists circuit/lysbuf*.sp > build/datasheet.md
+	  --lef build/lef/lysbuf.lef --netlists circuit/lysbuf*.sp \
+	  --input build/signoff/input_loading/spec/input --input-run "$(INPUT_RUN)" > build/datasheet.md
 	mv build/datasheet.md doc/datasheet.md
 
 # CHECKS

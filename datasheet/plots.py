@@ -15,12 +15,14 @@ from matplotlib.ticker import FormatStrFormatter, MultipleLocator, NullLocator  
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lysbuf_meas.measure import crossings  # noqa: E402
 from lysbuf_meas.raw import RawError, read_vectors  # noqa: E402
+from loading import LoadingError, input_capacitance  # noqa: E402
 
 SCRIPT = "datasheet/plots.py"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 NETLISTS = {"extracted": {"configured", "layout"}, "schematic": {"schematic"}}   # label -> values.csv netlist column
 SIZE = (9.0, 5.5)   # inches at 100 dpi
+SMALL = (6.0, 3.5)  # inches, for a plot beside a table
 DPI = 100
 WAKE_WINDOW = 10e-6   # the wake_up limit
 # The loop curves stop at 100 MHz, where the loop gain is more than 40 dB down. Above it the record
@@ -354,6 +356,21 @@ def draw_distortion(table, source, netlist, out):
     save(fig, out, "thd.png")
 
 
+def draw_input(table, source, netlist, out):
+    fig, axis = plt.subplots(figsize=SMALL, dpi=DPI)
+    for corner, levels in table.items():
+        axis.plot(list(levels), list(levels.values()), marker=".", lw=1.2, color=COLORS.get(corner), label=corner)
+    axis.set_xlabel("Input level (of VDD)")
+    axis.set_ylabel("Capacitance (pF)")
+    axis.set_ylim(bottom=0)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=len(table), loc="lower center")
+    axis.set_title("In pin capacitance at 100 kHz", fontsize=10)
+    footnote(fig, source, netlist)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(fig, out, "input.png")
+
+
 # MAIN
 
 def main():
@@ -366,6 +383,7 @@ def main():
     parser.add_argument("--netlist", required=True, choices=sorted(NETLISTS),
                         help="netlist the runs used: extracted, or schematic for runs made with --schematic")
     parser.add_argument("--distortion", type=Path, help="THD table; skipped when the file does not exist")
+    parser.add_argument("--input", type=Path, help="run folders of the input bench at several levels")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
 
@@ -377,7 +395,7 @@ def main():
 
     # Everything is read before the first figure is drawn, so a bad file leaves no partial set.
     try:
-        for spec in {arguments.run, arguments.transfer.parent, loop.parent}:
+        for spec in {arguments.run, arguments.transfer.parent, loop.parent} | ({arguments.input.parent} if arguments.input else set()):
             check_netlist(spec, arguments.netlist)
         step = load_step(arguments.run / "settle")
         transfer = load_transfer(arguments.transfer)
@@ -387,7 +405,8 @@ def main():
         distortion = None
         if arguments.distortion and arguments.distortion.exists():
             distortion = load_distortion(arguments.distortion)
-    except PlotError as error:
+        loading = input_capacitance(arguments.input) if arguments.input else None
+    except (PlotError, LoadingError) as error:
         sys.exit(f"{SCRIPT}: error: {error}")
 
     out = arguments.out
@@ -402,6 +421,10 @@ def main():
         print(f"{SCRIPT}: no distortion table, thd.png left out")
     else:
         draw_distortion(distortion, arguments.distortion, netlist, out)
+    if loading is None:
+        print(f"{SCRIPT}: no input bench runs given, input.png left out")
+    else:
+        draw_input(loading, arguments.input, netlist, out)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
 from abstract import AbstractError, placement, read_macro  # noqa: E402
 from build import (MODEL_CONDITIONS, DatasheetError, bench_figures, fill, gain_error_yield,  # noqa: E402
-                   input_kicks, kick_figures, model_table, pin_table, rejection_table, row_figure, run_word, table)
+                   input_kicks, kick_figures, loading_range, loading_table, model_table, pin_table, rejection_table,
+                   row_figure, run_word, table)
 from gates import NetlistError, pin_gate_area  # noqa: E402
 from test_benches import ROOT, TRAN, VDD  # noqa: E402
 from test_offset_report import write_sample_runs  # noqa: E402
+from test_plots import write_input_runs  # noqa: E402
 from test_raw import write_raw  # noqa: E402
 
 
@@ -303,7 +305,7 @@ def test_pin_table_needs_the_datasheet_pins(tmp_path):
 
 # COMMAND LINE
 
-def datasheet(tmp_path, lef):
+def datasheet(tmp_path, lef, damage=None):
     spec = tmp_path / "spec"
     (spec / "swing").mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -318,13 +320,18 @@ def datasheet(tmp_path, lef):
     (tmp_path / "config.toml").write_text('[[cell]]\nname = "lysbuf"\nlayout = "build/gds/lysbuf.gds"\n\n'
                                           '[[spec]]\nname = "settling"\nfigure = "settle.settle_us"\nmax = 1.5\n'
                                           'unit = "us"\n')
+    write_input_runs(tmp_path / "input", corners=["tt", "ss_cold"])
     (tmp_path / "sheet.md.in").write_text(
         "{{PINS}}\n\nThe macro is {{SIZE}}. Wake-up takes {{wake_up.greatest}} us at {{wake_up.greatest_corner}}, "
         "the pad runs {{WAKE_EXCURSION}} V past at {{WAKE_EXCURSION_CORNER}}, and in is kicked by {{KICK}} mV "
-        "({{NETLIST}}, `{{RUN}}`).\n\n{{ROWS}}\n\n{{GAIN_ERROR_YIELD}}\n\n{{REJECTION}}\n\n{{MODEL}}\n")
+        "({{NETLIST}}, `{{RUN}}`). The in pin loads the source with {{INPUT_CAP}} pF.\n\n{{ROWS}}\n\n"
+        "{{GAIN_ERROR_YIELD}}\n\n{{REJECTION}}\n\n{{MODEL}}\n\n{{INPUT_LOADING}}\n")
     command = [sys.executable, str(ROOT / "datasheet" / "build.py"), str(tmp_path / "sheet.md.in"),
                "--spec", str(spec), "--config", str(tmp_path / "config.toml"), "--run", "signoff run x.toml",
-               "--lef", str(lef), "--netlists", *map(str, NETLISTS)]
+               "--lef", str(lef), "--netlists", *map(str, NETLISTS), "--input", str(tmp_path / "input"),
+               "--input-run", "signoff sim x.toml input"]
+    if damage:
+        damage()
     return subprocess.run(command, capture_output=True, text=True, timeout=120)
 
 
@@ -337,6 +344,16 @@ def test_command_line(tmp_path):
     assert "Samples of the swing bench in `signoff run x.toml` (extracted)." in result.stdout
     assert "| tt | 44.6 | 30.6 |" in result.stdout
     assert "| Crossover at 0.17 of VDD | MHz | 5.5 / 4.5 | 5.5 / 4.5 | model_loop_agreement |" in result.stdout
+    assert "The in pin loads the source with 0.61 to 0.70 pF." in result.stdout
+    assert "| 0.5 | 0.65 | 0.66 |" in result.stdout
+    assert "from the input bench in `signoff sim x.toml input` (extracted)." in result.stdout
+
+
+def test_command_line_with_a_bad_input_run(tmp_path):
+    result = datasheet(tmp_path, CASES / "abstract.lef", damage=lambda: (tmp_path / "input" / "tt_level_0.5" / "run.log").unlink())
+    assert result.returncode != 0
+    assert "0 input_cap_pf lines" in result.stderr
+    assert not result.stdout
 
 
 def test_command_line_without_lef(tmp_path):
@@ -404,3 +421,23 @@ def test_model_table_needs_every_figure(tmp_path):
 def test_model_table_without_the_model_bench(tmp_path):
     with pytest.raises(DatasheetError, match="no runs of the bench"):
         model_table(tmp_path, "run", "extracted")
+
+
+# INPUT LOADING
+
+LOADING = {"tt": {0.1: 0.612, 0.5: 0.655}, "ss_hot": {0.1: 0.701, 0.5: 0.598}}
+
+
+def test_loading_table_rows_are_levels():
+    text = loading_table(LOADING, "signoff sim x.toml input --at level=0.1,0.5")
+    lines = text.splitlines()
+    assert lines[0] == "| Input level (of VDD) | tt | ss_hot |"
+    assert lines[2] == "| 0.1 | 0.61 | 0.70 |"
+    assert lines[3] == "| 0.5 | 0.66 | 0.60 |"
+    assert lines[-1].endswith("(extracted).")
+    assert loading_table(LOADING, "signoff sim x.toml input --schematic").endswith("(schematic).")
+
+
+def test_loading_range_over_corners_and_levels():
+    assert loading_range(LOADING) == "0.60 to 0.70"
+    assert loading_range({"tt": {0.1: 0.7, 0.5: 0.6}, "ss_hot": {0.1: 0.65, 0.5: 0.61}}) == "0.60 to 0.70"

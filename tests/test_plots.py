@@ -8,10 +8,12 @@ from test_benches import ROOT, TRAN, VDD, esd_record, step_record, wake_record
 from test_raw import write_raw
 
 sys.path.insert(0, str(ROOT / "datasheet"))
+from loading import LoadingError, input_capacitance  # noqa: E402
 from plots import PlotError, check_netlist, load_loop  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PLOTS = ["step.png", "transfer.png", "loop.png", "wake.png", "esd.png", "thd.png"]
+LEVELS = [0.1, 0.5, 0.9]
 
 
 # SYNTHETIC RUN
@@ -64,13 +66,28 @@ def synthetic_run(folder):
         "model,1e4,1,-75,tt\nmodel,1e5,1,-68,tt\nmodel,1e6,1,-52,tt\n"
         "model,1e4,0.5,-82,tt\nmodel,1e5,0.5,-76,tt\nmodel,1e6,0.5,-60,tt\n"
         "transistor,1e5,1,-66,tt\n")
+    write_input_runs(folder / "input")
     return run, transfer
+
+
+def input_cap(index, level):
+    """A known capacitance for each corner and level, in pF."""
+    return 0.6 + 0.01 * index + 0.1 * level
+
+
+def write_input_runs(folder, corners=CORNERS, levels=LEVELS):
+    for index, corner in enumerate(corners):
+        for level in levels:
+            run = folder / f"{corner}_level_{level:g}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"Circuit: lysbuf input capacitance\ninput_cap_pf = {input_cap(index, level):.6g}\n")
 
 
 def plots(folder, run, transfer):
     command = [sys.executable, str(ROOT / "datasheet" / "plots.py"), "--run", str(run),
                "--transfer", str(transfer), "--netlist", "extracted",
-               "--distortion", str(folder / "distortion.csv"), "--out", str(folder / "out")]
+               "--distortion", str(folder / "distortion.csv"), "--input", str(folder / "input"),
+               "--out", str(folder / "out")]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
@@ -91,6 +108,9 @@ def test_every_plot_written(tmp_path):
         assert png_size(path) == (900, 550)
         assert path.stat().st_size < 100_000
         assert f"datasheet/plots.py: wrote {path}" in run.stdout
+    path = tmp_path / "out" / "input.png"
+    assert png_size(path) == (600, 350)
+    assert f"datasheet/plots.py: wrote {path}" in run.stdout
 
 
 def test_without_distortion(tmp_path):
@@ -181,3 +201,52 @@ def test_netlist_label(tmp_path, column, label, fails):
             check_netlist(tmp_path, label)
     else:
         check_netlist(tmp_path, label)
+
+
+# INPUT LOADING
+
+def test_input_capacitance_by_corner_and_level(tmp_path):
+    # Written in the order ff_hot first, read back in the corners' own order.
+    write_input_runs(tmp_path, corners=["ff_hot", "tt", "ss_cold"])
+    table = input_capacitance(tmp_path)
+    assert list(table) == ["tt", "ss_cold", "ff_hot"]
+    assert list(table["ss_cold"]) == LEVELS
+    assert table["tt"][0.9] == pytest.approx(input_cap(1, 0.9))
+    assert table["ff_hot"][0.1] == pytest.approx(input_cap(0, 0.1))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda run: (run / "run.log").unlink(), "0 input_cap_pf lines"),
+    (lambda run: (run / "run.log").write_text("input_cap_pf = 0.6\ninput_cap_pf = 0.7\n"), "2 input_cap_pf lines"),
+    (lambda run: (run / "run.log").write_text("input_cap_pf = 0.6pF\n"), "is not a number"),
+    (lambda run: (run / "run.log").write_text("input_cap_pf = nan\n"), "is no capacitance"),
+    (lambda run: (run / "run.log").write_text("input_cap_pf = -0.6\n"), "is no capacitance"),
+    (lambda run: run.rename(run.parent / "ss_hot"), "not a run at one input level"),
+])
+def test_bad_input_run(tmp_path, damage, message):
+    run, transfer = synthetic_run(tmp_path)
+    damage(tmp_path / "input" / "ss_hot_level_0.5")
+    with pytest.raises(LoadingError, match=message):
+        input_capacitance(tmp_path / "input")
+    result = plots(tmp_path, run, transfer)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not list((tmp_path / "out").glob("*.png"))
+
+
+def test_input_corners_at_different_levels(tmp_path):
+    write_input_runs(tmp_path, corners=["tt"], levels=[0.1, 0.5])
+    write_input_runs(tmp_path, corners=["ff_hot"], levels=[0.1, 0.9])
+    with pytest.raises(LoadingError, match="different input levels"):
+        input_capacitance(tmp_path)
+
+
+def test_input_needs_several_levels(tmp_path):
+    write_input_runs(tmp_path, levels=[0.5])
+    with pytest.raises(LoadingError, match="one input level"):
+        input_capacitance(tmp_path)
+
+
+def test_input_without_runs(tmp_path):
+    with pytest.raises(LoadingError, match="no runs of the input bench"):
+        input_capacitance(tmp_path / "missing")

@@ -1,0 +1,43 @@
+import math
+import re
+
+FIGURE = "input_cap_pf"
+RUN_NAME = re.compile(r"^(?P<corner>\w+?)_level_(?P<level>[0-9.]+)$")
+CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+class LoadingError(Exception):
+    pass
+
+
+def input_capacitance(bench):
+    """The in pin's capacitance in pF by corner and input level (of VDD), from the input bench's run folders."""
+    folders = sorted(path for path in bench.iterdir() if path.is_dir()) if bench.is_dir() else []
+    if not folders:
+        raise LoadingError(f"{bench}: no runs of the input bench")
+
+    line = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.M)
+    table = {}
+    for folder in folders:
+        name = RUN_NAME.match(folder.name)
+        if not name:
+            raise LoadingError(f"{folder}: not a run at one input level (CORNER_level_LEVEL)")
+        log = folder / "run.log"
+        found = line.findall(log.read_text()) if log.is_file() else []
+        if len(found) != 1:
+            raise LoadingError(f"{log}: {len(found)} {FIGURE} lines, expected one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise LoadingError(f"{log}: {FIGURE} '{found[0]}' is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise LoadingError(f"{log}: {FIGURE} {found[0]} is no capacitance")
+        table.setdefault(name["corner"], {})[float(name["level"])] = value
+
+    levels = {tuple(sorted(values)) for values in table.values()}
+    if len(levels) != 1:
+        raise LoadingError(f"{bench}: the corners ran at different input levels")
+    if len(levels.pop()) < 2:
+        raise LoadingError(f"{bench}: one input level, the loading needs several")
+    order = [corner for corner in CORNER_ORDER if corner in table] + sorted(set(table) - set(CORNER_ORDER))
+    return {corner: dict(sorted(table[corner].items())) for corner in order}
