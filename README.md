@@ -64,7 +64,7 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
 | model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 4.3 to 11.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The PMOS pair's wells are tied to vdd, so the in pin's capacitance stays nearly flat over the input level and the pad's distortion is mostly the loop's own error, whatever the source impedance. The switch mirror's ratio is the one that keeps the crossover flattest over the input level, and the distortion row reads the worse of a direct drive and a 10 kOhm source (doc/attempts/thd_transistor.md, doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 4.3 to 11.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
@@ -94,8 +94,8 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
-| `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_hot and ff_hot, with a direct drive, at 0.4 Vpp about four levels and with the load returned to the sine's centre |
-| `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, and its curves |
+| `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_cold, ss_hot and ff_hot, at 0.4 Vpp about four levels and with the load returned to the sine's centre, each case with the in pin driven directly and through 10 kOhm |
+| `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, its curves, and the in pin's capacitance at twelve input levels and every corner (extracted) |
 
 At the crossings every row holds on the extracted macro, supply rejection included (43.0 dB at least, at sf_cold) and the phase margin by double injection (57.6 deg at least, at ff with 1.62 V and 125 C), except the quiescent power at the two fast hot crossings (512 and 547 uW, a row the specification binds at tt only) and the rows that are unmet at the corners as well (loop_gain_high and the stretch rows), which are listed in signoff/pending.
 

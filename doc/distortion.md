@@ -8,53 +8,57 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -89.4 dBc | -80.55 dBc | -81.91 dBc | -81.93 dBc |
-| 30 kHz | -79.92 dBc | -71.28 dBc | -72.61 dBc | -72.59 dBc |
-| 100 kHz | -69.46 dBc | -60.83 dBc | -62.31 dBc | -62.7 dBc |
-| 300 kHz | -59.91 dBc | -50.93 dBc | -50.16 dBc | -44.01 dBc |
-| 1000 kHz | -49.2 dBc | -34.22 dBc | -19.99 dBc | -18.95 dBc |
+| 10 kHz | -106.6 dBc | -93.23 dBc | -86.03 dBc | -81.39 dBc |
+| 30 kHz | -97.13 dBc | -83.73 dBc | -77.2 dBc | -72.05 dBc |
+| 100 kHz | -86.66 dBc | -72.79 dBc | -66.12 dBc | -61.81 dBc |
+| 300 kHz | -76.83 dBc | -59.65 dBc | -47.76 dBc | -41.11 dBc |
+| 1000 kHz | -60.16 dBc | -34.38 dBc | -19.32 dBc | -18.65 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -60.81 dBc | -62.31 dBc | -1.5 dB |
-| 30 kHz | 1 Vpp | -72.28 dBc | -72.61 dBc | -0.3 dB |
-| 100 kHz | 0.4 Vpp | -61.28 dBc | -60.83 dBc | +0.5 dB |
+| 100 kHz | 1 Vpp | -65.23 dBc | -66.12 dBc | -0.9 dB |
+| 30 kHz | 1 Vpp | -76.65 dBc | -77.2 dBc | -0.5 dB |
+| 100 kHz | 0.4 Vpp | -72.22 dBc | -72.79 dBc | -0.6 dB |
 
-At these 3 points the model lies -1.5 to +0.5 dB from the extracted macro. Elsewhere the model is not compared.
+At these 3 points the model lies -0.9 to -0.5 dB from the extracted macro. Elsewhere the model is not compared.
 
 ## Transistor runs
 
-Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 to 10 in dBc of the pad's fundamental. Pin is the distortion of v(in) behind the source resistance, and pad less pin the buffer's own error.
+Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 to 10 in dBc of the pad's fundamental. Every case is run with the pin driven directly and through 10 kOhm, and the thd_transistor row reads the worse of the two. Pin is the distortion of v(in) behind the source resistance, and pad less pin the buffer's own error.
 
-`signoff sim signoff/lysbuf.toml thd_transistor --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners`
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt,ss_cold,ss_hot,ff_hot --out build/signoff/thd_corners`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
-| ss_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -57.6 | -58.8 | -57.4 | -62.6 | -63.2 | -68.3 |
-| ff_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -61.8 | -61.8 | -61.2 | -65.5 | -74.0 | -66.6 |
+| tt | 0.5 | 1 Vpp | direct | VDD/2 | -63.2 | < -150 | -63.2 | -80.4 | -68.6 | -70.0 |
+| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -65.2 | -72.9 | -63.2 | -82.2 | -71.6 | -71.5 |
+| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -59.3 | < -150 | -59.3 | -72.0 | -68.3 | -62.2 |
+| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -59.9 | -74.6 | -59.2 | -69.5 | -68.6 | -63.0 |
+| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -57.3 | < -150 | -57.3 | -60.5 | -74.9 | -61.9 |
+| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -58.9 | -72.1 | -57.3 | -62.2 | -74.0 | -63.8 |
+| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -63.3 | < -150 | -63.3 | -70.0 | -65.3 | -78.0 |
+| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -66.9 | -71.1 | -63.3 | -80.3 | -68.4 | -78.2 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | 10k Ohm | VDD/2 | -66.8 | -69.7 | -65.9 | -69.2 | -77.3 | -71.8 |
-| tt | 0.4 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.0 | -62.6 | -56.3 | -64.2 | -64.8 | -72.0 |
-| tt | 0.5 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.3 | -69.9 | -64.5 | -61.9 | -75.2 | -72.7 |
-| tt | 0.75 | 0.4 Vpp | 10k Ohm | VDD/2 | -70.9 | -73.9 | -69.3 | -71.3 | -82.1 | -90.5 |
-
-`signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at rsource=0,10k --out build/signoff/thd_source`
-
-| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -60.9 | -62.5 | -65.3 |
-| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
+| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -59.2 | < -150 | -59.2 | -59.2 | -82.2 | -88.7 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -59.5 | -77.7 | -59.2 | -59.5 | -87.8 | -82.6 |
+| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -62.5 | < -150 | -62.5 | -63.5 | -75.4 | -70.8 |
+| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.5 | -72.5 | -62.5 | -67.2 | -75.1 | -72.3 |
+| tt | 0.5 | 0.4 Vpp | direct | VDD/2 | -70.2 | < -150 | -70.2 | -82.3 | -71.0 | -80.2 |
+| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -72.2 | -81.8 | -70.2 | -90.0 | -72.8 | -81.7 |
+| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -74.3 | < -150 | -74.3 | -74.9 | -84.4 | -90.8 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.6 | -81.5 | -74.2 | -79.2 | -83.5 | -90.8 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | 10k Ohm | centre | -66.9 | -69.7 | -65.9 | -69.2 | -77.5 | -71.8 |
-| tt | 0.75 | 0.4 Vpp | 10k Ohm | centre | -71.7 | -73.9 | -69.0 | -71.8 | -86.3 | -95.5 |
+| tt | 0.25 | 0.4 Vpp | direct | centre | -59.2 | < -150 | -59.2 | -59.2 | -82.1 | -88.7 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | centre | -59.5 | -77.7 | -59.2 | -59.6 | -88.2 | -82.6 |
+| tt | 0.75 | 0.4 Vpp | direct | centre | -73.1 | < -150 | -73.1 | -73.2 | -90.6 | -96.1 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -76.8 | -81.5 | -73.1 | -77.1 | -88.8 | -95.9 |

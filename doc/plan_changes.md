@@ -20,7 +20,7 @@ The planted fault miller_cut is caught by the model's own phase margin (model_ph
 |---|---|---|
 | The NMOS pair's tail is pulled to vdd while asleep, not to vss | pulled to vss, an in pin above the threshold turns the pair on from cp, which is pulled to vdd: 230.6 uA asleep at ff_hot | lysbuf_input (xmutn), note tail_pull_crowbar |
 | lysbuf_bias hands out enbi (the inverted enable) and rdy (the inverse of enb) as ports; lysbuf_input takes enbi for the NMOS-side pulls, lysbuf_output takes rdy in place of en for the gp pull | both sides of the folded cascode are released as en rises, and both output gates with MPo's supply switch on the ready edge | lysbuf_bias, lysbuf_input, lysbuf_output |
-| The switch mirror is five 2/2 units in the diode and four in the tail and the adder, so the NMOS pair runs at 0.8 of the switch current, at a higher gm/ID than the PMOS pair | the plan's one gm/ID leaves the in pin's capacitance step above the handover uncancelled; the NMOS pair's gm is set a little above the PMOS pair's so the loop's error cancels the drop that this current makes across the 10 kOhm source | lysbuf_input, doc/distortion.md |
+| The switch mirror is five 2/2 units in the diode and four in the tail and the adder, so the NMOS pair runs at 0.8 of the switch current, at a higher gm/ID than the PMOS pair | of 0.75, 0.8 and 0.86, 0.8 keeps the crossover by double injection flattest over the eight stability levels at the worst corner; it was first set to cancel the in pin's capacitance step against the loop's error for a 10 kOhm source, and that step is gone since the PMOS pair's wells are on vdd | lysbuf_input, doc/attempts/thd_transistor.md |
 | vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
 | The loop bench reads the loop gain by double injection at the input pairs' sense-side gates, and the DC loop gain at 10 Hz | the closed-loop formula assumes that the amplifier answers only to the difference of its inputs; 1 kHz lies above the dominant pole at VDD/2 | lysbuf_meas/loop.py |
 
