@@ -5,11 +5,21 @@
 xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * 256 um2 a device for offset; W/L 64 gives the NMOS pair's gm/ID and keeps 50 mV of VSD at 0.15 V
 * and ff_hot
-* The wells are on vdd, not on the tail. A well on the tail bootstraps the gates only while the pair
+* The wells are on wellp, not on the tail. A well on the tail bootstraps the gates only while the pair
 * conducts, so the in pin gained 0.5 pF where the switch holds the tail, and a source impedance
 * turned that step into distortion.
-xmp1 cn inp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmp2 cn1 inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmp1 cn inp tailp wellp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmp2 cn1 inn tailp wellp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* PAIR WELLS
+* A replica of the switch at 3.5 times its current density sets wellp 0.1 to 0.3 V above the level at
+* which the switch holds the tail. Wells on vdd coupled supply ripple into the in pin through the idle
+* gates and cost 2.5 dB of supply rejection.
+xmwt wellp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmws wellr vsw wellp wellp sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Closes once vbnc runs. Closed by en, the replica pulls the wells below the tail while vsw is still
+* low, and the wake-up slows.
+xmwe wellr vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CURRENT SWITCH
 * takes the tail once the input nears vsw and hands it to the NMOS pair
@@ -77,6 +87,8 @@ xmdcn cn enbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58
 xmucp1 cp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdcn1 cn1 enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the replica's drain is open while asleep, so the wells sit at vdd
+xmuwp wellp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tailn goes up, not down: at vss an in pin above the threshold would turn the pair on from cp
 xmutn tailn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdna na enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

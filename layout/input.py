@@ -105,6 +105,9 @@ def input_block():
     ucp1 = unit("xmucp1", "pfet_01v8", 1)
     upa = unit("xmupa", "pfet_01v8", 1)
     tail_pull = unit("xmutn", "pfet_01v8", 1)
+    if unit("xmuwp", "pfet_01v8", 1) != upa or unit("xmwt", "pfet_01v8_lvt", 1) != ppair:
+        raise ValueError("xmuwp is not xmupa's unit, or xmwt not one unit of the tail")
+    well_replica = unit("xmws", "pfet_01v8_lvt", 1)
 
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
     if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
@@ -122,7 +125,7 @@ def input_block():
         raise ValueError("xmn7 and xmn8 differ")
     dcn = unit("xmdcn", "nfet_01v8", 2)
     small = unit("xmdcn1", "nfet_01v8", 1)
-    for instance in ("xmdna", "xmdsw"):
+    for instance in ("xmdna", "xmdsw", "xmwe"):
         if unit(instance, "nfet_01v8", 1) != small:
             raise ValueError(f"{instance} differs from xmdcn1")
     sink = unit("xmbpr", "nfet_01v8", 1)
@@ -152,16 +155,19 @@ def input_block():
     row_pe = [("vdd", matched(top, "CABCFBCAEDD-EEDACBFCBAC", family, "vdd"))]
 
     row_pc = [
-        # tail and the switch mirror's floor source, both on vbp
-        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
-        ("vdd", matched(ppair, common_centroid("ABBAABBA"),
-                        {"A": ("tailp", "cn", "inp", "vdd"), "B": ("tailp", "cn1", "inn", "vdd")}, "vdd")),
+        # tail, the switch mirror's floor source and the wells' source, all on vbp
+        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd")),
+                                                                (ppair, ("vdd", "wellp", "vbp", "vdd"))]),
+        # the pair and the switch replica that sets their well
+        ("wellp", matched(ppair, common_centroid("ABBAABBA"),
+                          {"A": ("tailp", "cn", "inp", "wellp"), "B": ("tailp", "cn1", "inn", "wellp")}, "wellp")
+         + [(well_replica, ("wellp", "wellr", "vsw", "wellp"))]),
         ("tailp", [(switch, ("tailp", "swd", "vsw", "tailp"))] * 2),
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
          + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd")),
-            (tail_pull, ("vdd", "tailn", "en", "vdd"))]),
+            (tail_pull, ("vdd", "tailn", "en", "vdd")), (upa, ("vdd", "wellp", "en", "vdd"))]),
     ]
 
     row_nb = [
@@ -181,6 +187,7 @@ def input_block():
         # power-down pulls, xmbpr and the start-up sinks
         (None, [(dcn, ("vss", "cn", "enbi", "vss"))] * 2
          + [(small, ("vss", net, "enbi", "vss")) for net in ("cn1", "na", "swd")]
+         + [(small, ("vss", "wellr", "vbnc", "vss"))]
          + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
          + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
             (start_sink, ("startn", "vss", "en", "vss"))]),
@@ -191,13 +198,13 @@ def input_block():
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
     ch_a = Channel(["cn1", "cn", "startn"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss"],
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss", "wellr"],
                    left=["vbnc", "enb", "enbi"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
-    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "tailn", "en", "pa", "gp", "vbp", "cp",
+    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "tailn", "en", "pa", "gp", "vbp", "wellp", "wellr", "cp",
                     "cp1", "tailp"], left=["vsw", "vbpc", "en"], right=["pa", "gp"])
-    ch_f = Channel(["vdd", "cp", "cp1", "tailp"])
+    ch_f = Channel(["vdd", "cp", "cp1", "tailp", "wellp"])
     ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 
     def height(row):
@@ -251,7 +258,7 @@ def input_block():
     # STRAPS joining a net's tracks across channels
     x = max(rights) + 1.0
     x = strap_nets(cell, channels, x, ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn",
-                                       "tailp", "vbpr", "en", "vdd"])
+                                       "tailp", "vbpr", "en", "wellp", "wellr", "vdd"])
 
     width = devices.snap(x + 1.5)
     for channel in channels:
