@@ -24,10 +24,10 @@ xmwe wellr vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.
 * CURRENT SWITCH
 * takes the tail once the input nears vsw and hands it to the NMOS pair
 xmsw swd vsw tailp tailp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* Five 2/2 units in the diode and four in the tail, so the NMOS pair runs at 0.8 of the switch current.
-* That ratio keeps the crossover flattest over the input level, the handover included, at the worst corner.
-xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Eight 2/2 units in the diode and six in the tail, so the NMOS pair runs at 0.75 of the switch current.
+* Of 0.75, 0.8 and 0.86, that ratio keeps the crossover flattest over the input level at the worst corner.
+xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Floor of about 0.5 uA, so tailn never floats below the handover. A stranded tail discharges
 * through the pair's gate capacitance into the in pin after every fall through the handover.
 xmpf swd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
@@ -43,7 +43,7 @@ xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd
 * 10 uA whichever pair conducts.
 * Its mismatch reaches the NMOS pair's end of the span alone, as gain error, so it is regular VT at L = 4
 * with 384 um2 a device and a low gm.
-xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp9 addp addp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58

@@ -112,10 +112,10 @@ def input_block():
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
     if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
         raise ValueError("xmn1 and xmn2 differ")
-    swm = unit("xmn3", "nfet_01v8", 5)
+    swm = unit("xmn3", "nfet_01v8", 8)
     for instance in ("xmn4", "xmn9"):
-        if unit(instance, "nfet_01v8", 4) != swm:
-            raise ValueError(f"{instance} is not 4 units of xmn3's unit")
+        if unit(instance, "nfet_01v8", 6) != swm:
+            raise ValueError(f"{instance} is not 6 units of xmn3's unit")
     floor = unit("xmpf", "pfet_01v8_lvt", 1)
     summ = unit("xmn5", "nfet_01v8", 8)
     if unit("xmn6", "nfet_01v8", 8) != summ:
@@ -173,8 +173,8 @@ def input_block():
     row_nb = [
         (None, matched(npair, common_centroid("ABBAABBA"),
                        {"A": ("tailn", "cp", "inp", "vss"), "B": ("tailn", "cp1", "inn", "vss")}, "vss")),
-        # five diode units of xmn3, one of them in the middle, with four each of xmn9 and xmn4 about them
-        (None, matched(swm, common_centroid("CABACB", "A"),
+        # eight diode units of xmn3 with six each of xmn9 and xmn4, mirrored about the middle
+        (None, matched(swm, common_centroid("CABACBACBA", ""),
                        {"A": ("vss", "swd", "swd", "vss"), "B": ("vss", "addp", "swd", "vss"),
                         "C": ("vss", "tailn", "swd", "vss")}, "vss")),
     ]
