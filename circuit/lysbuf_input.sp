@@ -15,8 +15,10 @@ xmp2 cn1 inn tailp wellp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12
 * A replica of the switch at 3.5 times its current density sets wellp 0.1 to 0.3 V above the level at
 * which the switch holds the tail. Wells on vdd coupled supply ripple into the in pin through the idle
 * gates and cost 2.5 dB of supply rejection.
-xmwt wellp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmws wellr vsw wellp wellp sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Four tail units, because the pair's source junctions push charge into the wells on every step. With
+* one unit the wells recovered too slowly after a falling step and set the settling time.
+xmwt wellp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmws wellr vsw wellp wellp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Closes once vbnc runs. Closed by en, the replica pulls the wells below the tail while vsw is still
 * low, and the wake-up slows.
 xmwe wellr vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

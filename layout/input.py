@@ -105,8 +105,8 @@ def input_block():
     ucp1 = unit("xmucp1", "pfet_01v8", 1)
     upa = unit("xmupa", "pfet_01v8", 1)
     tail_pull = unit("xmutn", "pfet_01v8", 1)
-    if unit("xmuwp", "pfet_01v8", 1) != upa or unit("xmwt", "pfet_01v8_lvt", 1) != ppair:
-        raise ValueError("xmuwp is not xmupa's unit, or xmwt not one unit of the tail")
+    if unit("xmuwp", "pfet_01v8", 1) != upa or unit("xmwt", "pfet_01v8_lvt", 4) != ppair:
+        raise ValueError("xmuwp is not xmupa's unit, or xmwt not four units of the tail")
     well_replica = unit("xmws", "pfet_01v8_lvt", 1)
 
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
@@ -156,8 +156,8 @@ def input_block():
 
     row_pc = [
         # tail, the switch mirror's floor source and the wells' source, all on vbp
-        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd")),
-                                                                (ppair, ("vdd", "wellp", "vbp", "vdd"))]),
+        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]
+         + [(ppair, ("vdd", "wellp", "vbp", "vdd"))] * 4),
         # the pair and the switch replica that sets their well
         ("wellp", matched(ppair, common_centroid("ABBAABBA"),
                           {"A": ("tailp", "cn", "inp", "wellp"), "B": ("tailp", "cn1", "inn", "wellp")}, "wellp")
