@@ -217,3 +217,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - moderate
      - Every figure in doc/attempts/ and doc/failures/ names the command and commit that give it, was rerun, or says plainly that it cannot be rerun. model_wake_after_ready was judged again on the current circuit and model from the model bench's own per-case lines (`signoff run signoff/lysbuf.toml`): 58.2% at ss_cold, still out of reach.
      - the records themselves; model_wake_after_ready row (listed in signoff/pending)
+   * - G2
+     - The distortion row was met by a cancellation with the bench's 10 kOhm source: driven directly the pad gave -56.9 dBc at tt, and the NMOS pair's current ratio had been tuned to cancel the in pin's capacitance step against the loop's error.
+     - serious
+     - The distortion deck drives the in pin directly and through 10 kOhm, and thd_transistor reads the worse. The PMOS pair's wells sit on wellp, which a replica of the current switch sets, so the pin's capacitance no longer steps at the handover (-75.0 dBc of the pin's own distortion behind 10 kOhm). The switch mirror's ratio is 0.75, the flattest crossover over the eight stability levels. Extracted at tt: -61.76 dBc driven directly and -63.59 dBc through 10 kOhm, met; ss_hot and ss_cold stay at -55.4 and -56.9 dBc. The datasheet gives the in pin's capacitance against the input level at every corner.
+     - thd_transistor row; ``make distortion`` (doc/distortion.md, both sources at four corners); doc/attempts/thd_transistor.md; tests/test_benches.py, tests/test_distortion.py, tests/test_datasheet.py, tests/test_plots.py

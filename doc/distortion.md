@@ -8,21 +8,21 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -106.6 dBc | -93.23 dBc | -86.03 dBc | -81.39 dBc |
-| 30 kHz | -97.13 dBc | -83.73 dBc | -77.2 dBc | -72.05 dBc |
-| 100 kHz | -86.66 dBc | -72.79 dBc | -66.12 dBc | -61.81 dBc |
-| 300 kHz | -76.83 dBc | -59.65 dBc | -47.76 dBc | -41.11 dBc |
-| 1000 kHz | -60.16 dBc | -34.38 dBc | -19.32 dBc | -18.65 dBc |
+| 10 kHz | -93.03 dBc | -83.17 dBc | -84.39 dBc | -84.49 dBc |
+| 30 kHz | -83.57 dBc | -74.08 dBc | -75.29 dBc | -75.25 dBc |
+| 100 kHz | -73.12 dBc | -63.58 dBc | -64.67 dBc | -64.99 dBc |
+| 300 kHz | -63.53 dBc | -53.1 dBc | -47.8 dBc | -40.4 dBc |
+| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.54 dBc | -17.84 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -65.23 dBc | -66.12 dBc | -0.9 dB |
-| 30 kHz | 1 Vpp | -76.65 dBc | -77.2 dBc | -0.5 dB |
-| 100 kHz | 0.4 Vpp | -72.22 dBc | -72.79 dBc | -0.6 dB |
+| 100 kHz | 1 Vpp | -63.59 dBc | -64.67 dBc | -1.1 dB |
+| 30 kHz | 1 Vpp | -74.72 dBc | -75.29 dBc | -0.6 dB |
+| 100 kHz | 0.4 Vpp | -63.07 dBc | -63.58 dBc | -0.5 dB |
 
-At these 3 points the model lies -0.9 to -0.5 dB from the extracted macro. Elsewhere the model is not compared.
+At these 3 points the model lies -1.1 to -0.5 dB from the extracted macro. Elsewhere the model is not compared.
 
 ## Transistor runs
 
@@ -32,33 +32,33 @@ Each table is one run of the thd_transistor bench on the extracted macro, 100 kH
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | direct | VDD/2 | -63.2 | < -150 | -63.2 | -80.4 | -68.6 | -70.0 |
-| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -65.2 | -72.9 | -63.2 | -82.2 | -71.6 | -71.5 |
-| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -59.3 | < -150 | -59.3 | -72.0 | -68.3 | -62.2 |
-| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -59.9 | -74.6 | -59.2 | -69.5 | -68.6 | -63.0 |
-| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -57.3 | < -150 | -57.3 | -60.5 | -74.9 | -61.9 |
-| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -58.9 | -72.1 | -57.3 | -62.2 | -74.0 | -63.8 |
-| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -63.3 | < -150 | -63.3 | -70.0 | -65.3 | -78.0 |
-| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -66.9 | -71.1 | -63.3 | -80.3 | -68.4 | -78.2 |
+| tt | 0.5 | 1 Vpp | direct | VDD/2 | -61.8 | < -150 | -61.8 | -73.1 | -75.9 | -64.2 |
+| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -63.6 | -75.0 | -61.7 | -74.2 | -75.4 | -66.7 |
+| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -64.3 | -64.8 | -60.6 |
+| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -57.3 | -74.1 | -56.8 | -64.1 | -64.5 | -61.3 |
+| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -55.4 | < -150 | -55.4 | -57.6 | -68.1 | -62.4 |
+| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -55.9 | -72.2 | -55.4 | -57.5 | -72.3 | -64.0 |
+| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -61.7 | < -150 | -61.7 | -64.9 | -78.0 | -66.5 |
+| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -64.1 | -73.6 | -61.7 | -67.4 | -78.2 | -69.6 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -59.2 | < -150 | -59.2 | -59.2 | -82.2 | -88.7 |
-| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -59.5 | -77.7 | -59.2 | -59.5 | -87.8 | -82.6 |
-| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -62.5 | < -150 | -62.5 | -63.5 | -75.4 | -70.8 |
-| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.5 | -72.5 | -62.5 | -67.2 | -75.1 | -72.3 |
-| tt | 0.5 | 0.4 Vpp | direct | VDD/2 | -70.2 | < -150 | -70.2 | -82.3 | -71.0 | -80.2 |
-| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -72.2 | -81.8 | -70.2 | -90.0 | -72.8 | -81.7 |
-| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -74.3 | < -150 | -74.3 | -74.9 | -84.4 | -90.8 |
-| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.6 | -81.5 | -74.2 | -79.2 | -83.5 | -90.8 |
+| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -66.2 | < -150 | -66.2 | -67.3 | -75.3 | -77.6 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -67.5 | -72.5 | -66.2 | -69.1 | -90.7 | -73.0 |
+| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -63.6 | < -150 | -63.6 | -79.6 | -63.9 | -87.0 |
+| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.0 | -78.0 | -63.6 | -77.4 | -65.6 | -84.3 |
+| tt | 0.5 | 0.4 Vpp | direct | VDD/2 | -61.3 | < -150 | -61.3 | -62.2 | -69.6 | -78.0 |
+| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -63.1 | -76.1 | -61.3 | -64.0 | -71.3 | -79.2 |
+| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -72.5 | < -150 | -72.5 | -72.9 | -84.5 | -90.3 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.5 | -75.4 | -72.3 | -79.8 | -82.3 | -90.1 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | direct | centre | -59.2 | < -150 | -59.2 | -59.2 | -82.1 | -88.7 |
-| tt | 0.25 | 0.4 Vpp | 10 kOhm | centre | -59.5 | -77.7 | -59.2 | -59.6 | -88.2 | -82.6 |
-| tt | 0.75 | 0.4 Vpp | direct | centre | -73.1 | < -150 | -73.1 | -73.2 | -90.6 | -96.1 |
-| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -76.8 | -81.5 | -73.1 | -77.1 | -88.8 | -95.9 |
+| tt | 0.25 | 0.4 Vpp | direct | centre | -66.3 | < -150 | -66.3 | -67.4 | -75.2 | -77.6 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | centre | -67.5 | -72.5 | -66.3 | -69.2 | -91.2 | -73.0 |
+| tt | 0.75 | 0.4 Vpp | direct | centre | -71.3 | < -150 | -71.3 | -71.4 | -91.3 | -95.5 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -77.7 | -75.4 | -71.2 | -78.3 | -87.0 | -95.1 |

@@ -8,7 +8,7 @@ with the input at each level and the pad loaded by 10 kOhm to VDD/2.
 |---|---|---|---|---|
 | tt | 0.15 V | xmp3.in | 70 | xmpo.out +1506, xmno.out +57 |
 | tt | VDD/2 | xmp3.in | 71 | xmpo.out +701, xmno.out +841 |
-| tt | VDD - 0.15 V | xmp3.in | 72 | xmpo.out -199, xmno.out +1619 |
+| tt | VDD - 0.15 V | xmp3.in | 73 | xmpo.out -199, xmno.out +1619 |
 | ss_cold | 0.15 V | xmn5.in | 52 | xmpo.out +1409, xmno.out +79 |
 | ss_cold | VDD/2 | xmn5.in | 58 | xmpo.out +701, xmno.out +770 |
 | ss_cold | VDD - 0.15 V | xmfn.ab | 22 | xmpo.out -69, xmno.out +1454 |
@@ -16,7 +16,7 @@ with the input at each level and the pad loaded by 10 kOhm to VDD/2.
 | ss_hot | VDD/2 | xmp3.in | 60 | xmpo.out +554, xmno.out +730 |
 | ss_hot | VDD - 0.15 V | xmp3.in | 61 | xmpo.out -283, xmno.out +1422 |
 | ff_cold | 0.15 V | xmn5.in | 64 | xmpo.out +1711, xmno.out +72 |
-| ff_cold | VDD/2 | xmn5.in | 72 | xmpo.out +821, xmno.out +943 |
+| ff_cold | VDD/2 | xmn5.in | 72 | xmpo.out +821, xmno.out +944 |
 | ff_cold | VDD - 0.15 V | xmn5.in | 74 | xmpo.out -155, xmno.out +1809 |
 | ff_hot | 0.15 V | xmdp1.ab | 72 | xmpo.out +1542, xmno.out +22 |
 | ff_hot | VDD/2 | xmdp1.ab | 72 | xmpo.out +642, xmno.out +900 |

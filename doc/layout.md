@@ -20,13 +20,13 @@ The ports in, en, vdd and vss sit on the left outline and pad on the right, all 
 
 The bias and enable lines (vbp, vbpc, vbn, vbnc, vsw, en, enb, enbi and rdy) run from the bias's left edge on met3 tracks over the input and the class AB, with met4 columns in the channels on both sides of the input and between the class AB and the bias. enbi reaches the input's power-down pulls on cn, cn1, na and swd, and rdy the gate of the output's gp pull-up. The input's start-up sinks stay on enb.
 
-The input's rows are, bottom up: the summing mirror and its cascodes, the NMOS pair and the switch mirror, the PMOS pair between its tail and the PMOS cascodes, and the top sources with the R12 adder. The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right end of the input's bottom NMOS row, after the power-down pulls and xmbpr, and their local net startn runs in the channel under that row. The floor source xmpf sits at the end of the tail's n-well on vdd, beside the tail units that share its gate vbp. The tail pull-up xmutn sits after the other enable pulls in the cascodes' n-well on vdd, and tailn reaches it through the channel under that row.
+The input's rows are, bottom up: the summing mirror and its cascodes, the NMOS pair and the switch mirror, the PMOS pair between its tail and the PMOS cascodes, and the top sources with the R12 adder. The start-up sinks xmsu1, xmsu2 and xmsu3 are not matched. They sit at the right end of the input's bottom NMOS row, after the power-down pulls and xmbpr, and their local net startn runs in the channel under that row. The floor source xmpf sits at the end of the tail's n-well on vdd, beside the tail units that share its gate vbp. The tail pull-up xmutn and the wells' pull-up xmuwp sit after the other enable pulls in the cascodes' n-well on vdd, and tailn reaches xmutn through the channel under that row. The replica's drain switch xmwe sits with the power-down pulls in the bottom NMOS row, and its drain net wellr runs up to xmws through the channels and a strap.
 
 ## Matching
 
-- Both input pairs are common-centroid (ABBAABBAABBAABBA) from eight equal single-finger units a device, with a shorted dummy at each end. The NMOS pair's unit is 8/2 um and the PMOS pair's 16/2 um. The PMOS pair and the current switch share an n-well tied to tailp.
-- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The bias's xmds has the NMOS pair's device type and length and is two of that pair's 8/2 um units.
-- The switch mirror is thirteen 2/2 um units, five of the diode xmn3 and four each of the tail xmn4 and the adder xmn9, in a row mirrored about a diode unit (CABACB A BCABAC, where A is a diode unit, B an adder unit and C a tail unit) with a dummy at each end.
+- Both input pairs are common-centroid (ABBAABBAABBAABBA) from eight equal single-finger units a device, with a shorted dummy at each end. The NMOS pair's unit is 8/2 um and the PMOS pair's 16/2 um. The PMOS pair sits in an n-well on wellp together with xmws, the replica of the current switch that sets that well. The current switch has an n-well of its own on tailp.
+- The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The wells' source xmwt is four more of them in the same well, after the floor source. The bias's xmds has the NMOS pair's device type and length and is two of that pair's 8/2 um units.
+- The switch mirror is twenty 2/2 um units, eight of the diode xmn3 and six each of the tail xmn4 and the adder xmn9, in a row mirrored about its middle (CABACBACBA ABCABCABAC, where A is a diode unit, B an adder unit and C a tail unit) with a dummy at each end.
 - The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies.
 - The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.

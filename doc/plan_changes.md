@@ -20,8 +20,9 @@ The planted fault miller_cut is caught by the model's own phase margin (model_ph
 |---|---|---|
 | The NMOS pair's tail is pulled to vdd while asleep, not to vss | pulled to vss, an in pin above the threshold turns the pair on from cp, which is pulled to vdd: 230.6 uA asleep at ff_hot | lysbuf_input (xmutn), note tail_pull_crowbar |
 | lysbuf_bias hands out enbi (the inverted enable) and rdy (the inverse of enb) as ports; lysbuf_input takes enbi for the NMOS-side pulls, lysbuf_output takes rdy in place of en for the gp pull | both sides of the folded cascode are released as en rises, and both output gates with MPo's supply switch on the ready edge | lysbuf_bias, lysbuf_input, lysbuf_output |
-| The switch mirror is five 2/2 units in the diode and four in the tail and the adder, so the NMOS pair runs at 0.8 of the switch current, at a higher gm/ID than the PMOS pair | of 0.75, 0.8 and 0.86, 0.8 keeps the crossover by double injection flattest over the eight stability levels at the worst corner; it was first set to cancel the in pin's capacitance step against the loop's error for a 10 kOhm source, and that step is gone since the PMOS pair's wells are on vdd | lysbuf_input, doc/attempts/thd_transistor.md |
+| The switch mirror is eight 2/2 units in the diode and six in the tail and the adder, so the NMOS pair runs at 0.75 of the switch current, at a higher gm/ID than the PMOS pair | of 0.75, 0.8 and 0.86, 0.75 keeps the crossover by double injection flattest over the eight stability levels at the worst corner; the ratio was first 0.8, set to cancel the in pin's capacitance step against the loop's error for a 10 kOhm source, and that step is gone since the PMOS pair's wells are off the tail | lysbuf_input, doc/attempts/thd_transistor.md |
 | vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
+| The PMOS pair's wells sit on wellp, which a replica of the current switch (four tail units into a 4/1 copy of the switch) holds 0.1 to 0.3 V above the tail's level above the handover | a well on the tail bootstraps the pair's gate capacitance only below the handover, so the in pin gains 0.5 pF above it; a well on vdd lets supply ripple into the in pin | lysbuf_input, notes on the in pin's capacitance step and on supply ripple through the wells |
 | The loop bench reads the loop gain by double injection at the input pairs' sense-side gates, and the DC loop gain at 10 Hz | the closed-loop formula assumes that the amplifier answers only to the difference of its inputs; 1 kHz lies above the dominant pole at VDD/2 | lysbuf_meas/loop.py |
 
 The NMOS pair is 128 um2 a device, as the plan now asks, and that costs phase. Its gate capacitance sits on sns behind the 2 kOhm sense resistor, well above the plan's 0.5 pF, and on the in pin's side behind the 10 kOhm source, so the loop gains a pole near 65 MHz: at ff_hot and 0.83 of VDD its phase lies 4.1 deg lower at 4 MHz and 7.8 deg lower at 10 MHz than before (loop.csv of the runs below). At ff_hot the phase margin by double injection falls from 64.6 deg to 60.1 deg at 0.17 of VDD and the gain margin from 12.95 dB to 11.95 dB at 0.83 of VDD (`signoff sim signoff/lysbuf.toml loop --schematic --corner ff_hot,ff_cold`, before and after the change). Both stay above the specification's 55 deg and 10 dB, and the phase margin now misses the plan's 65 deg budget. Two remedies were run on the schematic with `signoff sim signoff/lysbuf.toml loop esd thd_transistor --schematic` at ff_hot, ff_cold and tt, one line changed each, and neither was taken:
