@@ -86,7 +86,7 @@ attempt:
 	@test -n "$(PATCH)" -a -n "$(RUN)" || { echo "make attempt needs PATCH and RUN" >&2; exit 2; }
 	bench/attempt.sh $(PATCH) $(RUN)
 
-# cores for each signoff sim run of the records below (make distortion JOBS=2); the figures do not depend on it
+# cores for each signoff sim run of the records below, as in make distortion JOBS=2
 JOBS ?=
 SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 
