@@ -95,37 +95,46 @@ attempt:
 	@test -n "$(PATCH)" -a -n "$(RUN)" || { echo "make attempt needs PATCH and RUN" >&2; exit 2; }
 	bench/attempt.sh $(PATCH) $(RUN)
 
+# cores for each signoff sim run of the records below, as in make distortion JOBS=2
+JOBS ?=
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
+
 DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
-# the extracted macro at the hot corners and in the cases that separate the mechanisms
+# the extracted macro at the corners and in the cases that separate the mechanisms; every run of
+# the deck drives the pin directly and through 10 kOhm
 THD_RUN := signoff sim signoff/lysbuf.toml thd_transistor
-THD_CORNERS := $(THD_RUN) --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners
+THD_CORNERS := $(THD_RUN) --corner tt,ss_cold,ss_hot,ff_hot --out build/signoff/thd_corners
 THD_LEVELS := $(THD_RUN) --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels
-THD_SOURCE := $(THD_RUN) --corner tt --at rsource=0,10k --out build/signoff/thd_source
 THD_RETURN := $(THD_RUN) --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return
 # signoff sim exits 1 when a run misses the thd_transistor row, which is a record here, not a failure
 distortion: venv model layout
-	signoff sim signoff/lysbuf.toml distortion --corner tt
-	for run in "$(THD_CORNERS)" "$(THD_LEVELS)" "$(THD_SOURCE)" "$(THD_RETURN)"; do \
-	  $$run || test $$? -eq 1 || exit 1; done
+	signoff sim signoff/lysbuf.toml distortion --corner tt $(SIM_JOBS)
+	for run in "$(THD_CORNERS)" "$(THD_LEVELS)" "$(THD_RETURN)"; do \
+	  $$run $(SIM_JOBS) || test $$? -eq 1 || exit 1; done
 	$(PYTHON) datasheet/distortion.py $(DISTORTION_RUN)/distortion.csv --command "make distortion" \
 	  --run "$(THD_CORNERS)" build/signoff/thd_corners --run "$(THD_LEVELS)" build/signoff/thd_levels \
-	  --run "$(THD_SOURCE)" build/signoff/thd_source --run "$(THD_RETURN)" build/signoff/thd_return \
+	  --run "$(THD_RETURN)" build/signoff/thd_return \
 	  > build/distortion.md
 	mv build/distortion.md doc/distortion.md
 
 # Generated: doc/datasheet.md and its curves in doc/datasheet/, from the last sign-off run of
-# signoff/lysbuf.toml, the transfer and loop benches, make distortion and the LEF of make layout
+# signoff/lysbuf.toml, the transfer and loop benches, the input bench over the input level,
+# make distortion and the LEF of make layout
 # signoff sim exits 1 when a row misses, and the loop-gain rows are out of reach; the curves need only
 # the runs, which plots.py refuses to draw without, so only that status is let through.
+INPUT_RUN := signoff sim signoff/lysbuf.toml input --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+  --at level=0.1,0.17,0.25,0.3,0.35,0.4,0.45,0.5,0.6,0.7,0.83,0.9 --out build/signoff/input_loading
 datasheet: venv
-	signoff sim signoff/lysbuf.toml transfer loop || test $$? -eq 1
+	signoff sim signoff/lysbuf.toml transfer loop $(SIM_JOBS) || test $$? -eq 1
+	$(INPUT_RUN) $(SIM_JOBS)
 	$(PYTHON) datasheet/plots.py --run build/signoff/lysbuf/spec --netlist extracted \
 	  --transfer build/signoff/lysbuf.sim.transfer+loop/spec/transfer \
 	  --loop build/signoff/lysbuf.sim.transfer+loop/spec/loop \
-	  --distortion $(DISTORTION_RUN)/distortion.csv --out doc/datasheet
+	  --distortion $(DISTORTION_RUN)/distortion.csv --input build/signoff/input_loading/spec/input --out doc/datasheet
 	$(PYTHON) datasheet/build.py datasheet/datasheet.md.in --spec build/signoff/lysbuf/spec \
 	  --config signoff/lysbuf.toml --run "signoff run signoff/lysbuf.toml" \
-	  --lef build/lef/lysbuf.lef --netlists circuit/lysbuf*.sp > build/datasheet.md
+	  --lef build/lef/lysbuf.lef --netlists circuit/lysbuf*.sp \
+	  --input build/signoff/input_loading/spec/input --input-run "$(INPUT_RUN)" > build/datasheet.md
 	mv build/datasheet.md doc/datasheet.md
 
 # CHECKS

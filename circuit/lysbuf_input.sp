@@ -4,17 +4,32 @@
 * two PMOS units, 10 uA tail, gm/ID 10
 xmpt tailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * 256 um2 a device for offset; W/L 64 gives the NMOS pair's gm/ID and keeps 50 mV of VSD at 0.15 V
-* and ff_hot; own well at the tail
-xmp1 cn inp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmp2 cn1 inn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* and ff_hot
+* The wells are on wellp, not on the tail. A well on the tail bootstraps the gates only while the pair
+* conducts, so the in pin gained 0.5 pF where the switch holds the tail, and a source impedance
+* turned that step into distortion.
+xmp1 cn inp tailp wellp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmp2 cn1 inn tailp wellp sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* PAIR WELLS
+* A replica of the switch at 3.5 times its current density sets wellp 0.1 to 0.3 V above the level at
+* which the switch holds the tail. Wells on vdd coupled supply ripple into the in pin through the idle
+* gates and cost 2.5 dB of supply rejection.
+* Four tail units, because the pair's source junctions push charge into the wells on every step. With
+* one unit the wells recovered too slowly after a falling step and set the settling time.
+xmwt wellp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmws wellr vsw wellp wellp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Closes once vbnc runs. Closed by en, the replica pulls the wells below the tail while vsw is still
+* low, and the wake-up slows.
+xmwe wellr vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CURRENT SWITCH
 * takes the tail once the input nears vsw and hands it to the NMOS pair
 xmsw swd vsw tailp tailp sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* Five 2/2 units in the diode and four in the tail, so the NMOS pair runs at 0.8 of the switch current.
-* Its gm then sits a little above the PMOS pair's, by what the input capacitance adds above the handover.
-xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Eight 2/2 units in the diode and six in the tail, so the NMOS pair runs at 0.75 of the switch current.
+* Of 0.75, 0.8 and 0.86, that ratio keeps the crossover flattest over the input level at the worst corner.
+xmn3 swd swd vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4 tailn swd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Floor of about 0.5 uA, so tailn never floats below the handover. A stranded tail discharges
 * through the pair's gate capacitance into the in pin after every fall through the handover.
 xmpf swd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
@@ -30,7 +45,7 @@ xmn2 cp1 inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd
 * 10 uA whichever pair conducts.
 * Its mismatch reaches the NMOS pair's end of the span alone, as gain error, so it is regular VT at L = 4
 * with 384 um2 a device and a low gm.
-xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn9 addp swd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp9 addp addp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xmp10 cp1 addp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xmp11 cp addp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
@@ -74,6 +89,8 @@ xmdcn cn enbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58
 xmucp1 cp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdcn1 cn1 enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the replica's drain is open while asleep, so the wells sit at vdd
+xmuwp wellp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdna na enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the tail leaks about 0.2 uA at ff_hot with vbp at vdd, and the switch mirror would copy it into both pairs
 xmdsw swd enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -112,14 +112,17 @@ def input_block():
     for instance in ("xmhn2", "xmhn3", "xmhn4"):
         if unit(instance, "nfet_01v8", 1) != hold_n:
             raise ValueError(f"{instance} differs from xmhn1")
+    if unit("xmuwp", "pfet_01v8", 1) != upa or unit("xmwt", "pfet_01v8_lvt", 4) != ppair:
+        raise ValueError("xmuwp is not xmupa's unit, or xmwt not four units of the tail")
+    well_replica = unit("xmws", "pfet_01v8_lvt", 1)
 
     npair = unit("xmn1", "nfet_01v8_lvt", NPAIR_UNITS)
     if unit("xmn2", "nfet_01v8_lvt", NPAIR_UNITS) != npair:
         raise ValueError("xmn1 and xmn2 differ")
-    swm = unit("xmn3", "nfet_01v8", 5)
+    swm = unit("xmn3", "nfet_01v8", 8)
     for instance in ("xmn4", "xmn9"):
-        if unit(instance, "nfet_01v8", 4) != swm:
-            raise ValueError(f"{instance} is not 4 units of xmn3's unit")
+        if unit(instance, "nfet_01v8", 6) != swm:
+            raise ValueError(f"{instance} is not 6 units of xmn3's unit")
     floor = unit("xmpf", "pfet_01v8_lvt", 1)
     summ = unit("xmn5", "nfet_01v8", 8)
     if unit("xmn6", "nfet_01v8", 8) != summ:
@@ -129,7 +132,7 @@ def input_block():
         raise ValueError("xmn7 and xmn8 differ")
     dcn = unit("xmdcn", "nfet_01v8", 2)
     small = unit("xmdcn1", "nfet_01v8", 1)
-    for instance in ("xmdna", "xmdsw"):
+    for instance in ("xmdna", "xmdsw", "xmwe"):
         if unit(instance, "nfet_01v8", 1) != small:
             raise ValueError(f"{instance} differs from xmdcn1")
     sink = unit("xmbpr", "nfet_01v8", 1)
@@ -162,23 +165,26 @@ def input_block():
     hold_pc = [("vdd", [(hold_p, nets) for nets in (("vdd", "hp3", "rdy", "vdd"), ("hp2", "hp3", "rdy", "vdd"),
                                                     ("hp2", "hp1", "rdy", "vdd"), ("tailp", "hp1", "rdy", "vdd"))])]
     row_pc = [
-        # tail and the switch mirror's floor source, both on vbp
-        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]),
-        ("tailp", matched(ppair, common_centroid("ABBAABBA"),
-                          {"A": ("tailp", "cn", "inp", "tailp"), "B": ("tailp", "cn1", "inn", "tailp")},
-                          "tailp")
-         + [(switch, ("tailp", "swd", "vsw", "tailp"))] * 2),
+        # tail, the switch mirror's floor source and the wells' source, all on vbp
+        ("vdd", [(ppair, ("vdd", "tailp", "vbp", "vdd"))] * 8 + [(floor, ("vdd", "swd", "vbp", "vdd"))]
+         + [(ppair, ("vdd", "wellp", "vbp", "vdd"))] * 4),
+        # the pair and the switch replica that sets their well
+        ("wellp", matched(ppair, common_centroid("ABBAABBA"),
+                          {"A": ("tailp", "cn", "inp", "wellp"), "B": ("tailp", "cn1", "inn", "wellp")}, "wellp")
+         + [(well_replica, ("wellp", "wellr", "vsw", "wellp"))]),
+        ("tailp", [(switch, ("tailp", "swd", "vsw", "tailp"))] * 2),
         ("vdd", matched(pcasc, common_centroid("ABBA"),
                         {"A": ("cp1", "pa", "vbpc", "vdd"), "B": ("cp", "gp", "vbpc", "vdd")}, "vdd")
          + [(ucp, ("vdd", "cp", "en", "vdd"))] * 2
-         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd"))]),
+         + [(ucp1, ("vdd", "cp1", "en", "vdd")), (upa, ("vdd", "pa", "en", "vdd")),
+            (upa, ("vdd", "wellp", "en", "vdd"))]),
     ]
 
     row_nb = [
         (None, matched(npair, common_centroid("ABBAABBA"),
                        {"A": ("tailn", "cp", "inp", "vss"), "B": ("tailn", "cp1", "inn", "vss")}, "vss")),
-        # five diode units of xmn3, one of them in the middle, with four each of xmn9 and xmn4 about them
-        (None, matched(swm, common_centroid("CABACB", "A"),
+        # eight diode units of xmn3 with six each of xmn9 and xmn4, mirrored about the middle
+        (None, matched(swm, common_centroid("CABACBACBA", ""),
                        {"A": ("vss", "swd", "swd", "vss"), "B": ("vss", "addp", "swd", "vss"),
                         "C": ("vss", "tailn", "swd", "vss")}, "vss")),
     ]
@@ -194,6 +200,7 @@ def input_block():
         # power-down pulls, xmbpr and the start-up sinks
         (None, [(dcn, ("vss", "cn", "enbi", "vss"))] * 2
          + [(small, ("vss", net, "enbi", "vss")) for net in ("cn1", "na", "swd")]
+         + [(small, ("vss", "wellr", "vbnc", "vss"))]
          + [(sink, ("vss", "vbpr", "vbnc", "vss"))]
          + [(start, ("startn", "vbpr", "enb", "vss")), (start, ("startn", "addp", "enb", "vss")),
             (start_sink, ("startn", "vss", "en", "vss"))]),
@@ -204,13 +211,13 @@ def input_block():
     vss = Rail("vss", 0)
     vdd = None  # placed once the heights are known
     ch_a = Channel(["cn1", "cn", "startn", "hn1", "hn3"], right=["cn"])
-    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss", "tailn", "hn2"],
-                   left=["vbnc", "enb", "enbi"], right=["na", "gn"])
+    ch_b = Channel(["gn", "na", "vbnc", "cn", "cn1", "swd", "enb", "enbi", "vbpr", "addp", "en", "vss", "tailn", "hn2",
+                    "wellr"], left=["vbnc", "enb", "enbi"], right=["na", "gn"])
     ch_c = Channel(["vss", "tailn"])
     ch_d = Channel(["tailn", "addp", "cp", "cp1", "swd", "inp", "inn"], left=["inp", "inn"])
-    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "cp",
+    ch_e = Channel(["vsw", "inp", "inn", "vbpc", "cn", "cn1", "swd", "en", "pa", "gp", "vbp", "wellp", "wellr", "cp",
                     "cp1", "tailp", "rdy", "hp1", "hp3"], left=["vsw", "vbpc", "en", "rdy"], right=["pa", "gp"])
-    ch_f = Channel(["vdd", "cp", "cp1", "tailp", "hp2"])
+    ch_f = Channel(["vdd", "cp", "cp1", "tailp", "hp2", "wellp"])
     ch_i = Channel(["vbp", "cp", "cp1", "addp", "vbpr"], left=["vbp"], right=["cp"])
 
     def height(row):
@@ -267,7 +274,7 @@ def input_block():
     # STRAPS joining a net's tracks across channels
     x = max(rights) + 1.0
     x = strap_nets(cell, channels, x, ["vss", "cn", "cn1", "swd", "inp", "inn", "vbp", "cp", "cp1", "addp", "tailn",
-                                       "tailp", "vbpr", "en", "vdd"])
+                                       "tailp", "vbpr", "en", "wellp", "wellr", "vdd"])
 
     width = devices.snap(x + 1.5)
     for channel in channels:

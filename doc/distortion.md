@@ -8,53 +8,57 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -89.4 dBc | -80.55 dBc | -81.91 dBc | -81.93 dBc |
-| 30 kHz | -79.92 dBc | -71.28 dBc | -72.61 dBc | -72.59 dBc |
-| 100 kHz | -69.46 dBc | -60.83 dBc | -62.31 dBc | -62.7 dBc |
-| 300 kHz | -59.91 dBc | -50.93 dBc | -50.16 dBc | -44.01 dBc |
-| 1000 kHz | -49.2 dBc | -34.22 dBc | -19.99 dBc | -18.95 dBc |
+| 10 kHz | -93.03 dBc | -83.17 dBc | -84.39 dBc | -84.49 dBc |
+| 30 kHz | -83.57 dBc | -74.08 dBc | -75.29 dBc | -75.25 dBc |
+| 100 kHz | -73.12 dBc | -63.58 dBc | -64.67 dBc | -64.99 dBc |
+| 300 kHz | -63.53 dBc | -53.1 dBc | -47.8 dBc | -40.4 dBc |
+| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.54 dBc | -17.84 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -60.81 dBc | -62.31 dBc | -1.5 dB |
-| 30 kHz | 1 Vpp | -72.28 dBc | -72.61 dBc | -0.3 dB |
-| 100 kHz | 0.4 Vpp | -61.28 dBc | -60.83 dBc | +0.5 dB |
+| 100 kHz | 1 Vpp | -63.59 dBc | -64.67 dBc | -1.1 dB |
+| 30 kHz | 1 Vpp | -74.72 dBc | -75.29 dBc | -0.6 dB |
+| 100 kHz | 0.4 Vpp | -63.07 dBc | -63.58 dBc | -0.5 dB |
 
-At these 3 points the model lies -1.5 to +0.5 dB from the extracted macro. Elsewhere the model is not compared.
+At these 3 points the model lies -1.1 to -0.5 dB from the extracted macro. Elsewhere the model is not compared.
 
 ## Transistor runs
 
-Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 to 10 in dBc of the pad's fundamental. Pin is the distortion of v(in) behind the source resistance, and pad less pin the buffer's own error.
+Each table is one run of the thd_transistor bench on the extracted macro, 100 kHz, harmonics 2 to 10 in dBc of the pad's fundamental. Every case is run with the pin driven directly and through 10 kOhm, and the thd_transistor row reads the worse of the two. Pin is the distortion of v(in) behind the source resistance, and pad less pin the buffer's own error.
 
-`signoff sim signoff/lysbuf.toml thd_transistor --corner tt,ss_hot,ff_hot --out build/signoff/thd_corners`
+`signoff sim signoff/lysbuf.toml thd_transistor --corner tt,ss_cold,ss_hot,ff_hot --out build/signoff/thd_corners`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
-| ss_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -57.6 | -58.8 | -57.4 | -62.6 | -63.2 | -68.3 |
-| ff_hot | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -61.8 | -61.8 | -61.2 | -65.5 | -74.0 | -66.6 |
+| tt | 0.5 | 1 Vpp | direct | VDD/2 | -61.8 | < -150 | -61.8 | -73.1 | -75.9 | -64.2 |
+| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -63.6 | -75.0 | -61.7 | -74.2 | -75.4 | -66.7 |
+| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -64.3 | -64.8 | -60.6 |
+| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -57.3 | -74.1 | -56.8 | -64.1 | -64.5 | -61.3 |
+| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -55.4 | < -150 | -55.4 | -57.6 | -68.1 | -62.4 |
+| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -55.9 | -72.2 | -55.4 | -57.5 | -72.3 | -64.0 |
+| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -61.7 | < -150 | -61.7 | -64.9 | -78.0 | -66.5 |
+| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -64.1 | -73.6 | -61.7 | -67.4 | -78.2 | -69.6 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | 10k Ohm | VDD/2 | -66.8 | -69.7 | -65.9 | -69.2 | -77.3 | -71.8 |
-| tt | 0.4 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.0 | -62.6 | -56.3 | -64.2 | -64.8 | -72.0 |
-| tt | 0.5 | 0.4 Vpp | 10k Ohm | VDD/2 | -61.3 | -69.9 | -64.5 | -61.9 | -75.2 | -72.7 |
-| tt | 0.75 | 0.4 Vpp | 10k Ohm | VDD/2 | -70.9 | -73.9 | -69.3 | -71.3 | -82.1 | -90.5 |
-
-`signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at rsource=0,10k --out build/signoff/thd_source`
-
-| Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -60.9 | -62.5 | -65.3 |
-| tt | 0.5 | 1 Vpp | 10k Ohm | VDD/2 | -60.8 | -59.8 | -56.9 | -70.8 | -66.8 | -65.8 |
+| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -66.2 | < -150 | -66.2 | -67.3 | -75.3 | -77.6 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -67.5 | -72.5 | -66.2 | -69.1 | -90.7 | -73.0 |
+| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -63.6 | < -150 | -63.6 | -79.6 | -63.9 | -87.0 |
+| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.0 | -78.0 | -63.6 | -77.4 | -65.6 | -84.3 |
+| tt | 0.5 | 0.4 Vpp | direct | VDD/2 | -61.3 | < -150 | -61.3 | -62.2 | -69.6 | -78.0 |
+| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -63.1 | -76.1 | -61.3 | -64.0 | -71.3 | -79.2 |
+| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -72.5 | < -150 | -72.5 | -72.9 | -84.5 | -90.3 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.5 | -75.4 | -72.3 | -79.8 | -82.3 | -90.1 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | 10k Ohm | centre | -66.9 | -69.7 | -65.9 | -69.2 | -77.5 | -71.8 |
-| tt | 0.75 | 0.4 Vpp | 10k Ohm | centre | -71.7 | -73.9 | -69.0 | -71.8 | -86.3 | -95.5 |
+| tt | 0.25 | 0.4 Vpp | direct | centre | -66.3 | < -150 | -66.3 | -67.4 | -75.2 | -77.6 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | centre | -67.5 | -72.5 | -66.3 | -69.2 | -91.2 | -73.0 |
+| tt | 0.75 | 0.4 Vpp | direct | centre | -71.3 | < -150 | -71.3 | -71.4 | -91.3 | -95.5 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -77.7 | -75.4 | -71.2 | -78.3 | -87.0 | -95.1 |
