@@ -8,10 +8,10 @@ lysbuf supply rejection by path
 * COPY OF THE TOP
 * every block's vdd pin, wells included, is a port of its own
 .subckt lysbuf_split in en pad vdd_bias vdd_input vdd_classab vdd_output vdd_protect vss
-xbias en enb vbp vbpc vbn vbnc vsw vdd_bias vss lysbuf_bias
-xin in sns pa na gp gn cp cn vbp vbpc vbnc vsw en enb vdd_input vss lysbuf_input
-xab pa na gp gn vbp vbn enb vdd_classab vss lysbuf_classab
-xout gp gn cp cn drv en enb vdd_output vss lysbuf_output
+xbias en enbi rdy enb vbp vbpc vbn vbnc vsw vdd_bias vss lysbuf_bias
+xin in sns pa na gp gn cp cn vbp vbpc vbnc vsw en enbi enb rdy vdd_input vss lysbuf_input
+xab pa na gp gn vbp vbn enbi enb rdy vdd_classab vss lysbuf_classab
+xout gp gn cp cn drv rdy enb vdd_output vss lysbuf_output
 xprot drv pad sns vdd_protect vss lysbuf_protect
 .ends lysbuf_split
 

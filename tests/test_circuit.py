@@ -52,3 +52,14 @@ def test_headroom_deck_names_real_devices():
     assert saved
     wrong = [f"{block}.{device} as {model}" for block, device, model in saved if models.get((block, device)) != model]
     assert not wrong, "\n".join(wrong)
+
+
+def test_supply_path_deck_follows_the_top():
+    # make psrr_paths gives each block its own vdd on a copy of the top, which goes stale when a port is added.
+    top = [line.split() for line in (CIRCUIT / "lysbuf.sp").read_text().splitlines() if line.startswith("x")]
+    deck = (CIRCUIT.parent / "bench" / "psrr_paths.sp").read_text()
+    copy = deck[deck.index(".subckt lysbuf_split"):deck.index(".ends lysbuf_split")]
+    copied = [line.split() for line in copy.splitlines() if line.startswith("x")]
+    renamed = [[f"vdd_{tokens[-1].removeprefix('lysbuf_')}" if token == "vdd" else token for token in tokens]
+               for tokens in top]
+    assert copied == renamed
