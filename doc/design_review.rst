@@ -185,8 +185,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - F2
      - No run showed what sets the distortion, and the fixes tried were local.
      - serious
-     - ``make distortion`` runs the extracted macro with a direct drive, at 0.4 Vpp about several levels and with the load returned to the sine's centre, and prints the pin's own distortion beside the pad's error. The pad follows the sum of the loop's error and the drop that the in pin's current makes across the 10 kOhm source; the pin's capacitance rises above the handover. The NMOS pair now runs in weak inversion at 0.8 of the switch current, so the loop gain's rise above the handover cancels the pin's. thd_transistor is -60.81 dBc at tt (extracted), met; the datasheet states the source resistance.
-     - thd_transistor row; ``make distortion`` (doc/distortion.md, with ss_hot and ff_hot)
+     - ``make distortion`` runs the extracted macro with a direct drive, at 0.4 Vpp about several levels and with the load returned to the sine's centre, and prints the pin's own distortion beside the pad's error. The pad follows the sum of the loop's error and the drop that the in pin's current makes across the 10 kOhm source; the pin's capacitance rises above the handover. The NMOS pair was then set at 0.8 of the switch current, so that the loop gain's rise above the handover cancelled the pin's, which met thd_transistor at -60.81 dBc at tt through 10 kOhm. That cancellation is gone with G2, which removes the pin's step at its cause.
+     - superseded by G2
    * - F3
      - Ground ripple reached the pad at 29 to 31 dB, and the datasheet gave only the vdd figure.
      - serious
