@@ -11,7 +11,7 @@ GDS := build/gds/lysbuf.gds
 # Recipes, and the posts that signoff starts, take python3 from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths crossings attempt distortion datasheet pytest signoff test clean
+.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths handover crossings attempt distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -76,6 +76,16 @@ offset_record: venv layout
 PSRR_RUN := signoff sim signoff/lysbuf.toml psrr_paths --schematic --corner tt --out build/signoff/psrr_paths
 psrr_paths: venv
 	$(PSRR_RUN) | $(PYTHON) sizing/psrr_report.py --command "$(PSRR_RUN)" > doc/psrr.md
+
+# the loop's phase on probed copies through the handover and at either end, extracted
+HANDOVER_RUN := signoff sim signoff/lysbuf.toml handover --corner tt,ff_cold,ff_hot --at level=0.17,0.34,0.4,0.83 \
+  -j 2 --out build/signoff/handover
+handover: venv layout
+	rm -rf build/signoff/handover
+	$(HANDOVER_RUN)
+	$(PYTHON) sizing/handover_report.py build/signoff/handover/spec/handover --command "$(HANDOVER_RUN)" \
+	  --commit "$$(git describe --always --dirty)" > build/handover.md
+	mv build/handover.md doc/handover.md
 
 crossings: venv
 	bench/crossings.sh

@@ -245,16 +245,21 @@ def deck(header, netlist, vdd, level):
     return injection_deck(header, netlist, level * vdd, runs)
 
 
+def follower(title, header, netlist, start):
+    """Title, includes, the split macro as a follower with its load, and the probe at the break."""
+    net, gate_net = SPLIT
+    return [title, f".include {header}", f".include {netlist}",
+            f"xdut in en pad vdd 0 {net} {gate_net} {TOP}",
+            "vdd vdd 0 {vdd}", f"vin vins 0 dc {start:.6g} ac 0", "rin vins in 10k", "ren vdd en 1k",
+            *LOAD,
+            f"vprobe {gate_net} {net} dc 0 ac 0", f"iprobe 0 {gate_net} dc 0 ac 0"]
+
+
 def injection_deck(header, netlist, start, runs, closed=True):
     """Double injection at each (name, input level, sweep) of runs, and the closed loop where closed is set."""
     net, gate_net = SPLIT
-    lines = ["lysbuf loop gain by double injection at the sense node",
-             f".include {header}", f".include {netlist}",
-             f"xdut in en pad vdd 0 {net} {gate_net} {TOP}",
-             "vdd vdd 0 {vdd}", f"vin vins 0 dc {start:.6g} ac 0", "rin vins in 10k", "ren vdd en 1k",
-             *LOAD,
-             f"vprobe {gate_net} {net} dc 0 ac 0", f"iprobe 0 {gate_net} dc 0 ac 0",
-             ".control", "set num_threads=1", f"save v(in) v({net}) v({gate_net}) i(vprobe)"]
+    lines = follower("lysbuf loop gain by double injection at the sense node", header, netlist, start)
+    lines += [".control", "set num_threads=1", f"save v(in) v({net}) v({gate_net}) i(vprobe)"]
 
     # closed loop, voltage injection and current injection at each input level
     for name, source, sweep in runs:

@@ -92,6 +92,7 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make headroom` | doc/headroom.md | every signal device's margin above its saturation voltage at 0.15 V, VDD/2 and VDD - 0.15 V, five corners, schematic |
 | `make offset_record` | doc/offset.md | the offset bench with 200 mismatch samples and seeds other than the offset row's, at 0.17, 0.5 and 0.83 of VDD, tt, extracted |
 | `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
+| `make handover` | doc/handover.md | the loop by double injection on probed copies that hold the current switch, the adder, the switch mirror, the summing mirror, the top sources and each pair in turn, at tt, ff_cold and ff_hot and four levels, extracted |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
 | `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_hot and ff_hot, with a direct drive, at 0.4 Vpp about four levels and with the load returned to the sine's centre |

@@ -55,6 +55,24 @@ The loop bench is a command bench, `python3 -m lysbuf_meas.loop`, which signoff 
 
 A loop gain that never crosses 0 dB or -180 deg, or that starts near 180 deg, fails the run. The loop gain at the level goes to loop.csv (frequency_hz, loop_real, loop_imag, level), from which the datasheet draws its curve.
 
+## Handover bench
+
+The handover bench, `python3 -m lysbuf_meas.handover`, separates the paths that add phase lag to the loop where both pairs carry signal. It makes the loop bench's split copy, flattens it when it is the hierarchical schematic (a net inside an instance takes the instance name as a prefix, as in Magic's extraction, so `addp` of `xin` becomes `xin_addp`), and writes one more copy for each case below, with one edit. Each edit finds its devices by their nets and fails when it finds none or changes nothing. One operating point of the split copy, with zero-volt sources in series with the devices that a probe replaces or copies, gives the currents and gate voltages that the edits need. The loop of every copy is read by double injection at the level, as in the loop bench.
+
+| Case | Edit |
+| --- | --- |
+| plain | none |
+| switch_dc | the current switch (PMOS, gate on vsw, one end on xin_tailp) replaced by a DC source of its current |
+| adder_ideal | the adder's copies (PMOS, gate on xin_addp) held at their gate voltage, their signal given by current-controlled sources that follow the adder input's current at the operating ratio, so addp's pole is out of the loop |
+| switch_mirror_ideal | the same for the NMOS tail and the adder input, following the switch mirror's diode |
+| mirror_ideal | the same for the summing mirror's output on cn, following its input on xin_cn1, so na's pole is out of the loop |
+| top_sources_dc | the top sources on cp and xin_cp1 (PMOS, gate on xin_vbpr) replaced by DC sources |
+| pmos_tail_off | the PMOS tail's gate at vdd, with the NMOS tail and the adder input replaced by DC sources, so the NMOS pair runs alone at its own operating point |
+| nmos_tail_off | the NMOS tail, the adder input and the switch mirror's floor off, so the PMOS pair and the switch run alone |
+| pmos_held, nmos_held | one pair's sense-side gates held at their operating voltage, which takes that pair's signal out of the loop with its gate capacitance |
+
+Every case that holds currents must leave the operating point where it was: the bench runs an operating point of each such copy and fails when the pad, drv, a folding node, na or pa, or gp or gn moves by more than 1 mV. For each case it prints NAME_phase_margin_deg, NAME_gain_margin_db, NAME_crossover_mhz, NAME_phase_deg (the loop's phase at the case's own crossover) and NAME_phase_at_plain_deg (its phase at the plain copy's crossover). A probed loop that no longer crosses 0 dB or -180 deg within the sweep gets a comment line with the reason instead of figures, because that is a result of the probe. A missing or garbled record fails the run. The ideal sources exist only in the probed copies.
+
 ## Raw reader
 
 We read raw files with our own reader in raw.py (numpy only), because spicelib 1.6.4 reads the ngspice 45 files correctly but pulls in matplotlib, scipy and psutil.
