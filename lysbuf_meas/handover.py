@@ -52,8 +52,9 @@ def cell_body(lines, cell):
 def node_places(tokens, kind):
     letter = tokens[0][0].lower()
     if letter == "x":
-        return [place for place, token in enumerate(tokens[:-1])
-                if place > 0 and "=" not in token and token.lower() != "params:"]
+        plain = [place for place, token in enumerate(tokens)
+                 if place > 0 and "=" not in token and token.lower() != "params:"]
+        return plain[:-1]
     if kind == "mos":
         return [1, 2, 3, 4]
     if letter in NODES:

@@ -51,7 +51,8 @@ def test_flat_extraction_stays_as_it_is():
 def test_schematic_takes_the_extraction_names():
     flat = flat_case("handover_hierarchy.sp")
     text = flat.text()
-    assert element(text, "xmsw_xin")[1:5] == ["xin_swd", "vsw", "xin_tailp", "xin_tailp"]
+    assert element(text, "xmsw_xin")[1:] == ["xin_swd", "vsw", "xin_tailp", "xin_tailp", "sky130_fd_pr__pfet_01v8_lvt",
+                                            "w=28", "l=1", "ad=8.12", "as=8.12", "pd=56.58", "ps=56.58"]
     assert element(text, "xmp2_xin")[1:5] == ["xin_cn1", GATES, "xin_tailp", "xin_tailp"]
     assert element(text, "xmn5_xin")[1:5] == ["xin_cn1", "na", "vss", "vss"]
     assert element(text, "cwire_xin")[1:3] == ["xin_addp", "vss"]
