@@ -346,29 +346,19 @@ def together(*edits):
     return lambda elements: sum(edit(elements) for edit in edits)
 
 
-def ideal_copy(flat, point, inputs, input_net, outputs, label):
-    """Outputs held at their operating current, and their signal given by sources that follow the
-    input devices' current at the operating point's ratio, so no node between them has a pole."""
-    control = Meter(inputs, input_net)
-    taken = point.current(control)
-    groups = {}
-    for device in outputs:
-        drains = [net for net in device.ends if net not in (SUPPLY, GROUND)]
-        if len(drains) != 1:
-            raise ProbeError(f"{device.name} of the {label} has no single end off the rails")
-        groups.setdefault(drains[0], []).append(device)
-    given = {net: point.current(Meter(group, net)) for net, group in groups.items()}
-    hold = held_gates(flat, point, outputs, label)
+def buffered(flat, net, label, what):
+    """Every gate on net moved to a net that an ideal unity-gain buffer drives from it, so that
+    net keeps only its drains and wiring and its pole leaves the loop."""
+    devices = [device for device in flat.devices() if device.gate == net]
+    if not devices:
+        raise ProbeError(f"no {what} found: no MOS gate on {net}")
+    driven = flat.fresh(f"{label}_buffer")
 
     def edit(elements):
-        count = hold(elements)
-        source = control.insert(flat, elements, label)
-        for place, (net, group) in enumerate(groups.items()):
-            rail = other_end(group[0], net)
-            gain = given[net]() / taken()
-            elements.append([f"f{PREFIX}_{label}{place}", rail, net, source, f"{gain:.9g}"])
-            elements.append([f"i{PREFIX}_{label}{place}", rail, net, f"dc {-given[net]():.9g}"])
-        return count
+        for device in devices:
+            elements[device.index][2] = driven
+        elements.append([f"e{PREFIX}_{label}", driven, "0", net, "0", "1"])
+        return len(devices)
     return edit
 
 
@@ -377,22 +367,16 @@ def switch_dc(flat, point):
     return current_source(flat, point, devices, SWITCH_DRAIN, "switch")
 
 
-def adder_ideal(flat, point):
-    inputs = flat.select("adder input", "n", SWITCH_DRAIN, end=ADDER)
-    outputs = flat.select("adder copies", "p", ADDER, end=SUPPLY, away=ADDER)
-    return ideal_copy(flat, point, inputs, ADDER, outputs, "adder")
+def adder_buffered(flat, point):
+    return buffered(flat, ADDER, "adder", "adder")
 
 
-def switch_mirror_ideal(flat, point):
-    inputs = flat.select("switch mirror diode", "n", SWITCH_DRAIN, end=SWITCH_DRAIN)
-    outputs = flat.select("switch mirror outputs", "n", SWITCH_DRAIN, end=GROUND, ends_in=(TAIL_N, ADDER))
-    return ideal_copy(flat, point, inputs, SWITCH_DRAIN, outputs, "switchmirror")
+def switch_mirror_buffered(flat, point):
+    return buffered(flat, SWITCH_DRAIN, "switchmirror", "switch mirror")
 
 
-def mirror_ideal(flat, point):
-    inputs = flat.select("summing mirror input", "n", MIRROR, end=FOLDING_N[1])
-    outputs = flat.select("summing mirror output", "n", MIRROR, end=FOLDING_N[0])
-    return ideal_copy(flat, point, inputs, FOLDING_N[1], outputs, "mirror")
+def mirror_buffered(flat, point):
+    return buffered(flat, MIRROR, "mirror", "summing mirror")
 
 
 def top_sources_dc(flat, point):
@@ -440,11 +424,9 @@ class Case:
 CASES = [
     Case("plain", None, True, "the split copy alone"),
     Case("switch_dc", switch_dc, True, "current switch replaced by a DC source of its operating current"),
-    Case("adder_ideal", adder_ideal, True, "adder copies held, their signal following the adder input's current"),
-    Case("switch_mirror_ideal", switch_mirror_ideal, True,
-         "NMOS tail and adder input held, their signal following the switch mirror diode's current"),
-    Case("mirror_ideal", mirror_ideal, True,
-         "summing mirror output held, its signal following the input side's current"),
+    Case("adder_buffered", adder_buffered, True, "gates on addp driven from it by an ideal buffer"),
+    Case("switch_mirror_buffered", switch_mirror_buffered, True, "gates on swd driven from it by an ideal buffer"),
+    Case("mirror_buffered", mirror_buffered, True, "gates on na driven from it by an ideal buffer"),
     Case("top_sources_dc", top_sources_dc, True, "top sources on cp and cp1 replaced by DC sources"),
     Case("pmos_tail_off", pmos_tail_off, False, "PMOS tail off, NMOS tail and adder input held by DC sources"),
     Case("nmos_tail_off", nmos_tail_off, False, "NMOS tail, adder input and switch mirror floor off"),

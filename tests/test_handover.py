@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from lysbuf_meas import handover
-from lysbuf_meas.handover import (CASES, Case, Point, ProbeError, adder_ideal, edited, figures, flatten,
-                                  mirror_ideal, switch_dc)
+from lysbuf_meas.handover import (CASES, Case, Point, ProbeError, adder_buffered, edited, figures, flatten,
+                                  mirror_buffered, switch_dc)
 from lysbuf_meas.loop import SPLIT, split_netlist
 from lysbuf_meas.raw import RawError
 from test_benches import CASES as CASE_FOLDER, ROOT
@@ -92,50 +92,30 @@ def test_switch_replaced_by_its_current():
     assert element(text, "X5")[1:3] == ["xin_swd", "xin_swd"]
 
 
-def test_adder_copies_follow_the_input():
+def test_adder_gates_driven_by_a_buffer():
     flat = flat_case()
-    point = Point()
-    edit = adder_ideal(flat, point)
-
-    # the input draws 4 uA from addp; the copies give 2 uA to cp1 and 3 uA to cp
-    fill(point, {"xin_addp": -4e-6, "xin_cp1": 2e-6, "cp": 3e-6}, {"xin_addp": 1.25})
-    text, count = edited(flat, edit, "adder_ideal")
-    assert count == 3
-    for name in ("X13", "X14", "X15"):
-        assert element(text, name)[2] == "probe_adder_held"
-    assert element(text, "X12")[1:3] == ["xin_addp", "xin_addp"]
-    assert element(text, "vprobe_adder_held")[1:] == ["probe_adder_held", "0", "dc", "1.25"]
-
-    # both input units behind one meter, whose current the copies follow at the operating ratio
-    assert element(text, "X10")[1] == "probe_meter_adder"
-    assert element(text, "X11")[3] == "probe_meter_adder"
-    assert element(text, "vprobe_meter_adder")[1:] == ["probe_meter_adder", "xin_addp", "0"]
-    sources = [element(text, name)[1:] for name in ("fprobe_adder0", "fprobe_adder1", "iprobe_adder0",
-                                                     "iprobe_adder1")]
-    follow = {tuple(source[:2]): source[2:] for source in sources if source[2] == "vprobe_meter_adder"}
-    hold = {tuple(source[:2]): source[2:] for source in sources if source[2] == "dc"}
-    assert follow == {("vdd", "xin_cp1"): ["vprobe_meter_adder", "-0.5"],
-                      ("vdd", "cp"): ["vprobe_meter_adder", "-0.75"]}
-    assert hold == {("vdd", "xin_cp1"): ["dc", "-2e-06"], ("vdd", "cp"): ["dc", "-3e-06"]}
+    text, count = edited(flat, adder_buffered(flat, Point()), "adder_buffered")
+    assert count == 4
+    for name in ("X12", "X13", "X14", "X15"):
+        assert element(text, name)[2] == "probe_adder_buffer"
+    assert element(text, "X12")[1] == "xin_addp"
+    assert element(text, "eprobe_adder")[1:] == ["probe_adder_buffer", "0", "xin_addp", "0", "1"]
+    assert element(text, "X10")[1:3] == ["xin_addp", "xin_swd"]
 
 
-def test_mirror_probe_on_the_schematic():
+def test_mirror_buffer_on_the_schematic():
     flat = flat_case("handover_hierarchy.sp")
-    point = Point()
-    edit = mirror_ideal(flat, point)
-    fill(point, {"xin_cn1": -20e-6, "cn": -10e-6}, {"na": 0.52})
-    text, count = edited(flat, edit, "mirror_ideal")
-    assert count == 1
-    assert element(text, "xmn6_xin")[1:3] == ["cn", "probe_mirror_held"]
-    assert element(text, "xmn5_xin")[1:3] == ["probe_meter_mirror", "na"]
-    assert element(text, "fprobe_mirror0")[1:] == ["vss", "cn", "vprobe_meter_mirror", "0.5"]
-    assert element(text, "iprobe_mirror0")[1:] == ["vss", "cn", "dc", "1e-05"]
+    text, count = edited(flat, mirror_buffered(flat, Point()), "mirror_buffered")
+    assert count == 2
+    assert element(text, "xmn5_xin")[1:3] == ["xin_cn1", "probe_mirror_buffer"]
+    assert element(text, "xmn6_xin")[1:3] == ["cn", "probe_mirror_buffer"]
+    assert element(text, "eprobe_mirror")[1:] == ["probe_mirror_buffer", "0", "na", "0", "1"]
 
 
 @pytest.mark.parametrize("probe, drop, message", [
     (switch_dc, ("X3 ", "X4 "), "no current switch found"),
-    (adder_ideal, ("X13 ", "X14 ", "X15 "), "no adder copies found"),
-    (mirror_ideal, ("X17 ",), "no summing mirror output found"),
+    (adder_buffered, ("X10 ", "X11 ", "X12 ", "X13 ", "X14 ", "X15 "), "no adder found: no MOS gate on xin_addp"),
+    (mirror_buffered, ("X16 ", "X17 "), "no summing mirror found: no MOS gate on na"),
 ])
 def test_probe_that_finds_nothing(probe, drop, message):
     flat = flat_case(change=lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(drop)))
@@ -150,9 +130,9 @@ def test_edit_that_changes_nothing():
 
 
 def test_probe_nets_already_taken():
-    flat = flat_case(change=lambda text: text.replace("Cw1 xin_addp vss", "Cw1 probe_adder_held vss"))
-    with pytest.raises(ProbeError, match="already has a net probe_adder_held"):
-        adder_ideal(flat, Point())
+    flat = flat_case(change=lambda text: text.replace("Cw1 xin_addp vss", "Cw1 probe_adder_buffer vss"))
+    with pytest.raises(ProbeError, match="already has a net probe_adder_buffer"):
+        adder_buffered(flat, Point())
 
 
 # FIGURES
@@ -237,7 +217,7 @@ def run_bench(folder, netlist="handover_toy.sp"):
 
 
 def toy_cases():
-    return [case for case in CASES if case.name in ("plain", "switch_dc", "adder_ideal")]
+    return [case for case in CASES if case.name in ("plain", "switch_dc", "adder_buffered")]
 
 
 def test_bench_on_a_toy_follower(tmp_path):
@@ -251,11 +231,10 @@ def test_bench_on_a_toy_follower(tmp_path):
     assert source[1:4] == ["xin_tailp", "xin_swd", "dc"]
     assert float(source[4]) == pytest.approx(1.3e-3 / 11, rel=1e-5)
 
-    # the copy gives what the adder input draws, 118.18 uA, and the switch and adder lie outside the loop
-    copy = (tmp_path / "adder_ideal" / "netlist.spice").read_text()
-    assert element(copy, "fprobe_adder0")[1:4] == ["vdd", "cp", "vprobe_meter_adder"]
-    assert float(element(copy, "fprobe_adder0")[4]) == pytest.approx(-1, rel=1e-5)
-    for name in ("switch_dc", "adder_ideal"):
+    # the buffer drives the copy's gate, and the switch and adder lie outside the loop
+    copy = (tmp_path / "adder_buffered" / "netlist.spice").read_text()
+    assert element(copy, "xcopy")[2] == "probe_adder_buffer"
+    for name in ("switch_dc", "adder_buffered"):
         for figure in ("phase_margin_deg", "gain_margin_db", "crossover_mhz"):
             assert found[f"{name}_{figure}"] == pytest.approx(found[f"plain_{figure}"], rel=1e-3)
 
@@ -272,4 +251,4 @@ def test_bench_without_the_probes_nets(tmp_path):
     run = run_bench(tmp_path)
     assert run.returncode != 0
     assert run.stdout == ""
-    assert "no switch mirror diode found" in run.stderr
+    assert "no summing mirror found: no MOS gate on na" in run.stderr

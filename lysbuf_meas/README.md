@@ -57,15 +57,15 @@ A loop gain that never crosses 0 dB or -180 deg, or that starts near 180 deg, fa
 
 ## Handover bench
 
-The handover bench, `python3 -m lysbuf_meas.handover`, separates the paths that add phase lag to the loop where both pairs carry signal. It makes the loop bench's split copy, flattens it when it is the hierarchical schematic (a net inside an instance takes the instance name as a prefix, as in Magic's extraction, so `addp` of `xin` becomes `xin_addp`), and writes one more copy for each case below, with one edit. Each edit finds its devices by their nets and fails when it finds none or changes nothing. One operating point of the split copy, with zero-volt sources in series with the devices that a probe replaces or copies, gives the currents and gate voltages that the edits need. The loop of every copy is read by double injection at the level, as in the loop bench.
+The handover bench, `python3 -m lysbuf_meas.handover`, separates the paths that add phase lag to the loop where both pairs carry signal. It makes the loop bench's split copy, flattens it when it is the hierarchical schematic (a net inside an instance takes the instance name as a prefix, as in Magic's extraction, so `addp` of `xin` becomes `xin_addp`), and writes one more copy for each case below, with one edit. Each edit finds its devices by their nets and fails when it finds none or changes nothing. One operating point of the split copy, with zero-volt sources in series with the devices that a probe replaces, gives the currents and gate voltages that the edits need. The loop of every copy is read by double injection at the level, as in the loop bench.
 
 | Case | Edit |
 | --- | --- |
 | plain | none |
 | switch_dc | the current switch (PMOS, gate on vsw, one end on xin_tailp) replaced by a DC source of its current |
-| adder_ideal | the adder's copies (PMOS, gate on xin_addp) held at their gate voltage, their signal given by current-controlled sources that follow the adder input's current at the operating ratio, so addp's pole is out of the loop |
-| switch_mirror_ideal | the same for the NMOS tail and the adder input, following the switch mirror's diode |
-| mirror_ideal | the same for the summing mirror's output on cn, following its input on xin_cn1, so na's pole is out of the loop |
+| adder_buffered | every gate on xin_addp (the adder diode and its copies) moved to a net that an ideal unity-gain buffer drives from xin_addp, so the diode node keeps only its drains and its pole leaves the loop |
+| switch_mirror_buffered | the same for every gate on xin_swd (the switch mirror) |
+| mirror_buffered | the same for every gate on na (the summing mirror) |
 | top_sources_dc | the top sources on cp and xin_cp1 (PMOS, gate on xin_vbpr) replaced by DC sources |
 | pmos_tail_off | the PMOS tail's gate at vdd, with the NMOS tail and the adder input replaced by DC sources, so the NMOS pair runs alone at its own operating point |
 | nmos_tail_off | the NMOS tail, the adder input and the switch mirror's floor off, so the PMOS pair and the switch run alone |
