@@ -116,9 +116,19 @@ def run_table(cases):
     return "\n".join(rows)
 
 
+# probes that take a pair's signal out, which moves the crossover itself
+PAIR_PROBES = ("pmos_tail_off", "nmos_tail_off", "pmos_held", "nmos_held")
+
+
 def largest(cases, names):
+    """Probes with figures, the largest lift of the phase at the plain crossover first."""
     found = [(lift(cases, name), name) for name in names if name in cases and lift(cases, name) is not None]
-    return sorted(found, key=lambda item: -item[0][0])
+    return sorted(found, key=lambda item: -item[0][1])
+
+
+def spread(runs, name):
+    lifts = [lift(cases, name)[0] for cases in runs.values() if lift(cases, name) is not None]
+    return min(lifts), max(lifts)
 
 
 def report(runs, command, commit, focus):
@@ -130,10 +140,15 @@ def report(runs, command, commit, focus):
         raise ReportError(f"no run at {where(focus)}")
     descriptions = "\n".join(f"| {name} | {runs[focus][name]['what']} |" for name in names)
 
-    ranked = largest(runs[focus], names)
-    lines = [f"- {name}: {found[0]:+.1f} deg of phase margin, {found[1]:+.1f} deg of phase at the plain "
-             f"crossover, {found[2]:+.1f} dB of gain margin" for found, name in ranked]
+    ranked = largest(runs[focus], [name for name in names if name not in PAIR_PROBES])
+    if not ranked:
+        raise ReportError(f"no probe of a pole has figures at {where(focus)}")
+    lines = [f"- {name}: {found[1]:+.1f} deg of phase at the plain crossover, {found[0]:+.1f} deg of phase margin, "
+             f"{found[2]:+.1f} dB of gain margin" for found, name in ranked]
     plain = runs[focus]["plain"]["figures"]
+    first = ranked[0][1]
+    low, high = spread(runs, first)
+    pairs = [name for name in names if name in PAIR_PROBES]
 
     return f"""# Phase lag through the handover
 
@@ -155,11 +170,11 @@ Change of the gain margin, in dB:
 
 {gain_table(runs, names)}
 
-At {where(focus)} the plain copy has {plain['phase_margin_deg']:.1f} deg and {plain['gain_margin_db']:.2f} dB at a crossover of {plain['crossover_mhz']:.3g} MHz. The probes, largest lift first:
+At {where(focus)} the plain copy has {plain['phase_margin_deg']:.1f} deg and {plain['gain_margin_db']:.2f} dB at a crossover of {plain['crossover_mhz']:.3g} MHz. A probe that lifts the loop's phase at that frequency removes a lag. The probes of single nodes and devices, largest lift first:
 
 {chr(10).join(lines)}
 
-A probe that lifts the phase at the plain crossover removes a lag from the loop. A probe that only moves the crossover changes the margin through the loop's slope, as the held pairs do, whose gm leaves the loop with their signal.
+The largest, {first}, lifts the phase margin by {low:+.1f} to {high:+.1f} deg over all the runs above, at either end of the span as well as in the handover. The probes that take a pair's signal out ({", ".join(pairs)}) remove that pair's gm from the loop and move the crossover, so their margins are those of another loop. They show which pair's path lags: a pair whose removal lifts the phase at the plain crossover carries the slower path.
 
 ## Runs
 

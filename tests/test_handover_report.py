@@ -38,7 +38,8 @@ def test_lifts_of_two_runs(tmp_path):
     text = report(runs, "signoff sim ...", "abc1234", ("ff_hot", 0.4))
     assert "| ff_hot, 0.4 of VDD | 56.5 | +4.1 | no reading |" in text
     assert "| tt, 0.4 of VDD | 64.3 | +1.7 | +15.7 |" in text
-    assert "- mirror_ideal: +4.1 deg of phase margin, +3.1 deg of phase at the plain crossover" in text
+    assert "- mirror_ideal: +3.1 deg of phase at the plain crossover, +4.1 deg of phase margin" in text
+    assert "The largest, mirror_ideal, lifts the phase margin by +1.7 to +4.1 deg" in text
     assert "at commit abc1234" in text
 
 
@@ -67,3 +68,18 @@ def test_report_needs_its_focus(tmp_path):
     write_run(tmp_path, "tt", "0.4")
     with pytest.raises(ReportError, match="no run at ff_hot, 0.4 of VDD"):
         report(read_runs(tmp_path), "signoff sim ...", "abc1234", ("ff_hot", 0.4))
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 5.0), (5.0, 2.0)])
+def test_probes_ranked_by_their_phase_lift(tmp_path, first, second):
+    run = tmp_path / "ff_hot_level_0.4"
+    run.mkdir()
+    lines = ["# plain: the split copy alone", "# one: a probe", "# two: another probe"]
+    lines += case_lines("plain", 56.0, 12.0, 4.0, -124.0)
+    lines += case_lines("one", 57.0, 12.0, 4.0, -124.0 + first)
+    lines += case_lines("two", 57.0, 12.0, 4.0, -124.0 + second)
+    (run / "command.log").write_text("\n".join(lines) + "\n")
+    text = report(read_runs(tmp_path), "signoff sim ...", "abc1234", ("ff_hot", 0.4))
+    larger = "one" if first > second else "two"
+    assert f"The largest, {larger}, lifts" in text
+    assert text.index(f"- {larger}:") < text.index(f"- {'two' if larger == 'one' else 'one'}:")
