@@ -59,10 +59,9 @@ xmp6 gp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=
 * gm/ID 16 at 10 uA
 xmn7 na vbnc cn1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn8 gn vbnc cn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 200 um2 at W/L 32; the mirror biases itself at na. Its gate capacitance on na is the loop's largest
-* lag at every input level, so the area is what the offset at 0.17 of VDD needs and no more.
-xmn5 cn1 na vss vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmn6 cn na vss vss sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 288 um2 for matching, L = 3 for a lower gm at 10 to 16 uA; the mirror biases itself at na
+xmn5 cn1 na vss vss sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmn6 cn na vss vss sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * POWER-DOWN PULLS
 * Ccp and Ccn couple a tester's pad edges into cp and cn while asleep. The pulls must hold them

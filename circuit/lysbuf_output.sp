@@ -13,13 +13,12 @@ xmno drv gn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.5
 xmps vps enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
 
 * MILLER CAPACITORS
-* 5.8 pF in all, in 0.83 pF pieces of one size, crossover near 2.5 MHz at tt. Most of it returns to cn.
+* 5 pF in all, in 0.83 pF pieces of one size, crossover near 3 MHz at tt. Most of it returns to cn.
 * cp follows vdd, so its share draws s Ccp vdd into the integrating node and sets the supply rejection
 * at 100 kHz. One piece on cp gives 42 dB at ss_cold, against 33 dB with equal halves; ground ripple
-* gains what vdd ripple loses. The sixth piece on cn lowers the crossover, away from the summing
-* mirror's pole at na; a seventh takes the settling at ss_cold past 1.5 us.
+* gains what vdd ripple loses. With four pieces on cn the gain margin by double injection is 10 dB at ff_cold.
 xccp cp drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=1
-xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=6
+xccn cn drv sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 m=5
 
 * POWER-DOWN PULLS
 * both gates let go on the ready edge, with MPo's supply switch
