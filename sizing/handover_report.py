@@ -149,6 +149,9 @@ def report(runs, command, commit, focus):
     first = ranked[0][1]
     low, high = spread(runs, first)
     pairs = [name for name in names if name in PAIR_PROBES]
+    lowest = min((key for key in runs if key[0] == focus[0]), key=lambda key: key[1])
+    against = [f"{name} {lift(runs[lowest], name)[0]:+.1f} and {lift(runs[focus], name)[0]:+.1f} deg"
+               for _, name in ranked[:3] if lift(runs[lowest], name) is not None]
 
     return f"""# Phase lag through the handover
 
@@ -174,7 +177,11 @@ At {where(focus)} the plain copy has {plain['phase_margin_deg']:.1f} deg and {pl
 
 {chr(10).join(lines)}
 
-The largest, {first}, lifts the phase margin by {low:+.1f} to {high:+.1f} deg over all the runs above, at either end of the span as well as in the handover. The probes that take a pair's signal out ({", ".join(pairs)}) remove that pair's gm from the loop and move the crossover, so their margins are those of another loop. They show which pair's path lags: a pair whose removal lifts the phase at the plain crossover carries the slower path.
+The largest, {first}, lifts the phase margin by {low:+.1f} to {high:+.1f} deg over all the runs above, at either end of the span as well as in the handover. At {focus[0]}, at {lowest[1]:g} of VDD below the handover and at {focus[1]:g} of VDD in it, the three largest give {", ".join(against)}.
+
+The sense-side gates move the pairs' common level as well as their difference. In the handover the switch turns the common level into a current, which the switch mirror passes to the NMOS tail at once and to the adder only through the pole of addp. The folding nodes cp and cp1 then carry a common current, which the summing mirror cancels only through the pole of na. A probe of the switch or of the adder lifts the margin only where both pairs run, and the summing mirror's lift grows there.
+
+The probes that take a pair's signal out ({", ".join(pairs)}) remove that pair's gm from the loop and move the crossover, so their margins are those of another loop. They show which pair's path lags: a pair whose removal lifts the phase at the plain crossover carries the slower path.
 
 ## Runs
 

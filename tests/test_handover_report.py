@@ -40,6 +40,7 @@ def test_lifts_of_two_runs(tmp_path):
     assert "| tt, 0.4 of VDD | 64.3 | +1.7 | +15.7 |" in text
     assert "- mirror_ideal: +3.1 deg of phase at the plain crossover, +4.1 deg of phase margin" in text
     assert "The largest, mirror_ideal, lifts the phase margin by +1.7 to +4.1 deg" in text
+    assert "the three largest give mirror_ideal +4.1 and +4.1 deg" in text
     assert "at commit abc1234" in text
 
 
