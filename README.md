@@ -33,7 +33,7 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | wake_up | at most 10 us | 3.29 us | ss_cold | met |
 | startup_time | at most 10 us | 2.49 us | ss_cold, 1 us ramp | met |
 | startup_error | at most 10 mV | 0.13 mV | ff_hot | met |
-| phase_margin (double injection) | at least 55 deg | 60.7 deg | ff_hot, 0.17 of VDD | met |
+| phase_margin (double injection) | at least 55 deg | 56.6 deg | ff_hot, 0.38 of VDD | met |
 | gain_margin (double injection) | at least 10 dB | 11.8 dB | ff_hot, 0.83 of VDD | met |
 | offset, 3 sigma of 30 samples | within 9 mV | 4.66 mV | tt, 0.17 of VDD | met |
 | quiescent_power | at most 500 uW | 385 uW | tt | met |
@@ -54,6 +54,8 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | sleep_edge_excursion (project) | at most 0.3 V | 0.162 V | ff_hot | met |
 | release_kick (project, stretch) | at most 10 mV | 71.0 mV | ss_hot | missed, gates nothing |
 | crossover (project, double injection) | at most 6 MHz | 4.28 MHz | ff_hot, 0.83 of VDD | met |
+| phase_margin_budget (project, stretch, double injection) | at least 65 deg | 56.6 deg | ff_hot, 0.38 of VDD | missed after four attempts, gates nothing |
+| gain_margin_budget (project, stretch, double injection) | at least 12 dB | 11.8 dB | ff_hot, 0.83 of VDD | missed, gates nothing |
 | model_phase_margin (project, model) | at least 55 deg | 61.9 deg | ff_hot | met |
 | model_wake_after_ready (project, model against extracted) | at most 20% | 58.2% | ss_cold | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
@@ -64,7 +66,9 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
 | model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 4.3 to 11.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The last sign-off run read the stability rows at three levels. The phase margin at eight levels, with its worst case at ff_hot and 0.38 of VDD, and the two budget rows come from `signoff sim signoff/lysbuf.toml loop --corner ff_hot --at level=0.38 -j 2` and `make handover` (doc/handover.md) on the same circuit, extracted.
+
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.8 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The pad's distortion follows the loop's error and the drop that the in pin's current makes across the 10 kOhm source, and the NMOS pair's gm is set so that the two cancel for that source (doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. Through the handover, where both pairs and the current switch carry signal, the loop's phase margin dips to 56.6 deg at ff_hot. The handover bench (`make handover`, doc/handover.md) takes one node at a time out of the loop on probed copies: the summing mirror's diode node na is the largest lag at every level, and the adder's node addp and the switch add to it in the handover. Its gate area is what the offset needs, so the plan's 65 deg stays unmet (doc/attempts/phase_margin_budget.md). The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 4.3 to 11.2% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. The esd bench prints the pad rise of each case.
 
