@@ -15,7 +15,6 @@ TAIL_P, TAIL_N = "xin_tailp", "xin_tailn"
 SWITCH_GATE, SWITCH_DRAIN = "vsw", "xin_swd"
 ADDER = "xin_addp"
 FOLDING_P = ("cp", "xin_cp1")
-FOLDING_N = ("cn", "xin_cn1")
 MIRROR = "na"
 TOP_SOURCE_GATE = "xin_vbpr"
 TAIL_GATE = "vbp"
