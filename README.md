@@ -55,6 +55,8 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | release_kick (project, stretch) | at most 10 mV | 65.4 mV | ff_hot | missed after three attempts, gates nothing |
 | wake_input_kick (project, stretch) | at most 5 mV | 57.1 mV | ff_hot | missed, gates nothing |
 | crossover (project, double injection) | at most 6 MHz | 4.30 MHz | ff_hot, 0.42 of VDD | met |
+| phase_margin_budget (project, stretch, double injection) | at least 65 deg | 56.6 deg | ff_hot, 0.38 of VDD | missed after four attempts, gates nothing |
+| gain_margin_budget (project, stretch, double injection) | at least 12 dB | 11.8 dB | ff_hot, 0.83 of VDD | missed, gates nothing |
 | model_phase_margin (project, model) | at least 55 deg | 61.9 deg | ff_hot | met |
 | model_wake_after_ready (project, model against extracted) | at most 20% | 50.9% | ss_cold | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
@@ -65,7 +67,7 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
 | model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.75 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The PMOS pair's wells sit at a fixed level that a replica of the current switch sets, so the in pin's capacitance stays nearly flat over the input level and the pad's distortion is mostly the loop's own error, whatever the source impedance. The switch mirror's ratio is the one that keeps the crossover flattest over the input level, and the distortion row reads the worse of a direct drive and a 10 kOhm source (doc/attempts/thd_transistor.md, doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 1.8 to 10.3% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 50.9% at ss_cold and 26.4% at ff_hot and holds 20% at the other three corners, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). The model rows were last run with `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.75 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The PMOS pair's wells sit at a fixed level that a replica of the current switch sets, so the in pin's capacitance stays nearly flat over the input level and the pad's distortion is mostly the loop's own error, whatever the source impedance. The switch mirror's ratio is the one that keeps the crossover flattest over the input level, and the distortion row reads the worse of a direct drive and a 10 kOhm source (doc/attempts/thd_transistor.md, doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. Through the handover, where both pairs and the current switch carry signal, the loop's phase margin dips to 56.6 deg at ff_hot. The handover bench (`make handover`, doc/handover.md) takes one node at a time out of the loop on probed copies: the summing mirror's diode node na is the largest lag at every level, and the adder's node addp and the switch add to it in the handover. Its gate area is what the offset needs, so the plan's 65 deg stays unmet (doc/attempts/phase_margin_budget.md). The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 1.8 to 10.3% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 50.9% at ss_cold and 26.4% at ff_hot and holds 20% at the other three corners, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). The model rows were last run with `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. It prints the largest departure of the in pin from its source after en rises as well, and `make wake_record` (doc/wake.md) draws the NMOS pair's tail beside the pad at ss_hot. Both tails are held near their running levels by weak currents from sleep until the ready edge, which is what raised the off current from 1.05 uA. The wake, startup, power and offstate rows above were rerun on that circuit with `signoff sim signoff/lysbuf.toml wake offstate startup power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted), not yet with `signoff run`, and so were the loop rows at the eight levels (`signoff sim signoff/lysbuf.toml loop` at the same corners). The same loop run at 92a8bc0, before the change, gives 56.6 deg, 11.8 dB and 4.30 MHz, so the gate switches and holds cost about 0.1 deg and 0.07 dB through their wiring. The esd bench prints the pad rise of each case.
 
@@ -93,6 +95,7 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make headroom` | doc/headroom.md | every signal device's margin above its saturation voltage at 0.15 V, VDD/2 and VDD - 0.15 V, five corners, schematic |
 | `make offset_record` | doc/offset.md | the offset bench with 200 mismatch samples and seeds other than the offset row's, at 0.17, 0.5 and 0.83 of VDD, tt, extracted |
 | `make psrr_paths` | doc/psrr.md | each block's supply path to the pad at 100 kHz on a copy of the top, tt, schematic |
+| `make handover` | doc/handover.md | the loop by double injection on probed copies that hold the current switch, the adder, the switch mirror, the summing mirror, the top sources and each pair in turn, at tt, ff_cold and ff_hot and four levels, extracted |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
 | `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_cold, ss_hot and ff_hot, at 0.4 Vpp about four levels and with the load returned to the sine's centre, each case with the in pin driven directly and through 10 kOhm |
