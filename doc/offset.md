@@ -5,8 +5,8 @@ Each sample is one mismatch draw; the seeds differ from those of the offset row 
 
 | Level (of VDD) | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|---|
-| 0.17 | 200 | +0.01 | 1.57 | -4.70 | +4.73 | +3.96 |
-| 0.5 | 200 | -0.09 | 1.21 | -3.71 | +3.53 | +3.04 |
-| 0.83 | 200 | -0.21 | 1.18 | -3.75 | +3.32 | +2.78 |
+| 0.17 | 200 | +0.04 | 1.46 | -4.33 | +4.42 | +5.51 |
+| 0.5 | 200 | -0.10 | 1.14 | -3.53 | +3.33 | -3.12 |
+| 0.83 | 200 | -0.23 | 1.12 | -3.58 | +3.12 | -3.11 |
 
-The largest 3-sigma bound is 4.73 mV, within the 6 mV budget at every level.
+The largest 3-sigma bound is 4.42 mV, within the 6 mV budget at every level.
