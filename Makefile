@@ -60,6 +60,10 @@ sim: venv $(GDS)
 	signoff sim signoff/lysbuf.toml settle --corner tt
 
 # RECORDS OUTSIDE CI
+# cores for each signoff sim run of the records below, as in make distortion JOBS=2;
+# the figures do not depend on it
+JOBS ?=
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 HEADROOM_RUN := signoff sim signoff/lysbuf.toml headroom --schematic
 headroom: venv
 	$(HEADROOM_RUN)
@@ -79,10 +83,10 @@ psrr_paths: venv
 
 # the loop's phase on probed copies through the handover and at either end, extracted
 HANDOVER_RUN := signoff sim signoff/lysbuf.toml handover --corner tt,ff_cold,ff_hot --at level=0.17,0.34,0.4,0.83 \
-  -j 2 --out build/signoff/handover
+  --out build/signoff/handover
 handover: venv layout
 	rm -rf build/signoff/handover
-	$(HANDOVER_RUN)
+	$(HANDOVER_RUN) $(SIM_JOBS)
 	$(PYTHON) sizing/handover_report.py build/signoff/handover/spec/handover --command "$(HANDOVER_RUN)" \
 	  --commit "$$(git describe --always --dirty)" > build/handover.md
 	mv build/handover.md doc/handover.md
@@ -92,9 +96,9 @@ crossings: venv
 
 # Generated: doc/wake.md and doc/wake_tail.png, the wake bench at ss_hot with the NMOS tail beside the pad
 # signoff sim exits 1 when a run misses a row (the stretch kick rows), which is a record here, not a failure
-WAKE_RUN := signoff sim signoff/lysbuf.toml wake --corner ss_hot -j 2 --out build/signoff/wake_record
+WAKE_RUN := signoff sim signoff/lysbuf.toml wake --corner ss_hot --out build/signoff/wake_record
 wake_record: venv layout
-	$(WAKE_RUN) || test $$? -eq 1
+	$(WAKE_RUN) $(SIM_JOBS) || test $$? -eq 1
 	$(PYTHON) datasheet/wake_record.py build/signoff/wake_record/spec/wake/ss_hot --command "$(WAKE_RUN)" \
 	  --commit "$$(git rev-parse --short HEAD)" --png doc/wake_tail.png > build/wake.md
 	mv build/wake.md doc/wake.md
@@ -105,9 +109,6 @@ attempt:
 	@test -n "$(PATCH)" -a -n "$(RUN)" || { echo "make attempt needs PATCH and RUN" >&2; exit 2; }
 	bench/attempt.sh $(PATCH) $(RUN)
 
-# cores for each signoff sim run of the records below, as in make distortion JOBS=2
-JOBS ?=
-SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 
 DISTORTION_RUN := build/signoff/lysbuf.sim.distortion/spec/distortion/tt
 # the extracted macro at the corners and in the cases that separate the mechanisms; every run of
