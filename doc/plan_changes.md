@@ -18,7 +18,7 @@ The planted fault miller_cut is caught by the model's own phase margin (model_ph
 
 | Change | Reason | Where |
 |---|---|---|
-| The NMOS pair's tail is pulled to vdd while asleep, not to vss | pulled to vss, an in pin above the threshold turns the pair on from cp, which is pulled to vdd: 230.6 uA asleep at ff_hot | lysbuf_input (xmutn), note tail_pull_crowbar |
+| The NMOS pair's tail is pulled to vdd while asleep, not to vss (replaced by the tail holds below) | pulled to vss, an in pin above the threshold turns the pair on from cp, which is pulled to vdd: 230.6 uA asleep at ff_hot | lysbuf_input (xmutn), note tail_pull_crowbar |
 | lysbuf_bias hands out enbi (the inverted enable) and rdy (the inverse of enb) as ports; lysbuf_input takes enbi for the NMOS-side pulls, lysbuf_output takes rdy in place of en for the gp pull | both sides of the folded cascode are released as en rises, and both output gates with MPo's supply switch on the ready edge | lysbuf_bias, lysbuf_input, lysbuf_output |
 | The switch mirror is eight 2/2 units in the diode and six in the tail and the adder, so the NMOS pair runs at 0.75 of the switch current, at a higher gm/ID than the PMOS pair | of 0.75, 0.8 and 0.86, 0.75 keeps the crossover by double injection flattest over the eight stability levels at the worst corner; the ratio was first 0.8, set to cancel the in pin's capacitance step against the loop's error for a 10 kOhm source, and that step is gone since the PMOS pair's wells are off the tail | lysbuf_input, doc/attempts/thd_transistor.md |
 | vsw keeps its 16/2 nfet_01v8_lvt and does not follow the NMOS pair to 64/2 | at 64/2 vsw falls by about 50 mV, the handover moves toward the edge of the overlap at ss_cold, and THD at ss_hot and ss_cold rises by about 0.8 dB (schematic) | lysbuf_bias (xmds) |
@@ -46,3 +46,15 @@ The Miller split stays at one piece on cp and five on cn. Supply and ground reje
 | The model holds the in pin's capacitance over the input level as a charge, from the same profile run | the drop that the pin's current makes across the 10 kOhm source is half of the macro's distortion balance | model/lysbuf.va, note model_pin_capacitance |
 | model_crossover is gone; the crossover row reads the macro's own crossover by double injection at 0.17, 0.5 and 0.83 of VDD, against the plan's 6 MHz | the fit trims the model's crossover at VDD/2 to the macro's, so the old row relayed a fitted figure | signoff/lysbuf.toml |
 | The crossover and the phase margin are compared in two rows, model_loop_agreement (10%) and model_margin_agreement (5 deg) | each limit keeps its own unit and figure | signoff/lysbuf.toml |
+
+## The handover between the pairs
+
+| Change | Reason | Where |
+|---|---|---|
+| phase_margin, gain_margin and crossover read eight levels, 0.17, 0.30, 0.34, 0.38, 0.42, 0.46, 0.50 and 0.83 of VDD, and two project rows (stretch) hold the plan's 65 deg and 12 dB there | both pairs and the current switch carry signal through the handover, and the margins were worst there, where no row read them | signoff/lysbuf.limits.toml, signoff/lysbuf.toml |
+| A command bench, handover, reads the loop by double injection on probed copies that hold one path through the handover at a time | the lag through the handover has several candidates (the switch, the adder's node addp, the summing mirror's node na), and only a run that takes one out at a time names the cause | lysbuf_meas/handover.py, make handover, doc/handover.md |
+| Both tails are held near their running levels from sleep until the ready edge by weak currents that the pairs carry from the folding nodes' pulls, in place of the pull of tailn to vdd | pulled to vdd, the NMOS tail waited there until the bias ran and was still above 1.3 V at the ready edge at ss_hot; the holds cost about 2 uA of powered-down current at the fast corners | lysbuf_input (xmhp1 to xmhp4, xmhn1 to xmhn4), note tail_stranded_at_wake |
+| Both class-AB stacks and the floating current source run from en with the first stage; the output pair's gates have nets of their own, held off until the ready edge and switched onto the stacks there | with the PMOS stack biased and the NMOS stack held, the floating PMOS dragged gp toward MPo's threshold before the release | lysbuf_classab (xmtp, xmtn, xmop, xmon), note release_kick |
+| thd_transistor reads the worse of the in pin driven directly and through 10 kOhm | the row was met through 10 kOhm by a cancellation of the pin's own distortion against the loop's | bench/thd.sp, lysbuf_meas thd |
+| The wake bench prints the in pin's largest departure from its source after en rises, held by a project row at 5 mV (stretch) | the pairs' gate capacitance throws charge into a monitor node at the bias start | bench/wake.sp, wake_input_kick |
+| A design attempt on an unmet row is a patch on a named commit, rerun on a copy by bench/attempt.sh | a record must come from a command that anyone can rerun | bench/attempt.sh, doc/attempts/*.patch |
