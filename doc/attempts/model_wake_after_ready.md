@@ -2,6 +2,20 @@
 
 The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. The figures of the earlier circuit are from `signoff run signoff/lysbuf.toml` at 15f6d2a (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage, the model with its loop fitted by double injection and its gm and pin capacitance over the input level), read from the per-case lines of each corner's command.log in the model bench's folder.
 
+## The circuit with the PMOS pair's wells on a replica
+
+The PMOS pair's wells now sit on wellp, which a replica of the current switch sets (doc/failures/pin_capacitance_step.md), beside the held tails and the output pair switched in at the ready edge. The figures below are from the model bench of `bash .ci/run` at d294cc2 (`signoff run signoff/lysbuf.toml`, extracted, the model as before), read from the per-case lines of each corner's command.log.
+
+| Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case | Macro after t_ready | Model after t_ready |
+|---|---|---|---|---|---|---|
+| tt | 1.27 us | 7.2% | 41.8% | wake_l0.75_s1u | 0.48 to 0.49 us at 0.25 of VDD, 0.26 to 0.30 us at 0.75 | 0.41 us at 0.25, 0.37 to 0.38 us at 0.75 |
+| ss_cold | 2.58 us | 5.1% | 33.3% | wake_l0.75_s1u | 0.70 to 0.74 us at 0.25, 0.47 to 0.54 us at 0.75 | 0.58 us at 0.25, 0.63 us at 0.75 |
+| ss_hot | 1.40 us | 7.1% | 41.2% | wake_l0.75_p1 | 0.56 to 0.57 us at 0.25, 0.29 to 0.34 us at 0.75 | 0.46 us at 0.25, 0.41 us at 0.75 |
+| ff_cold | 1.47 us | 5.3% | 32.7% | wake_l0.75_s1u | 0.33 to 0.41 us at 0.25, 0.28 to 0.30 us at 0.75 | 0.36 us at 0.25, 0.38 us at 0.75 |
+| ff_hot | 0.69 us | 10.3% | 27.8% | wake_l0.25_p1 | 0.37 to 0.41 us at 0.25, 0.24 to 0.26 us at 0.75 | 0.28 to 0.29 us at 0.25, 0.29 to 0.31 us at 0.75 |
+
+The split by level of the circuit with held tails (below) holds at every corner now. With in at 0.75 of VDD the macro arrives 0.05 to 0.12 us ahead of the model, because its first stage and both class-AB stacks have settled through the bias start and the output pair, switched in with MPo ahead of MNo, moves the pad toward its final value at once. With in at 0.25 of VDD the same switch-in kicks the pad away from its final value (66.9 mV at ff_hot, release_kick) and the macro arrives 0.07 to 0.16 us behind. The model holds its output at the bias state until t_ready and has neither effect. The parts after t_ready are 0.24 to 0.74 us long, so errors of about 0.1 us read as 28 to 42%. The whole wake-up agrees within 10.3% at every corner, inside the locked row's 20%.
+
 ## The circuit with held tails
 
 Both input pairs' tails are now held near their running levels until the ready edge, and the output pair's gates are switched onto the class-AB stacks at that edge (doc/failures/release_kick.md, doc/failures/tail_stranded_at_wake.md). The figures below are from `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted, the model as before), read from the per-case lines of each corner's command.log.
