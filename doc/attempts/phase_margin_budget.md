@@ -1,10 +1,12 @@
 # Phase margin budget through the handover
 
-The project rows phase_margin_budget and gain_margin_budget hold the loop, broken at the pairs' sense-side gates by double injection, to the plan's 65 deg and 12 dB at 0.17, 0.30, 0.34, 0.38, 0.42, 0.46, 0.50 and 0.83 of VDD. The circuit as it is meets the specification's 55 deg and 10 dB everywhere, with 56.6 deg at ff_hot and 0.38 of VDD (`signoff sim signoff/lysbuf.toml loop --corner ff_hot --at level=0.38 -j 2` at 92a8bc0) and 11.8 dB at ff_hot and 0.4 and 0.83 of VDD (doc/handover.md), extracted. Both budget rows stay unmet after four recorded attempts. They are stretch rows and gate nothing.
+The project rows phase_margin_budget and gain_margin_budget hold the loop, broken at the pairs' sense-side gates by double injection, to the plan's 65 deg and 12 dB at 0.17, 0.30, 0.34, 0.38, 0.42, 0.46, 0.50 and 0.83 of VDD. The circuit as it is meets the specification's 55 deg and 10 dB everywhere, with 56.6 deg at ff_hot and 0.38 of VDD (`signoff sim signoff/lysbuf.toml loop --corner ff_hot --at level=0.38 -j 2` at 92a8bc0) and 11.8 dB at ff_hot and 0.4 and 0.83 of VDD (doc/handover.md), extracted. Both budget rows stayed unmet after four recorded attempts. They are stretch rows and gate nothing.
+
+Since then the PMOS pair's wells moved onto a replica of the current switch's source, and the switch mirror to 0.75 of the switch current (doc/attempts/thd_transistor.md). On that circuit the sign-off run gives 57.8 deg at ff_hot and 0.38 of VDD and 12.08 dB at the same point, so the gain margin budget is met at every level and corner and the phase margin budget is not (`bash .ci/run` at d294cc2, extracted). The handover record was made again on that circuit (doc/handover.md, `make handover` at e4ba723), and na is still the largest lag at every level, +5.3 to +9.2 deg. The attempts below were run on the circuit before that change, and their record names its base.
 
 ## Where the lag is
 
-The handover bench reads the loop on probed copies, each with one node or device made ideal (doc/handover.md, `make handover` at adf3b37, extracted, tt, ff_cold and ff_hot at 0.17, 0.34, 0.4 and 0.83 of VDD):
+The handover bench reads the loop on probed copies, each with one node or device made ideal (`make handover` at adf3b37, extracted, tt, ff_cold and ff_hot at 0.17, 0.34, 0.4 and 0.83 of VDD; doc/handover.md now holds the same runs on the present circuit):
 
 - The summing mirror's diode node na is the largest lag in every run. Buffering its gates lifts the margin by +5.1 to +9.2 deg, most at ff_hot and 0.4 of VDD, and by +5.8 deg at ff_hot and 0.17 of VDD. xmn5 and xmn6 carry 576 um2 of gate on na.
 - The adder's diode node addp costs +1.0 to +2.5 deg through the handover and nothing below it. With the NMOS pair alone it sets the gain margin: +4.7 to +7.8 dB at 0.83 of VDD.
