@@ -6,15 +6,15 @@ The macro is drawn by the gdstk script in layout/, one module a block and the to
 
 ## Floorplan
 
-The macro is 519.2 x 153.5 um (79,701 um2).
+The macro is 545.8 x 156.7 um (85,532 um2).
 
 | Block | Lower-left corner (um) | Size (um) |
 |---|---|---|
-| lysbuf_input | 11.0, 2.5 | 185.4 x 135.9 |
-| lysbuf_output | 207.4, 2.5 | 203.8 x 34.8 |
-| lysbuf_classab | 207.4, 82.0 | 71.1 x 56.4 |
-| lysbuf_bias | 346.7, 39.8 | 129.6 x 92.6 |
-| lysbuf_protect | 415.2, 2.5 | 61.1 x 34.5 |
+| lysbuf_input | 11.0, 2.5 | 252.4 x 145.2 |
+| lysbuf_output | 274.4, 2.5 | 203.8 x 34.8 |
+| lysbuf_classab | 274.4, 82.6 | 79.4 x 65.1 |
+| lysbuf_bias | 413.8, 39.8 | 129.5 x 92.6 |
+| lysbuf_protect | 482.2, 2.5 | 61.1 x 34.5 |
 
 The ports in, en, vdd and vss sit on the left outline and pad on the right, all on met3. sns is labelled on its return path along the bottom edge, where the loop bench probes it. Every block has a 2 um met3 vss rail along its bottom edge and a vdd rail along its top edge, joined by met3 and 4 um met4 straps. The bias's right end lines up with the protection's, where the straps join their rails. No met4 crosses the MIM capacitors.
 
