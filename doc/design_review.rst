@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, the review of the first cut on transistors added D1 to D7, the review of the drawn macro added E1 to E10, and the review of the matched macro added F1 to F8. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked by hand calculation from the requirements and the plan. The table keeps each finding, the fix that went into the plan or the circuit, and the test or run that covers it now. A second review of the plan added the case W1, the review of the first cut on transistors added D1 to D7, the review of the drawn macro added E1 to E10, the review of the matched macro added F1 to F8, and the review of the mended input stage added G1 to G6. Figures named here are schematic figures from ``signoff run signoff/lysbuf.toml`` before the macro was drawn, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +217,33 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - moderate
      - Every figure in doc/attempts/ and doc/failures/ names the command and commit that give it, was rerun, or says plainly that it cannot be rerun. model_wake_after_ready was judged again on the current circuit and model from the model bench's own per-case lines (`signoff run signoff/lysbuf.toml`): 58.2% at ss_cold, still out of reach.
      - the records themselves; model_wake_after_ready row (listed in signoff/pending)
+   * - G1
+     - The margins were worst in the handover, where no row read them: at ff_hot and 0.40 of VDD the loop broken at the pairs' gates gave 56.5 deg and 11.77 dB on the extraction, against 60.7 deg and 11.8 dB at the levels that the rows read.
+     - serious
+     - The locked phase_margin and gain_margin rows, and the crossover row, read 0.17, 0.30, 0.34, 0.38, 0.42, 0.46, 0.50 and 0.83 of VDD, and two project rows hold the plan's 65 deg and 12 dB there. A command bench (lysbuf_meas/handover.py) reads the loop on probed copies that hold the current switch, the adder's node addp, the switch mirror's node swd, the summing mirror's node na, the top sources and each pair in turn. The summing mirror's node na is the largest lag at every level (+5.3 to +9.2 deg when buffered, extracted), and the adder and the switch add about 2 deg each in the handover. With the PMOS pair's wells off the tail (G2) the sign-off run gives 57.8 deg and 12.08 dB at worst (ff_hot, 0.38 of VDD), so the gain margin budget is met. The phase margin budget is unmet after four recorded attempts: the mirror's area is what the offset needs, the adder's what the gain error with mismatch needs, and the Miller capacitance is bounded by the settling and by the model's distortion agreement.
+     - phase_margin, gain_margin and crossover rows at eight levels and five corners; phase_margin_budget (stretch, out of reach, listed in signoff/pending) and gain_margin_budget (stretch, met); ``make handover`` (doc/handover.md); doc/attempts/phase_margin_budget.md and _1 to _4; tests/test_handover.py, tests/test_handover_report.py
    * - G2
      - The distortion row was met by a cancellation with the bench's 10 kOhm source: driven directly the pad gave -56.9 dBc at tt, and the NMOS pair's current ratio had been tuned to cancel the in pin's capacitance step against the loop's error.
      - serious
-     - The distortion deck drives the in pin directly and through 10 kOhm, and thd_transistor reads the worse. The PMOS pair's wells sit on wellp, which a replica of the current switch sets, so the pin's capacitance no longer steps at the handover (-75.0 dBc of the pin's own distortion behind 10 kOhm). The switch mirror's ratio is 0.75, the flattest crossover over the eight stability levels. Extracted at tt: -61.76 dBc driven directly and -63.59 dBc through 10 kOhm, met; ss_hot and ss_cold stay at -55.4 and -56.9 dBc. The datasheet gives the in pin's capacitance against the input level at every corner.
+     - The distortion deck drives the in pin directly and through 10 kOhm, and thd_transistor reads the worse. The PMOS pair's wells sit on wellp, which a replica of the current switch sets, so the pin's capacitance no longer steps at the handover (-75.0 dBc of the pin's own distortion behind 10 kOhm). The switch mirror's ratio is 0.75, the flattest crossover over the eight stability levels. The sign-off run gives -61.75 dBc at tt, the worse of the two sources (extracted), met; ``make distortion`` gives -55.4 and -56.9 dBc at ss_hot and ss_cold, below the plan's aim there. The datasheet gives the in pin's capacitance against the input level at every corner.
      - thd_transistor row; ``make distortion`` (doc/distortion.md, both sources at four corners); doc/attempts/thd_transistor.md; tests/test_benches.py, tests/test_distortion.py, tests/test_datasheet.py, tests/test_plots.py
+   * - G3
+     - The NMOS pair's tail was pulled to vdd while asleep and came down only through the floor current once the bias ran: at ss_hot it was still at 1.36 V at the ready edge and reached its level when the pad settled.
+     - serious
+     - The pull is replaced by weak holds, four 0.42/8 um devices in series on each tail, which the pairs carry from the folding nodes' pulls from sleep until the ready edge, so both tails sit near their running levels. At ss_hot tailn is at 0.418 V at the ready edge and within 50 mV of its level 1.71 us after en (``make wake_record``, extracted). The holds cost about 2 uA while asleep: the powered-down current is 3.44 uA at ff_hot, against the specification's 5 uA and the plan's 2.5 uA. model_wake_after_ready was judged again from the sign-off run (27.8 to 41.8%) and stays out of reach, because the output pair's switch-in at the ready edge has no state in the model.
+     - wake_up and off_current rows; ``make wake_record`` (doc/wake.md, tailn beside the pad at ss_hot); model_wake_after_ready (listed in signoff/pending), doc/attempts/model_wake_after_ready.md; note on the NMOS tail stranded at vdd; tests/test_wake_record.py
+   * - G4
+     - The release kick's record named the floating pair's turn-on; the cause was xmpd holding vabn until the ready edge while the PMOS stack ran from en, so the floating PMOS dragged gp toward MPo's threshold before the release.
+     - moderate
+     - Both class-AB stacks and the floating current source run from en (xmpd on enbi). The output pair's gates have nets of their own, held off until the ready edge and switched onto the stacks there, so gp and gn stay at the rails with no current between their pulls. The kick left is the output pair's switch-in from off, which turns MPo on ahead of MNo: 12.7 to 66.9 mV over the corners (sign-off run, extracted), worst with in at 0.25 of VDD. Out of reach after three recorded attempts.
+     - release_kick row (stretch, out of reach, listed in signoff/pending); doc/attempts/release_kick_1.md to _3.md; note on the pad kick when the output stage is released; tests/test_benches.py and tests/test_measure.py (release kick)
+   * - G5
+     - At the bias start the PMOS pair's tail rose and coupled into the in pin through the pairs' gate capacitance: +27 mV through 10 kOhm at ss_hot.
+     - moderate
+     - The wake bench prints wake_input_kick_mv, the in pin's largest departure from its source after en rises, held by a project row at 5 mV (stretch), and the datasheet states it. The tails start from their holds near the running level, and the PMOS pair's wells no longer sit on the tail (G2): 11.5 to 30.2 mV over the corners (sign-off run, extracted), from 28 to 57 mV with the wells on the tail. Unmet. The rest comes as the bias currents rise and at the ready edge, through about 1 pF of gate.
+     - wake_input_kick row (stretch, listed in signoff/pending); tests/test_benches.py and tests/test_measure.py (input kick); doc/datasheet.md, section Power-down
+   * - G6
+     - The release-kick record cited a trial in a scratch copy outside the project, and ground_rejection and release_kick stood unmet without three recorded attempts.
+     - moderate
+     - Every design attempt is a patch on a named commit that bench/attempt.sh (``make attempt``) applies to a copy and reruns. ground_rejection has three recorded attempts and the analysis of what sets it (each rail's share of the Miller capacitance times f over the crossover, the shares adding up to one), and release_kick three; both are out of reach. The release-kick note cites only runs that can be rerun.
+     - doc/attempts/ground_rejection.md and _1 to _3, doc/attempts/release_kick_1.md to _3, bench/attempt.sh; ground_rejection and release_kick rows (stretch, listed in signoff/pending)
