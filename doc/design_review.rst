@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - miller_cut is caught through model_crossover, which the fit trims to the macro's crossover, and the fit has no convergence check.
      - moderate
      - A short command bench, model_loop, takes the loop's parameters, fits fc and runs the model's own loop. The model's phase margin is not a trim target, and the model_phase_margin row holds it to the specification's 55 deg. miller_cut now names that row, and the fault reruns model_loop alone. The fit prints what it leaves between model and macro and fails above 1%.
-     - miller_cut fault in CI (model_phase_margin, 31.3 deg at ff_hot with the fault in the fault run of `signoff run signoff/lysbuf.toml`); tests/test_model_bench.py (the fit)
+     - miller_cut fault in CI (model_phase_margin, 34.4 deg at ff_hot with the fault in the fault run of `signoff run signoff/lysbuf.toml` at d294cc2); tests/test_model_bench.py (the fit)
    * - E7
      - The model counts the finite-gain error twice at the span ends and takes one slew rate for both edges.
      - moderate

@@ -21,55 +21,61 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.085 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The figures are those of `bash .ci/run` at d294cc2. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.252 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
-| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.613 us | tt | met |
-| settling | at most 1.5 us | 1.085 us | ss_cold | met |
+| follower_typical: settling, 1 V step, 0.1% | at most 1.5 us | 0.694 us | tt | met |
+| settling | at most 1.5 us | 1.252 us | ss_cold | met |
 | swing_low | at most 0.15 V | 0.029 V | ss_hot | met |
 | swing_high | at most 0.15 V | 0.047 V | ss_hot | met |
-| gain_error | at most 0.2% | 0.046% | ff_hot | met |
-| wake_up | at most 10 us | 3.09 us | ss_cold | met |
-| startup_time | at most 10 us | 2.53 us | ss_cold, 1 us ramp | met |
+| gain_error | at most 0.2% | 0.045% | ss_hot | met |
+| wake_up | at most 10 us | 3.32 us | ss_cold | met |
+| startup_time | at most 10 us | 2.75 us | ss_cold, 1 us ramp | met |
 | startup_error | at most 10 mV | 0.13 mV | ff_hot | met |
-| phase_margin (double injection) | at least 55 deg | 56.5 deg | ff_hot, 0.38 of VDD | met |
-| gain_margin (double injection) | at least 10 dB | 11.7 dB | ff_hot, 0.83 of VDD | met |
-| offset, 3 sigma of 30 samples | within 9 mV | 4.66 mV | tt, 0.17 of VDD | met |
-| quiescent_power | at most 500 uW | 385 uW | tt | met |
-| off_current | at most 5 uA | 4.07 uA | ff_cold | met |
+| phase_margin (double injection, eight levels) | at least 55 deg | 57.8 deg | ff_hot, 0.38 of VDD | met |
+| gain_margin (double injection, eight levels) | at least 10 dB | 12.1 dB | ff_hot, 0.38 of VDD | met |
+| offset, 3 sigma of 30 samples | within 9 mV | 5.01 mV | tt, 0.17 of VDD | met |
+| quiescent_power | at most 500 uW | 393 uW | tt | met |
+| off_current | at most 5 uA | 3.44 uA | ff_hot | met |
 | off_pad_leak | at most 1 uA | 0.009 uA | ff_hot | met |
-| esd_pad_rise | at least 3 V | 3.17 V | ff_cold | met |
+| esd_pad_rise | at least 3 V | 3.16 V | ff_cold | met |
 | esd_drain_ratio | at most 0.5 | 0.299 | ff_cold | met |
-| esd_sense_ratio | at most 0.5 | 0.318 | ff_cold | met |
+| esd_sense_ratio | at most 0.5 | 0.319 | ff_cold | met |
 | model_wake_agreement (model against extracted) | at most 20% | 10.3% | ff_hot | met |
-| psrr (stretch) | at least 40 dB | 44.8 dB | tt | met |
-| thd (stretch, model) | at most -60 dBc | -62.31 dBc | tt | met |
-| psrr_corners (project) | at least 40 dB | 41.5 dB | ss_cold | met |
-| ground_rejection (project, stretch) | at least 40 dB | 27.7 dB | ss_cold | missed, gates nothing |
-| thd_transistor (project, stretch) | at most -60 dBc | -60.81 dBc | tt | met |
-| gain_error_mismatch (project, stretch) | within 0.2% | -0.317% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
-| loop_gain_low (project, double injection at 10 Hz) | at least 60 dB | 67.0 dB | ff_hot | met |
-| loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.2 dB | ff_hot | out of reach after three attempts (pending) |
-| sleep_edge_excursion (project) | at most 0.3 V | 0.162 V | ff_hot | met |
-| release_kick (project, stretch) | at most 10 mV | 65.4 mV | ff_hot | missed after three attempts, gates nothing |
-| wake_input_kick (project, stretch) | at most 5 mV | 57.1 mV | ff_hot | missed, gates nothing |
-| crossover (project, double injection) | at most 6 MHz | 4.30 MHz | ff_hot, 0.42 of VDD | met |
-| phase_margin_budget (project, stretch, double injection) | at least 65 deg | 56.6 deg | ff_hot, 0.38 of VDD | missed after four attempts, gates nothing |
-| gain_margin_budget (project, stretch, double injection) | at least 12 dB | 11.8 dB | ff_hot, 0.83 of VDD | missed, gates nothing |
-| model_phase_margin (project, model) | at least 55 deg | 61.9 deg | ff_hot | met |
-| model_wake_after_ready (project, model against extracted) | at most 20% | 50.9% | ss_cold | out of reach (pending) |
+| psrr (stretch) | at least 40 dB | 44.2 dB | tt | met |
+| thd (stretch, model) | at most -60 dBc | -64.69 dBc | tt | met |
+| psrr_corners (project) | at least 40 dB | 40.6 dB | ss_cold | met |
+| ground_rejection (project, stretch) | at least 40 dB | 27.2 dB | ss_cold | out of reach after three attempts, gates nothing |
+| thd_transistor (project, stretch, worse of a direct drive and 10 kOhm) | at most -60 dBc | -61.75 dBc | tt | met |
+| gain_error_mismatch (project, stretch) | within 0.2% | -0.284% (3 sigma) | ss_hot, 30 samples | missed after three attempts, gates nothing |
+| loop_gain_low (project, double injection at 10 Hz) | at least 60 dB | 69.4 dB | ff_hot | met |
+| loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.0 dB | ff_hot | out of reach after three attempts (pending) |
+| sleep_edge_excursion (project) | at most 0.3 V | 0.160 V | ff_hot | met |
+| release_kick (project, stretch) | at most 10 mV | 66.9 mV | ff_hot | out of reach after three attempts, gates nothing |
+| wake_input_kick (project, stretch) | at most 5 mV | 30.2 mV | ff_hot | missed, gates nothing |
+| crossover (project, double injection, eight levels) | at most 6 MHz | 4.23 MHz | ff_hot, 0.38 of VDD | met |
+| phase_margin_budget (project, stretch, eight levels) | at least 65 deg | 57.8 deg | ff_hot, 0.38 of VDD | out of reach after four attempts, gates nothing |
+| gain_margin_budget (project, stretch, eight levels) | at least 12 dB | 12.1 dB | ff_hot, 0.38 of VDD | met |
+| model_phase_margin (project, model) | at least 55 deg | 63.2 deg | ff_hot | met |
+| model_wake_after_ready (project, model against extracted) | at most 20% | 41.8% | tt | out of reach (pending) |
 | model_swing_ends (project, model against extracted) | at most 10 mV | 0.0006 mV | ff_hot | met |
-| model_offset_agreement (project, model against extracted) | at most 0.2 mV | 0.068 mV | ss_hot | met |
-| model_loop_agreement (project, crossover at 0.17 and 0.83 of VDD) | at most 10% | 3.6% | ss_hot | met |
-| model_margin_agreement (project, phase margin at 0.17 and 0.83 of VDD) | at most 5 deg | 3.3 deg | ff_hot | met |
-| model_settle_agreement (project, model against extracted) | at most 20% | 12.5% | ff_cold | met |
-| model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.024 | ff_hot | met |
-| model_thd_agreement (project, three points) | at most 2 dB | 1.5 dB | tt | met |
+| model_offset_agreement (project, model against extracted) | at most 0.2 mV | 0.069 mV | ss_hot | met |
+| model_loop_agreement (project, crossover at 0.17 and 0.83 of VDD) | at most 10% | 2.2% | ss_hot | met |
+| model_margin_agreement (project, phase margin at 0.17 and 0.83 of VDD) | at most 5 deg | 1.9 deg | ff_cold | met |
+| model_settle_agreement (project, model against extracted) | at most 20% | 18.1% | ff_cold | met |
+| model_gain_error_agreement (project, model less extracted) | at most 0.05 points of % | 0.022 | ff_hot | met |
+| model_thd_agreement (project, three points) | at most 2 dB | 1.1 dB | tt | met |
 
-The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. The NMOS pair runs in weak inversion at 0.75 of the current switch's current, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%. The PMOS pair's wells sit at a fixed level that a replica of the current switch sets, so the in pin's capacitance stays nearly flat over the input level and the pad's distortion is mostly the loop's own error, whatever the source impedance. The switch mirror's ratio is the one that keeps the crossover flattest over the input level, and the distortion row reads the worse of a direct drive and a 10 kOhm source (doc/attempts/thd_transistor.md, doc/distortion.md). Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md); ground ripple, on the macro's vss, is rejected by 27.7 dB at worst. The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts. Through the handover, where both pairs and the current switch carry signal, the loop's phase margin dips to 56.6 deg at ff_hot. The handover bench (`make handover`, doc/handover.md) takes one node at a time out of the loop on probed copies: the summing mirror's diode node na is the largest lag at every level, and the adder's node addp and the switch add to it in the handover. Its gate area is what the offset needs, so the plan's 65 deg stays unmet (doc/attempts/phase_margin_budget.md). The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -62.31 dBc against the macro's -60.81 dBc, because the model holds the pairs' gm and the in pin's capacitance over the input level (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 1.8 to 10.3% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by up to 50.9% at ss_cold and 26.4% at ff_hot and holds 20% at the other three corners, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). The model rows were last run with `signoff sim signoff/lysbuf.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
+The input stage is sized for matching: the PMOS pair is 128/2 um and the NMOS pair 64/2 um, and the folded cascode's top sources and the adder are pfet_01v8 at L = 4 with a gate of their own, so the loads add little offset. `make offset_record` (doc/offset.md) repeats the offset row with 200 samples and other seeds: 4.42 mV at 3 sigma at worst. The mismatch row runs the swing bench with 30 samples at tt, ss_hot and ff_hot. Its end points use different input pairs, so the offset step between the pairs shows up as end-point gain error in a real part; the locked gain-error row is judged without mismatch. The pairs' own mismatch is the floor there, and the area that would halve it costs the phase and gain margins (doc/attempts/gain_error_mismatch.md); the datasheet gives the fraction of samples within 0.2%.
 
-The wake bench also prints the pad's largest excursion beyond its start and final values: while the output devices are held off during the bias start, the 10 kOhm load pulls the released pad toward VDD/2. It prints the largest departure of the in pin from its source after en rises as well, and `make wake_record` (doc/wake.md) draws the NMOS pair's tail beside the pad at ss_hot. Both tails are held near their running levels by weak currents from sleep until the ready edge, which is what raised the off current from 1.05 uA. The wake, startup, power and offstate rows above were rerun on that circuit with `signoff sim signoff/lysbuf.toml wake offstate startup power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at 0eb9323 (extracted), not yet with `signoff run`, and so were the loop rows at the eight levels (`signoff sim signoff/lysbuf.toml loop` at the same corners). The same loop run at 92a8bc0, before the change, gives 56.6 deg, 11.8 dB and 4.30 MHz, so the gate switches and holds cost about 0.1 deg and 0.07 dB through their wiring. The esd bench prints the pad rise of each case.
+Both pairs and the current switch carry signal through the handover, so the stability rows read eight input levels, five of them there. The PMOS pair's wells sit at a fixed level that a replica of the current switch sets (wellp), so the pair's gate capacitance no longer steps where the switch takes the tail. The in pin's capacitance then stays nearly flat over the input level, and the pad's distortion is mostly the loop's own error, whatever the source impedance. The NMOS pair runs in weak inversion at 0.75 of the switch current, the ratio that keeps the crossover flattest over the eight levels, and a floor current of about 0.5 uA in the switch mirror keeps its tail defined below the handover. The distortion row reads the worse of a direct drive and a 10 kOhm source (doc/attempts/thd_transistor.md, doc/distortion.md). The handover bench (`make handover`, doc/handover.md) takes one node at a time out of the loop on probed copies: the summing mirror's diode node na is the largest lag at every level, and the adder's node addp and the switch add about 2 deg each in the handover. The gain margin budget of 12 dB is met everywhere. The mirror's gate area is what the offset needs, so the plan's 65 deg phase margin stays out of reach after four attempts (doc/attempts/phase_margin_budget.md).
+
+Supply rejection comes from the split of the Miller capacitance, one 0.83 pF piece on cp and five on cn (doc/psrr.md). Each rail's ripple reaches the pad as f over the crossover times its share of the Miller capacitance, and the shares add up to one, so ground ripple on the macro's vss is rejected by 27.2 dB at worst and stays out of reach after three attempts (doc/attempts/ground_rejection.md). The high end's loop gain stays under 60 dB, because MPo runs in triode at VDD - 0.15 V; doc/attempts/ keeps the analysis and the three attempts.
+
+At wake-up the folded cascode and both class-AB stacks run from en, both pairs' tails are held near their running levels by weak currents from sleep until the ready edge, and the output pair's gates are switched onto the stacks at that edge with both output gates and MPo's supply switch. `make wake_record` (doc/wake.md) draws the NMOS pair's tail beside the pad at ss_hot. The holds cost about 2 uA of powered-down current at the fast corners. The wake bench prints the pad's largest excursion beyond its start and final values (while the output devices are held off, the 10 kOhm load pulls the released pad toward VDD/2), the pad's largest move away from its final value after the ready edge (release_kick, out of reach after three attempts, doc/failures/release_kick.md) and the in pin's largest departure from its source (wake_input_kick). The esd bench prints the pad rise of each case.
+
+The model is fitted to block runs of the extracted macro at each corner and compared with it only where the fit reads nothing: pad minus in at 0.3 and 0.7 of VDD and at the handover's middle, the end-point gain error, the crossover and phase margin at 0.17 and 0.83 of VDD against the loop broken by double injection, the settle bench's step, and THD at three points. Every agreement row is met at every corner, and the model's THD at 1 Vpp and 100 kHz is -64.69 dBc against the macro's -61.75 dBc, the worse of the two sources (doc/datasheet.md, section Model). The model wakes through the wake bench's ten cases within 5.1 to 10.3% of the macro at every corner. Judged after t_ready, the bias block run's delay that the model copies, it misses by 27.8 to 41.8%, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge (doc/attempts/model_wake_after_ready.md). Its swing ends and its offsets at 0.17 and 0.83 of VDD equal the macro's, because they are fitted there. Rows not yet met or built are listed, with their reasons, in signoff/pending.
 
 The loop bench (lysbuf_meas/loop.py) reads the follower's loop gain by double injection, as in M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability" (IEEE Circuits and Devices Magazine, 2001). The pad is both output and pick-off, so the loop is broken inside the macro: on a copy of the netlist, extracted or schematic, the gates of the two input pairs' sense-side devices are moved from sns to a net of their own, and the probe is placed between the two. Rsense, the sense clamps and the wiring capacitance stay on sns. The bench also prints the closed-loop ratio v(sns)/(v(in) - v(sns)) under formula_ names, for comparison only. That ratio reads the margins high, because the rail-to-rail input stage also answers to the common level of its inputs.
 
@@ -86,7 +92,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 31.3 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 22.1 minutes on eight cores: the spec rows of signoff/lysbuf.toml 14.1 minutes and its faults 6.1, with the drawn configuration's checks beside them, and the venv, gm/ID tables, layout and pytest about two minutes. The two runs before it, on code that gives the same figures, took 16.1 and 19.2 minutes, so the time follows what else the machine carries. The model bench sets the spec rows' time, at about 6.5 minutes a corner, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes.
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 34.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 16.7 minutes (1002 s) on eight cores, at d294cc2: the spec rows of signoff/lysbuf.toml 10.6 minutes and its faults 4.7, with the drawn configuration's checks beside them, and the venv, gm/ID tables, layout and pytest the rest. The model bench sets the spec rows' time, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
