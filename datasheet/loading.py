@@ -1,5 +1,10 @@
 import math
 import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from lysbuf_meas.samples import run_figure  # noqa: E402
 
 FIGURE = "input_cap_pf"
 RUN_NAME = re.compile(r"^(?P<corner>\w+?)_level_(?P<level>[0-9.]+)$")
@@ -16,22 +21,15 @@ def input_capacitance(bench):
     if not folders:
         raise LoadingError(f"{bench}: no runs of the input bench")
 
-    line = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.M)
     table = {}
     for folder in folders:
         name = RUN_NAME.match(folder.name)
         if not name:
             raise LoadingError(f"{folder}: not a run at one input level (CORNER_level_LEVEL)")
         log = folder / "run.log"
-        found = line.findall(log.read_text()) if log.is_file() else []
-        if len(found) != 1:
-            raise LoadingError(f"{log}: {len(found)} {FIGURE} lines, expected one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise LoadingError(f"{log}: {FIGURE} '{found[0]}' is not a number") from None
+        value = run_figure(log, FIGURE, LoadingError)
         if not math.isfinite(value) or value <= 0:
-            raise LoadingError(f"{log}: {FIGURE} {found[0]} is no capacitance")
+            raise LoadingError(f"{log}: {FIGURE} {value:g} is no capacitance")
         table.setdefault(name["corner"], {})[float(name["level"])] = value
 
     levels = {tuple(sorted(values)) for values in table.values()}

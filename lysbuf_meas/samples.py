@@ -9,26 +9,28 @@ class SampleError(Exception):
     pass
 
 
+def run_figure(log, figure, error=SampleError):
+    """The one value that a run's log prints as 'figure = value'."""
+    if not log.is_file():
+        raise error(f"{log} is missing")
+    found = re.findall(rf"^{re.escape(figure)} = (\S+)\s*$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise error(f"{log}: {len(found)} {figure} lines, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise error(f"{log}: {figure} '{found[0]}' is not a number") from None
+
+
 def sample_figures(folder, figure):
     """One figure of every mismatch sample from its run.log, grouped by the run folder's name
     before _sample_N (the corner, and the level where a row has levels)."""
-    line = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$", re.M)
     groups = {}
     for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
         match = SAMPLE.match(run.name)
         if not match:
             continue
-        log = run / "run.log"
-        if not log.is_file():
-            raise SampleError(f"{log} is missing")
-        found = line.findall(log.read_text())
-        if len(found) != 1:
-            raise SampleError(f"{log}: {len(found)} {figure} lines, expected one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SampleError(f"{log}: {figure} '{found[0]}' is not a number") from None
-        groups.setdefault(match["where"], []).append(value)
+        groups.setdefault(match["where"], []).append(run_figure(run / "run.log", figure))
     if not groups:
         raise SampleError(f"{folder}: no mismatch samples")
     return groups

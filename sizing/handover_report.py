@@ -80,26 +80,15 @@ def where(key):
     return f"{key[0]}, {key[1]:g} of VDD"
 
 
-def summary_table(runs, names):
-    head = "| Run | Plain margin (deg) | " + " | ".join(names) + " |"
-    rows = [head, "|" + "---|" * (len(names) + 2)]
+def margin_table(runs, names, figure, unit, index):
+    """Change of one margin that each probe gives over the plain copy, a row a run."""
+    rows = [f"| Run | Plain margin ({unit}) | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 2)]
     for key, cases in runs.items():
         cells = []
         for name in names:
             found = lift(cases, name) if name in cases else None
-            cells.append("no reading" if found is None else f"{found[0]:+.1f}")
-        rows.append(f"| {where(key)} | {cases['plain']['figures']['phase_margin_deg']:.1f} | " + " | ".join(cells) + " |")
-    return "\n".join(rows)
-
-
-def gain_table(runs, names):
-    rows = ["| Run | Plain margin (dB) | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 2)]
-    for key, cases in runs.items():
-        cells = []
-        for name in names:
-            found = lift(cases, name) if name in cases else None
-            cells.append("no reading" if found is None else f"{found[2]:+.1f}")
-        rows.append(f"| {where(key)} | {cases['plain']['figures']['gain_margin_db']:.1f} | " + " | ".join(cells) + " |")
+            cells.append("no reading" if found is None else f"{found[index]:+.1f}")
+        rows.append(f"| {where(key)} | {cases['plain']['figures'][figure]:.1f} | " + " | ".join(cells) + " |")
     return "\n".join(rows)
 
 
@@ -167,11 +156,11 @@ Through the handover both input pairs and the current switch carry signal. The s
 
 Change of the phase margin that each probe gives over the plain copy, in degrees:
 
-{summary_table(runs, names)}
+{margin_table(runs, names, 'phase_margin_deg', 'deg', 0)}
 
 Change of the gain margin, in dB:
 
-{gain_table(runs, names)}
+{margin_table(runs, names, 'gain_margin_db', 'dB', 2)}
 
 At {where(focus)} the plain copy has {plain['phase_margin_deg']:.1f} deg and {plain['gain_margin_db']:.2f} dB at a crossover of {plain['crossover_mhz']:.3g} MHz. A probe that lifts the loop's phase at that frequency removes a lag. The probes of single nodes and devices, largest lift first:
 

@@ -352,7 +352,7 @@ def test_command_line(tmp_path):
 def test_command_line_with_a_bad_input_run(tmp_path):
     result = datasheet(tmp_path, CASES / "abstract.lef", damage=lambda: (tmp_path / "input" / "tt_level_0.5" / "run.log").unlink())
     assert result.returncode != 0
-    assert "0 input_cap_pf lines" in result.stderr
+    assert "tt_level_0.5/run.log is missing" in result.stderr
     assert not result.stdout
 
 

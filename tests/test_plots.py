@@ -216,7 +216,7 @@ def test_input_capacitance_by_corner_and_level(tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda run: (run / "run.log").unlink(), "0 input_cap_pf lines"),
+    (lambda run: (run / "run.log").unlink(), "run.log is missing"),
     (lambda run: (run / "run.log").write_text("input_cap_pf = 0.6\ninput_cap_pf = 0.7\n"), "2 input_cap_pf lines"),
     (lambda run: (run / "run.log").write_text("input_cap_pf = 0.6pF\n"), "is not a number"),
     (lambda run: (run / "run.log").write_text("input_cap_pf = nan\n"), "is no capacitance"),

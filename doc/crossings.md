@@ -9,3 +9,81 @@ its row is a mismatch row judged at tt.
 
 ```
 $ signoff sim bench/crossings.toml settle swing wake power offstate esd psrr --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
+settle ff_low_supply_hot: settle_us=0.455, settle_rise_us=0.455, settle_fall_us=0.39452
+settle sf_cold: settle_us=0.96242, settle_rise_us=0.96242, settle_fall_us=0.79919
+settle fs_cold: settle_us=0.8936, settle_rise_us=0.84236, settle_fall_us=0.8936
+settle ss_low_passives: settle_us=0.67374, settle_rise_us=0.67374, settle_fall_us=0.54637
+settle ff_high_passives: settle_us=0.7187, settle_rise_us=0.7187, settle_fall_us=0.59864
+swing ff_low_supply_hot: pad_low=0.023052, pad_high=1.5819, out_low=0.14991, out_high=1.4692, source_low=0.15, source_high=1.47, low_v=0.023052, high_drop_v=0.038145, gain_error_pct=0.050636, gain_error_signed_pct=-0.050636
+swing sf_cold: pad_low=0.023797, pad_high=1.5811, out_low=0.15006, out_high=1.4697, source_low=0.15, source_high=1.47, low_v=0.023797, high_drop_v=0.038875, gain_error_pct=0.024796, gain_error_signed_pct=-0.024796
+swing fs_cold: pad_low=0.02386, pad_high=1.585, out_low=0.15008, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.02386, high_drop_v=0.034963, gain_error_pct=0.022833, gain_error_signed_pct=-0.022833
+swing ss_low_passives: pad_low=0.02062, pad_high=1.5848, out_low=0.15005, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.02062, high_drop_v=0.03518, gain_error_pct=0.02272, gain_error_signed_pct=-0.02272
+swing ff_high_passives: pad_low=0.035787, pad_high=1.9299, out_low=0.14995, out_high=1.8291, source_low=0.15, source_high=1.83, low_v=0.035787, high_drop_v=0.050051, gain_error_pct=0.05097, gain_error_signed_pct=-0.05097
+wake ff_low_supply_hot: wake_us=1.2517, wake_excursion_v=0.39497, wake_input_kick_mv=19.25, release_kick_mv=56.728
+wake sf_cold: wake_us=3.0577, wake_excursion_v=0.40492, wake_input_kick_mv=12.32, release_kick_mv=13.484
+wake fs_cold: wake_us=2.5376, wake_excursion_v=0.40117, wake_input_kick_mv=11.215, release_kick_mv=13.627
+wake ss_low_passives: wake_us=2.7401, wake_excursion_v=0.4052, wake_input_kick_mv=12.521, release_kick_mv=14.227
+wake ff_high_passives: wake_us=1.3948, wake_excursion_v=0.48898, wake_input_kick_mv=22.444, release_kick_mv=56.157
+power ff_low_supply_hot: power_w=0.00052765, pad_v=0.80978, power_uw=527.65
+power sf_cold: power_w=0.00021747, pad_v=0.80996, power_uw=217.47
+power fs_cold: power_w=0.00027277, pad_v=0.81, power_uw=272.76
+power ss_low_passives: power_w=0.00026927, pad_v=0.80997, power_uw=269.27
+power ff_high_passives: power_w=0.00055714, pad_v=0.98977, power_uw=557.14
+offstate ff_low_supply_hot: idd_low=-2.0749e-06, idd_high=-2.4041e-06, idd_return=-2.0749e-06, pad_low=2.1044e-09, pad_high=7.3507e-09, pad_return=2.1038e-09, idd_off_ua=2.404, pad_leak_ua=0.0073507, edge_excursion_v=0.14323, idd_peak_ma=0.55239
+offstate sf_cold: idd_low=-1.3737e-06, idd_high=-2.0584e-06, idd_return=-1.3737e-06, pad_low=-4.7783e-11, pad_high=4.7471e-11, pad_return=-4.7781e-11, idd_off_ua=2.0584, pad_leak_ua=4.7783e-05, edge_excursion_v=0.086428, idd_peak_ma=0.53653
+offstate fs_cold: idd_low=-1.2002e-06, idd_high=-1.8058e-06, idd_return=-1.2002e-06, pad_low=-5.4112e-11, pad_high=4.0079e-11, pad_return=-5.3981e-11, idd_off_ua=1.8058, pad_leak_ua=5.4112e-05, edge_excursion_v=0.092414, idd_peak_ma=0.53742
+offstate ss_low_passives: idd_low=-1.0762e-06, idd_high=-1.6275e-06, idd_return=-1.0762e-06, pad_low=-4.8307e-11, pad_high=4.6414e-11, pad_return=-4.8299e-11, idd_off_ua=1.6275, pad_leak_ua=4.8307e-05, edge_excursion_v=0.095299, idd_peak_ma=0.55618
+offstate ff_high_passives: idd_low=-2.8843e-06, idd_high=-3.4356e-06, idd_return=-2.8843e-06, pad_low=2.0793e-09, pad_high=9.0807e-09, pad_return=2.0787e-09, idd_off_ua=3.4356, pad_leak_ua=0.0090807, edge_excursion_v=0.15263, idd_peak_ma=0.66452
+esd ff_low_supply_hot: pad_rise_v=3.2585, drain_ratio=0.23212, sense_ratio=0.2359, pad_rise_on_v=3.2585, pad_rise_off_v=3.4387
+esd sf_cold: pad_rise_v=3.303, drain_ratio=0.29222, sense_ratio=0.30429, pad_rise_on_v=3.303, pad_rise_off_v=3.5123
+esd fs_cold: pad_rise_v=3.2981, drain_ratio=0.29102, sense_ratio=0.30405, pad_rise_on_v=3.2981, pad_rise_off_v=3.5117
+esd ss_low_passives: pad_rise_v=3.2182, drain_ratio=0.29994, sense_ratio=0.31401, pad_rise_on_v=3.2182, pad_rise_off_v=3.446
+esd ff_high_passives: pad_rise_v=3.4166, drain_ratio=0.21883, sense_ratio=0.22032, pad_rise_on_v=3.4166, pad_rise_off_v=3.5551
+psrr ff_low_supply_hot: supply_gain_db=-46.796, psrr_db=46.796, ground_gain_db=-32.87, ground_rejection_db=32.87
+psrr sf_cold: supply_gain_db=-42.297, psrr_db=42.297, ground_gain_db=-28.847, ground_rejection_db=28.847
+psrr fs_cold: supply_gain_db=-42.461, psrr_db=42.461, ground_gain_db=-30.009, ground_rejection_db=30.009
+psrr ss_low_passives: supply_gain_db=-44.74, psrr_db=44.74, ground_gain_db=-31.349, ground_rejection_db=31.349
+psrr ff_high_passives: supply_gain_db=-42.922, psrr_db=42.922, ground_gain_db=-28.949, ground_rejection_db=28.949
+row follower_typical, met: 0.962423 us (at most 1.5) at sf_cold; 5 values from 0.455 to 0.96242
+row settling, met: 0.962423 us (at most 1.5) at sf_cold; 5 values from 0.455 to 0.96242
+row swing_low, met: 0.0357872 V (at most 0.15) at ff_high_passives; 5 values from 0.02062 to 0.035787
+row swing_high, met: 0.050051 V (at most 0.15) at ff_high_passives; 5 values from 0.034963 to 0.050051
+row gain_error, met: 0.0509702 % (at most 0.2) at ff_high_passives; 5 values from 0.02272 to 0.05097
+row wake_up, met: 3.05771 us (at most 10) at sf_cold; 5 values from 1.2517 to 3.0577
+row quiescent_power, missed: 557.141 uW (at most 500) at ff_high_passives; 5 values from 217.47 to 557.14, 2 outside
+row off_current, met: 3.43557 uA (at most 5) at ff_high_passives; 5 values from 1.6275 to 3.4356
+row off_pad_leak, met: 0.00908067 uA (at most 1) at ff_high_passives; 5 values from 4.7783e-05 to 0.0090807
+row esd_pad_rise, met: 3.21821 V (at least 3) at ss_low_passives; 5 values from 3.2182 to 3.4166
+row esd_drain_ratio, met: 0.299938 (at most 0.5) at ss_low_passives; 5 values from 0.21883 to 0.29994
+row esd_sense_ratio, met: 0.314014 (at most 0.5) at ss_low_passives; 5 values from 0.22032 to 0.31401
+row psrr, met: 42.2975 dB (at least 40) at sf_cold; 5 values from 42.297 to 46.796
+row sleep_edge_excursion, met: 0.152635 V (at most 0.3) at ff_high_passives; 5 values from 0.086428 to 0.15263
+row psrr_corners, met: 42.2975 dB (at least 40) at sf_cold; 5 values from 42.297 to 46.796
+row ground_rejection, missed: 28.8468 dB (at least 40) at sf_cold; 5 values from 28.847 to 32.87, 5 outside
+row release_kick, missed: 56.7283 mV (at most 10) at ff_low_supply_hot; 5 values from 13.484 to 56.728, 5 outside
+row wake_input_kick, missed: 22.4443 mV (at most 5) at ff_high_passives; 5 values from 11.215 to 22.444, 5 outside
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.settle+swing+wake+power+offstate+esd+psrr/spec
+$ signoff sim bench/crossings.toml startup --at ramp_us=1 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
+startup ff_low_supply_hot ramp_us=1.0: start_us=0.73074, error_mv=0.14538
+startup sf_cold ramp_us=1.0: start_us=2.5211, error_mv=0.023657
+startup fs_cold ramp_us=1.0: start_us=2.1511, error_mv=0.049496
+startup ss_low_passives ramp_us=1.0: start_us=2.2338, error_mv=0.020037
+startup ff_high_passives ramp_us=1.0: start_us=0.72969, error_mv=0.12742
+row startup_time, met: 2.52113 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.72969 to 2.5211
+row startup_error, met: 0.145376 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.020037 to 0.14538
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.startup/spec
+$ signoff sim bench/crossings.toml loop --at level=0.5 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
+loop ff_low_supply_hot level=0.5: phase_margin_deg=59.68, gain_margin_db=12.75, crossover_mhz=3.9213, dc_loop_gain_db=73.74, dc_loop_gain_low_db=69.55, dc_loop_gain_high_db=46.27, formula_phase_margin_deg=66.78, formula_gain_margin_db=14.66, formula_crossover_mhz=4.1018, formula_dc_loop_gain_db=69.3, formula_dc_loop_gain_low_db=68.97, formula_dc_loop_gain_high_db=46.26
+loop sf_cold level=0.5: phase_margin_deg=71.25, gain_margin_db=18.64, crossover_mhz=2.3488, dc_loop_gain_db=73.64, dc_loop_gain_low_db=78.56, dc_loop_gain_high_db=57.96, formula_phase_margin_deg=74.91, formula_gain_margin_db=18.73, formula_crossover_mhz=2.3409, formula_dc_loop_gain_db=72.52, formula_dc_loop_gain_low_db=79.27, formula_dc_loop_gain_high_db=58.05
+loop fs_cold level=0.5: phase_margin_deg=69.13, gain_margin_db=17.96, crossover_mhz=2.6243, dc_loop_gain_db=77.51, dc_loop_gain_low_db=80.13, dc_loop_gain_high_db=55.36, formula_phase_margin_deg=74.34, formula_gain_margin_db=18.47, formula_crossover_mhz=2.6395, formula_dc_loop_gain_db=75.42, formula_dc_loop_gain_low_db=81.15, formula_dc_loop_gain_high_db=55.37
+loop ss_low_passives level=0.5: phase_margin_deg=65.87, gain_margin_db=14.99, crossover_mhz=3.2123, dc_loop_gain_db=75.82, dc_loop_gain_low_db=79.86, dc_loop_gain_high_db=57.73, formula_phase_margin_deg=71.9, formula_gain_margin_db=17.01, formula_crossover_mhz=3.2791, formula_dc_loop_gain_db=72.98, formula_dc_loop_gain_low_db=80.52, formula_dc_loop_gain_high_db=57.83
+loop ff_high_passives level=0.5: phase_margin_deg=71.06, gain_margin_db=18.83, crossover_mhz=2.3911, dc_loop_gain_db=72.35, dc_loop_gain_low_db=68.49, dc_loop_gain_high_db=44.12, formula_phase_margin_deg=74.18, formula_gain_margin_db=18.31, formula_crossover_mhz=2.3556, formula_dc_loop_gain_db=72.07, formula_dc_loop_gain_low_db=67.8, formula_dc_loop_gain_high_db=44.12
+row phase_margin, met: 59.68 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 59.68 to 71.25
+row gain_margin, met: 12.75 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 12.75 to 18.83
+row loop_gain_low, met: 68.49 dB (at least 60) at ff_high_passives level=0.5; 5 values from 68.49 to 80.13
+row loop_gain_high, missed: 44.12 dB (at least 60) at ff_high_passives level=0.5; 5 values from 44.12 to 57.96, 5 outside
+row crossover, met: 3.92126 MHz (at most 6) at ff_low_supply_hot level=0.5; 5 values from 2.3488 to 3.9213
+row phase_margin_budget, missed: 59.68 deg (at least 65) at ff_low_supply_hot level=0.5; 5 values from 59.68 to 71.25, 1 outside
+row gain_margin_budget, met: 12.75 dB (at least 12) at ff_low_supply_hot level=0.5; 5 values from 12.75 to 18.83
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.loop/spec
+```
