@@ -107,7 +107,7 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_cold, ss_hot and ff_hot, at 0.4 Vpp about four levels and with the load returned to the sine's centre, each case with the in pin driven directly and through 10 kOhm |
 | `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, its curves, and the in pin's capacitance at twelve input levels and every corner (extracted) |
 
-At the crossings every row holds on the extracted macro, supply rejection included (43.0 dB at least, at sf_cold) and the phase margin by double injection (57.6 deg at least, at ff with 1.62 V and 125 C), except the quiescent power at the two fast hot crossings (512 and 547 uW, a row the specification binds at tt only) and the rows that are unmet at the corners as well (loop_gain_high and the stretch rows), which are listed in signoff/pending.
+At the crossings every row holds on the extracted macro, supply rejection included (42.3 dB at least, at sf_cold) and the phase margin by double injection at VDD/2 (59.7 deg at least, at ff with 1.62 V and 125 C), except the quiescent power at the two fast hot crossings (528 and 557 uW, a row the specification binds at tt only) and the rows that are unmet at the corners as well (loop_gain_high and the stretch rows), which are listed in signoff/pending.
 
 ## Tools
 
