@@ -8,19 +8,19 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -93.03 dBc | -83.17 dBc | -84.39 dBc | -84.49 dBc |
-| 30 kHz | -83.57 dBc | -74.08 dBc | -75.29 dBc | -75.25 dBc |
-| 100 kHz | -73.12 dBc | -63.58 dBc | -64.67 dBc | -64.99 dBc |
-| 300 kHz | -63.53 dBc | -53.1 dBc | -47.8 dBc | -40.4 dBc |
-| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.54 dBc | -17.84 dBc |
+| 10 kHz | -93.04 dBc | -83.18 dBc | -84.4 dBc | -84.49 dBc |
+| 30 kHz | -83.58 dBc | -74.09 dBc | -75.3 dBc | -75.25 dBc |
+| 100 kHz | -73.13 dBc | -63.6 dBc | -64.69 dBc | -65 dBc |
+| 300 kHz | -63.53 dBc | -53.11 dBc | -47.81 dBc | -40.41 dBc |
+| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.58 dBc | -17.88 dBc |
 
 ## Transistors beside the model
 
 | Frequency | Amplitude | Extracted macro | Model | Model less macro |
 |---|---|---|---|---|
-| 100 kHz | 1 Vpp | -63.59 dBc | -64.67 dBc | -1.1 dB |
-| 30 kHz | 1 Vpp | -74.72 dBc | -75.29 dBc | -0.6 dB |
-| 100 kHz | 0.4 Vpp | -63.07 dBc | -63.58 dBc | -0.5 dB |
+| 100 kHz | 1 Vpp | -63.57 dBc | -64.69 dBc | -1.1 dB |
+| 30 kHz | 1 Vpp | -74.72 dBc | -75.3 dBc | -0.6 dB |
+| 100 kHz | 0.4 Vpp | -63.07 dBc | -63.6 dBc | -0.5 dB |
 
 At these 3 points the model lies -1.1 to -0.5 dB from the extracted macro. Elsewhere the model is not compared.
 
@@ -32,27 +32,27 @@ Each table is one run of the thd_transistor bench on the extracted macro, 100 kH
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1 Vpp | direct | VDD/2 | -61.8 | < -150 | -61.8 | -73.1 | -75.9 | -64.2 |
-| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -63.6 | -75.0 | -61.7 | -74.2 | -75.4 | -66.7 |
-| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -64.3 | -64.8 | -60.6 |
-| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -57.3 | -74.1 | -56.8 | -64.1 | -64.5 | -61.3 |
-| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -55.4 | < -150 | -55.4 | -57.6 | -68.1 | -62.4 |
-| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -55.9 | -72.2 | -55.4 | -57.5 | -72.3 | -64.0 |
-| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -61.7 | < -150 | -61.7 | -64.9 | -78.0 | -66.5 |
-| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -64.1 | -73.6 | -61.7 | -67.4 | -78.2 | -69.6 |
+| tt | 0.5 | 1 Vpp | direct | VDD/2 | -61.8 | < -150 | -61.8 | -73.1 | -75.7 | -64.2 |
+| tt | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -63.6 | -75.0 | -61.7 | -74.3 | -75.2 | -66.7 |
+| ss_cold | 0.5 | 1 Vpp | direct | VDD/2 | -56.9 | < -150 | -56.9 | -64.4 | -64.8 | -60.6 |
+| ss_cold | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -57.2 | -74.1 | -56.8 | -64.2 | -64.4 | -61.3 |
+| ss_hot | 0.5 | 1 Vpp | direct | VDD/2 | -55.4 | < -150 | -55.4 | -57.6 | -68.0 | -62.4 |
+| ss_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -55.9 | -72.2 | -55.4 | -57.5 | -72.2 | -64.0 |
+| ff_hot | 0.5 | 1 Vpp | direct | VDD/2 | -61.7 | < -150 | -61.7 | -65.0 | -77.9 | -66.5 |
+| ff_hot | 0.5 | 1 Vpp | 10 kOhm | VDD/2 | -64.1 | -73.6 | -61.7 | -67.4 | -78.3 | -69.6 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.4,0.5,0.75 --at vpp=0.4 --out build/signoff/thd_levels`
 
 | Corner | Centre (VDD) | Amplitude | Source | Load to | THD | Pin | Pad less pin | H2 | H3 | H4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -66.2 | < -150 | -66.2 | -67.3 | -75.3 | -77.6 |
-| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -67.5 | -72.5 | -66.2 | -69.1 | -90.7 | -73.0 |
-| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -63.6 | < -150 | -63.6 | -79.6 | -63.9 | -87.0 |
-| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.0 | -78.0 | -63.6 | -77.4 | -65.6 | -84.3 |
+| tt | 0.25 | 0.4 Vpp | direct | VDD/2 | -66.2 | < -150 | -66.2 | -67.3 | -75.3 | -77.5 |
+| tt | 0.25 | 0.4 Vpp | 10 kOhm | VDD/2 | -67.5 | -72.5 | -66.2 | -69.1 | -90.8 | -73.0 |
+| tt | 0.4 | 0.4 Vpp | direct | VDD/2 | -63.6 | < -150 | -63.6 | -79.8 | -63.9 | -87.0 |
+| tt | 0.4 | 0.4 Vpp | 10 kOhm | VDD/2 | -65.0 | -77.9 | -63.6 | -77.5 | -65.6 | -84.3 |
 | tt | 0.5 | 0.4 Vpp | direct | VDD/2 | -61.3 | < -150 | -61.3 | -62.2 | -69.6 | -78.0 |
-| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -63.1 | -76.1 | -61.3 | -64.0 | -71.3 | -79.2 |
-| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -72.5 | < -150 | -72.5 | -72.9 | -84.5 | -90.3 |
-| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.5 | -75.4 | -72.3 | -79.8 | -82.3 | -90.1 |
+| tt | 0.5 | 0.4 Vpp | 10 kOhm | VDD/2 | -63.1 | -76.0 | -61.3 | -64.0 | -71.3 | -79.1 |
+| tt | 0.75 | 0.4 Vpp | direct | VDD/2 | -72.5 | < -150 | -72.5 | -72.8 | -84.4 | -90.2 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | VDD/2 | -77.3 | -75.4 | -72.3 | -79.4 | -82.2 | -90.0 |
 
 `signoff sim signoff/lysbuf.toml thd_transistor --corner tt --at center=0.25,0.75 --at vpp=0.4 --at ret=1 --out build/signoff/thd_return`
 
@@ -60,5 +60,5 @@ Each table is one run of the thd_transistor bench on the extracted macro, 100 kH
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.25 | 0.4 Vpp | direct | centre | -66.3 | < -150 | -66.3 | -67.4 | -75.2 | -77.6 |
 | tt | 0.25 | 0.4 Vpp | 10 kOhm | centre | -67.5 | -72.5 | -66.3 | -69.2 | -91.2 | -73.0 |
-| tt | 0.75 | 0.4 Vpp | direct | centre | -71.3 | < -150 | -71.3 | -71.4 | -91.3 | -95.5 |
-| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -77.7 | -75.4 | -71.2 | -78.3 | -87.0 | -95.1 |
+| tt | 0.75 | 0.4 Vpp | direct | centre | -71.3 | < -150 | -71.3 | -71.4 | -91.1 | -95.4 |
+| tt | 0.75 | 0.4 Vpp | 10 kOhm | centre | -77.5 | -75.4 | -71.2 | -78.2 | -87.0 | -95.0 |
