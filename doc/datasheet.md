@@ -9,13 +9,13 @@ Every figure is labelled model, schematic or extracted. Extracted figures simula
 
 | Pin | Direction | Function | Layer | Position | Gate area (um2) |
 |---|---|---|---|---|---|
-| in | input | monitor node, 0 to VDD | met3 | left edge, y = 54.53 um | 384 |
-| en | input | 1.8 V CMOS level, high runs the buffer and low powers it down | met3 | left edge, y = 144.16 um | 9.575 |
+| in | input | monitor node, 0 to VDD | met3 | left edge, y = 58.53 um | 384 |
+| en | input | 1.8 V CMOS level, high runs the buffer and low powers it down | met3 | left edge, y = 153.46 um | 9.575 |
 | pad | output | bare pad, high-impedance while powered down | met3 | right edge, y = 24.45 um | - |
-| vdd | supply | 1.62 to 1.98 V | met3 | left edge, y = 137.36 um | - |
+| vdd | supply | 1.62 to 1.98 V | met3 | left edge, y = 146.66 um | - |
 | vss | ground | ground return, 0 V | met3 | left edge, y = 3.5 um | - |
 
-Direction, layer and position are taken from the LEF that `make layout` writes, on the outline of 478.76 x 147.41 um with its origin at the lower-left corner. The gate area is the sum of W x L over the MOS gates that each input reaches in the schematic netlists, for the integrator's antenna check. Both inputs reach nothing but gates.
+Direction, layer and position are taken from the LEF that `make layout` writes, on the outline of 545.8 x 156.71 um with its origin at the lower-left corner. The gate area is the sum of W x L over the MOS gates that each input reaches in the schematic netlists, for the integrator's antenna check. Both inputs reach nothing but gates.
 
 ## Block diagram
 
@@ -50,82 +50,106 @@ Least, typical and greatest over the corners where each row runs. A row that run
 
 | Row | Limit | Least | Typical (tt) | Greatest | Where it runs | From |
 |---|---|---|---|---|---|---|
-| follower_typical | at most 1.5 us | 0.6127 | 0.6127 | 0.6127 | tt | extracted |
-| settling | at most 1.5 us | 0.42 | 0.6127 | 1.085 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| swing_low | at most 0.15 V | 0.02504 | 0.02722 | 0.02943 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| swing_high | at most 0.15 V | 0.03621 | 0.04107 | 0.04741 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_error | at most 0.2 % | 0.01822 | 0.02523 | 0.04599 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| wake_up | at most 10 us | 1.082 | 1.732 | 3.287 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_time | at most 10 us | 0 | 1.146, 0 | 2.491 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_error | at most 10 mV | 0.01652 | 0.01652, 0.01662 | 0.1342 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| phase_margin | at least 55 deg | 60.71 | 68.19, 68.13, 67.99 | 74.01 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_margin | at least 10 dB | 11.81 | 16.51, 15.16, 13.91 | 19.69 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| offset | -9 to 9 mV | -4.355 | -4.355, 4.658, -3.525, 3.87, -3.617, 3.7 | 4.658 | tt, 3 sigma of 30 samples | extracted |
-| quiescent_power | at most 500 uW | 385.3 | 385.3 | 385.3 | tt | extracted |
-| off_current | at most 5 uA | 1.053 | - | 1.053 | ff_hot | extracted |
-| off_pad_leak | at most 1 uA | 0.001675 | 0.002024 | 0.009081 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_pad_rise | at least 3 V | 3.168 | 3.297 | 3.411 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| follower_typical | at most 1.5 us | 0.6941 | 0.6941 | 0.6941 | tt | extracted |
+| settling | at most 1.5 us | 0.4326 | 0.6941 | 1.252 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| swing_low | at most 0.15 V | 0.02504 | 0.02721 | 0.02943 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| swing_high | at most 0.15 V | 0.03621 | 0.04108 | 0.04744 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_error | at most 0.2 % | 0.0183 | 0.02564 | 0.04505 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| wake_up | at most 10 us | 1.099 | 1.763 | 3.322 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_time | at most 10 us | 0 | 1.34, 0 | 2.754 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_error | at most 10 mV | 0.01548 | 0.01551, 0.01548 | 0.1321 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin | at least 55 deg | 57.82 | 69.2, 67.5, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin | at least 10 dB | 12.08 | 16.9, 15.67, 15.24, 14.62, 14.82, 16.31, 17.8, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| offset | -9 to 9 mV | -4.659 | -4.659, 5.011, -3.509, 3.611, -3.486, 3.326 | 5.011 | tt, 3 sigma of 30 samples | extracted |
+| quiescent_power | at most 500 uW | 393.5 | 393.5 | 393.5 | tt | extracted |
+| off_current | at most 5 uA | 3.436 | - | 3.436 | ff_hot | extracted |
+| off_pad_leak | at most 1 uA | 4.831e-05 | 8.315e-05 | 0.009081 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_pad_rise | at least 3 V | 3.162 | 3.294 | 3.408 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_drain_ratio | at most 0.5 | 0.2198 | 0.2667 | 0.299 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_sense_ratio | at most 0.5 | 0.2216 | 0.2765 | 0.3181 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_wake_agreement | at most 20 % | 4.287 | 11.21 | 11.21 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| psrr (stretch) | at least 40 dB | 44.8 | 44.8 | 44.8 | tt | extracted |
-| thd (stretch) | at most -60 dBc | -62.31 | -62.31 | -62.31 | tt | model, fitted to the extracted macro |
-| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.3173 | -0.2704, 0.2302 | 0.2436 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
-| loop_gain_low | at least 60 dB | 67.02 | 78.17 | 80.57 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| loop_gain_high | at least 60 dB | 45.24 | 52.14 | 57.25 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| crossover | at most 6 MHz | 1.835 | 2.697, 3, 3.092 | 4.28 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_phase_margin | at least 55 deg | 61.86 | 68.32 | 72.37 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_offset_agreement | at most 0.2 mV | 0.02535 | 0.03636 | 0.06806 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_loop_agreement | at most 10 % | 2.013 | 2.013 | 3.612 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_margin_agreement | at most 5 deg | 1.457 | 2.148 | 3.406 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_settle_agreement | at most 20 % | 5.99 | 10.41 | 12.02 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_gain_error_agreement | at most 0.05 % | 0.004008 | 0.009029 | 0.02437 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_thd_agreement | at most 2 dB | 1.5 | 1.5 | 1.5 | tt | model, fitted to the extracted macro |
-| model_wake_after_ready | at most 20 % | 26.72 | 34.66 | 58.22 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_swing_ends | at most 10 mV | 1.365e-05 | 3.248e-05 | 0.0005758 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| sleep_edge_excursion | at most 0.3 V | 0.09306 | 0.1204 | 0.1625 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| thd_transistor (stretch) | at most -60 dBc | -60.81 | -60.81 | -60.81 | tt | extracted |
-| psrr_corners | at least 40 dB | 41.5 | 44.8 | 47.54 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| ground_rejection (stretch) | at least 40 dB | 27.74 | 30.76 | 33.36 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| release_kick (stretch) | at most 10 mV | 21.69 | 52.73 | 71.03 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_sense_ratio | at most 0.5 | 0.2218 | 0.2767 | 0.3188 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_wake_agreement | at most 20 % | 5.116 | 7.208 | 10.3 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| psrr (stretch) | at least 40 dB | 44.23 | 44.23 | 44.23 | tt | extracted |
+| thd (stretch) | at most -60 dBc | -64.69 | -64.69 | -64.69 | tt | model, fitted to the extracted macro |
+| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.2836 | -0.2492, 0.1894 | 0.1894 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
+| loop_gain_low | at least 60 dB | 69.41 | 78.49 | 81.05 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| loop_gain_high | at least 60 dB | 44.99 | 51.93 | 57.02 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| crossover | at most 6 MHz | 1.881 | 2.793, 2.831, 2.877, 2.936, 2.938, 2.88, 2.829, 2.915 | 4.231 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin_budget (stretch) | at least 65 deg | 57.82 | 69.2, 67.5, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin_budget (stretch) | at least 12 dB | 12.08 | 16.9, 15.67, 15.24, 14.62, 14.82, 16.31, 17.8, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| model_phase_margin | at least 55 deg | 63.21 | 69.26 | 73.12 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_offset_agreement | at most 0.2 mV | 0.0242 | 0.0338 | 0.06879 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_loop_agreement | at most 10 % | 0.5145 | 0.8108 | 2.21 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_margin_agreement | at most 5 deg | 0.6963 | 0.6963 | 1.905 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_settle_agreement | at most 20 % | 2.256 | 3.165 | 18.08 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_gain_error_agreement | at most 0.05 % | 0.004136 | 0.00928 | 0.02225 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_thd_agreement | at most 2 dB | 1.11 | 1.11 | 1.11 | tt | model, fitted to the extracted macro |
+| model_wake_after_ready | at most 20 % | 27.78 | 41.79 | 41.79 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_swing_ends | at most 10 mV | 2.787e-05 | 3.957e-05 | 0.0005679 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| sleep_edge_excursion | at most 0.3 V | 0.09234 | 0.1197 | 0.1604 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| thd_transistor (stretch) | at most -60 dBc | -61.75 | -61.75 | -61.75 | tt | extracted |
+| psrr_corners | at least 40 dB | 40.6 | 44.23 | 46.97 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| ground_rejection (stretch) | at least 40 dB | 27.22 | 30.23 | 32.86 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| release_kick (stretch) | at most 10 mV | 12.67 | 30.62 | 66.91 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| wake_input_kick (stretch) | at most 5 mV | 11.49 | 14.35 | 30.16 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 
 Figures from `signoff run signoff/lysbuf.toml`.
 
 The loop-gain rows read the double injection at 10 Hz. The low end is met at every corner, and the high end is unmet and recorded as out of reach after three attempts (doc/attempts/loop_gain_ends.md). At VDD - 0.15 V MPo runs in triode, with its drain-source voltage 199 mV short of VDSAT at tt (`make headroom`, schematic, doc/headroom.md), so the output stage has no gain there. The gain error, which the specification binds, holds at every corner.
 
-The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 58.2% at ss_cold, because the macro's first stage runs through the bias start and the model has no state for it, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 11.2% at every corner.
+The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 41.8% at tt, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 10.3% at every corner.
 
 ## Mismatch
 
-The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.73 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners, and the attempts on pair area that would meet it cost the specification's phase and gain margins (doc/attempts/gain_error_mismatch.md). The fraction of samples within 0.2% is:
+The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and the end-point gain error runs 30 samples at tt, ss_hot and ff_hot. Both are in the table above. With 200 samples and other seeds the offset is within 4.42 mV at 3 sigma at every level (`make offset_record`, doc/offset.md, extracted). The end points of the gain error use different input pairs, so the offset step between the pairs is gain error in a real part. Its 3-sigma figure misses 0.2% at each of the three corners, and the attempts on pair area that would meet it cost the specification's phase and gain margins (doc/attempts/gain_error_mismatch.md). The fraction of samples within 0.2% is:
 
 | Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |
 |---|---|---|---|---|
-| ff_hot | 30 | 30 | -0.042 | 0.072 |
-| ss_hot | 30 | 29 | -0.037 | 0.093 |
-| tt | 30 | 30 | -0.020 | 0.083 |
+| ff_hot | 30 | 30 | -0.048 | 0.062 |
+| ss_hot | 30 | 29 | -0.049 | 0.078 |
+| tt | 30 | 29 | -0.030 | 0.073 |
 
 Samples of the swing bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Input
 
-The closed-loop input capacitance is 0.39 pF at 0.17 of VDD, 0.74 pF at VDD/2 and 0.88 pF at 0.83 of VDD (`signoff sim signoff/lysbuf.toml input --corner tt --at level=0.17,0.5,0.83`, extracted, 100 kHz), because the follower bootstraps the pairs' gate capacitance. While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 29.3 mV beyond its final value, on a falling step at ss_hot. Kicks on rising steps are 11.7 to 19.0 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
+The in pin loads the monitor node with the capacitance in the table below, read at 100 kHz while the pad follows. It lies between 0.67 to 1.00 pF over the input range and the corners. The PMOS pair's wells sit at a fixed level that a replica of the current switch sets, so the pair's gate capacitance does not step where the switch takes the tail, and a source resistance sees an almost linear load.
+
+| Input level (of VDD) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.1 | 0.82 | 0.74 | 0.82 | 0.79 | 0.78 |
+| 0.17 | 0.78 | 0.82 | 0.72 | 0.82 | 0.67 |
+| 0.25 | 0.72 | 0.76 | 0.70 | 0.74 | 0.74 |
+| 0.3 | 0.77 | 0.73 | 0.74 | 0.81 | 0.80 |
+| 0.35 | 0.82 | 0.78 | 0.79 | 0.83 | 0.83 |
+| 0.4 | 0.82 | 0.81 | 0.82 | 0.79 | 0.84 |
+| 0.45 | 0.79 | 0.80 | 0.84 | 0.75 | 0.81 |
+| 0.5 | 0.76 | 0.76 | 0.82 | 0.74 | 0.77 |
+| 0.6 | 0.75 | 0.74 | 0.77 | 0.77 | 0.75 |
+| 0.7 | 0.78 | 0.76 | 0.76 | 0.82 | 0.77 |
+| 0.83 | 0.85 | 0.81 | 0.79 | 0.92 | 0.85 |
+| 0.9 | 0.90 | 0.85 | 0.82 | 1.00 | 0.91 |
+
+Capacitance in pF at 100 kHz, from the input bench in `signoff sim signoff/lysbuf.toml input --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at level=0.1,0.17,0.25,0.3,0.35,0.4,0.45,0.5,0.6,0.7,0.83,0.9 --out build/signoff/input_loading` (extracted).
+
+![in pin capacitance against the input level](datasheet/input.png)
+
+While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 7.64 mV beyond its final value, on a falling step at ff_hot. Kicks on rising steps are 0.493 to 1.8 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Supply rejection and distortion
 
-Supply rejection at 100 kHz is 44.8 dB at tt and at least 41.5 dB at every corner (ss_cold). Ripple on vss, with the input and the load on a quiet ground, is rejected by only 27.7 dB at ss_cold:
+Supply rejection at 100 kHz is 44.2 dB at tt and at least 40.6 dB at every corner (ss_cold). Ripple on vss, with the input and the load on a quiet ground, is rejected by only 27.2 dB at ss_cold:
 
 | Corner | Ripple on vdd (dB) | Ripple on vss (dB) |
 |---|---|---|
-| tt | 44.8 | 30.8 |
-| ss_cold | 41.5 | 27.7 |
-| ss_hot | 42.8 | 29.2 |
-| ff_cold | 47.1 | 32.7 |
-| ff_hot | 47.5 | 33.4 |
+| tt | 44.2 | 30.2 |
+| ss_cold | 40.6 | 27.2 |
+| ss_hot | 42.2 | 28.6 |
+| ff_cold | 46.6 | 32.3 |
+| ff_hot | 47.0 | 32.9 |
 
 Rejection of 1 V at 100 kHz, from the psrr bench in `signoff run signoff/lysbuf.toml` (extracted).
 
-Most of the Miller capacitance returns to cn, which is referred to vss, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). The two rails share one budget: the rejections add up to what the loop gain at 100 kHz gives, so moving a piece of Miller capacitance from cn to cp buys ground rejection with supply rejection. A monitor node referred to the tester's ground therefore sees ground ripple less attenuated than supply ripple, by the difference in the table. THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF, from a 10 kOhm source, is -60.8 dBc at tt (extracted, thd_transistor row). The figure holds for that source resistance. The in pin's capacitance rises above the handover, where the idle PMOS pair's gate capacitance is no longer bootstrapped, and the NMOS pair's gm is set a little above the PMOS pair's so that the loop's error cancels the drop that this current makes across 10 kOhm. Driven directly, the pin shows the loop's error alone, which doc/distortion.md records beside the 10 kOhm figure, with the hot corners and runs at 0.4 Vpp about several levels (`make distortion`, extracted). The load's return makes no difference there, so the output stage does not set the figure. The model gives -62.3 dBc at the same point (thd row), and `make distortion` records it over frequency and amplitude.
+Most of the Miller capacitance returns to cn, which is referred to vss, because ripple on cp, which follows vdd, reaches the integrating node through Ccp (doc/psrr.md). The two rails share one budget: the rejections add up to what the loop gain at 100 kHz gives, so moving a piece of Miller capacitance from cn to cp buys ground rejection with supply rejection. A monitor node referred to the tester's ground therefore sees ground ripple less attenuated than supply ripple, by the difference in the table. THD for 1 Vpp at 100 kHz into 10 kOhm and 20 pF is -61.8 dBc at tt (extracted, thd_transistor row), the worse of the in pin driven directly and through 10 kOhm. The pad carries the loop's error, which follows the crossover over the input level, and the drop that the pin's current makes across the source. doc/distortion.md records both sources at tt, ss_cold, ss_hot and ff_hot, and runs at 0.4 Vpp about several levels and with the load returned to the sine's centre (`make distortion`, extracted). The load's return makes no difference there, so the output stage does not set the figure. The model gives -64.7 dBc at the same point (thd row), and `make distortion` records it over frequency and amplitude.
 
 ## Model
 
@@ -135,35 +159,35 @@ The model bench fits the parameters at each corner to block runs of the extracte
 
 | Condition | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|---|
-| Pad minus in at 0.3 of VDD | mV | 0.000581 / 0.0166 | 0.0252 / 0.0458 | -0.0372 / -0.0204 | 0.0234 / 0.0361 | -0.155 / -0.134 | model_offset_agreement |
-| Pad minus in at the handover's middle | mV | -0.0452 / -0.00888 | -0.0279 / 0.0117 | -0.135 / -0.0722 | -0.00445 / 0.0209 | -0.216 / -0.159 | model_offset_agreement |
-| Pad minus in at 0.7 of VDD | mV | -0.131 / -0.0977 | -0.119 / -0.0938 | -0.246 / -0.178 | -0.0839 / -0.0604 | -0.345 / -0.286 | model_offset_agreement |
-| End-point gain error, 0.15 V to VDD - 0.15 V | % | -0.0162 / -0.0252 | -0.0208 / -0.0248 | -0.0264 / -0.044 | -0.0121 / -0.0182 | -0.0216 / -0.046 | model_gain_error_agreement |
-| Crossover at 0.17 of VDD | MHz | 2.71 / 2.7 | 1.8 / 1.83 | 2.15 / 2.2 | 3.69 / 3.62 | 3.85 / 3.84 | model_loop_agreement |
-| Crossover at 0.83 of VDD | MHz | 3.03 / 3.09 | 2.01 / 2.07 | 2.18 / 2.26 | 4.19 / 4.25 | 4.17 / 4.28 | model_loop_agreement |
-| Phase margin at 0.17 of VDD | deg | 70.3 / 68.2 | 74.2 / 74.0 | 69.3 / 68.8 | 67.5 / 65.2 | 64.1 / 60.7 | model_margin_agreement |
-| Phase margin at 0.83 of VDD | deg | 68.1 / 68.0 | 72.4 / 73.8 | 69.1 / 71.9 | 64.6 / 63.0 | 62.1 / 61.3 | model_margin_agreement |
-| Settling of the 1 V step, rising | us | 0.659 / 0.597 | 1.18 / 1.09 | 0.754 / 0.725 | 0.582 / 0.52 | 0.44 / 0.4 | model_settle_agreement |
-| Settling of the 1 V step, falling | us | 0.646 / 0.613 | 1.17 / 1.08 | 0.706 / 0.666 | 0.575 / 0.58 | 0.441 / 0.42 | model_settle_agreement |
-| THD, 1 Vpp at 100 kHz | dBc | -62.3 / -60.8 | - | - | - | - | model_thd_agreement |
-| THD, 1 Vpp at 30 kHz | dBc | -72.6 / -72.3 | - | - | - | - | model_thd_agreement |
-| THD, 0.4 Vpp at 100 kHz | dBc | -60.8 / -61.3 | - | - | - | - | model_thd_agreement |
+| Pad minus in at 0.3 of VDD | mV | 0.000679 / 0.0155 | 0.0248 / 0.0449 | -0.037 / -0.0205 | 0.02 / 0.034 | -0.154 / -0.132 | model_offset_agreement |
+| Pad minus in at the handover's middle | mV | -0.0415 / -0.00771 | -0.0197 / 0.0177 | -0.131 / -0.0722 | 0.00125 / 0.0255 | -0.212 / -0.16 | model_offset_agreement |
+| Pad minus in at 0.7 of VDD | mV | -0.134 / -0.1 | -0.122 / -0.0962 | -0.253 / -0.184 | -0.0854 / -0.0614 | -0.357 / -0.297 | model_offset_agreement |
+| End-point gain error, 0.15 V to VDD - 0.15 V | % | -0.0164 / -0.0256 | -0.021 / -0.0251 | -0.0271 / -0.0451 | -0.012 / -0.0183 | -0.0225 / -0.0447 | model_gain_error_agreement |
+| Crossover at 0.17 of VDD | MHz | 2.78 / 2.79 | 1.85 / 1.88 | 2.22 / 2.27 | 3.8 / 3.82 | 3.99 / 4.04 | model_loop_agreement |
+| Crossover at 0.83 of VDD | MHz | 2.89 / 2.91 | 1.92 / 1.94 | 2.08 / 2.13 | 3.97 / 3.99 | 3.99 / 4.03 | model_loop_agreement |
+| Phase margin at 0.17 of VDD | deg | 69.6 / 69.2 | 73.6 / 74.5 | 69.6 / 69.6 | 65.8 / 66.1 | 63.1 / 61.8 | model_margin_agreement |
+| Phase margin at 0.83 of VDD | deg | 68.8 / 68.1 | 72.9 / 73.6 | 70.8 / 72.2 | 64.8 / 62.9 | 63.1 / 61.5 | model_margin_agreement |
+| Settling of the 1 V step, rising | us | 0.711 / 0.694 | 1.27 / 1.25 | 0.804 / 0.816 | 0.647 / 0.555 | 0.476 / 0.433 | model_settle_agreement |
+| Settling of the 1 V step, falling | us | 0.603 / 0.585 | 1.1 / 1.04 | 0.67 / 0.655 | 0.551 / 0.467 | 0.415 / 0.376 | model_settle_agreement |
+| THD, 1 Vpp at 100 kHz | dBc | -64.7 / -63.6 | - | - | - | - | model_thd_agreement |
+| THD, 1 Vpp at 30 kHz | dBc | -75.3 / -74.7 | - | - | - | - | model_thd_agreement |
+| THD, 0.4 Vpp at 100 kHz | dBc | -63.6 / -63.1 | - | - | - | - | model_thd_agreement |
 
 Model / macro, from the model and thd benches in `signoff run signoff/lysbuf.toml` (model, and extracted macro).
 
-The offsets agree within 0.0681 mV, the gain error within 0.0244 points of %, the crossovers within 3.61%, the phase margins within 3.41 deg, the settling within 12.0% and the distortion within 1.5 dB, each at its worst corner. The wake-up through the wake bench's ten cases agrees within 11.2%.
+The offsets agree within 0.0688 mV, the gain error within 0.0222 points of %, the crossovers within 2.21%, the phase margins within 1.91 deg, the settling within 18.1% and the distortion within 1.11 dB, each at its worst corner. The wake-up through the wake bench's ten cases agrees within 10.3%.
 
-The model's loop is the loop broken at the pairs' gates, which is what the stability rows judge. Read through the closed-loop formula v(sns)/(v(in) - v(sns)), which the loop bench prints beside its own figures, the macro shows a few degrees more phase margin, because the rail-to-rail stage also answers to the common level of its inputs. The model has no common-level path. Its settling on the settle bench's step is slower than the macro's on every edge but one, by up to 12.0%. The model does not cover noise, supply and ground rejection, mismatch, the clamps and the pad's behaviour beyond the rails, or the macro's first stage during the bias start (model_wake_after_ready).
+The model's loop is the loop broken at the pairs' gates, which is what the stability rows judge. Read through the closed-loop formula v(sns)/(v(in) - v(sns)), which the loop bench prints beside its own figures, the macro shows a few degrees more phase margin, because the rail-to-rail stage also answers to the common level of its inputs. The model has no common-level path. Its settling on the settle bench's step is slower than the macro's on every edge but one, by up to 18.1%. The model does not cover noise, supply and ground rejection, mismatch, the clamps and the pad's behaviour beyond the rails, or the output pair's switch-in at the ready edge (model_wake_after_ready).
 
 ## Power-down
 
-With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, the summing nodes are pulled to the rails and the NMOS pair's tail to vdd, so a tester can drive the pad with fast edges and no node floats. The supply current is 1.05 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.162 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
+With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, the summing nodes are pulled to the rails, and both input pairs' tails are held near their running levels by weak currents that the pairs carry from those pulls, so a tester can drive the pad with fast edges and no node floats. The holds take about 2 uA of the powered-down current at the fast corners. The supply current is 3.44 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.16 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
 
-At wake-up the folded cascode is released as en rises, and the bias holds both output gates and MPo's supply switch until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2, up to 0.508 V beyond its start and final values at ff_cold, and then the buffer slews it to the input. Wake-up takes 3.29 us at the worst corner (ss_cold). Both figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
+At wake-up the folded cascode and both class-AB stacks are released as en rises, and the bias holds both output gates, MPo's supply switch and the output pair's gates off until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2, up to 0.499 V beyond its start and final values at ff_cold, and then the buffer slews it to the input. Wake-up takes 3.32 us at the worst corner (ss_cold). After the ready edge the pad still moves up to 66.9 mV away from its final value (ff_hot), because the output pair, switched in from off, turns MPo on ahead of MNo (doc/failures/release_kick.md). While the bias starts, the pairs' tails move and their gate capacitance throws charge into the in pin: through 10 kOhm the pin departs from its source by up to 30.2 mV (ff_hot), and a monitor node with a filter capacitor or a higher impedance carries that charge for its own time constant. These figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Layout
 
-The macro is 478.76 x 147.41 um, from the LEF that `make layout` writes. doc/layout.md describes the floorplan and the matching.
+The macro is 545.8 x 156.71 um, from the LEF that `make layout` writes. doc/layout.md describes the floorplan and the matching.
 
 ![layout](layout.png)
 
