@@ -104,8 +104,11 @@ Runs kept outside CI, each a make target whose record is committed in doc/:
 | `make handover` | doc/handover.md | the loop by double injection on probed copies that hold the current switch, the adder, the switch mirror, the summing mirror, the top sources and each pair in turn, at tt, ff_cold and ff_hot and four levels, extracted |
 | `make crossings` | doc/crossings.md | each bench's shortest case at ff with 1.62 V and 125 C, sf and fs cold, ss with low passives and ff with high ones |
 | `make picture` | doc/layout.png | a picture of the drawn macro |
+| `make wake_record` | doc/wake.md, doc/wake_tail.png | the wake bench at ss_hot with the NMOS pair's tail beside the pad, every case, extracted |
 | `make distortion` | doc/distortion.md | the model's THD from 10 kHz to 1 MHz and 0.1 to 1.4 Vpp at tt, and the extracted macro beside it at 100 kHz with 1 and 0.4 Vpp and at 30 kHz with 1 Vpp; the extracted macro at tt, ss_cold, ss_hot and ff_hot, at 0.4 Vpp about four levels and with the load returned to the sine's centre, each case with the in pin driven directly and through 10 kOhm |
 | `make datasheet` | doc/datasheet.md, doc/datasheet/*.png | the datasheet's table from the last sign-off run, its curves, and the in pin's capacitance at twelve input levels and every corner (extracted) |
+
+A design attempt on an unmet row is a patch in doc/attempts/ on the commit that its Base line names, with a record beside it. `make attempt PATCH=doc/attempts/NAME.patch RUN="BENCH --corner CORNER"` (bench/attempt.sh) applies it to a copy of that commit in build/attempts/NAME, builds the copy's layout and runs `signoff sim` there, so every figure in an attempt's record can be rerun.
 
 At the crossings every row holds on the extracted macro, supply rejection included (42.3 dB at least, at sf_cold) and the phase margin by double injection at VDD/2 (59.7 deg at least, at ff with 1.62 V and 125 C), except the quiescent power at the two fast hot crossings (528 and 557 uW, a row the specification binds at tt only) and the rows that are unmet at the corners as well (loop_gain_high and the stretch rows), which are listed in signoff/pending.
 
@@ -131,9 +134,9 @@ The SKY130 models are read from the PDK under $PDK_ROOT. signoff supplies models
 | layout/ | the gdstk layout script: one module a block, the top in lysbuf.py, and lef.py, which has Magic write the LEF |
 | model/ | the Verilog-A model |
 | datasheet/ | the scripts that fill the datasheet's table and draw its curves |
-| bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches |
-| lysbuf_meas/ | raw-file reader, the settling, wake-up, start-up and clamp measurements, and the model bench |
-| sizing/ | gm/ID sweeps and the sizing script |
+| bench/ | plain ngspice decks, one a bench; bench/blocks/ holds block-level benches; the crossings and design-attempt runners |
+| lysbuf_meas/ | raw-file reader, the settling, wake-up, start-up, clamp and distortion measurements, the loop and handover benches, and the model bench |
+| sizing/ | gm/ID sweeps, the sizing script, and the reports of the headroom, offset, supply-path and handover records |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | review table, design notes, records of the runs outside CI, attempts on unmet rows |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes itself |
