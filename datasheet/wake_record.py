@@ -10,8 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 # The script runs as datasheet/wake_record.py, so the project's root is not on the path by itself.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lysbuf_meas.__main__ import input_case, kick_case, wake_figures  # noqa: E402
-from lysbuf_meas.measure import MeasureError, crossing, crossings  # noqa: E402
+from lysbuf_meas.__main__ import enable_start, input_case, kick_case, release_time, wake_figures  # noqa: E402
+from lysbuf_meas.measure import MeasureError  # noqa: E402
 from lysbuf_meas.raw import RawError, read_vectors  # noqa: E402
 
 VECTORS = ["time", "v(en)", "v(vins)", "v(in)", "v(pad)", "v(xdut.enb)"]
@@ -32,13 +32,8 @@ class RecordError(Exception):
 def tail_figures(vectors):
     """tailn 1 us after en rises and at the ready edge, and when it last comes within SETTLED of its end."""
     time, enable, tail = vectors["time"], vectors["v(en)"], vectors["v(xdut.xin.tailn)"]
-    half = float(enable.max()) / 2
-    start = crossing(time, enable, half, "rising", which="last")
-    falls = crossings(time, vectors["v(xdut.enb)"], half, "falling")
-    falls = falls[falls > start]
-    if falls.size == 0:
-        raise MeasureError("enb never falls after en rises")
-    ready = float(falls[-1])
+    start = enable_start(time, enable)
+    ready = release_time(time, enable, vectors["v(xdut.enb)"])
     after = time >= start
     away = np.flatnonzero(np.abs(tail[after] - tail[-1]) > SETTLED)
     level = 0.0 if away.size == 0 else float(time[after][min(away[-1] + 1, after.sum() - 1)]) - start

@@ -91,11 +91,16 @@ def wake_case(path):
     return wake_figures(read_vectors(path, WAKE_VECTORS))
 
 
+# the last rise of en through half its swing, where every wake figure starts
+def enable_start(time, enable):
+    return crossing(time, enable, float(enable.max()) / 2, "rising", which="last")
+
+
 # A buffer that does not wake is a failing part, not a failed measurement. Its wake-up
 # time is at least the rest of the record, which runs well past the limit.
 def wake_figures(vectors):
     time, enable, pad = vectors["time"], vectors["v(en)"], vectors["v(pad)"]
-    start = crossing(time, enable, enable.max() / 2, "rising", which="last")
+    start = enable_start(time, enable)
     jump = excursion(time, pad, start)
     final = float(pad[-1])
     mismatch = final - float(vectors["v(in)"][-1])
@@ -111,7 +116,7 @@ def wake_figures(vectors):
 # The Verilog-A model has no enb, so the model bench times its wake-up with wake_case alone.
 def release_time(time, enable, release):
     half = float(enable.max()) / 2
-    start = crossing(time, enable, half, "rising", which="last")
+    start = enable_start(time, enable)
     falls = crossings(time, release, half, "falling")
     falls = falls[falls > start]
     if falls.size == 0:
@@ -123,9 +128,7 @@ def release_time(time, enable, release):
 # The pin's departure from its source after the last enable edge, from the bias start on.
 def input_case(vectors):
     time = vectors["time"]
-    enable = vectors["v(en)"]
-    start = crossing(time, enable, float(enable.max()) / 2, "rising", which="last")
-    return input_kick(time, vectors["v(in)"], vectors["v(vins)"], start)
+    return input_kick(time, vectors["v(in)"], vectors["v(vins)"], enable_start(time, vectors["v(en)"]))
 
 
 # A case whose enb never falls has no kick to measure. Its wake figures still stand, so a buffer
