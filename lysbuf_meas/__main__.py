@@ -11,7 +11,7 @@ from .raw import RawError, read_raw, read_vectors
 
 SETTLE_BAND = 1e-3     # V, 0.1% of the 1 V step
 WAKE_BAND = 1e-3       # fraction of the final pad voltage
-WAKE_MATCH = 10e-3     # V, pad against input at the end
+FOLLOW_MATCH = 10e-3   # V, pad against input where a settling window or a wake record ends
 STARTUP_BAND = 1e-3    # fraction of the final value
 EDGE_MARGIN = 1e-3     # fraction of the input step
 THD_FREQUENCY = 100e3  # Hz, the distortion deck's sine
@@ -51,8 +51,10 @@ def edge_start(time, source, start, middle, previous):
     return crossing(time[:stop], source[:stop], level + margin, "rising", which="last")
 
 
+# A pad that does not follow the input is a failing part, as in wake_figures: the edge's
+# settling time is its whole window, however flat the pad lies.
 def settle_edges(path):
-    """The worst settling time of each edge direction in a settle deck's record, in s."""
+    """The worst settling time of each edge direction in a settle deck's record, in s, and notes."""
     vectors = read_vectors(path, ["time", "v(in)", "v(pad)"])
     time, source, pad = vectors["time"], vectors["v(in)"], vectors["v(pad)"]
     level = (source.min() + source.max()) / 2
@@ -64,24 +66,30 @@ def settle_edges(path):
         if not any(edge == direction for _, edge in edges):
             raise BenchError(f"{path.name}: input has no {direction} edge through {level:g} V")
 
-    results = {"rise": [], "fall": []}
+    results, notes = {"rise": [], "fall": []}, []
     for index, (start, direction) in enumerate(edges):
         end = float(time[-1])
         try:
             if index + 1 < len(edges):
                 end = edge_start(time, source, start, edges[index + 1][0], direction)
-            results[direction].append(settle_time(time, pad, start, SETTLE_BAND, end=end))
+            settled = settle_time(time, pad, start, SETTLE_BAND, end=end)
+            mismatch = float(np.interp(end, time, pad) - np.interp(end, time, source))
+            if abs(mismatch) > FOLLOW_MATCH:
+                settled = end - start
+                notes.append(f"{direction} edge at {microseconds(start)} us did not settle within "
+                             f"{microseconds(settled)} us: pad ends {mismatch * 1e3:+.3g} mV from the input")
+            results[direction].append(settled)
         except MeasureError as error:
             raise BenchError(f"{path.name}: {direction} edge at {start * 1e6:.6g} us: {error}") from None
-    return {direction: max(times) for direction, times in results.items()}
+    return {direction: max(times) for direction, times in results.items()}, notes
 
 
 def settle(folder):
-    edges = settle_edges(folder / "settle.raw")
+    edges, notes = settle_edges(folder / "settle.raw")
     rise, fall = edges["rise"], edges["fall"]
     return [f"settle_us = {microseconds(max(rise, fall))}",
             f"settle_rise_us = {microseconds(rise)}",
-            f"settle_fall_us = {microseconds(fall)}"]
+            f"settle_fall_us = {microseconds(fall)}"] + [f"# {note}" for note in notes]
 
 
 WAKE_VECTORS = ["time", "v(en)", "v(in)", "v(pad)"]
@@ -104,7 +112,7 @@ def wake_figures(vectors):
     jump = excursion(time, pad, start)
     final = float(pad[-1])
     mismatch = final - float(vectors["v(in)"][-1])
-    if abs(mismatch) > WAKE_MATCH:
+    if abs(mismatch) > FOLLOW_MATCH:
         return float(time[-1]) - start, jump, f"pad ends {mismatch * 1e3:+.3g} mV from the input"
     try:
         return settle_time(time, pad, start, WAKE_BAND * abs(final)), jump, None

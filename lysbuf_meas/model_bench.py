@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -84,7 +85,9 @@ def sweep_deck(header, netlist, vdd, model=None):
 
 def bench_copy(path, header, netlist, model=None):
     """A bench deck with the macro or the model in place of the schematic's top."""
-    text = path.read_text()
+    # a fixture that the deck shares with another bench is read in, so its top can be replaced
+    text = re.sub(r"^\.include \$ROOT/(bench/\S+)$", lambda found: (ROOT / found[1]).read_text(), path.read_text(),
+                  flags=re.M)
     for line in (".include $ROOT/circuit/lysbuf.sp", "xdut in en pad vdd 0 lysbuf", ".control\n"):
         if line not in text:
             raise BenchError(f"{path}: no line '{line.strip()}' to take the device under test from")
@@ -427,7 +430,7 @@ def settle_agreement(macro, model):
 
 def edges_of(path):
     try:
-        return settle_edges(path)
+        return settle_edges(path)[0]
     except RecordError as error:
         raise BenchError(f"{path.parent}/{error}") from None
 

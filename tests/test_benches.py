@@ -105,6 +105,34 @@ def test_settle_still_moving(tmp_path):
     failure(bench("settle", tmp_path), "settle.raw: fall edge at 21.001 us: not settled")
 
 
+def test_settle_pad_not_at_input(tmp_path):
+    # A buffer that never wakes leaves the pad at VDD/2, where the load holds it flat. Each
+    # edge must then give its whole window, so the row fails, never a short time.
+    record = step_record([(1e-6, 0.1e-6), (11e-6, 0.1e-6)])
+    record["v(pad)"][:] = VDD / 2
+    write_raw(tmp_path / "settle.raw", [(TRAN, record)])
+    run = bench("settle", tmp_path)
+    result = figures(run)
+    assert result["settle_rise_us"] == pytest.approx(10, rel=1e-3)
+    assert result["settle_fall_us"] == pytest.approx(30 - 11.001, rel=1e-3)
+    assert result["settle_us"] == result["settle_fall_us"]
+    assert "# rise edge at 1.001 us did not settle within 9.99" in run.stdout
+    assert "# fall edge at 11.001 us did not settle within 18.999 us: pad ends +500 mV from the input" in run.stdout
+
+
+def test_settle_pad_stuck_high(tmp_path):
+    # The pad follows the rise, then stays up: only the fall edge fails.
+    record = step_record([(1e-6, 0.1e-6), (11e-6, 0.1e-6)])
+    record["v(pad)"] = np.where(record["time"] > 11e-6, VDD / 2 + 0.5, record["v(pad)"])
+    write_raw(tmp_path / "settle.raw", [(TRAN, record)])
+    run = bench("settle", tmp_path)
+    result = figures(run)
+    assert result["settle_rise_us"] == pytest.approx(0.1 * np.log(1000), rel=1e-2)
+    assert result["settle_fall_us"] == pytest.approx(30 - 11.001, rel=1e-3)
+    assert "# fall edge at 11.001 us did not settle" in run.stdout
+    assert "pad ends +1e+03 mV from the input" in run.stdout
+
+
 def test_settle_without_pad(tmp_path):
     record = step_record([(1e-6, 0.1e-6), (11e-6, 0.1e-6)])
     del record["v(pad)"]
