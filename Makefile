@@ -11,7 +11,7 @@ GDS := build/gds/lysbuf.gds
 # Recipes, and the posts that signoff starts, take python3 from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths handover crossings wake_record attempt distortion datasheet pytest signoff test clean
+.PHONY: all venv tables sizes model layout picture sim headroom offset_record psrr_paths handover crossings ready_record wake_record attempt distortion datasheet pytest signoff test clean
 
 all: sizes
 
@@ -93,6 +93,9 @@ handover: venv layout
 
 crossings: venv
 	bench/crossings.sh
+
+ready_record: venv
+	bench/ready_record.sh
 
 # Generated: doc/wake.md and doc/wake_tail.png, the wake bench at ss_hot with the NMOS tail beside the pad
 # signoff sim exits 1 when a run misses a row (the stretch kick rows), which is a record here, not a failure

@@ -68,15 +68,24 @@ xmnd4 vsw enbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * READY
 * enb is held high until vbn runs, so the output devices stay off while the reference starts
-* and the pad does not jump toward a rail at enable
+* and the pad does not jump toward a rail at enable. xmrn sinks twice what xmrp sources, both
+* copies of the reference drawn as their mirrors' units, so the ratio holds over supply,
+* temperature and process.
+* keeper, holds rdyb up while no reference current flows
 xmrw1 rdyb vss rw1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrw2 rw1 vss rw2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrw3 rw2 vss rw3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrw4 rw3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrs rdyb ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Half the old 4/2, so enb falls about 0.1 to 0.2 us later, once the folded cascode has settled:
-* released earlier, the output stage starts from an unsettled first stage and the pad moves the wrong way.
-xmrn rdyb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter of the reference, one unit of the mirror row
+xmrp rdp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cut once rdy is up, so a running part stays released while supply and temperature move
+xmrk rdyb rdy rdp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half of xmdn
+xmrn rdyb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Delays the release by about 30 ns at tt. Released earlier, the pad moves 104 mV after the
+* ready edge at ss_cold with in at 0.75 of VDD (schematic).
+xmrc vdd rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr1p rdy rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr1n rdy rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmr2p enb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -66,6 +66,8 @@ def bias():
         (fet("xmrw2", "pfet_01v8"), ("rw1", "rw2", "vss", "vdd")),
         (fet("xmrw3", "pfet_01v8"), ("rw3", "rw2", "vss", "vdd")),
         (fet("xmrw4", "pfet_01v8"), ("rw3", "vdd", "vss", "vdd")),
+        (fet("xmrk", "pfet_01v8"), ("rdp", "rdyb", "rdy", "vdd")),
+        (fet("xmrc", "pfet_01v8"), ("vdd", "vdd", "rdyb", "vdd")),
     ]
 
     # Matched mirror row: units the size of xmdpc, all in the same orientation and mirrored
@@ -81,7 +83,11 @@ def bias():
         order = list(mirrors) if turn % 2 == 0 else list(mirrors)[::-1]
         half += [instance for instance in order if units[instance] > 2 * turn]
     mirror = [("xmdpc", ("vdd", mirrors[instance], "vbp", "vdd")) for instance in half]
-    mirror = mirror + [("xmdpc", ("vdd", "vbpc", "vbpc", "vdd"))] + mirror[::-1]
+    # xmrp, the ready detector's single unit, sits beside xmdpc at the row's middle
+    if size["xmrp"] != size["xmdpc"]:
+        raise ValueError("xmrp is not one xmdpc unit")
+    middle = [("xmdpc", ("vdd", "vbpc", "vbpc", "vdd")), ("xmdpc", ("vdd", "rdp", "vbp", "vdd"))]
+    mirror = mirror + middle + mirror[::-1]
 
     # resistors split into two series segments of half the length
     for instance in ("xrb", "xrsw"):
@@ -101,8 +107,8 @@ def bias():
     under_pmos = Channel(over_nmos.top + gap, ["enbi", "en", "ena", "vbp", "vbpc", "sux", "su2", "vdd",
                                                "rdyb", "rdy", "enb", "rw2", "vss"])
     pmos_y = under_pmos.top + gap
-    over_pmos = Channel(pmos_y + height(parts, pmos) + gap, ["vdd", "su1", "su3", "rw1", "rw3"])
-    under_mirror = Channel(over_pmos.top + gap, ["vbp", "nref", "vbn", "vbnc", "vsw", "vbpc"],
+    over_pmos = Channel(pmos_y + height(parts, pmos) + gap, ["vdd", "su1", "su3", "rw1", "rw3", "rdp"])
+    under_mirror = Channel(over_pmos.top + gap, ["vbp", "nref", "vbn", "vbnc", "vsw", "vbpc", "rdp"],
                            pins=["vbp", "vbpc", "vbn", "vbnc", "vsw"])
     mirror_y = under_mirror.top + gap
     vdd = Rail("vdd", mirror_y + height(parts, mirror) + gap)
