@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-corners=ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives
+corners=ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,tt_cold_high_supply,ss_cold_high_supply,ff_high_passives
 # The offset bench is left out: it is a mismatch row, judged at tt.
 runs=("settle swing wake power offstate esd psrr" "startup --at ramp_us=1" "loop --at level=0.5")
 record=doc/crossings.md
@@ -17,7 +17,8 @@ status=0
   echo "printed. The configuration includes signoff/lysbuf.toml, whose one cell is the drawn macro, so"
   echo "'Configured netlists' is the extracted macro. Every row is judged at every crossing here, also"
   echo "the rows that the specification binds at one corner. The offset bench is not run here, because"
-  echo "its row is a mismatch row judged at tt."
+  echo "its row is a mismatch row judged at tt. The rows that set their own supply and temperature (those"
+  echo "at 1.98 V and -40 C) also run there with each crossing's process and passives."
   echo
   echo '```'
   for run in "${runs[@]}"; do

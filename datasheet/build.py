@@ -104,6 +104,20 @@ def place(value):
     return value["where"].split(" ")[0].rstrip(",")
 
 
+# the corner, and the supply and temperature where a row runs away from the corner's own
+def condition(value):
+    words = dict(word.split("=", 1) for word in value["where"].replace(",", "").split() if "=" in word)
+    moved = [f"{words['vdd']} V" if "vdd" in words else "", f"{words['temp']} C" if "temp" in words else ""]
+    moved = " and ".join(word for word in moved if word)
+    return f"{place(value)} at {moved}" if moved else place(value)
+
+
+# a mismatch row's values: each sample's, or one statistic over them
+STATISTICS = {"every": ", every one of {count} samples", "3sigma": ", 3 sigma of {count} samples",
+              "sigma": ", sigma of {count} samples", "sigma/mean": ", sigma over mean of {count} samples",
+              "mean": ", mean of {count} samples"}
+
+
 def table(values, rows, cell, run):
     lines = ["| Row | Limit | Least | Typical (tt) | Greatest | Where it runs | From |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
@@ -114,8 +128,10 @@ def table(values, rows, cell, run):
             continue
         numbers = [float(value["value"]) for value in found]
         typical = [float(value["value"]) for value in found if value["where"].startswith("tt")]
-        places = sorted({place(value) for value in found})
-        statistic = ", 3 sigma of 30 samples" if row.get("samples") else ""
+        places = sorted({condition(value) for value in found})
+        statistic = ""
+        if row.get("samples"):
+            statistic = STATISTICS[row.get("statistic", "every")].format(count=row["samples"])
         lines.append(f"| {name}{kind} | {bound(row)} | {min(numbers):.4g} | "
                      f"{', '.join(f'{number:.4g}' for number in typical) or '-'} | {max(numbers):.4g} | "
                      f"{', '.join(places)}{statistic} | {source(row, found, cell)} |")
@@ -194,7 +210,7 @@ def row_figure(values, name, statistic, corner=False, unit=None):
         pick = min if statistic == "least" else max
         chosen = pick(found, key=lambda value: float(value["value"]))
     if corner:
-        return place(chosen)
+        return condition(chosen)
     return number(convert(float(chosen["value"]), chosen["unit"], unit or chosen["unit"]))
 
 

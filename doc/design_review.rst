@@ -208,10 +208,10 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - Each stage is released by one edge: both sides of the folded cascode as en rises, both output gates and MPo's supply switch on the ready edge. The wake bench prints release_kick_mv: 21.7 to 71.0 mV over the corners, from 77.7 to 149.9 mV. The rest is the floating class-AB pair's turn-on, faster than the loop; it stays unmet.
      - release_kick row (stretch, listed in signoff/pending); wake_up row; tests/test_benches.py (release kick); note on the pad kick when the output stage is released
    * - F7
-     - The ready detector's ratio of two weak currents was never run with mismatch.
-     - moderate
-     - Checked in the review and sound. This work brought enbi and rdy out of the bias block as ports and changed none of its devices, so the run was not repeated.
-     - none beyond the review's own run
+     - At tt and ss, 1.98 V and -40 C, the detector's pull-up beat xmrn and the buffer never woke.
+     - serious
+     - xmrn sinks twice a matched reference copy, and the copy is cut once rdy rises.
+     - cold_high_supply rows, wake_up_mismatch, supply_move_error, doc/ready.md
    * - F8
      - Figures in the attempts and failure records came from scripts outside the project and a hand-edited deck.
      - moderate

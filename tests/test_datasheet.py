@@ -95,6 +95,28 @@ def test_unmeasured_row():
     assert found["model_crossover"] == "not measured"
 
 
+@pytest.mark.parametrize("row, label", [
+    ({"samples": 30, "statistic": "3sigma"}, "tt, 3 sigma of 30 samples"),
+    ({"samples": 30}, "tt, every one of 30 samples"),
+    ({"samples": 12, "statistic": "sigma"}, "tt, sigma of 12 samples"),
+    ({}, "tt"),
+])
+def test_where_names_the_statistic(row, label):
+    rows = {"wake": {"name": "wake", "figure": "wake.wake_us", "max": 10, "unit": "us", **row}}
+    text = table([value("wake", "tt", 1.2, "us", "configured")], rows, DRAWN, "run")
+    assert f"| {label} | extracted |" in text
+
+
+def test_where_names_a_moved_supply_and_temperature():
+    rows = {"wake": {"name": "wake", "figure": "wake.wake_us", "max": 10, "unit": "us"}}
+    values = [value("wake", "tt temp=-40 vdd=1.98", 1.5, "us", "configured"),
+              value("wake", "ss_cold ramp_us=1 temp=-40 vdd=1.98", 1.9, "us", "configured"),
+              value("wake", "ff_cold temp=125", 1.1, "us", "configured"), value("wake", "ff_hot level=0.5", 1.0, "us", "configured")]
+    assert "| ff_cold at 125 C, ff_hot, ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |" in table(
+        values, rows, DRAWN, "run")
+    assert row_figure(values, "wake", "greatest", corner=True) == "ss_cold at 1.98 V and -40 C"
+
+
 def test_unknown_netlist_fails():
     with pytest.raises(DatasheetError, match="'spice'"):
         table([value("settling", "tt", 0.66, "us", "spice")], ROWS, DRAWN, "run")

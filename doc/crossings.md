@@ -5,85 +5,139 @@ corner of bench/crossings.toml, without mismatch, and the lines below are what `
 printed. The configuration includes signoff/lysbuf.toml, whose one cell is the drawn macro, so
 'Configured netlists' is the extracted macro. Every row is judged at every crossing here, also
 the rows that the specification binds at one corner. The offset bench is not run here, because
-its row is a mismatch row judged at tt.
+its row is a mismatch row judged at tt. The rows that set their own supply and temperature (those
+at 1.98 V and -40 C) also run there with each crossing's process and passives.
 
 ```
-$ signoff sim bench/crossings.toml settle swing wake power offstate esd psrr --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-settle ff_low_supply_hot: settle_us=0.455, settle_rise_us=0.455, settle_fall_us=0.39452
-settle sf_cold: settle_us=0.96242, settle_rise_us=0.96242, settle_fall_us=0.79919
-settle fs_cold: settle_us=0.8936, settle_rise_us=0.84236, settle_fall_us=0.8936
-settle ss_low_passives: settle_us=0.67374, settle_rise_us=0.67374, settle_fall_us=0.54637
-settle ff_high_passives: settle_us=0.7187, settle_rise_us=0.7187, settle_fall_us=0.59864
+$ signoff sim bench/crossings.toml settle swing wake power offstate esd psrr --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,tt_cold_high_supply,ss_cold_high_supply,ff_high_passives --samples 0
+settle ff_low_supply_hot: settle_us=0.45499, settle_rise_us=0.45499, settle_fall_us=0.39452
+settle sf_cold: settle_us=0.96244, settle_rise_us=0.96244, settle_fall_us=0.7992
+settle fs_cold: settle_us=0.89326, settle_rise_us=0.84238, settle_fall_us=0.89326
+settle ss_low_passives: settle_us=0.67375, settle_rise_us=0.67375, settle_fall_us=0.54639
+settle tt_cold_high_supply: settle_us=0.79253, settle_rise_us=0.79253, settle_fall_us=0.67083
+settle ss_cold_high_supply: settle_us=1.4028, settle_rise_us=1.4028, settle_fall_us=0.92443
+settle ff_high_passives: settle_us=0.71871, settle_rise_us=0.71871, settle_fall_us=0.59866
 swing ff_low_supply_hot: pad_low=0.023052, pad_high=1.5819, out_low=0.14991, out_high=1.4692, source_low=0.15, source_high=1.47, low_v=0.023052, high_drop_v=0.038145, gain_error_pct=0.050636, gain_error_signed_pct=-0.050636
 swing sf_cold: pad_low=0.023797, pad_high=1.5811, out_low=0.15006, out_high=1.4697, source_low=0.15, source_high=1.47, low_v=0.023797, high_drop_v=0.038875, gain_error_pct=0.024796, gain_error_signed_pct=-0.024796
 swing fs_cold: pad_low=0.02386, pad_high=1.585, out_low=0.15008, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.02386, high_drop_v=0.034963, gain_error_pct=0.022833, gain_error_signed_pct=-0.022833
 swing ss_low_passives: pad_low=0.02062, pad_high=1.5848, out_low=0.15005, out_high=1.4698, source_low=0.15, source_high=1.47, low_v=0.02062, high_drop_v=0.03518, gain_error_pct=0.02272, gain_error_signed_pct=-0.02272
+swing tt_cold_high_supply: pad_low=0.028965, pad_high=1.9385, out_low=0.15007, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.028965, high_drop_v=0.04146, gain_error_pct=0.019679, gain_error_signed_pct=-0.019679
+swing ss_cold_high_supply: pad_low=0.032647, pad_high=1.9331, out_low=0.15008, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.032647, high_drop_v=0.046861, gain_error_pct=0.021423, gain_error_signed_pct=-0.021423
 swing ff_high_passives: pad_low=0.035787, pad_high=1.9299, out_low=0.14995, out_high=1.8291, source_low=0.15, source_high=1.83, low_v=0.035787, high_drop_v=0.050051, gain_error_pct=0.05097, gain_error_signed_pct=-0.05097
-wake ff_low_supply_hot: wake_us=1.2517, wake_excursion_v=0.39497, wake_input_kick_mv=19.25, release_kick_mv=56.728
-wake sf_cold: wake_us=3.0577, wake_excursion_v=0.40492, wake_input_kick_mv=12.32, release_kick_mv=13.484
-wake fs_cold: wake_us=2.5376, wake_excursion_v=0.40117, wake_input_kick_mv=11.215, release_kick_mv=13.627
-wake ss_low_passives: wake_us=2.7401, wake_excursion_v=0.4052, wake_input_kick_mv=12.521, release_kick_mv=14.227
-wake ff_high_passives: wake_us=1.3948, wake_excursion_v=0.48898, wake_input_kick_mv=22.444, release_kick_mv=56.157
-power ff_low_supply_hot: power_w=0.00052765, pad_v=0.80978, power_uw=527.65
+wake ff_low_supply_hot: wake_us=1.2286, wake_excursion_v=0.3802, wake_input_kick_mv=19.576, release_kick_mv=56.177
+wake sf_cold: wake_us=2.9928, wake_excursion_v=0.40496, wake_input_kick_mv=12.32, release_kick_mv=14.208
+wake fs_cold: wake_us=2.2788, wake_excursion_v=0.40166, wake_input_kick_mv=11.213, release_kick_mv=16.853
+wake ss_low_passives: wake_us=2.6513, wake_excursion_v=0.40526, wake_input_kick_mv=11.486, release_kick_mv=14.336
+wake tt_cold_high_supply: wake_us=1.5508, wake_excursion_v=0.46086, wake_input_kick_mv=13.995, release_kick_mv=18.177
+wake ss_cold_high_supply: wake_us=1.9398, wake_excursion_v=0.47763, wake_input_kick_mv=13.324, release_kick_mv=17.884
+wake ff_high_passives: wake_us=1.1994, wake_excursion_v=0.42751, wake_input_kick_mv=23.472, release_kick_mv=65.533
+power ff_low_supply_hot: power_w=0.00052781, pad_v=0.80978, power_uw=527.81
 power sf_cold: power_w=0.00021747, pad_v=0.80996, power_uw=217.47
 power fs_cold: power_w=0.00027277, pad_v=0.81, power_uw=272.76
 power ss_low_passives: power_w=0.00026927, pad_v=0.80997, power_uw=269.27
-power ff_high_passives: power_w=0.00055714, pad_v=0.98977, power_uw=557.14
-offstate ff_low_supply_hot: idd_low=-2.0749e-06, idd_high=-2.4041e-06, idd_return=-2.0749e-06, pad_low=2.1044e-09, pad_high=7.3507e-09, pad_return=2.1038e-09, idd_off_ua=2.404, pad_leak_ua=0.0073507, edge_excursion_v=0.14323, idd_peak_ma=0.55239
-offstate sf_cold: idd_low=-1.3737e-06, idd_high=-2.0584e-06, idd_return=-1.3737e-06, pad_low=-4.7783e-11, pad_high=4.7471e-11, pad_return=-4.7781e-11, idd_off_ua=2.0584, pad_leak_ua=4.7783e-05, edge_excursion_v=0.086428, idd_peak_ma=0.53653
-offstate fs_cold: idd_low=-1.2002e-06, idd_high=-1.8058e-06, idd_return=-1.2002e-06, pad_low=-5.4112e-11, pad_high=4.0079e-11, pad_return=-5.3981e-11, idd_off_ua=1.8058, pad_leak_ua=5.4112e-05, edge_excursion_v=0.092414, idd_peak_ma=0.53742
-offstate ss_low_passives: idd_low=-1.0762e-06, idd_high=-1.6275e-06, idd_return=-1.0762e-06, pad_low=-4.8307e-11, pad_high=4.6414e-11, pad_return=-4.8299e-11, idd_off_ua=1.6275, pad_leak_ua=4.8307e-05, edge_excursion_v=0.095299, idd_peak_ma=0.55618
-offstate ff_high_passives: idd_low=-2.8843e-06, idd_high=-3.4356e-06, idd_return=-2.8843e-06, pad_low=2.0793e-09, pad_high=9.0807e-09, pad_return=2.0787e-09, idd_off_ua=3.4356, pad_leak_ua=0.0090807, edge_excursion_v=0.15263, idd_peak_ma=0.66452
-esd ff_low_supply_hot: pad_rise_v=3.2585, drain_ratio=0.23212, sense_ratio=0.2359, pad_rise_on_v=3.2585, pad_rise_off_v=3.4387
-esd sf_cold: pad_rise_v=3.303, drain_ratio=0.29222, sense_ratio=0.30429, pad_rise_on_v=3.303, pad_rise_off_v=3.5123
-esd fs_cold: pad_rise_v=3.2981, drain_ratio=0.29102, sense_ratio=0.30405, pad_rise_on_v=3.2981, pad_rise_off_v=3.5117
-esd ss_low_passives: pad_rise_v=3.2182, drain_ratio=0.29994, sense_ratio=0.31401, pad_rise_on_v=3.2182, pad_rise_off_v=3.446
-esd ff_high_passives: pad_rise_v=3.4166, drain_ratio=0.21883, sense_ratio=0.22032, pad_rise_on_v=3.4166, pad_rise_off_v=3.5551
-psrr ff_low_supply_hot: supply_gain_db=-46.796, psrr_db=46.796, ground_gain_db=-32.87, ground_rejection_db=32.87
-psrr sf_cold: supply_gain_db=-42.297, psrr_db=42.297, ground_gain_db=-28.847, ground_rejection_db=28.847
-psrr fs_cold: supply_gain_db=-42.461, psrr_db=42.461, ground_gain_db=-30.009, ground_rejection_db=30.009
-psrr ss_low_passives: supply_gain_db=-44.74, psrr_db=44.74, ground_gain_db=-31.349, ground_rejection_db=31.349
+power tt_cold_high_supply: power_w=0.00038189, pad_v=0.98999, power_uw=381.89
+power ss_cold_high_supply: power_w=0.00031215, pad_v=0.98998, power_uw=312.15
+power ff_high_passives: power_w=0.00055748, pad_v=0.98977, power_uw=557.48
+offstate ff_low_supply_hot: idd_low=-2.075e-06, idd_high=-2.4042e-06, idd_return=-2.075e-06, pad_low=2.1044e-09, pad_high=7.3507e-09, pad_return=2.1038e-09, idd_off_ua=2.4042, pad_leak_ua=0.0073507, edge_excursion_v=0.14323, idd_peak_ma=0.55245
+offstate sf_cold: idd_low=-1.3737e-06, idd_high=-2.0584e-06, idd_return=-1.3737e-06, pad_low=-4.7783e-11, pad_high=4.7471e-11, pad_return=-4.7781e-11, idd_off_ua=2.0584, pad_leak_ua=4.7782e-05, edge_excursion_v=0.086428, idd_peak_ma=0.53654
+offstate fs_cold: idd_low=-1.2002e-06, idd_high=-1.8058e-06, idd_return=-1.2002e-06, pad_low=-5.4112e-11, pad_high=4.0079e-11, pad_return=-5.3981e-11, idd_off_ua=1.8058, pad_leak_ua=5.4111e-05, edge_excursion_v=0.092414, idd_peak_ma=0.53743
+offstate ss_low_passives: idd_low=-1.0762e-06, idd_high=-1.6275e-06, idd_return=-1.0762e-06, pad_low=-4.8307e-11, pad_high=4.6414e-11, pad_return=-4.8299e-11, idd_off_ua=1.6275, pad_leak_ua=4.8307e-05, edge_excursion_v=0.095298, idd_peak_ma=0.55619
+offstate tt_cold_high_supply: idd_low=-2.4416e-06, idd_high=-3.527e-06, idd_return=-2.4416e-06, pad_low=-6.8927e-11, pad_high=5.3828e-11, pad_return=-6.8823e-11, idd_off_ua=3.5269, pad_leak_ua=6.8927e-05, edge_excursion_v=0.099596, idd_peak_ma=0.69439
+offstate ss_cold_high_supply: idd_low=-2.0964e-06, idd_high=-3.0301e-06, idd_return=-2.0964e-06, pad_low=-6.8306e-11, pad_high=5.8688e-11, pad_return=-6.8292e-11, idd_off_ua=3.0301, pad_leak_ua=6.8306e-05, edge_excursion_v=0.10249, idd_peak_ma=0.66645
+offstate ff_high_passives: idd_low=-2.8845e-06, idd_high=-3.4358e-06, idd_return=-2.8845e-06, pad_low=2.0793e-09, pad_high=9.0807e-09, pad_return=2.0787e-09, idd_off_ua=3.4358, pad_leak_ua=0.0090807, edge_excursion_v=0.15263, idd_peak_ma=0.6646
+esd ff_low_supply_hot: pad_rise_v=3.2586, drain_ratio=0.23212, sense_ratio=0.23589, pad_rise_on_v=3.2586, pad_rise_off_v=3.4387
+esd sf_cold: pad_rise_v=3.3029, drain_ratio=0.29222, sense_ratio=0.30429, pad_rise_on_v=3.3029, pad_rise_off_v=3.5123
+esd fs_cold: pad_rise_v=3.298, drain_ratio=0.29102, sense_ratio=0.30406, pad_rise_on_v=3.298, pad_rise_off_v=3.5117
+esd ss_low_passives: pad_rise_v=3.218, drain_ratio=0.29994, sense_ratio=0.31403, pad_rise_on_v=3.218, pad_rise_off_v=3.446
+esd tt_cold_high_supply: pad_rise_v=3.2621, drain_ratio=0.29164, sense_ratio=0.30756, pad_rise_on_v=3.2621, pad_rise_off_v=3.512
+esd ss_cold_high_supply: pad_rise_v=3.3371, drain_ratio=0.28625, sense_ratio=0.29956, pad_rise_on_v=3.3371, pad_rise_off_v=3.5601
+esd ff_high_passives: pad_rise_v=3.4168, drain_ratio=0.21883, sense_ratio=0.22031, pad_rise_on_v=3.4168, pad_rise_off_v=3.5551
+psrr ff_low_supply_hot: supply_gain_db=-46.795, psrr_db=46.795, ground_gain_db=-32.87, ground_rejection_db=32.87
+psrr sf_cold: supply_gain_db=-42.298, psrr_db=42.298, ground_gain_db=-28.847, ground_rejection_db=28.847
+psrr fs_cold: supply_gain_db=-42.462, psrr_db=42.462, ground_gain_db=-30.009, ground_rejection_db=30.009
+psrr ss_low_passives: supply_gain_db=-44.74, psrr_db=44.74, ground_gain_db=-31.348, ground_rejection_db=31.349
+psrr tt_cold_high_supply: supply_gain_db=-44.209, psrr_db=44.209, ground_gain_db=-30.101, ground_rejection_db=30.101
+psrr ss_cold_high_supply: supply_gain_db=-42.028, psrr_db=42.028, ground_gain_db=-28.01, ground_rejection_db=28.01
 psrr ff_high_passives: supply_gain_db=-42.922, psrr_db=42.922, ground_gain_db=-28.949, ground_rejection_db=28.949
-row follower_typical, met: 0.962423 us (at most 1.5) at sf_cold; 5 values from 0.455 to 0.96242
-row settling, met: 0.962423 us (at most 1.5) at sf_cold; 5 values from 0.455 to 0.96242
-row swing_low, met: 0.0357872 V (at most 0.15) at ff_high_passives; 5 values from 0.02062 to 0.035787
-row swing_high, met: 0.050051 V (at most 0.15) at ff_high_passives; 5 values from 0.034963 to 0.050051
-row gain_error, met: 0.0509702 % (at most 0.2) at ff_high_passives; 5 values from 0.02272 to 0.05097
-row wake_up, met: 3.05771 us (at most 10) at sf_cold; 5 values from 1.2517 to 3.0577
-row quiescent_power, missed: 557.141 uW (at most 500) at ff_high_passives; 5 values from 217.47 to 557.14, 2 outside
-row off_current, met: 3.43557 uA (at most 5) at ff_high_passives; 5 values from 1.6275 to 3.4356
-row off_pad_leak, met: 0.00908067 uA (at most 1) at ff_high_passives; 5 values from 4.7783e-05 to 0.0090807
-row esd_pad_rise, met: 3.21821 V (at least 3) at ss_low_passives; 5 values from 3.2182 to 3.4166
-row esd_drain_ratio, met: 0.299938 (at most 0.5) at ss_low_passives; 5 values from 0.21883 to 0.29994
-row esd_sense_ratio, met: 0.314014 (at most 0.5) at ss_low_passives; 5 values from 0.22032 to 0.31401
-row psrr, met: 42.2975 dB (at least 40) at sf_cold; 5 values from 42.297 to 46.796
-row sleep_edge_excursion, met: 0.152635 V (at most 0.3) at ff_high_passives; 5 values from 0.086428 to 0.15263
-row psrr_corners, met: 42.2975 dB (at least 40) at sf_cold; 5 values from 42.297 to 46.796
-row ground_rejection, missed: 28.8468 dB (at least 40) at sf_cold; 5 values from 28.847 to 32.87, 5 outside
-row release_kick, missed: 56.7283 mV (at most 10) at ff_low_supply_hot; 5 values from 13.484 to 56.728, 5 outside
-row wake_input_kick, missed: 22.4443 mV (at most 5) at ff_high_passives; 5 values from 11.215 to 22.444, 5 outside
+wake ff_low_supply_hot temp=-40 vdd=1.98: wake_us=1.2608, wake_excursion_v=0.44128, wake_input_kick_mv=18.09, release_kick_mv=20.012
+wake sf_cold temp=-40 vdd=1.98: wake_us=1.8031, wake_excursion_v=0.4815, wake_input_kick_mv=17.138, release_kick_mv=15.919
+wake fs_cold temp=-40 vdd=1.98: wake_us=1.3284, wake_excursion_v=0.43739, wake_input_kick_mv=12.844, release_kick_mv=22.007
+wake ss_low_passives temp=-40 vdd=1.98: wake_us=1.5153, wake_excursion_v=0.47355, wake_input_kick_mv=13.331, release_kick_mv=18.411
+wake tt_cold_high_supply temp=-40 vdd=1.98: wake_us=1.5508, wake_excursion_v=0.46086, wake_input_kick_mv=13.995, release_kick_mv=18.177
+wake ss_cold_high_supply temp=-40 vdd=1.98: wake_us=1.9398, wake_excursion_v=0.47763, wake_input_kick_mv=13.324, release_kick_mv=17.884
+wake ff_high_passives temp=-40 vdd=1.98: wake_us=1.6353, wake_excursion_v=0.44983, wake_input_kick_mv=15.967, release_kick_mv=19.442
+settle ff_low_supply_hot temp=-40 vdd=1.98: settle_us=0.55453, settle_rise_us=0.55453, settle_fall_us=0.46663
+settle sf_cold temp=-40 vdd=1.98: settle_us=0.837, settle_rise_us=0.837, settle_fall_us=0.71575
+settle fs_cold temp=-40 vdd=1.98: settle_us=1.0919, settle_rise_us=1.0919, settle_fall_us=0.64046
+settle ss_low_passives temp=-40 vdd=1.98: settle_us=0.59461, settle_rise_us=0.59461, settle_fall_us=0.48786
+settle tt_cold_high_supply temp=-40 vdd=1.98: settle_us=0.79253, settle_rise_us=0.79253, settle_fall_us=0.67083
+settle ss_cold_high_supply temp=-40 vdd=1.98: settle_us=1.4028, settle_rise_us=1.4028, settle_fall_us=0.92443
+settle ff_high_passives temp=-40 vdd=1.98: settle_us=1.0085, settle_rise_us=1.0085, settle_fall_us=0.87521
+swing ff_low_supply_hot temp=-40 vdd=1.98: pad_low=0.025038, pad_high=1.9438, out_low=0.15007, out_high=1.8298, source_low=0.15, source_high=1.83, low_v=0.025038, high_drop_v=0.036212, gain_error_pct=0.018304, gain_error_signed_pct=-0.018304
+swing sf_cold temp=-40 vdd=1.98: pad_low=0.028941, pad_high=1.9361, out_low=0.15007, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.028941, high_drop_v=0.043921, gain_error_pct=0.019946, gain_error_signed_pct=-0.019946
+swing fs_cold temp=-40 vdd=1.98: pad_low=0.028991, pad_high=1.9402, out_low=0.15008, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.028991, high_drop_v=0.039766, gain_error_pct=0.020143, gain_error_signed_pct=-0.020143
+swing ss_low_passives temp=-40 vdd=1.98: pad_low=0.025026, pad_high=1.9405, out_low=0.15005, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.025026, high_drop_v=0.039481, gain_error_pct=0.019655, gain_error_signed_pct=-0.019655
+swing tt_cold_high_supply temp=-40 vdd=1.98: pad_low=0.028965, pad_high=1.9385, out_low=0.15007, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.028965, high_drop_v=0.04146, gain_error_pct=0.019679, gain_error_signed_pct=-0.019679
+swing ss_cold_high_supply temp=-40 vdd=1.98: pad_low=0.032647, pad_high=1.9331, out_low=0.15008, out_high=1.8297, source_low=0.15, source_high=1.83, low_v=0.032647, high_drop_v=0.046861, gain_error_pct=0.021423, gain_error_signed_pct=-0.021423
+swing ff_high_passives temp=-40 vdd=1.98: pad_low=0.032689, pad_high=1.9363, out_low=0.1501, out_high=1.8298, source_low=0.15, source_high=1.83, low_v=0.032689, high_drop_v=0.043671, gain_error_pct=0.020679, gain_error_signed_pct=-0.020679
+row follower_typical, met: 1.40276 us (at most 1.5) at ss_cold_high_supply; 7 values from 0.45499 to 1.4028
+row settling, met: 1.40276 us (at most 1.5) at ss_cold_high_supply; 7 values from 0.45499 to 1.4028
+row swing_low, met: 0.0357872 V (at most 0.15) at ff_high_passives; 7 values from 0.02062 to 0.035787
+row swing_high, met: 0.050051 V (at most 0.15) at ff_high_passives; 7 values from 0.034963 to 0.050051
+row gain_error, met: 0.0509702 % (at most 0.2) at ff_high_passives; 7 values from 0.019679 to 0.05097
+row wake_up, met: 2.99282 us (at most 10) at sf_cold; 7 values from 1.1994 to 2.9928
+row quiescent_power, missed: 557.479 uW (at most 500) at ff_high_passives; 7 values from 217.47 to 557.48, 2 outside
+row off_current, met: 3.52695 uA (at most 5) at tt_cold_high_supply; 7 values from 1.6275 to 3.5269
+row off_pad_leak, met: 0.00908067 uA (at most 1) at ff_high_passives; 7 values from 4.7782e-05 to 0.0090807
+row esd_pad_rise, met: 3.21805 V (at least 3) at ss_low_passives; 7 values from 3.218 to 3.4168
+row esd_drain_ratio, met: 0.299938 (at most 0.5) at ss_low_passives; 7 values from 0.21883 to 0.29994
+row esd_sense_ratio, met: 0.31403 (at most 0.5) at ss_low_passives; 7 values from 0.22031 to 0.31403
+row psrr, met: 42.0284 dB (at least 40) at ss_cold_high_supply; 7 values from 42.028 to 46.795
+row wake_up_cold_high_supply, met: 1.9398 us (at most 10) at ss_cold_high_supply temp=-40 vdd=1.98; 7 values from 1.2608 to 1.9398
+row settling_cold_high_supply, met: 1.40276 us (at most 1.5) at ss_cold_high_supply temp=-40 vdd=1.98; 7 values from 0.55453 to 1.4028
+row swing_low_cold_high_supply, met: 0.0326891 V (at most 0.15) at ff_high_passives temp=-40 vdd=1.98; 7 values from 0.025026 to 0.032689
+row swing_high_cold_high_supply, met: 0.046861 V (at most 0.15) at ss_cold_high_supply temp=-40 vdd=1.98; 7 values from 0.036212 to 0.046861
+row gain_error_cold_high_supply, met: 0.0214226 % (at most 0.2) at ss_cold_high_supply temp=-40 vdd=1.98; 7 values from 0.018304 to 0.021423
+row sleep_edge_excursion, met: 0.152635 V (at most 0.3) at ff_high_passives; 7 values from 0.086428 to 0.15263
+row psrr_corners, met: 42.0284 dB (at least 40) at ss_cold_high_supply; 7 values from 42.028 to 46.795
+row ground_rejection, missed: 28.0103 dB (at least 40) at ss_cold_high_supply; 7 values from 28.01 to 32.87, 7 outside
+row release_kick, missed: 65.5333 mV (at most 10) at ff_high_passives; 7 values from 14.208 to 65.533, 7 outside
+row wake_input_kick, missed: 23.4722 mV (at most 5) at ff_high_passives; 7 values from 11.213 to 23.472, 7 outside
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.settle+swing+wake+power+offstate+esd+psrr/spec
-$ signoff sim bench/crossings.toml startup --at ramp_us=1 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-startup ff_low_supply_hot ramp_us=1.0: start_us=0.73074, error_mv=0.14538
-startup sf_cold ramp_us=1.0: start_us=2.5211, error_mv=0.023657
-startup fs_cold ramp_us=1.0: start_us=2.1511, error_mv=0.049496
-startup ss_low_passives ramp_us=1.0: start_us=2.2338, error_mv=0.020037
-startup ff_high_passives ramp_us=1.0: start_us=0.72969, error_mv=0.12742
-row startup_time, met: 2.52113 us (at most 10) at sf_cold ramp_us=1.0; 5 values from 0.72969 to 2.5211
-row startup_error, met: 0.145376 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 5 values from 0.020037 to 0.14538
+$ signoff sim bench/crossings.toml startup --at ramp_us=1 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,tt_cold_high_supply,ss_cold_high_supply,ff_high_passives --samples 0
+startup ff_low_supply_hot ramp_us=1.0: start_us=0.63928, error_mv=0.1454
+startup sf_cold ramp_us=1.0: start_us=2.4468, error_mv=0.023381
+startup fs_cold ramp_us=1.0: start_us=1.9639, error_mv=0.049537
+startup ss_low_passives ramp_us=1.0: start_us=2.1413, error_mv=0.019979
+startup tt_cold_high_supply ramp_us=1.0: start_us=1.12, error_mv=0.038831
+startup ss_cold_high_supply ramp_us=1.0: start_us=1.4311, error_mv=0.043054
+startup ff_high_passives ramp_us=1.0: start_us=0.71388, error_mv=0.1278
+startup ff_low_supply_hot ramp_us=1.0 temp=-40 vdd=1.98: start_us=0.87615, error_mv=0.033966
+startup sf_cold ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.356, error_mv=0.028987
+startup fs_cold ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.1478, error_mv=0.046361
+startup ss_low_passives ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.1331, error_mv=0.019458
+startup tt_cold_high_supply ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.12, error_mv=0.038831
+startup ss_cold_high_supply ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.4311, error_mv=0.043054
+startup ff_high_passives ramp_us=1.0 temp=-40 vdd=1.98: start_us=1.1489, error_mv=0.05742
+row startup_time, met: 2.44685 us (at most 10) at sf_cold ramp_us=1.0; 7 values from 0.63928 to 2.4468
+row startup_error, met: 0.145403 mV (at most 10) at ff_low_supply_hot ramp_us=1.0; 7 values from 0.019979 to 0.1454
+row startup_time_cold_high_supply, met: 1.43109 us (at most 10) at ss_cold_high_supply ramp_us=1.0 temp=-40 vdd=1.98; 7 values from 0.87615 to 1.4311
+row startup_error_cold_high_supply, met: 0.0574202 mV (at most 10) at ff_high_passives ramp_us=1.0 temp=-40 vdd=1.98; 7 values from 0.019458 to 0.05742
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.startup/spec
-$ signoff sim bench/crossings.toml loop --at level=0.5 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,ff_high_passives --samples 0
-loop ff_low_supply_hot level=0.5: phase_margin_deg=59.68, gain_margin_db=12.75, crossover_mhz=3.9213, dc_loop_gain_db=73.74, dc_loop_gain_low_db=69.55, dc_loop_gain_high_db=46.27, formula_phase_margin_deg=66.78, formula_gain_margin_db=14.66, formula_crossover_mhz=4.1018, formula_dc_loop_gain_db=69.3, formula_dc_loop_gain_low_db=68.97, formula_dc_loop_gain_high_db=46.26
-loop sf_cold level=0.5: phase_margin_deg=71.25, gain_margin_db=18.64, crossover_mhz=2.3488, dc_loop_gain_db=73.64, dc_loop_gain_low_db=78.56, dc_loop_gain_high_db=57.96, formula_phase_margin_deg=74.91, formula_gain_margin_db=18.73, formula_crossover_mhz=2.3409, formula_dc_loop_gain_db=72.52, formula_dc_loop_gain_low_db=79.27, formula_dc_loop_gain_high_db=58.05
-loop fs_cold level=0.5: phase_margin_deg=69.13, gain_margin_db=17.96, crossover_mhz=2.6243, dc_loop_gain_db=77.51, dc_loop_gain_low_db=80.13, dc_loop_gain_high_db=55.36, formula_phase_margin_deg=74.34, formula_gain_margin_db=18.47, formula_crossover_mhz=2.6395, formula_dc_loop_gain_db=75.42, formula_dc_loop_gain_low_db=81.15, formula_dc_loop_gain_high_db=55.37
-loop ss_low_passives level=0.5: phase_margin_deg=65.87, gain_margin_db=14.99, crossover_mhz=3.2123, dc_loop_gain_db=75.82, dc_loop_gain_low_db=79.86, dc_loop_gain_high_db=57.73, formula_phase_margin_deg=71.9, formula_gain_margin_db=17.01, formula_crossover_mhz=3.2791, formula_dc_loop_gain_db=72.98, formula_dc_loop_gain_low_db=80.52, formula_dc_loop_gain_high_db=57.83
-loop ff_high_passives level=0.5: phase_margin_deg=71.06, gain_margin_db=18.83, crossover_mhz=2.3911, dc_loop_gain_db=72.35, dc_loop_gain_low_db=68.49, dc_loop_gain_high_db=44.12, formula_phase_margin_deg=74.18, formula_gain_margin_db=18.31, formula_crossover_mhz=2.3556, formula_dc_loop_gain_db=72.07, formula_dc_loop_gain_low_db=67.8, formula_dc_loop_gain_high_db=44.12
-row phase_margin, met: 59.68 deg (at least 55) at ff_low_supply_hot level=0.5; 5 values from 59.68 to 71.25
-row gain_margin, met: 12.75 dB (at least 10) at ff_low_supply_hot level=0.5; 5 values from 12.75 to 18.83
-row loop_gain_low, met: 68.49 dB (at least 60) at ff_high_passives level=0.5; 5 values from 68.49 to 80.13
-row loop_gain_high, missed: 44.12 dB (at least 60) at ff_high_passives level=0.5; 5 values from 44.12 to 57.96, 5 outside
-row crossover, met: 3.92126 MHz (at most 6) at ff_low_supply_hot level=0.5; 5 values from 2.3488 to 3.9213
-row phase_margin_budget, missed: 59.68 deg (at least 65) at ff_low_supply_hot level=0.5; 5 values from 59.68 to 71.25, 1 outside
-row gain_margin_budget, met: 12.75 dB (at least 12) at ff_low_supply_hot level=0.5; 5 values from 12.75 to 18.83
+$ signoff sim bench/crossings.toml loop --at level=0.5 --corner ff_low_supply_hot,sf_cold,fs_cold,ss_low_passives,tt_cold_high_supply,ss_cold_high_supply,ff_high_passives --samples 0
+loop ff_low_supply_hot level=0.5: phase_margin_deg=59.68, gain_margin_db=12.75, crossover_mhz=3.9215, dc_loop_gain_db=73.74, dc_loop_gain_low_db=69.55, dc_loop_gain_high_db=46.27, formula_phase_margin_deg=66.78, formula_gain_margin_db=14.66, formula_crossover_mhz=4.1019, formula_dc_loop_gain_db=69.3, formula_dc_loop_gain_low_db=68.97, formula_dc_loop_gain_high_db=46.26
+loop sf_cold level=0.5: phase_margin_deg=71.25, gain_margin_db=18.63, crossover_mhz=2.3489, dc_loop_gain_db=73.64, dc_loop_gain_low_db=78.56, dc_loop_gain_high_db=57.96, formula_phase_margin_deg=74.91, formula_gain_margin_db=18.73, formula_crossover_mhz=2.3409, formula_dc_loop_gain_db=72.52, formula_dc_loop_gain_low_db=79.27, formula_dc_loop_gain_high_db=58.05
+loop fs_cold level=0.5: phase_margin_deg=69.13, gain_margin_db=17.96, crossover_mhz=2.6245, dc_loop_gain_db=77.51, dc_loop_gain_low_db=80.13, dc_loop_gain_high_db=55.36, formula_phase_margin_deg=74.35, formula_gain_margin_db=18.47, formula_crossover_mhz=2.6394, formula_dc_loop_gain_db=75.42, formula_dc_loop_gain_low_db=81.15, formula_dc_loop_gain_high_db=55.37
+loop ss_low_passives level=0.5: phase_margin_deg=65.87, gain_margin_db=14.99, crossover_mhz=3.2124, dc_loop_gain_db=75.82, dc_loop_gain_low_db=79.86, dc_loop_gain_high_db=57.73, formula_phase_margin_deg=71.9, formula_gain_margin_db=17.01, formula_crossover_mhz=3.279, formula_dc_loop_gain_db=72.98, formula_dc_loop_gain_low_db=80.52, formula_dc_loop_gain_high_db=57.83
+loop tt_cold_high_supply level=0.5: phase_margin_deg=70.12, gain_margin_db=18.52, crossover_mhz=2.812, dc_loop_gain_db=78.25, dc_loop_gain_low_db=80.53, dc_loop_gain_high_db=54.84, formula_phase_margin_deg=73.56, formula_gain_margin_db=18.69, formula_crossover_mhz=2.7452, formula_dc_loop_gain_db=78.16, formula_dc_loop_gain_low_db=81.55, formula_dc_loop_gain_high_db=54.85
+loop ss_cold_high_supply level=0.5: phase_margin_deg=73.37, gain_margin_db=19.88, crossover_mhz=2.1508, dc_loop_gain_db=76.59, dc_loop_gain_low_db=79.94, dc_loop_gain_high_db=54.79, formula_phase_margin_deg=76.23, formula_gain_margin_db=20.14, formula_crossover_mhz=2.105, formula_dc_loop_gain_db=76.55, formula_dc_loop_gain_low_db=81, formula_dc_loop_gain_high_db=54.83
+loop ff_high_passives level=0.5: phase_margin_deg=71.06, gain_margin_db=18.83, crossover_mhz=2.3912, dc_loop_gain_db=72.35, dc_loop_gain_low_db=68.49, dc_loop_gain_high_db=44.12, formula_phase_margin_deg=74.18, formula_gain_margin_db=18.32, formula_crossover_mhz=2.3556, formula_dc_loop_gain_db=72.07, formula_dc_loop_gain_low_db=67.8, formula_dc_loop_gain_high_db=44.12
+row phase_margin, met: 59.68 deg (at least 55) at ff_low_supply_hot level=0.5; 7 values from 59.68 to 73.37
+row gain_margin, met: 12.75 dB (at least 10) at ff_low_supply_hot level=0.5; 7 values from 12.75 to 19.88
+row loop_gain_low, met: 68.49 dB (at least 60) at ff_high_passives level=0.5; 7 values from 68.49 to 80.53
+row loop_gain_high, missed: 44.12 dB (at least 60) at ff_high_passives level=0.5; 7 values from 44.12 to 57.96, 7 outside
+row crossover, met: 3.92149 MHz (at most 6) at ff_low_supply_hot level=0.5; 7 values from 2.1508 to 3.9215
+row phase_margin_budget, missed: 59.68 deg (at least 65) at ff_low_supply_hot level=0.5; 7 values from 59.68 to 73.37, 1 outside
+row gain_margin_budget, met: 12.75 dB (at least 12) at ff_low_supply_hot level=0.5; 7 values from 12.75 to 19.88
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.loop/spec
 ```

@@ -55,48 +55,57 @@ Least, typical and greatest over the corners where each row runs. A row that run
 | swing_low | at most 0.15 V | 0.02504 | 0.02721 | 0.02943 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | swing_high | at most 0.15 V | 0.03621 | 0.04108 | 0.04744 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | gain_error | at most 0.2 % | 0.0183 | 0.02564 | 0.04505 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| wake_up | at most 10 us | 1.099 | 1.763 | 3.322 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_time | at most 10 us | 0 | 1.34, 0 | 2.754 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| startup_error | at most 10 mV | 0.01548 | 0.01551, 0.01548 | 0.1321 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| phase_margin | at least 55 deg | 57.82 | 69.2, 67.5, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_margin | at least 10 dB | 12.08 | 16.9, 15.67, 15.24, 14.62, 14.82, 16.31, 17.8, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| offset | -9 to 9 mV | -4.659 | -4.659, 5.011, -3.509, 3.611, -3.486, 3.326 | 5.011 | tt, 3 sigma of 30 samples | extracted |
+| wake_up | at most 10 us | 1.029 | 1.618 | 3.135 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_time | at most 10 us | 0 | 1.152, 0 | 2.506 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| startup_error | at most 10 mV | 0.01548 | 0.01552, 0.01548 | 0.1322 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin | at least 55 deg | 57.82 | 69.2, 67.49, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin | at least 10 dB | 12.07 | 16.89, 15.66, 15.23, 14.62, 14.81, 16.31, 17.79, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| offset | -9 to 9 mV | -5.462 | -5.462, 4.492, -4.017, 3.596, -3.978, 3.351 | 4.492 | tt, 3 sigma of 30 samples | extracted |
 | quiescent_power | at most 500 uW | 393.5 | 393.5 | 393.5 | tt | extracted |
 | off_current | at most 5 uA | 3.436 | - | 3.436 | ff_hot | extracted |
 | off_pad_leak | at most 1 uA | 4.831e-05 | 8.315e-05 | 0.009081 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| esd_pad_rise | at least 3 V | 3.162 | 3.294 | 3.408 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| esd_pad_rise | at least 3 V | 3.161 | 3.294 | 3.408 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_drain_ratio | at most 0.5 | 0.2198 | 0.2667 | 0.299 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | esd_sense_ratio | at most 0.5 | 0.2218 | 0.2767 | 0.3188 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| model_wake_agreement | at most 20 % | 5.116 | 7.208 | 10.3 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_wake_agreement | at most 20 % | 5.463 | 7.214 | 12.9 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | psrr (stretch) | at least 40 dB | 44.23 | 44.23 | 44.23 | tt | extracted |
 | thd (stretch) | at most -60 dBc | -64.69 | -64.69 | -64.69 | tt | model, fitted to the extracted macro |
-| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.2836 | -0.2492, 0.1894 | 0.1894 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
+| wake_up_cold_high_supply | at most 10 us | 1.551 | 1.551 | 1.94 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| settling_cold_high_supply | at most 1.5 us | 0.7925 | 0.7925 | 1.403 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| swing_low_cold_high_supply | at most 0.15 V | 0.02896 | 0.02896 | 0.03265 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| swing_high_cold_high_supply | at most 0.15 V | 0.04146 | 0.04146 | 0.04686 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| gain_error_cold_high_supply | at most 0.2 % | 0.01968 | 0.01968 | 0.02142 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| startup_time_cold_high_supply | at most 10 us | 1.12 | 1.12 | 1.431 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| startup_error_cold_high_supply | at most 10 mV | 0.03883 | 0.03883 | 0.04305 | ss_cold at 1.98 V and -40 C, tt at 1.98 V and -40 C | extracted |
+| supply_move_error | at most 10 mV | 0.2121 | 0.2703, 0.2426 | 0.3386 | ff_cold at -40 C, ff_cold at 125 C, ss_cold at -40 C, ss_cold at 125 C, tt at -40 C, tt at 125 C | extracted |
+| wake_up_mismatch | at most 10 us | 1.127 | - | 1.342 | ff_cold, every one of 30 samples | extracted |
+| gain_error_mismatch (stretch) | -0.2 to 0.2 % | -0.291 | -0.2533, 0.2541 | 0.2566 | ff_hot, ss_hot, tt, 3 sigma of 30 samples | extracted |
 | loop_gain_low | at least 60 dB | 69.41 | 78.49 | 81.05 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | loop_gain_high | at least 60 dB | 44.99 | 51.93 | 57.02 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| crossover | at most 6 MHz | 1.881 | 2.793, 2.831, 2.877, 2.936, 2.938, 2.88, 2.829, 2.915 | 4.231 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| phase_margin_budget (stretch) | at least 65 deg | 57.82 | 69.2, 67.5, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| gain_margin_budget (stretch) | at least 12 dB | 12.08 | 16.9, 15.67, 15.24, 14.62, 14.82, 16.31, 17.8, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| crossover | at most 6 MHz | 1.881 | 2.793, 2.831, 2.877, 2.936, 2.938, 2.88, 2.83, 2.915 | 4.231 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| phase_margin_budget (stretch) | at least 65 deg | 57.82 | 69.2, 67.49, 66.35, 65.49, 66.03, 67.69, 69.07, 68.12 | 74.45 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| gain_margin_budget (stretch) | at least 12 dB | 12.07 | 16.89, 15.66, 15.23, 14.62, 14.81, 16.31, 17.79, 17.63 | 20.7 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | model_phase_margin | at least 55 deg | 63.21 | 69.26 | 73.12 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | model_offset_agreement | at most 0.2 mV | 0.0242 | 0.0338 | 0.06879 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_loop_agreement | at most 10 % | 0.5145 | 0.8108 | 2.21 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_margin_agreement | at most 5 deg | 0.6963 | 0.6963 | 1.905 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_settle_agreement | at most 20 % | 2.256 | 3.165 | 18.08 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_gain_error_agreement | at most 0.05 % | 0.004136 | 0.00928 | 0.02225 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_loop_agreement | at most 10 % | 0.4995 | 0.8085 | 2.212 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_margin_agreement | at most 5 deg | 0.6963 | 0.6963 | 1.903 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_settle_agreement | at most 20 % | 2.246 | 3.15 | 18.07 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_gain_error_agreement | at most 0.05 % | 0.004137 | 0.00928 | 0.02225 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | model_thd_agreement | at most 2 dB | 1.11 | 1.11 | 1.11 | tt | model, fitted to the extracted macro |
-| model_wake_after_ready | at most 20 % | 27.78 | 41.79 | 41.79 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
-| model_swing_ends | at most 10 mV | 2.787e-05 | 3.957e-05 | 0.0005679 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_wake_after_ready | at most 20 % | 30.77 | 36.83 | 40.87 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
+| model_swing_ends | at most 10 mV | 2.787e-05 | 3.955e-05 | 0.0005679 | ff_cold, ff_hot, ss_cold, ss_hot, tt | model, fitted to the extracted macro |
 | sleep_edge_excursion | at most 0.3 V | 0.09234 | 0.1197 | 0.1604 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | thd_transistor (stretch) | at most -60 dBc | -61.75 | -61.75 | -61.75 | tt | extracted |
 | psrr_corners | at least 40 dB | 40.6 | 44.23 | 46.97 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 | ground_rejection (stretch) | at least 40 dB | 27.22 | 30.23 | 32.86 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| release_kick (stretch) | at most 10 mV | 12.67 | 30.62 | 66.91 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
-| wake_input_kick (stretch) | at most 5 mV | 11.49 | 14.35 | 30.16 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| release_kick (stretch) | at most 10 mV | 14.93 | 29.97 | 70.2 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
+| wake_input_kick (stretch) | at most 5 mV | 10.05 | 13.22 | 30.93 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted |
 
 Figures from `signoff run signoff/lysbuf.toml`.
 
 The loop-gain rows read the double injection at 10 Hz. The low end is met at every corner, and the high end is unmet and recorded as out of reach after three attempts (doc/attempts/loop_gain_ends.md). At VDD - 0.15 V MPo runs in triode, with its drain-source voltage 199 mV short of VDSAT at tt (`make headroom`, schematic, doc/headroom.md), so the output stage has no gain there. The gain error, which the specification binds, holds at every corner.
 
-The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 41.8% at tt, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 10.3% at every corner.
+The model_wake_after_ready row judges the part of the wake-up that the model computes after the bias block run's t_ready. It reaches 40.9% at ff_cold, because the macro's output pair is switched in at the ready edge with MPo ahead of MNo and the model has no state for that edge, and is recorded as out of reach (doc/attempts/model_wake_after_ready.md). The whole wake-up agrees within 12.9% at every corner.
 
 ## Mismatch
 
@@ -104,9 +113,9 @@ The offset row runs 30 mismatch samples at tt at 0.17, 0.5 and 0.83 of VDD, and 
 
 | Corner | Samples | Within 0.2% | Mean (%) | Sigma (%) |
 |---|---|---|---|---|
-| ff_hot | 30 | 30 | -0.048 | 0.062 |
-| ss_hot | 30 | 29 | -0.049 | 0.078 |
-| tt | 30 | 29 | -0.030 | 0.073 |
+| ff_hot | 30 | 30 | -0.023 | 0.072 |
+| ss_hot | 30 | 29 | -0.017 | 0.091 |
+| tt | 30 | 30 | +0.000 | 0.085 |
 
 Samples of the swing bench in `signoff run signoff/lysbuf.toml` (extracted).
 
@@ -133,7 +142,7 @@ Capacitance in pF at 100 kHz, from the input bench in `signoff sim signoff/lysbu
 
 ![in pin capacitance against the input level](datasheet/input.png)
 
-While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 7.64 mV beyond its final value, on a falling step at ff_hot. Kicks on rising steps are 0.493 to 1.8 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
+While the pad slews, a 1 V step through 10 kOhm kicks the in pin by up to 7.64 mV beyond its final value, on a falling step at ff_hot. Kicks on rising steps are 0.493 to 3.32 mV. The kicks are read from the settle bench's records in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Supply rejection and distortion
 
@@ -164,7 +173,7 @@ The model bench fits the parameters at each corner to block runs of the extracte
 | Pad minus in at 0.7 of VDD | mV | -0.134 / -0.1 | -0.122 / -0.0962 | -0.253 / -0.184 | -0.0854 / -0.0614 | -0.357 / -0.297 | model_offset_agreement |
 | End-point gain error, 0.15 V to VDD - 0.15 V | % | -0.0164 / -0.0256 | -0.021 / -0.0251 | -0.0271 / -0.0451 | -0.012 / -0.0183 | -0.0225 / -0.0447 | model_gain_error_agreement |
 | Crossover at 0.17 of VDD | MHz | 2.78 / 2.79 | 1.85 / 1.88 | 2.22 / 2.27 | 3.8 / 3.82 | 3.99 / 4.04 | model_loop_agreement |
-| Crossover at 0.83 of VDD | MHz | 2.89 / 2.91 | 1.92 / 1.94 | 2.08 / 2.13 | 3.97 / 3.99 | 3.99 / 4.03 | model_loop_agreement |
+| Crossover at 0.83 of VDD | MHz | 2.89 / 2.92 | 1.92 / 1.94 | 2.09 / 2.13 | 3.97 / 3.99 | 3.99 / 4.03 | model_loop_agreement |
 | Phase margin at 0.17 of VDD | deg | 69.6 / 69.2 | 73.6 / 74.5 | 69.6 / 69.6 | 65.8 / 66.1 | 63.1 / 61.8 | model_margin_agreement |
 | Phase margin at 0.83 of VDD | deg | 68.8 / 68.1 | 72.9 / 73.6 | 70.8 / 72.2 | 64.8 / 62.9 | 63.1 / 61.5 | model_margin_agreement |
 | Settling of the 1 V step, rising | us | 0.711 / 0.694 | 1.27 / 1.25 | 0.804 / 0.816 | 0.647 / 0.555 | 0.476 / 0.433 | model_settle_agreement |
@@ -175,7 +184,7 @@ The model bench fits the parameters at each corner to block runs of the extracte
 
 Model / macro, from the model and thd benches in `signoff run signoff/lysbuf.toml` (model, and extracted macro).
 
-The offsets agree within 0.0688 mV, the gain error within 0.0222 points of %, the crossovers within 2.21%, the phase margins within 1.91 deg, the settling within 18.1% and the distortion within 1.11 dB, each at its worst corner. The wake-up through the wake bench's ten cases agrees within 10.3%.
+The offsets agree within 0.0688 mV, the gain error within 0.0222 points of %, the crossovers within 2.21%, the phase margins within 1.9 deg, the settling within 18.1% and the distortion within 1.11 dB, each at its worst corner. The wake-up through the wake bench's ten cases agrees within 12.9%.
 
 The model's loop is the loop broken at the pairs' gates, which is what the stability rows judge. Read through the closed-loop formula v(sns)/(v(in) - v(sns)), which the loop bench prints beside its own figures, the macro shows a few degrees more phase margin, because the rail-to-rail stage also answers to the common level of its inputs. The model has no common-level path. Its settling on the settle bench's step is slower than the macro's on every edge but one, by up to 18.1%. The model does not cover noise, supply and ground rejection, mismatch, the clamps and the pad's behaviour beyond the rails, or the output pair's switch-in at the ready edge (model_wake_after_ready).
 
@@ -183,7 +192,7 @@ The model's loop is the loop broken at the pairs' gates, which is what the stabi
 
 With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, the summing nodes are pulled to the rails, and both input pairs' tails are held near their running levels by weak currents that the pairs carry from those pulls, so a tester can drive the pad with fast edges and no node floats. The holds take about 2 uA of the powered-down current at the fast corners. The supply current is 3.44 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.16 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
 
-At wake-up the folded cascode and both class-AB stacks are released as en rises, and the bias holds both output gates, MPo's supply switch and the output pair's gates off until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. While they are held off the load pulls the released pad toward VDD/2, up to 0.499 V beyond its start and final values at ff_cold, and then the buffer slews it to the input. Wake-up takes 3.32 us at the worst corner (ss_cold). After the ready edge the pad still moves up to 66.9 mV away from its final value (ff_hot), because the output pair, switched in from off, turns MPo on ahead of MNo (doc/failures/release_kick.md). While the bias starts, the pairs' tails move and their gate capacitance throws charge into the in pin: through 10 kOhm the pin departs from its source by up to 30.2 mV (ff_hot), and a monitor node with a filter capacitor or a higher impedance carries that charge for its own time constant. These figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
+At wake-up the folded cascode and both class-AB stacks are released as en rises, and the bias holds both output gates, MPo's supply switch and the output pair's gates off until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. The ready edge comes from two matched copies of the reference, one sinking twice what the other sources, so the release does not depend on supply, temperature or process, and a released part stays released while the supply moves: from 1.62 V to 1.98 V and back over 20 us each way, pad and in stay within 0.339 mV (ss_cold at -40 C). While they are held off the load pulls the released pad toward VDD/2, up to 0.478 V beyond its start and final values at ss_cold_temp_-40_vdd_1.98, and then the buffer slews it to the input. Wake-up takes 3.14 us at the worst corner (ss_cold). After the ready edge the pad still moves up to 70.2 mV away from its final value (ff_hot), because the output pair, switched in from off, turns MPo on ahead of MNo (doc/failures/release_kick.md). While the bias starts, the pairs' tails move and their gate capacitance throws charge into the in pin: through 10 kOhm the pin departs from its source by up to 30.9 mV (ff_hot), and a monitor node with a filter capacitor or a higher impedance carries that charge for its own time constant. These figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Layout
 

@@ -8,11 +8,11 @@ The model's parameters are fitted to block runs of the extracted macro at the sa
 
 | Frequency | 0.1 Vpp | 0.4 Vpp | 1 Vpp | 1.4 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -93.04 dBc | -83.18 dBc | -84.4 dBc | -84.49 dBc |
+| 10 kHz | -93.04 dBc | -83.19 dBc | -84.4 dBc | -84.49 dBc |
 | 30 kHz | -83.58 dBc | -74.09 dBc | -75.3 dBc | -75.25 dBc |
 | 100 kHz | -73.13 dBc | -63.6 dBc | -64.69 dBc | -65 dBc |
-| 300 kHz | -63.53 dBc | -53.11 dBc | -47.81 dBc | -40.41 dBc |
-| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.58 dBc | -17.88 dBc |
+| 300 kHz | -63.54 dBc | -53.11 dBc | -47.81 dBc | -40.41 dBc |
+| 1000 kHz | -52.04 dBc | -32.82 dBc | -18.57 dBc | -17.88 dBc |
 
 ## Transistors beside the model
 

@@ -13,7 +13,7 @@ The macro is 545.8 x 156.7 um (85,532 um2).
 | lysbuf_input | 11.0, 2.5 | 252.4 x 145.2 |
 | lysbuf_output | 274.4, 2.5 | 203.8 x 34.8 |
 | lysbuf_classab | 274.4, 82.6 | 79.4 x 65.1 |
-| lysbuf_bias | 413.8, 39.8 | 129.5 x 92.6 |
+| lysbuf_bias | 406.1, 39.8 | 137.2 x 97.7 |
 | lysbuf_protect | 482.2, 2.5 | 61.1 x 34.5 |
 
 The ports in, en, vdd and vss sit on the left outline and pad on the right, all on met3. sns is labelled on its return path along the bottom edge, where the loop bench probes it. Every block has a 2 um met3 vss rail along its bottom edge and a vdd rail along its top edge, joined by met3 and 4 um met4 straps. The bias's right end lines up with the protection's, where the straps join their rails. No met4 crosses the MIM capacitors.
@@ -28,7 +28,7 @@ The input's rows are, bottom up: the summing mirror and its cascodes, the NMOS p
 - The tail xmpt is eight of the PMOS pair's 16/2 um units, in an n-well on vdd. The wells' source xmwt is four more of them in the same well, after the floor source. The bias's xmds has the NMOS pair's device type and length and is two of that pair's 8/2 um units.
 - The switch mirror is twenty 2/2 um units, eight of the diode xmn3 and six each of the tail xmn4 and the adder xmn9, in a row mirrored about its middle (CABACBACBA ABCABCABAC, where A is a diode unit, B an adder unit and C a tail unit) with a dummy at each end.
 - The folded-cascode top sources, the R12 adder and the diode of their gate (xmp3, xmp4, xmp9, xmp10, xmp11 and xmdpr) are one interdigitated row of 32/4 um pfet_01v8 units (4, 4, 6, 3, 3 and 2), with a dummy at each end. xmp10 and xmp11 have three units each, so a dummy sits in the middle of the row and the two trade sides next to it, which keeps every centroid in the middle. The summing mirror xmn5/xmn6 and the cascodes on both sides are common-centroid rows with dummies.
-- The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1.
+- The bias's PMOS mirrors are one row of equal units, mirrored about the cascode diode, and the four xmb2 units sit two on each side of xmb1. The ready detector's copy xmrp is one more unit of that row, beside the cascode diode in the middle.
 - The floating class-AB pair sits beside its floating-source copy, same orientation, each PMOS in its own n-well tied to its source.
 - MPo and MNo are 20 fingers each of the very unit of their replicas in the class-AB stacks (2/0.5 and 6/0.3 um), all in the same orientation. Ccp and Ccn are one and five pieces of one 20.2 um MIM unit, in a row.
 - Every output finger, the supply switch and every clamp has its own guard ring. drv is at least 3 um of met3 from the output stage through Rprot's drain end, and pad a 5.1 um met3 bar.

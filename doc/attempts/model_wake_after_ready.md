@@ -2,6 +2,20 @@
 
 The model_wake_after_ready row compares the part of the wake-up that the model computes itself: each wake case's time less t_ready, the macro's time from en to enb's release in the bias block run. The model bench prints it for every case, beside the whole wake-up that the locked model_wake_agreement row judges. The figures of the earlier circuit are from `signoff run signoff/lysbuf.toml` at 15f6d2a (extracted, the circuit with the 64/2 NMOS pair and the one-edge release of the output stage, the model with its loop fitted by double injection and its gm and pin capacitance over the input level), read from the per-case lines of each corner's command.log in the model bench's folder.
 
+## The circuit with the matched ready detector
+
+The ready detector now compares two matched copies of the reference (doc/failures/ready_detector_cold_high_supply.md). The ready edge comes 0.07 to 0.62 us earlier than in the table below, the most at ff_cold, where the old detector's pull-up had nearly held it. The figures are from the model bench of `signoff run signoff/lysbuf.toml` at a4d5fd7 (extracted, the model as before), read from the per-case lines of each corner's command.log.
+
+| Corner | t_ready | Whole wake-up, worst | After t_ready, worst | Case | Macro after t_ready | Model after t_ready |
+|---|---|---|---|---|---|---|
+| tt | 1.12 us | 7.2% | 36.8% | wake_l0.75_s1u | 0.48 to 0.49 us at 0.25 of VDD, 0.27 to 0.34 us at 0.75 | 0.40 to 0.41 us at 0.25, 0.37 to 0.38 us at 0.75 |
+| ss_cold | 2.39 us | 5.5% | 33.3% | wake_l0.75_s1u | 0.70 to 0.75 us at 0.25, 0.47 to 0.59 us at 0.75 | 0.58 us at 0.25, 0.62 us at 0.75 |
+| ss_hot | 1.33 us | 6.2% | 32.6% | wake_l0.75_p1 | 0.56 to 0.57 us at 0.25, 0.31 to 0.39 us at 0.75 | 0.46 us at 0.25, 0.41 us at 0.75 |
+| ff_cold | 0.85 us | 9.7% | 40.9% | wake_l0.75_s1u | 0.34 to 0.41 us at 0.25, 0.26 to 0.28 us at 0.75 | 0.35 to 0.36 us at 0.25, 0.37 to 0.38 us at 0.75 |
+| ff_hot | 0.60 us | 12.9% | 30.8% | wake_l0.25_p1 | 0.39 to 0.43 us at 0.25, 0.27 to 0.29 us at 0.75 | 0.27 to 0.30 us at 0.25, 0.28 to 0.32 us at 0.75 |
+
+The split by level is as before. With in at 0.75 of VDD the macro arrives 0.02 to 0.16 us ahead of the model, and with in at 0.25 up to 0.17 us behind it, where the output pair's switch-in kicks the pad away from its final value (70.2 mV at ff_hot, release_kick). The whole wake-up agrees within 12.9% at every corner, inside the locked row's 20%.
+
 ## The circuit with the PMOS pair's wells on a replica
 
 The PMOS pair's wells now sit on wellp, which a replica of the current switch sets (doc/failures/pin_capacitance_step.md), beside the held tails and the output pair switched in at the ready edge. The figures below are from the model bench of `bash .ci/run` at d294cc2 (`signoff run signoff/lysbuf.toml`, extracted, the model as before), read from the per-case lines of each corner's command.log.
