@@ -61,8 +61,8 @@ Every figure below is from the extracted macro (the layout drawn by layout/, Mag
 | loop_gain_low (project, double injection at 10 Hz) | at least 60 dB | 69.4 dB | ff_hot | met |
 | loop_gain_high (project, double injection at 10 Hz) | at least 60 dB | 45.0 dB | ff_hot | out of reach after three attempts (pending) |
 | sleep_edge_excursion (project) | at most 0.3 V | 0.160 V | ff_hot | met |
-| release_kick (project, stretch) | at most 10 mV | 70.2 mV | ff_hot | out of reach after three attempts, gates nothing |
-| wake_input_kick (project, stretch) | at most 5 mV | 30.9 mV | ff_hot | missed, gates nothing |
+| release_kick (project, stretch) | at most 10 mV | 70.2 mV | ff_hot, in at 0.25 and 0.75 of VDD | out of reach after three attempts, gates nothing |
+| wake_input_kick (project, stretch) | at most 5 mV | 30.9 mV | ff_hot, in at 0.25 and 0.75 of VDD | missed, gates nothing |
 | crossover (project, double injection, eight levels) | at most 6 MHz | 4.23 MHz | ff_hot, 0.38 of VDD | met |
 | phase_margin_budget (project, stretch, eight levels) | at least 65 deg | 57.8 deg | ff_hot, 0.38 of VDD | out of reach after four attempts, gates nothing |
 | gain_margin_budget (project, stretch, eight levels) | at least 12 dB | 12.1 dB | ff_hot, 0.38 of VDD | met |

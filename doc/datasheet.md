@@ -192,7 +192,7 @@ The model's loop is the loop broken at the pairs' gates, which is what the stabi
 
 With en low the bias pulls every mirror off, the output devices' gates are pulled to their rails, MPo's supply switch opens, the summing nodes are pulled to the rails, and both input pairs' tails are held near their running levels by weak currents that the pairs carry from those pulls, so a tester can drive the pad with fast edges and no node floats. The holds take about 2 uA of the powered-down current at the fast corners. The supply current is 3.44 uA at ff_hot and the pad leaks at most 9.08 nA (ff_hot). During 2 ns tester edges between 0.15 V and VDD - 0.15 V no internal node leaves the rails by more than 0.16 V (ff_hot). These figures are extracted, from `signoff run signoff/lysbuf.toml`.
 
-At wake-up the folded cascode and both class-AB stacks are released as en rises, and the bias holds both output gates, MPo's supply switch and the output pair's gates off until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. The ready edge comes from two matched copies of the reference, one sinking twice what the other sources, so the release does not depend on supply, temperature or process, and a released part stays released while the supply moves: from 1.62 V to 1.98 V and back over 20 us each way, pad and in stay within 0.339 mV (ss_cold at -40 C). While they are held off the load pulls the released pad toward VDD/2, up to 0.478 V beyond its start and final values at ss_cold_temp_-40_vdd_1.98, and then the buffer slews it to the input. Wake-up takes 3.14 us at the worst corner (ss_cold). After the ready edge the pad still moves up to 70.2 mV away from its final value (ff_hot), because the output pair, switched in from off, turns MPo on ahead of MNo (doc/failures/release_kick.md). While the bias starts, the pairs' tails move and their gate capacitance throws charge into the in pin: through 10 kOhm the pin departs from its source by up to 30.9 mV (ff_hot), and a monitor node with a filter capacitor or a higher impedance carries that charge for its own time constant. These figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
+At wake-up the folded cascode and both class-AB stacks are released as en rises, and the bias holds both output gates, MPo's supply switch and the output pair's gates off until the reference runs, then releases them on one edge, so the pad does not jump toward a rail. The ready edge comes from two matched copies of the reference, one sinking twice what the other sources, so the release does not depend on supply, temperature or process, and a released part stays released while the supply moves: from 1.62 V to 1.98 V and back over 20 us each way, pad and in stay within 0.339 mV (ss_cold at -40 C). While they are held off the load pulls the released pad toward VDD/2, up to 0.478 V beyond its start and final values at ss_cold_temp_-40_vdd_1.98, and then the buffer slews it to the input. Wake-up takes 3.14 us at the worst corner (ss_cold). With in at 0.25 or 0.75 of VDD, the pad still moves up to 70.2 mV away from its final value after the ready edge (ff_hot), because the output pair, switched in from off, turns MPo on ahead of MNo (doc/failures/release_kick.md). With in at VDD/2 it moves further. While the bias starts, the pairs' tails move and their gate capacitance throws charge into the in pin: through 10 kOhm the pin departs from its source by up to 30.9 mV with in at 0.25 or 0.75 of VDD (ff_hot), and further near the rails. A monitor node with a filter capacitor or a higher impedance carries that charge for its own time constant. These figures come from the wake bench in `signoff run signoff/lysbuf.toml` (extracted).
 
 ## Layout
 
