@@ -21,7 +21,7 @@ The amplifier has two stages. A complementary input pair feeds a summing folded 
 
 ## Results
 
-Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The figures are those of `bash .ci/run` at d294cc2, and the runs at 1616e2a and 8b6f36e gave the same values.csv. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.252 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
+Every figure below is from the extracted macro (the layout drawn by layout/, Magic's capacitance extraction), made by `signoff run signoff/lysbuf.toml` over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, except the rows marked model: those come from the Verilog-A model (model/lysbuf.va), whose parameters the model bench fits to block runs of the extracted macro at the same corner. The datasheet, doc/datasheet.md, has the least, typical and greatest figure of every row. One bench at one corner is rerun with `signoff sim signoff/lysbuf.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. The figures are those of `signoff run signoff/lysbuf.toml` at a4d5fd7, and `bash .ci/run` at 501f0d3 gave the same values.csv. The drawn configuration (`signoff run signoff/lysbuf_drawn.toml`) gives the same settling figure, 1.252 us at ss_cold, with zero DRC errors, an LVS match and a LEF abstract that its lef check finds true of the layout.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ Every target that runs Python or signoff first makes the venv build/venv from th
 
 The datasheet is doc/datasheet.md.
 
-`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 34.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 14.1 minutes (844 s) on eight cores, at 8b6f36e: the spec rows of signoff/lysbuf.toml 8.5 minutes and its faults 4.2, with the drawn configuration's checks beside them, and the venv, gm/ID tables, layout and pytest the rest. The two runs before it, at d294cc2 and 1616e2a, took 16.7 and 16.1 minutes with the same figures, so the time follows what else the machine carries. The model bench sets the spec rows' time, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes.
+`make test` builds the gm/ID tables and sizes from source, compiles the model, draws the layout, runs the pytest tests, runs `signoff run` on every configuration in signoff/ side by side, prints their logs and signoff/pending, and fails on SIGNOFF FAIL or ERROR. signoff/lysbuf.toml holds every row of the specification and simulates the extracted macro. signoff/lysbuf_drawn.toml judges the drawn macro alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the LEF abstract and the settling row at tt, ss_cold and ff_hot. Three planted faults run with them: tests/faults/startup_missing.patch (the start-up injector left out of the schematic and the layout, caught by the wake row), tests/faults/miller_cut.patch (Ccn left at two pieces of five, so the layout, which follows the schematic, draws two, caught by the model's own phase margin on the short model_loop bench, 34.4 deg at ff_hot) and tests/faults/sense_tap_layout.patch (the sense resistor tapped on the drain side of Rprot in the layout alone, caught by LVS). The last `bash .ci/run` in a fresh clone with an empty HOME took 11.5 minutes (687 s) on eight cores, at 501f0d3: the spec rows of signoff/lysbuf.toml 7.1 minutes and its faults 3.6, with the drawn configuration's checks beside them, and the venv, gm/ID tables, layout and pytest the rest. The time follows what else the machine carries. The model bench sets the spec rows' time, most of it in the macro's ten wake cases, and the faults wait on the wake bench of a buffer that never wakes.
 
 Runs kept outside CI, each a make target whose record is committed in doc/:
 
